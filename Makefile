@@ -1,0 +1,25 @@
+PYTHON ?= python3
+BUILD ?= build
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all views signoff test clean
+
+all: views
+
+$(BUILD)/installed: pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
+	mkdir -p $(BUILD)
+	touch $@
+
+views: $(BUILD)/installed
+	$(PYTHON) -m sahmir.build --build $(BUILD)
+
+signoff: views
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	$(PYTHON) -m pytest
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,175 @@
+Design review record
+====================
+
+"Design review of the architecture" reviewed the plan "Sahmir architecture"
+once, before any design work. Three reviewers had only the requirements and the
+plan. One looked for faults in ordinary operation, one at limits, errors and
+mode changes, and one against the budgets. Each worked concrete cases from the
+kit's models and single-device ngspice operating points, and the findings were
+checked against schematic runs of the whole mirror with ideal sinks at tt. The
+plan was then fixed, and no requirement was eased. This record keeps each
+finding with its fix and with what covers it in the project now.
+
+Findings of the review
+----------------------
+
+Nothing of the bulk-driven mirror is built yet, so each finding is held by a
+pending row until the block and its benches exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 32 32 24
+
+   * - number
+     - severity
+     - finding
+     - fix in the design
+     - covered now
+   * - 1
+     - critical
+     - With every gate at VSS, M3 cannot saturate while its drain stays within
+       a safe forward bias of X, so its gain is below one and Rout at
+       Vout = 0.6 V is about 0.17 MOhm.
+     - VG is set by a diode-connected PMOS replica at about 0.2 V of
+       overdrive, so that M1, M2, M3, M5 and M6 saturate. The literal VSS case
+       stays as a schematic study case.
+     - The block is not built yet. The pending rows ``bdrc:spec:rout`` and
+       ``bdrc:study:vss_case`` hold it.
+   * - 2
+     - critical
+     - The mismatch budget held only the threshold terms of M3 and M6, yet
+       1% of sink mismatch moves X by about 21 mV, which costs 8.9% of Iout
+       while M2 is in triode.
+     - M2 and M5 saturate, so X against Y acts only through the Early voltage.
+       The sizing code budgets the sink, current-factor, width and length terms
+       from the kit's mismatch figures, for a true three sigma of 2.4%.
+     - The block is not built yet. The pending row ``bdrc:spec:mismatch``
+       holds it.
+   * - 3
+     - critical
+     - The power-down switch grounded the sink gate line, which IBIAS alone
+       recharges at enable in microseconds against a settling row of 500 ns.
+     - The sink gate line stays biased, and power-down opens the sink drains
+       instead. The settling budget is split over the VG line, the wells at A,
+       B and IIN, and the output.
+     - The block is not built yet. The pending row ``bdrc:spec:settling``
+       holds it.
+   * - 4
+     - major
+     - At ff and 125 C a minimum lv NMOS pull-down leaks 2.1 nA, which uses up
+       the 10 nA power-down row before the sinks, the replica and the path
+       through M2 and M1 are counted.
+     - Every switch that is off in power-down is a stack or has a long channel.
+       The budget has a subthreshold line, and gate tunnelling is taken from
+       the power-down node voltages.
+     - The block is not built yet. The pending row ``bdrc:spec:powerdown``
+       holds it.
+   * - 5
+     - major
+     - The gain error is read at Vout = 0.6 V while the input sits near 0.8 V,
+       which at 2 MOhm costs 1% by itself, and M4 at a small VSD needs more
+       drive than its bulk bias gives.
+     - The Rout target is 10 MOhm, and M4 is wider than M1 so that B equals A
+       at Vout = 0.6 V.
+     - The block is not built yet. The pending row ``bdrc:spec:gain_error``
+       holds it.
+   * - 6
+     - major
+     - Current into the A and B wells flows in the 1 uA sink legs and moves X
+       by that current over gmb3, so 10 nA there shifts X by 15.6 mV.
+     - The sizing code caps the forward bias of M1 and M4 so that this term
+       stays inside the well-current line of the gain budget.
+     - The block is not built yet. The pending row ``bdrc:spec:well_current``
+       holds it.
+   * - 7
+     - major
+     - Sign-off renumbers the devices of the extracted netlist, so a plain
+       deck that names one device for ``ibe`` stops ngspice and voids every
+       figure of the run.
+     - ``dc_out`` is a command bench for ``bdrc`` that reads the netlist, sums
+       ``ibe`` of every PMOS on a signal well, and keeps the locked figure
+       names.
+     - The block is not built yet. The pending row ``bdrc:bench:dc_out``
+       holds it.
+   * - 8
+     - major
+     - At VG = VSS, removing the gain of M3 changes Rout by only 3.5%, and a
+       narrower M3 even raises that gain, so the ``shrink_m3`` fault could
+       never fail the rout row.
+     - The fault takes M3 to the smallest legal device, which cannot carry IB2
+       at a safe bulk bias. Its effect is shown at schematic level first.
+     - The block is not built yet. The pending row
+       ``bdrc:faults:shrink_m3`` holds it.
+   * - 9
+     - minor
+     - The junctions between the signal wells and the substrate are in neither
+       PSP nor the extracted netlist, so the enable bench reads the slow pole
+       at node A about 45% fast.
+     - One study run at ss_hot adds the well diodes to a copy of the extracted
+       netlist. The datasheet names this gap and the unmodelled vertical PNP.
+     - The block is not built yet. The pending row
+       ``bdrc:study:well_junctions`` holds it.
+   * - 10
+     - minor
+     - Thirty fixed-seed samples put the measured sigma between 0.78 and 1.21
+       times the true one, and a reordered netlist hands the draws to other
+       devices.
+     - The design is sized for a true three sigma of 2.4%, and 300 samples run
+       outside CI with a new seed at each review.
+     - The block is not built yet. The pending row
+       ``bdrc:study:monte_carlo`` holds it.
+   * - 11
+     - minor
+     - The 4 uA bias row closes with no margin at a sink ratio of 1:1:1, and
+       large sink arrays break the 2000 um2 area row.
+     - Both are stretch rows, and the sizing code reports both before layout.
+     - The block is not built yet. The pending rows ``bdrc:spec:bias_current``
+       and ``bdrc:spec:area`` hold it.
+   * - 12
+     - minor
+     - A Rout of 10 MOhm changes Iout by 30 nA over the chord, close to what
+       ngspice resolves with its default relative tolerance.
+     - Benches set ``reltol`` to 1e-6, and the chord is compared once with an
+       AC small-signal run.
+     - The block is not built yet. The pending row
+       ``bdrc:test:chord_against_ac`` holds it.
+
+Finding 2 also led to the library's rule that a channel longer than the
+model's range is made of units in series. That part is covered now by the
+``series`` field of ``Transistor`` and its unit tests, which refuse a unit
+longer than the model allows and check that the netlist chains the units from
+source to drain.
+
+Findings raised after the review
+--------------------------------
+
+Two cases came up after the review, both in the change between power-down and
+normal operation. Each is held by a pending row until the block is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 18
+
+   * - case
+     - severity
+     - failing case
+     - planned fix
+     - pending row
+   * - a
+     - major
+     - With EN low, the driving sink still draws 10 uA out of IIN. That
+       current can only come from the IIN well junction, which is then forward
+       biased against the sources of M2 and M5. The powerdown row sets IIN to
+       zero, so it does not see this case.
+     - A shunt PMOS from VDD to IIN that turns on in power-down is one remedy.
+       The enable bench checks the forward bias of the IIN well while EN is
+       low.
+     - ``bdrc:spec:iin_well_powerdown``
+   * - b
+     - major
+     - The power-down current and the enable settling are never simulated at
+       the crossings ff at 125 C and ss at -40 C. Subthreshold leakage is worst
+       at the first and settling is slowest at the second.
+     - The crossing runs outside CI include the powerdown and enable benches as
+       well as ``dc_out``.
+     - ``bdrc:spec:powerdown_crossings``

@@ -1,0 +1,176 @@
+import re
+from dataclasses import dataclass
+
+from ..geometry import GRID, Box
+from ..kit import rule
+from ..views.cell import Cell, finish
+from ..views.gds import Canvas, Pin
+from .guard_ring import GuardRing
+from .transistor import RING_CLEARANCE, STRAP_WIDTH, DrawnTransistor, Transistor, tracks, via, via_pad
+
+UNIT_GAP = 400
+
+
+@dataclass(frozen=True)
+class DrawnPair:
+    units: tuple[DrawnTransistor, ...]
+    ring: GuardRing
+    pins: tuple[Pin, ...]
+    extent: Box
+
+
+@dataclass(frozen=True)
+class MatchedPair:
+    device: Transistor
+    names: tuple[str, str]
+    drains: tuple[str, str]
+    gate: str
+    source: str
+    bulk: str
+    units: int = 2
+    pattern: str = "ABBA"
+    dummies: bool = True
+
+    def __post_init__(self):
+        if len(self.names) != 2 or len(set(self.names)) != 2:
+            raise ValueError(f"names {self.names!r} are not two distinct device names")
+
+        # instance names are built as X, name, underscore and unit number, so a name holds no underscore
+        for name in self.names:
+            if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9]*", name):
+                raise ValueError(f"device name {name!r} is not a letter followed by letters and digits")
+        if len(self.drains) != 2 or len(set(self.drains)) != 2:
+            raise ValueError(f"drains {self.drains!r} are not two distinct nets")
+        nets = [*self.drains, self.gate, self.source, self.bulk]
+        if not all(nets):
+            raise ValueError("a net of the pair is empty")
+        if len({*self.drains, self.source}) != 3:
+            raise ValueError("source and drain nets of the pair must differ")
+        if not isinstance(self.units, int) or isinstance(self.units, bool):
+            raise TypeError(f"units {self.units!r} is not an integer")
+        if self.units < 2:
+            raise ValueError(f"units {self.units} is under 2, the fewest that can share a centroid in a row")
+        if set(self.pattern) - {"A", "B"}:
+            raise ValueError(f"pattern {self.pattern!r} holds letters other than A and B")
+        for letter in "AB":
+            if self.pattern.count(letter) != self.units:
+                raise ValueError(f"pattern {self.pattern!r} holds {self.pattern.count(letter)} units of "
+                                 f"{letter}, not {self.units}")
+        if centroid(self.pattern, "A") != centroid(self.pattern, "B"):
+            raise ValueError(f"pattern {self.pattern!r} is not common-centroid: A sits at "
+                             f"{centroid(self.pattern, 'A')} and B at {centroid(self.pattern, 'B')}")
+        tracks(self.device.finger_width, self.track_count)
+
+    @property
+    def row(self) -> str:
+        """The row from left to right, D for a dummy."""
+        return f"D{self.pattern}D" if self.dummies else self.pattern
+
+    @property
+    def track_count(self) -> int:
+        return 3 + self.device.series_track_count
+
+    def device_of(self, letter: str) -> int:
+        return "AB".index(letter)
+
+    def spice_lines(self) -> list[str]:
+        lines = []
+        counts = {"A": 0, "B": 0, "D": 0}
+        for letter in self.row:
+            counts[letter] += 1
+            if letter == "D":
+                name = f"Xdummy_{('left', 'right')[counts[letter] - 1]}"
+                lines += self.device.spice_lines(name, self.bulk, self.bulk, self.bulk, self.bulk)
+            else:
+                index = self.device_of(letter)
+                name = f"X{self.names[index]}_{counts[letter]}"
+                lines += self.device.spice_lines(name, self.drains[index], self.gate, self.source, self.bulk)
+        return lines
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return (*self.drains, self.gate, self.source, self.bulk)
+
+    def cell(self, name: str) -> Cell:
+        """The pair alone, inside the ring of its bulk."""
+        canvas = Canvas(name)
+        drawn = self.draw(canvas)
+        return finish(canvas, tuple(dict.fromkeys(self.ports)), self.spice_lines(), list(drawn.pins))
+
+    def draw(self, canvas: Canvas) -> DrawnPair:
+        device = self.device
+        pitch = device.width(canvas, own_well=False) + UNIT_GAP
+        height = device.finger_width
+        heights = tracks(height, self.track_count)
+        joins = device.series_track_count
+        series_tracks = tuple(heights[1:1 + joins])
+        source_track, drain_tracks = heights[0], (heights[1 + joins], heights[2 + joins])
+
+        drawn = []
+        for index, letter in enumerate(self.row):
+            drawn.append(device.draw(canvas, index * pitch, 0, own_well=False, series_tracks=series_tracks))
+
+        # one implant over the row, so that no narrow gap opens between units
+        if device.is_pmos:
+            canvas.box("pSD.drawing", canvas.bbox_of("pSD.drawing"))
+
+        extent = drawn[0].extent
+        for unit in drawn[1:]:
+            extent = extent.union(unit.extent)
+        ring = GuardRing("ntap" if device.is_pmos else "ptap", self.bulk, extent.enlarged(RING_CLEARANCE))
+
+        active = [(letter, unit) for letter, unit in zip(self.row, drawn) if letter != "D"]
+
+        # source and drain tracks over the channel
+        pins = []
+        reach = rule("V1_a") // 2 + rule("V1_c1")
+        strips = [s for _, u in active for s in u.all_strips]
+        left = min(s.center[0] for s in strips) - reach
+        right = max(s.center[0] for s in strips) + reach
+        for y, net, owned in self._track_plan(active, source_track, drain_tracks):
+            for strip in owned:
+                via_pad(canvas, strip.center[0], y)
+            pins.append(Pin(net, "Metal2", Box(left, y - STRAP_WIDTH // 2, right, y + STRAP_WIDTH // 2)))
+
+        # gate strap over the active units
+        strap = Box(min(u.gate_strap.left for _, u in active), active[0][1].gate_strap.bottom,
+                    max(u.gate_strap.right for _, u in active), active[0][1].gate_strap.top)
+        canvas.box("Metal1.drawing", strap)
+        for _, unit in active:
+            for pad in unit.gate_pads:
+                via(canvas, pad.center[0], strap.center[1])
+        pins.append(Pin(self.gate, "Metal2", strap))
+
+        # dummies tied to the bulk ring
+        for letter, unit, side in ((l, u, i) for i, (l, u) in enumerate(zip(self.row, drawn)) if l == "D"):
+            self._tie_dummy(canvas, unit, ring, at_left=side == 0)
+
+        pins.append(ring.draw(canvas))
+        if device.is_pmos:
+            well = ring.well
+        else:
+            well = ring.outer
+        return DrawnPair(tuple(drawn), ring, tuple(pins), well)
+
+    def _track_plan(self, active, source_track, drain_tracks):
+        sources = [s for _, u in active for s in u.sources]
+        plan = [(source_track, self.source, sources)]
+        for index, letter in enumerate("AB"):
+            drains = [s for l, u in active if l == letter for s in u.drains]
+            plan.append((drain_tracks[index], self.drains[index], drains))
+        return plan
+
+    def _tie_dummy(self, canvas: Canvas, unit: DrawnTransistor, ring: GuardRing, at_left: bool):
+        strap = unit.gate_strap
+        for strip in unit.all_strips:
+            canvas.box("Metal1.drawing", Box(strip.left, strip.top - 100, strip.right, strap.top))
+        left = ring.inner.left if at_left else min(s.left for s in unit.all_strips)
+        right = max(s.right for s in unit.all_strips) if at_left else ring.inner.right
+        canvas.box("Metal1.drawing", Box(left, strap.bottom, right, strap.top))
+
+
+def centroid(pattern: str, letter: str):
+    from fractions import Fraction
+
+    places = [index for index, value in enumerate(pattern) if value == letter]
+    return Fraction(sum(places), len(places)) if places else None

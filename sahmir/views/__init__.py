@@ -1,0 +1,6 @@
+from .cell import Cell, finish
+from .gds import Canvas, Pin
+from .lef import lef_text
+from .spice import subcircuit_text
+
+__all__ = ["Canvas", "Cell", "Pin", "finish", "lef_text", "subcircuit_text"]

@@ -1,0 +1,104 @@
+import pytest
+
+from sahmir.primitives import MatchedPair, Transistor
+from sahmir.primitives.transistor import TRACK_PITCH_MIN
+
+PORTS = {"DA", "DB", "G", "S", "W"}
+
+
+def pair(device=None, **changes):
+    device = device or Transistor("lv_pmos", w=10_000, l=4_000, fingers=2)
+    fields = {"names": ("A", "B"), "drains": ("DA", "DB"), "gate": "G", "source": "S", "bulk": "W", **changes}
+    return MatchedPair(device, **fields)
+
+
+def test_default_row():
+    assert pair().row == "DABBAD"
+
+
+def test_row_without_dummies():
+    assert pair(dummies=False).row == "ABBA"
+
+
+@pytest.mark.parametrize("pattern", ["AABB", "ABAB"])
+def test_pattern_off_common_centroid_is_refused(pattern):
+    with pytest.raises(ValueError, match=f"'{pattern}' is not common-centroid"):
+        pair(pattern=pattern)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"pattern": "ABB"}, "holds 1 units of A, not 2"),
+    ({"pattern": "ABCA"}, "letters other than A and B"),
+    ({"units": 1, "pattern": "AB"}, "units 1 is under 2"),
+    ({"names": ("A_1", "B")}, "device name 'A_1' is not a letter"),
+    ({"names": ("1A", "B")}, "device name '1A' is not a letter"),
+    ({"names": ("A", "A")}, "not two distinct device names"),
+    ({"drains": ("D", "D")}, "not two distinct nets"),
+    ({"source": "DA"}, "source and drain nets of the pair must differ"),
+    ({"gate": ""}, "net of the pair is empty"),
+])
+def test_refused(changes, message):
+    with pytest.raises(ValueError, match=message):
+        pair(**changes)
+
+
+def test_bool_units_are_refused():
+    with pytest.raises(TypeError, match="units True is not an integer"):
+        pair(units=True)
+
+
+def test_two_units_are_accepted():
+    assert pair(units=2, pattern="ABBA").row == "DABBAD"
+
+
+def test_longer_pattern_is_accepted():
+    assert pair(units=4, pattern="ABBAABBA").row == "DABBAABBAD"
+
+
+@pytest.mark.parametrize("series, tracks", [(1, 3), (2, 4)])
+def test_narrow_finger_is_refused(series, tracks):
+    width = (tracks + 1) * TRACK_PITCH_MIN
+    assert pair(Transistor("lv_pmos", w=width, l=130, series=series))
+    with pytest.raises(ValueError, match=f"too narrow for {tracks} Metal2 tracks"):
+        pair(Transistor("lv_pmos", w=width - 5, l=130, series=series))
+
+
+def test_one_line_per_unit():
+    lines = pair().spice_lines()
+    assert len(lines) == 6
+    assert [line.split()[0] for line in lines] == ["Xdummy_left", "XA_1", "XB_1", "XB_2", "XA_2", "Xdummy_right"]
+
+
+def test_lines_name_the_model_and_size():
+    for line in pair().spice_lines():
+        assert " sg13_lv_pmos w=10u l=4u ng=2" in line
+        assert "m=" not in line
+
+
+def test_dummies_tie_every_terminal_to_bulk():
+    dummies = [line.split() for line in pair().spice_lines() if line.startswith("Xdummy")]
+    assert len(dummies) == 2
+    for fields in dummies:
+        assert fields[1:5] == ["W", "W", "W", "W"]
+
+
+def test_active_units_connect_to_their_nets():
+    for fields in (line.split() for line in pair().spice_lines() if not line.startswith("Xdummy")):
+        drain = "DA" if fields[0].startswith("XA") else "DB"
+        assert fields[1:5] == [drain, "G", "S", "W"]
+
+
+def test_series_units_have_their_own_inner_nodes():
+    lines = pair(Transistor("lv_pmos", w=10_000, l=4_000, series=2)).spice_lines()
+    assert len(lines) == 12
+    inner = [node for line in lines for node in line.split()[1:5] if node not in PORTS]
+    assert len(set(inner)) == 4
+    assert all(inner.count(node) == 2 for node in inner)
+
+
+def test_instance_names_are_distinct():
+    for names in (("dummy", "B"), ("A", "A1")):
+        device = Transistor("lv_pmos", w=10_000, l=4_000, fingers=2)
+        pattern = "AB" * 6 + "BA" * 6
+        instances = [line.split()[0] for line in pair(device, names=names, units=12, pattern=pattern).spice_lines()]
+        assert len(set(instances)) == len(instances)

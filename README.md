@@ -1,0 +1,35 @@
+# Sahmir
+
+Sahmir is a Python library of typed layout primitives for IHP SG13G2 1.2 V CMOS, and the analog blocks that are built from them. A primitive is a frozen Python object, validated when it is made, that writes three views of itself from one description: a SPICE subcircuit, a GDS cell drawn with klayout.db and the kit's SG13_dev PCells, and a LEF abstract. All lengths are integer nanometres on the kit's 5 nm grid.
+
+The library holds `Transistor`, `GuardRing` and `MatchedPair` today, and the test cell `pair`, a PMOS matched pair with dummies in one n-well inside a substrate ring. The bulk-driven regulated cascode current mirror, its gate-driven reference and the rest of the plan are listed in `signoff/pending` until they are built.
+
+## Setting up
+
+A fresh machine needs Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT` (as `$PDK_ROOT/ihp-sg13g2`), ngspice, Magic, Netgen, and the sign-off tool `signoff`, which the project needs but does not provide. The Python packages `klayout`, `numpy` and, for the tests, `pytest` come from PyPI.
+
+    make signoff
+    make test
+
+The first command installs the package, builds every view into `build/` and runs `signoff run` on each configuration under `signoff/`. The second installs the test extra and runs the unit tests. The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `sahmir/` | the library: kit access, geometry, primitives, views and cells |
+| `benches/` | ngspice decks that measure the rows of the specification |
+| `signoff/` | sign-off configurations, the locked specification tables and the pending list |
+| `netlist/`, `lef/` | committed schematic netlists and abstracts, held equal to the built ones |
+| `doc/` | the library manual and the record of the design review |
+| `tests/` | unit tests |
+
+Layouts, waveforms and extraction output are built, never committed.
+
+## Other commands
+
+| command | what it does |
+|---|---|
+| `make` | installs the package and builds every netlist, layout and LEF into `build/` |
+| `python3 -m sahmir.build [--build DIR] [CELL ...]` | builds the named cells only |
+| `.ci/run` | the continuous-integration job: install, build, tests, sign-off of the primitives, and the pending list |
