@@ -356,6 +356,27 @@ with ``reltol`` set to 1e-6.
 The cell is signed off by ``signoff run signoff/primitives.toml``, which also
 runs DRC, LVS, extraction and the LEF and rebuild checks.
 
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - figure
+     - least
+     - worst
+     - run
+   * - ``pair_systematic``
+     - 0.0106%
+     - 0.0130% at ff_cold
+     - ``signoff run signoff/primitives.toml``, first release
+   * - layout area
+     - 693.28 um2
+     -
+     - the same run
+   * - wiring capacitance
+     - 41.85 fF
+     -
+     - the same run
+
 Building
 --------
 

@@ -118,3 +118,9 @@ def test_build_writes_the_views(tmp_path):
     build.main(["--build", str(tmp_path), "pair"])
     for view in ("spice/pair.spice", "gds/pair.gds", "lef/pair.lef"):
         assert (tmp_path / view).is_file()
+
+
+def test_pair_has_one_shared_well(layout):
+    number, datatype = kit.layer("NWell.drawing")
+    well = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(number, datatype))).merged()
+    assert well.count() == 1
