@@ -406,7 +406,7 @@ An unknown cell name stops the build with the list of known cells.
 Not yet built
 -------------
 
-The following parts of the plan are not in the library yet.
+The following parts of "Sahmir architecture" are not in the library yet.
 
 - ``CommonCentroid`` will draw a two-dimensional array with dummies on every
   side and one routing track per device net. The sign-off configuration already

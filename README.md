@@ -2,7 +2,7 @@
 
 Sahmir is a Python library of typed layout primitives for IHP SG13G2 1.2 V CMOS, and the analog blocks that are built from them. A primitive is a frozen Python object, validated when it is made, that writes three views of itself from one description: a SPICE subcircuit, a GDS cell drawn with klayout.db and the kit's SG13_dev PCells, and a LEF abstract. All lengths are integer nanometres on the kit's 5 nm grid.
 
-The library holds `Transistor`, `GuardRing` and `MatchedPair` today, and the test cell `pair`, a PMOS matched pair with dummies in one n-well inside a substrate ring. The bulk-driven regulated cascode current mirror, its gate-driven reference and the rest of the plan are listed in `signoff/pending` until they are built.
+The library holds `Transistor`, `GuardRing` and `MatchedPair` today, and the test cell `pair`, a PMOS matched pair with dummies in one n-well inside a substrate ring. The bulk-driven regulated cascode current mirror, its gate-driven reference and the rest of the design described in "Sahmir architecture" are listed in `signoff/pending` until they are built.
 
 ## Setting up
 
