@@ -157,19 +157,23 @@ normal operation. Each is held by a pending row until the block is built.
      - pending row
    * - a
      - major
-     - With EN low, the driving sink still draws 10 uA out of IIN. That
-       current can only come from the IIN well junction, which is then forward
-       biased against the sources of M2 and M5. The powerdown row sets IIN to
-       zero, so it does not see this case.
-     - A shunt PMOS from VDD to IIN that turns on in power-down is one remedy.
-       The enable bench checks the forward bias of the IIN well while EN is
-       low.
+     - With EN low, the driving sink still draws 10 uA out of IIN while VG
+       sits at VDD and M5 is off. The current can then only come from the
+       source junctions of M2 and M5 into the IIN well, at about 0.7 V of
+       forward bias, which is 100 times the well_current limit. It is also
+       base current of the unmodelled vertical PNP to the substrate, a
+       latch-up risk beside the NMOS array. The powerdown row sets IIN to
+       zero and well_current is taken with EN high, so no row sees it.
+     - A shunt PMOS from VDD to IIN carries Iin while EN is low and until VG
+       has settled. The enable bench checks the forward bias of the IIN well
+       through the whole run.
      - ``bdrc:spec:iin_well_powerdown``
    * - b
      - major
      - The power-down current and the enable settling are never simulated at
        the crossings ff at 125 C and ss at -40 C. Subthreshold leakage is worst
        at the first and settling is slowest at the second.
-     - The crossing runs outside CI include the powerdown and enable benches as
-       well as ``dc_out``.
+     - The powerdown and enable benches run on the extracted netlist at every
+       crossing, as well as ``dc_out``, and are held to the same 10 nA and
+       500 ns limits.
      - ``bdrc:spec:powerdown_crossings``
