@@ -1,12 +1,12 @@
 import re
 from dataclasses import dataclass
+from fractions import Fraction
 
-from ..geometry import GRID, Box
-from ..kit import rule
+from ..geometry import Box
 from ..views.cell import Cell, finish
 from ..views.gds import Canvas, Pin
 from .guard_ring import GuardRing
-from .transistor import RING_CLEARANCE, STRAP_WIDTH, DrawnTransistor, Transistor, tracks, via, via_pad
+from .transistor import RING_CLEARANCE, STRAP_WIDTH, DrawnTransistor, Transistor, tracks, via, via_pad, via_reach
 
 UNIT_GAP = 400
 
@@ -123,7 +123,7 @@ class MatchedPair:
 
         # source and drain tracks over the channel
         pins = []
-        reach = rule("V1_a") // 2 + rule("V1_c1")
+        reach = via_reach()
         strips = [s for _, u in active for s in u.all_strips]
         left = min(s.center[0] for s in strips) - reach
         right = max(s.center[0] for s in strips) + reach
@@ -170,7 +170,5 @@ class MatchedPair:
 
 
 def centroid(pattern: str, letter: str):
-    from fractions import Fraction
-
     places = [index for index, value in enumerate(pattern) if value == letter]
     return Fraction(sum(places), len(places)) if places else None

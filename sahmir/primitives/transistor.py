@@ -240,7 +240,7 @@ class Transistor:
         """A Metal2 strap at height y over the given Metal1 strips, with a via on each."""
         for strip in strips:
             via_pad(canvas, strip.center[0], y)
-        reach = rule("V1_a") // 2 + rule("V1_c1")
+        reach = via_reach()
         left, right = stretch(min(s.center[0] for s in strips) - reach, max(s.center[0] for s in strips) + reach,
                               area_rule("Mn_d") / STRAP_WIDTH)
         box = Box(left, y - STRAP_WIDTH // 2, right, y + STRAP_WIDTH // 2)
@@ -254,6 +254,11 @@ def stretch(left: int, right: int, length: float) -> tuple[int, int]:
         return left, right
     grow = -(-(length - (right - left)) // (2 * GRID)) * GRID
     return left - int(grow), right + int(grow)
+
+
+def via_reach() -> int:
+    """How far Metal2 must run past a strip's centre to enclose its Via1."""
+    return rule("V1_a") // 2 + rule("V1_c1")
 
 
 def via_pad(canvas: Canvas, x: int, y: int):
