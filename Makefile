@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD ?= build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views signoff test clean
+.PHONY: all views check-layout signoff test clean
 
 all: views
 
@@ -13,6 +13,9 @@ $(BUILD)/installed: pyproject.toml
 
 views: $(BUILD)/installed
 	$(PYTHON) -m sahmir.build --build $(BUILD)
+
+check-layout: views
+	$(PYTHON) -m sahmir.checks $(BUILD)/gds/*.gds
 
 signoff: views
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -177,3 +177,46 @@ normal operation. Each is held by a pending row until the block is built.
        crossing, as well as ``dc_out``, and are held to the same 10 nA and
        500 ns limits.
      - ``bdrc:spec:powerdown_crossings``
+
+Findings while building the library
+-----------------------------------
+
+Building ``CommonCentroid`` and the layout check of rings and dummies gave three
+more cases. The first two are fixed in the library and the third stands open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 18
+
+   * - case
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - c
+     - major
+     - The kit's PCell widens the Activ of a finger under 300 nm to 300 nm at
+       the source and drain contacts, while the gate heads and the rows of an
+       array were placed from the finger width. A scratch DRC of an array of
+       150 nm fingers broke Gat.d, Cnt.e, Gat.b and M1.b.
+     - The gate row and the row pitch are taken from the top of the PCell's
+       Activ. Wider fingers are drawn as before.
+     - the unit test of the narrow finger's gate row, and a scratch DRC, LVS
+       and LEF run of nine array variants outside CI
+   * - d
+     - minor
+     - ``MatchedPair`` drew its pSD over the bounding box of all pSD on the
+       canvas. In a block drawn on one canvas that box would reach over every
+       other PMOS and tap drawn before it.
+     - The implant covers the pair's own units only.
+     - the unit test of the pair on a shared canvas
+   * - e
+     - minor
+     - The layout check groups every gate inside one innermost ring as one
+       array. Two arrays side by side in one ring are read as one row, so an
+       inner row end without a dummy passes, and a lone switch beside an array
+       fails as a missing dummy. The mirror's layout puts its power-down
+       switches inside the block's ring.
+     - Not fixed yet. An array must be told apart within a ring before the
+       check runs on the mirror's layout.
+     - two expected failures in the unit tests of the check

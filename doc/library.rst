@@ -129,7 +129,9 @@ For each series unit the transistor places one static copy of the kit's
 neighbouring units. When a primitive above it draws the well, the PCell's own
 NWell is removed. A PMOS of several units gets one pSD over all of them. Each
 gate gets a poly stem above the Activ and a head with contacts, and a short
-gate gets a wider head that holds a contact with its enclosure. A Metal1 gate
+gate gets a wider head that holds a contact with its enclosure. The gate heads
+sit above the top of the PCell's Activ, which for a finger under 300 nm is the
+part that the PCell widens to hold the source and drain contacts. A Metal1 gate
 strap over the heads joins every gate, and is lengthened where needed to meet
 the Metal1 minimum area. Neighbouring series units are joined drain to source
 by a 300 nm Metal2 strap with a Via1 on each strip. A middle unit has a join on
@@ -139,7 +141,9 @@ strips of the first unit and the drains are the odd strips of the last.
 
 Metal2 tracks over the channel are spread evenly across the finger width. They
 must lie at least 600 nm apart and from the edges of the channel, so a finger
-that is too narrow for the tracks a primitive needs is refused.
+that is too narrow for the tracks a primitive needs is refused. ``MatchedPair``
+and ``Transistor.cell`` put all their tracks over the channel, while
+``CommonCentroid`` puts only the series joins there.
 
 ``Transistor.cell(name)`` draws the device alone, with ports ``D``, ``G``,
 ``S`` and ``B``. Source and drain are Metal2 straps over the channel, the gate
@@ -258,6 +262,121 @@ unit's count (``XA_1``, ``XB_1``, ``XB_2``, ``XA_2``), and ``Xdummy_left`` and
 instance names can be equal. Parallel units are always repeated lines. No
 netlist of the project uses ``m=``, because ngspice can drop it silently.
 
+CommonCentroid
+--------------
+
+``CommonCentroid`` draws several equal devices in a two-dimensional array, in
+which every device has its centroid at the centre of the array, with a ring of
+dummies on every side and one guard ring of the bulk around it all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - field
+     - meaning
+     - limits
+   * - ``device``
+     - the ``Transistor`` of every unit
+     - series joins fit over its channel
+   * - ``names``
+     - the device names, lettered ``A``, ``B``, ``C`` and on in the pattern
+     - at least one and at most 26, distinct, each a letter followed by letters
+       and digits
+   * - ``drains``
+     - the drain net of each device
+     - one per device, distinct, none equal to the source
+   * - ``gate``, ``source``, ``bulk``
+     - the shared nets
+     - not empty
+   * - ``units``
+     - units of each device, one count for all or one count per device
+     - at least 1, 2 unless given
+   * - ``rows``
+     - rows of the pattern
+     - at least 1, dividing the total number of units, 2 unless given
+   * - ``pattern``
+     - the rows from top to bottom in the device letters, made from ``units``
+       and ``rows`` unless given
+     - each letter as often as its count, every centroid at the centre
+   * - ``dummies``
+     - a ring of dummies around the pattern
+     - true unless given
+
+A pattern that is given is refused when its rows differ in length, when it
+holds a letter of no device or a device too few or too many times, and when any
+device's mean row or mean column is off the centre. The pattern made by the
+primitive is point-symmetric about the centre. Pairs of units are dealt to the
+devices in turn over the first half of the places in row order. Each row of
+that half is rotated by half the number of devices more than the row above it,
+and the other half is the mirror image through the centre. A device with an odd count takes the
+centre place, so an array of an odd number of rows and of columns can hold one
+such device and any other array none. Any other count is refused as one that
+cannot be placed symmetrically. Four devices of four units in four rows give a
+Latin square, in which each device appears once in every row and every column.
+
+.. code-block:: text
+
+   ABCD
+   CDAB
+   BADC
+   DCBA
+
+The ``grid`` property adds the dummy ring to the pattern, a dot for each dummy.
+Units sit on a regular pitch, 400 nm apart in Activ. Every row that holds active
+units has a routing channel under it with one 300 nm Metal2 track per device
+net, the source nearest the row and then each drain in device order, 600 nm
+apart. Each source and drain strip of an active unit runs down on Metal1 to the
+track of its net and lands on it with a Via1. The gate straps of the active
+units in a row are joined on Metal1, and a Metal2 gate track over that strap
+takes a Via1 at every gate. A row without active units has no channel. Every
+track runs the whole width of the array, over the dummies at the ends of the
+rows.
+
+The tracks of all rows are joined by Metal3 columns, one for each net on each
+side of the array, placed over the outermost column of units. The columns of
+the right side are in the mirror order of the left. Each column has a Via2 at
+every track of its net. The pins are the left-hand columns on Metal3 and the
+guard ring on Metal1.
+
+Each dummy has its strips run up on Metal1 to its gate strap. The strap of a
+dummy at a row end continues to the ring, and a row of dummies is strapped from
+one side of the ring to the other. Gate, source, drain and bulk of every dummy
+are thus tied to the bulk. A PMOS array gets one pSD over all its units and one
+NWell from the ntap ring, and an NMOS array a ptap ring. Either ring lies 700 nm
+clear of the units.
+
+The netlist has one line per unit, row by row from the top and left to right
+within a row. Active units are named after the device and their count
+(``XA_1``, ``XB_1``), and dummies after their row and column in the grid
+(``Xdummy_0_3``). The second underscore keeps a dummy's name apart from any
+device's.
+
+Wiring
+------
+
+``ViaStack`` and ``Strap`` are the wiring pieces that the other primitives draw
+with. Both work on the routing metals Metal1 to Metal5 and take their sizes
+from the kit's rules.
+
+``ViaStack(bottom, top)`` is a stack of cuts from one metal up to another. It
+draws one cut of each via level, centred on a point that it moves onto the
+grid, and a square pad on every metal in between, which encloses both cuts by
+the wider enclosure and meets the metal's minimum area. With ``landing`` it also
+draws a pad on the bottom metal, long in y, for a via on a narrow vertical
+strip. Its ``reach`` is how far a metal line must run past the centre to hold
+the cut with its wider enclosure, 145 nm for Via1 and Via2 with the kit's
+present rules. A stack that does not go up, or that names a metal other than
+the routing metals, is refused.
+
+``Strap(layer, horizontal, at, low, high, width)`` is a straight line on one
+metal, centred on ``at`` and running from ``low`` to ``high``. Its width is
+300 nm unless given and may not be less than the metal's minimum width. Its
+edges must lie on the grid, and an empty span is refused.
+``Strap.through(...)`` makes the strap that passes every given place and
+reaches past the outermost by a reach, lengthened on both ends where needed to
+meet the metal's minimum area.
+
 Views
 -----
 
@@ -301,12 +420,18 @@ that is not Manhattan is refused.
 Cells
 -----
 
-The one cell built now is ``pair``, a test cell of the library. It is a
-``MatchedPair`` of two PMOS devices A and B, each of W = 10 um and L = 4 um in
-two fingers, with two units per device in the pattern ``ABBA`` and a dummy at
-each end. All six units share one n-well, tied to ``W``
-by its ntap ring. A ``ptap`` ring at ``VSS`` surrounds the n-well, 1 um clear
-of it.
+Two test cells of the library are built now, ``pair`` and ``centroid``. Both
+are signed off by ``signoff run signoff/primitives.toml``, which runs DRC, LVS,
+extraction, the LEF and rebuild checks, the rows below at tt, ss_hot and
+ff_cold, and the two faults of the layout check.
+
+pair
+~~~~
+
+``pair`` is a ``MatchedPair`` of two PMOS devices A and B, each of W = 10 um
+and L = 4 um in two fingers, with two units per device in the pattern ``ABBA``
+and a dummy at each end. All six units share one n-well, tied to ``W`` by its
+ntap ring. A ``ptap`` ring at ``VSS`` surrounds the n-well, 1 um clear of it.
 
 .. list-table::
    :header-rows: 1
@@ -334,15 +459,56 @@ of it.
      - Metal1
      - substrate and its ptap ring, ``USE GROUND`` in the LEF
 
-The cell is judged by one row of its own. The bench ``pair_dc`` runs an
-operating point on the extracted netlist with ``S`` and ``W`` at VDD. It draws
-10 uA out of ``DA`` with ``G`` tied to ``DA``, and holds ``DB`` at the voltage
-of ``DA``. It prints ``error_pct``, the magnitude of I(B)/I(A) - 1 in percent,
-with ``reltol`` set to 1e-6.
+The bench ``pair_dc`` runs an operating point on the extracted netlist with
+``S`` and ``W`` at VDD. It draws 10 uA out of ``DA`` with ``G`` tied to ``DA``,
+and holds ``DB`` at the voltage of ``DA``. It prints ``error_pct``, the
+magnitude of I(B)/I(A) - 1 in percent, with ``reltol`` set to 1e-6.
+
+centroid
+~~~~~~~~
+
+``centroid`` is a ``CommonCentroid`` of NMOS devices in the shape of the
+mirror's sink array. Device A is the diode-connected reference and B, C and D
+are the outputs. Each has four units of W = 2 um and L = 4 um in one finger,
+placed in the Latin square shown above, with a ring of 20 dummies. The array's
+own ptap ring is tied to ``VSS``, which is also the bulk of every unit.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 15 45
+   :widths: 10 15 75
+
+   * - port
+     - layer
+     - description
+   * - ``DA``
+     - Metal3
+     - drain of the reference A
+   * - ``DB``, ``DC``, ``DD``
+     - Metal3
+     - drains of the outputs B, C and D
+   * - ``G``
+     - Metal3
+     - common gate
+   * - ``S``
+     - Metal3
+     - common source
+   * - ``VSS``
+     - Metal1
+     - substrate and its ptap ring, to which the dummies are tied, ``USE
+       GROUND`` in the LEF
+
+The bench ``centroid_dc`` runs an operating point on the extracted netlist with
+``S`` and ``VSS`` at ground. It feeds 10 uA into ``DA`` with ``G`` tied to
+``DA``, and holds ``DB``, ``DC`` and ``DD`` at the voltage of ``DA``. It prints
+``error_pct``, the largest magnitude of I(X)/I(A) - 1 in percent over the three
+outputs, with ``reltol`` set to 1e-6.
+
+Rows and figures
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 15 35
 
    * - row
      - figure
@@ -352,9 +518,13 @@ with ``reltol`` set to 1e-6.
      - ``pair_dc.error_pct``
      - at most 0.1%
      - tt, ss_hot and ff_cold, after RC extraction
+   * - ``centroid_systematic``
+     - ``centroid_dc.error_pct``
+     - at most 0.1%
+     - tt, ss_hot and ff_cold, after RC extraction
 
-The cell is signed off by ``signoff run signoff/primitives.toml``, which also
-runs DRC, LVS, extraction and the LEF and rebuild checks.
+Every figure below comes from ``signoff run signoff/primitives.toml`` on the
+release that added ``centroid``.
 
 .. list-table::
    :header-rows: 1
@@ -363,19 +533,111 @@ runs DRC, LVS, extraction and the LEF and rebuild checks.
    * - figure
      - least
      - worst
-     - run
+     - cell
    * - ``pair_systematic``
      - 0.0106%
      - 0.0130% at ff_cold
-     - ``signoff run signoff/primitives.toml``, first release
+     - ``pair``
+   * - ``centroid_systematic``
+     - 0.00048%
+     - 0.0015% at ff_cold
+     - ``centroid``
    * - layout area
      - 693.28 um2
      -
-     - the same run
+     - ``pair``
+   * - layout area
+     - 998.66 um2
+     -
+     - ``centroid``
    * - wiring capacitance
      - 41.85 fF
      -
-     - the same run
+     - ``pair``
+   * - wiring capacitance
+     - 168.21 fF
+     -
+     - ``centroid``
+
+The Latin square gives each device one unit in every row and every column, so
+that a drop along a source track or a Metal3 column reaches every device alike.
+
+Layout check
+------------
+
+``python -m sahmir.checks GDS ...`` confirms from each layout alone that every
+array is enclosed by a closed guard ring of the right tap kind and has its
+dummies. It reads nothing that the generator records about what it drew. ``make
+check-layout`` builds the views and runs it on every GDS in ``build/gds``, and
+CI runs that target.
+
+The check flattens the top cell and extracts its nets with ``klayout.db``, from
+diffusion, poly and contacts up to Metal5, naming them by the pin labels. Each
+piece of Activ under GatPoly is one gate, a PMOS gate when pSD covers it. A gate
+whose poly and the diffusion on both of its sides are one net is a dummy.
+Activ that no poly crosses is a tap, a ptap under pSD and an ntap inside NWell
+without pSD. A tap is a closed ring when its Activ has a hole, and it surrounds
+what lies inside its bounding box.
+
+The gates are grouped into arrays by the innermost tap that surrounds them, and
+each array is judged as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - rule
+     - failure printed
+   * - some tap surrounds the array
+     - ``no guard ring around it``
+   * - every tap that surrounds the array holds all its gates in a hole
+     - ``open guard ring: the ptap ring on VSS``
+   * - the innermost ring is an ntap ring for PMOS gates and a ptap ring for
+       NMOS gates, and holds only one kind
+     - ``wrong tap kind: the innermost ring is ptap``, or ``pmos and nmos
+       inside one ring``
+   * - the first and last gate of every row that holds an active gate are
+       dummies
+     - ``row end without a dummy: left of row 2``
+   * - in an array of two rows or more, the gate farthest above and below each
+       active gate, among those overlapping it in x, is a dummy
+     - ``side without a dummy: top, over 4 active gates``
+
+Rows are the gates whose channels share their bottom and top edges, numbered
+from the top. A single row needs its end dummies only. The check prints one line
+per array with its gate counts, its rings from the innermost out and its
+verdict, and a last line with the totals. A file that is missing, cannot be
+read or has other than one top cell fails with its reason. The command exits
+with 1 when any layout fails.
+
+.. code-block:: text
+
+   centroid: nmos array of 6 rows, 36 gates (16 active, 20 dummy), ptap ring on VSS closed: pass
+   pair: pmos row, 12 gates (8 active, 4 dummy), ntap ring on W closed, ptap ring on VSS closed: pass
+   layout check PASS: 2 layouts, 2 arrays, 0 failing
+
+Two faults in ``signoff/primitives.toml`` hold the check to its task. Each is
+a patch under ``tests/faults`` that signoff plants in a copy of the project,
+after which ``make check-layout`` must fail with the phrase given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - fault
+     - patch
+     - phrase
+   * - ``dropped_dummy``
+     - ``MatchedPair`` leaves out the dummy at the right end of its row
+     - ``row end without a dummy``
+   * - ``open_ptap_ring``
+     - every ptap ``GuardRing`` has a gap of one grid step in its right side
+     - ``open guard ring``
+
+Every gate inside one innermost ring is taken as one array. Two arrays side by
+side in one ring are read as one, so the inner end of either is not judged, and
+a lone device beside an array is reported as a missing dummy. Both cases stand
+as expected failures in the unit tests.
 
 Building
 --------
@@ -391,6 +653,8 @@ Every view is built from source with ``PDK_ROOT`` set.
    * - ``make``
      - installs the package in editable mode and builds every cell's views
        into ``build``
+   * - ``make check-layout``
+     - builds the views and runs the layout check on every built GDS
    * - ``make signoff``
      - runs ``signoff run`` on every sign-off configuration
    * - ``make test``
@@ -408,14 +672,10 @@ Not yet built
 
 The following parts of "Sahmir architecture" are not in the library yet.
 
-- ``CommonCentroid`` will draw a two-dimensional array with dummies on every
-  side and one routing track per device net. The sign-off configuration already
-  names its test cell ``centroid`` and the row ``centroid_systematic``, which
-  have no layout or bench yet.
-- ``Strap`` and ``ViaStack`` will be the shared wiring pieces.
 - ``MatchedPair`` draws one well shared by both devices, and separate wells for
   each device are still to come.
+- ``MatchedPair`` and ``Transistor.cell`` route over the channel, so they refuse
+  a finger too narrow for their Metal2 tracks.
 - The blocks ``bdrc`` and ``gdrc`` will compose the primitives into the two
   current mirrors.
-- The project's own layout checks will confirm guard rings, dummies, LU.b and
-  the wide-metal spacing rules.
+- The project's own scripts for LU.b and the wide-metal spacing rules.

@@ -1,7 +1,9 @@
 import pytest
 
+from sahmir.geometry import Box
 from sahmir.primitives import MatchedPair, Transistor
 from sahmir.primitives.transistor import TRACK_PITCH_MIN
+from sahmir.views import Canvas
 
 PORTS = {"DA", "DB", "G", "S", "W"}
 
@@ -102,3 +104,14 @@ def test_instance_names_are_distinct():
         pattern = "AB" * 6 + "BA" * 6
         instances = [line.split()[0] for line in pair(device, names=names, units=12, pattern=pattern).spice_lines()]
         assert len(set(instances)) == len(instances)
+
+
+def test_implant_covers_only_the_pair_on_a_shared_canvas():
+    canvas = Canvas("shared")
+    far = Box(200_000, 0, 201_000, 1_000)
+    canvas.box("pSD.drawing", far)
+    drawn = pair().draw(canvas)
+    implant = [box for box in canvas.shapes_of(canvas.cell.cell_index(), "pSD.drawing") if box != far]
+    assert len(implant) == 1
+    assert implant[0].right < far.left
+    assert drawn.extent.contains(implant[0])

@@ -1,5 +1,7 @@
+from .common_centroid import CommonCentroid
 from .guard_ring import GuardRing
 from .matched_pair import MatchedPair
 from .transistor import Transistor
+from .wiring import Strap, ViaStack
 
-__all__ = ["GuardRing", "MatchedPair", "Transistor"]
+__all__ = ["CommonCentroid", "GuardRing", "MatchedPair", "Strap", "Transistor", "ViaStack"]

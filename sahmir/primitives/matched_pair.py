@@ -1,4 +1,3 @@
-import re
 from dataclasses import dataclass
 from fractions import Fraction
 
@@ -6,7 +5,8 @@ from ..geometry import Box
 from ..views.cell import Cell, finish
 from ..views.gds import Canvas, Pin
 from .guard_ring import GuardRing
-from .transistor import RING_CLEARANCE, STRAP_WIDTH, DrawnTransistor, Transistor, tracks, via, via_pad, via_reach
+from .transistor import RING_CLEARANCE, DrawnTransistor, Transistor, check_names, tracks, via, via_pad, via_reach
+from .wiring import STRAP_WIDTH
 
 UNIT_GAP = 400
 
@@ -35,10 +35,7 @@ class MatchedPair:
         if len(self.names) != 2 or len(set(self.names)) != 2:
             raise ValueError(f"names {self.names!r} are not two distinct device names")
 
-        # instance names are built as X, name, underscore and unit number, so a name holds no underscore
-        for name in self.names:
-            if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9]*", name):
-                raise ValueError(f"device name {name!r} is not a letter followed by letters and digits")
+        check_names(self.names)
         if len(self.drains) != 2 or len(set(self.drains)) != 2:
             raise ValueError(f"drains {self.drains!r} are not two distinct nets")
         nets = [*self.drains, self.gate, self.source, self.bulk]
@@ -112,7 +109,10 @@ class MatchedPair:
 
         # one implant over the row, so that no narrow gap opens between units
         if device.is_pmos:
-            canvas.box("pSD.drawing", canvas.bbox_of("pSD.drawing"))
+            implant = drawn[0].implant
+            for unit in drawn[1:]:
+                implant = implant.union(unit.implant)
+            canvas.box("pSD.drawing", implant)
 
         extent = drawn[0].extent
         for unit in drawn[1:]:
@@ -142,8 +142,14 @@ class MatchedPair:
         pins.append(Pin(self.gate, "Metal2", strap))
 
         # dummies tied to the bulk ring
-        for letter, unit, side in ((l, u, i) for i, (l, u) in enumerate(zip(self.row, drawn)) if l == "D"):
-            self._tie_dummy(canvas, unit, ring, at_left=side == 0)
+        for index, (letter, unit) in enumerate(zip(self.row, drawn)):
+            if letter != "D":
+                continue
+            strips = unit.all_strips
+            if index == 0:
+                unit.tie(canvas, ring.inner.left, max(s.right for s in strips))
+            else:
+                unit.tie(canvas, min(s.left for s in strips), ring.inner.right)
 
         pins.append(ring.draw(canvas))
         if device.is_pmos:
@@ -159,14 +165,6 @@ class MatchedPair:
             drains = [s for l, u in active if l == letter for s in u.drains]
             plan.append((drain_tracks[index], self.drains[index], drains))
         return plan
-
-    def _tie_dummy(self, canvas: Canvas, unit: DrawnTransistor, ring: GuardRing, at_left: bool):
-        strap = unit.gate_strap
-        for strip in unit.all_strips:
-            canvas.box("Metal1.drawing", Box(strip.left, strip.top - 100, strip.right, strap.top))
-        left = ring.inner.left if at_left else min(s.left for s in unit.all_strips)
-        right = max(s.right for s in unit.all_strips) if at_left else ring.inner.right
-        canvas.box("Metal1.drawing", Box(left, strap.bottom, right, strap.top))
 
 
 def centroid(pattern: str, letter: str):

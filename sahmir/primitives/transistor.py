@@ -1,9 +1,11 @@
+import re
 from dataclasses import dataclass
 
-from ..geometry import GRID, Box, centered, nm_to_um
+from ..geometry import GRID, Box, nm_to_um
 from ..kit import area_rule, rule
 from ..views.cell import Cell, finish
 from ..views.gds import Canvas, Pin
+from .wiring import Strap, ViaStack, stretch
 
 KINDS = {"lv_pmos": ("pmos", "sg13_lv_pmos"), "lv_nmos": ("nmos", "sg13_lv_nmos")}
 
@@ -15,7 +17,6 @@ NARROW_FINGER = 300
 NARROW_FINGER_STEP = 10
 
 SERIES_GAP = 600
-STRAP_WIDTH = 300
 TRACK_PITCH_MIN = 600
 RING_CLEARANCE = 700
 
@@ -38,6 +39,17 @@ def gate_row() -> GateRow:
     return GateRow(strap_bottom, contact_bottom, contact_top + rule("M1_c1"), contact_top + rule("Cnt_d"))
 
 
+def check_names(names):
+    """Device names as a letter followed by letters and digits.
+
+    Instance names are X, the name, an underscore and a unit number, so a name that held an underscore could
+    meet another device's instance.
+    """
+    for name in names:
+        if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9]*", name):
+            raise ValueError(f"device name {name!r} is not a letter followed by letters and digits")
+
+
 def tracks(height: int, count: int) -> list[int]:
     """Heights of count Metal2 tracks spread evenly over a channel of the given width."""
     if (count + 1) * TRACK_PITCH_MIN > height:
@@ -55,6 +67,14 @@ class DrawnTransistor:
     gate_pads: tuple[Box, ...]
     gate_strap: Box
     extent: Box
+    implant: Box | None = None
+
+    def tie(self, canvas: Canvas, left: int, right: int):
+        """Every terminal on one net, the strips run up to the gate strap and the strap from left to right."""
+        strap = self.gate_strap
+        for strip in self.all_strips:
+            canvas.box("Metal1.drawing", Box(strip.left, strip.top - 100, strip.right, strap.top))
+        canvas.box("Metal1.drawing", Box(left, strap.bottom, right, strap.top))
 
 
 @dataclass(frozen=True)
@@ -152,6 +172,11 @@ class Transistor:
         activ = canvas.shapes_of(self.unit_cell(canvas, own_well), "Activ.drawing")
         return max(b.right for b in activ) - min(b.left for b in activ)
 
+    def unit_height(self, canvas: Canvas, own_well: bool = True) -> int:
+        """Height of Activ, which for a narrow finger is the PCell's widening at the contacts."""
+        activ = canvas.shapes_of(self.unit_cell(canvas, own_well), "Activ.drawing")
+        return max(b.top for b in activ) - min(b.bottom for b in activ)
+
     def width(self, canvas: Canvas, own_well: bool = True) -> int:
         """Width of Activ over all series units, from the same PCell variant that draw places."""
         return self.series * self.unit_width(canvas, own_well) + (self.series - 1) * SERIES_GAP
@@ -178,14 +203,17 @@ class Transistor:
             units.append(([s.moved(dx, dy) for s in strips], [g.moved(dx, dy) for g in gates]))
 
         # one implant over all series units
-        if self.is_pmos and self.series > 1:
-            implant = canvas.shapes_of(cell, "pSD.drawing")
-            first = Box(min(b.left for b in implant), min(b.bottom for b in implant),
-                        max(b.right for b in implant), max(b.top for b in implant))
-            canvas.box("pSD.drawing", first.moved(*offsets[0]).union(first.moved(*offsets[-1])))
+        implant = None
+        if self.is_pmos:
+            shapes = canvas.shapes_of(cell, "pSD.drawing")
+            first = Box(min(b.left for b in shapes), min(b.bottom for b in shapes),
+                        max(b.right for b in shapes), max(b.top for b in shapes))
+            implant = first.moved(*offsets[0]).union(first.moved(*offsets[-1]))
+            if self.series > 1:
+                canvas.box("pSD.drawing", implant)
 
-        # gate contacts and their strap
-        top = y + height
+        # gate contacts and their strap, above the Activ that the PCell widens at the contacts of a narrow finger
+        top = y + max(b.top for b in activ) - origin_y
         row = gate_row()
         pads = [self._gate_pad(canvas, gate, top, row) for _, placed in units for gate in placed]
         left, right = stretch(min(p.left for p in pads), max(p.right for p in pads),
@@ -209,7 +237,7 @@ class Transistor:
         activ_box = Box(x, y, x + self.width(canvas, own_well), top)
         extent = Box(min(activ_box.left, strap.left), y - rule("Gat_c"),
                      max(activ_box.right, strap.right), top + row.pad_top)
-        return DrawnTransistor(activ_box, sources, drains, every_strip, tuple(pads), strap, extent)
+        return DrawnTransistor(activ_box, sources, drains, every_strip, tuple(pads), strap, extent, implant)
 
     def _gate_pad(self, canvas: Canvas, gate: Box, top: int, row: GateRow) -> Box:
         contact = rule("Cnt_a")
@@ -240,36 +268,19 @@ class Transistor:
         """A Metal2 strap at height y over the given Metal1 strips, with a via on each."""
         for strip in strips:
             via_pad(canvas, strip.center[0], y)
-        reach = via_reach()
-        left, right = stretch(min(s.center[0] for s in strips) - reach, max(s.center[0] for s in strips) + reach,
-                              area_rule("Mn_d") / STRAP_WIDTH)
-        box = Box(left, y - STRAP_WIDTH // 2, right, y + STRAP_WIDTH // 2)
-        canvas.box("Metal2.drawing", box)
-        return box
-
-
-def stretch(left: int, right: int, length: float) -> tuple[int, int]:
-    """A span on the grid around left to right, at least length long, for a metal's minimum area."""
-    if right - left >= length:
-        return left, right
-    grow = -(-(length - (right - left)) // (2 * GRID)) * GRID
-    return left - int(grow), right + int(grow)
+        return Strap.through("Metal2", True, y, [s.center[0] for s in strips], via_reach()).draw(canvas)
 
 
 def via_reach() -> int:
     """How far Metal2 must run past a strip's centre to enclose its Via1."""
-    return rule("V1_a") // 2 + rule("V1_c1")
+    return ViaStack("Metal1", "Metal2").reach
 
 
 def via_pad(canvas: Canvas, x: int, y: int):
     """A Via1 on a Metal1 strip, with the strip widened to enclose it."""
-    via = rule("V1_a")
-    canvas.box("Metal1.drawing", centered(x, y, via + 2 * rule("V1_c"), via + 2 * rule("V1_c1")))
-    canvas.box("Via1.drawing", centered(x, y, via, via))
+    ViaStack("Metal1", "Metal2").draw(canvas, x, y, landing=True)
 
 
 def via(canvas: Canvas, x: int, y: int):
     """A Via1 where both metals already enclose it."""
-    x -= x % GRID
-    y -= y % GRID
-    canvas.box("Via1.drawing", centered(x, y, rule("V1_a"), rule("V1_a")))
+    ViaStack("Metal1", "Metal2").draw(canvas, x, y)

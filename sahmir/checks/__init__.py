@@ -1,0 +1,3 @@
+from .rings_and_dummies import Array, LayoutCheckError, check
+
+__all__ = ["Array", "LayoutCheckError", "check"]

@@ -1,0 +1,252 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import kit
+
+CONDUCTORS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+ROW_END = "row end without a dummy"
+SIDE = "side without a dummy"
+OPEN_RING = "open guard ring"
+
+
+class LayoutCheckError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Gate:
+    box: db.Box
+    kind: str
+    dummy: bool
+
+
+@dataclass(frozen=True)
+class Ring:
+    kind: str
+    net: str
+    outline: db.Polygon
+    holes: tuple[db.Polygon, ...]
+
+    @property
+    def area(self) -> int:
+        return self.outline.bbox().area()
+
+    def surrounds(self, box: db.Box) -> bool:
+        return self.outline.bbox().contains(box.p1) and self.outline.bbox().contains(box.p2)
+
+    def closed_around(self, boxes: list[db.Box]) -> bool:
+        return any(all(hole.inside(box.p1) and hole.inside(box.p2) and hole.inside(box.center()) for box in boxes)
+                   for hole in self.holes)
+
+
+@dataclass
+class Array:
+    cell: str
+    gates: list[Gate]
+    rings: list[Ring]
+    problems: list[str] = field(default_factory=list)
+
+    @property
+    def rows(self) -> list[list[Gate]]:
+        """Gates grouped by the height of their channel, top row first, each row left to right."""
+        rows = {}
+        for gate in self.gates:
+            rows.setdefault((gate.box.bottom, gate.box.top), []).append(gate)
+        return [sorted(row, key=lambda g: g.box.left) for _, row in sorted(rows.items(), key=lambda i: -i[0][0])]
+
+    def line(self) -> str:
+        kinds = "/".join(sorted({g.kind for g in self.gates}))
+        dummies = sum(g.dummy for g in self.gates)
+        rows = len(self.rows)
+        shape = f"{kinds} row" if rows == 1 else f"{kinds} array of {rows} rows"
+        rings = ", ".join(f"{r.kind} ring on {r.net} {'closed' if r.closed_around(boxes(self)) else 'open'}"
+                          for r in self.rings) or "no guard ring"
+        verdict = "pass" if not self.problems else "fail: " + "; ".join(self.problems)
+        return (f"{self.cell}: {shape}, {len(self.gates)} gates ({len(self.gates) - dummies} active, "
+                f"{dummies} dummy), {rings}: {verdict}")
+
+
+def boxes(array: Array) -> list[db.Box]:
+    return [gate.box for gate in array.gates]
+
+
+def read_layout(path: Path) -> tuple[db.Layout, db.Cell]:
+    if not path.is_file():
+        raise LayoutCheckError(f"{path}: no such GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutCheckError(f"{path}: unreadable GDS: {error}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise LayoutCheckError(f"{path}: {len(tops)} top cells, not one")
+    return layout, tops[0]
+
+
+class Extraction:
+    """Nets of the flattened top cell, from diffusion and poly up to Metal5, named by the pin labels."""
+
+    def __init__(self, layout: db.Layout, top: db.Cell):
+        self.layout = layout
+        self.netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        activ = self.layer("Activ.drawing")
+        self.poly = self.layer("GatPoly.drawing")
+        self.implant = self.layer("pSD.drawing")
+        self.well = self.layer("NWell.drawing")
+        channels = activ & self.poly
+        self.diffusion = activ.interacting(self.poly) - self.poly
+        self.taps = activ.not_interacting(self.poly)
+        self.netlist.register(self.diffusion, "diffusion")
+        self.netlist.register(self.taps, "taps")
+
+        contact = self.layer("Cont.drawing")
+        metals = [self.layer(f"{metal}.drawing") for metal in CONDUCTORS]
+        vias = [self.layer(f"Via{level}.drawing") for level in range(1, len(CONDUCTORS))]
+        for region in (self.poly, self.diffusion, self.taps, contact, *metals, *vias):
+            self.netlist.connect(region)
+        for region in (self.poly, self.diffusion, self.taps):
+            self.netlist.connect(region, contact)
+        self.netlist.connect(contact, metals[0])
+        for below, via, above in zip(metals, vias, metals[1:]):
+            self.netlist.connect(below, via)
+            self.netlist.connect(via, above)
+        for metal, region in zip(CONDUCTORS, metals):
+            for purpose in ("pin", "text"):
+                labels = self.labels(f"{metal}.{purpose}")
+                if labels is not None:
+                    self.netlist.connect(region, labels)
+        self.netlist.extract_netlist()
+
+        # a boolean on a region that the extractor holds merges it in place and breaks later probes, so shapes
+        # are taken from copies
+        self.shapes = {name: db.Region([polygon.dup() for polygon in region.each()]) for name, region in
+                       (("diffusion", self.diffusion), ("taps", self.taps), ("implant", self.implant),
+                        ("well", self.well), ("channels", channels))}
+        self.channels = [polygon.dup() for polygon in self.shapes["channels"].merged().each()]
+
+    def index(self, name: str):
+        return self.layout.find_layer(*kit.layer(name))
+
+    def layer(self, name: str) -> db.Region:
+        index = self.index(name)
+        if index is None:
+            return self.netlist.make_layer(name)
+        return self.netlist.make_layer(index, name)
+
+    def labels(self, name: str):
+        index = self.index(name)
+        return None if index is None else self.netlist.make_text_layer(index, name)
+
+    def net(self, region: db.Region, point: db.Point):
+        net = self.netlist.probe_net(region, point)
+        if net is None:
+            raise LayoutCheckError(f"no net at {point} on a layer that should hold one")
+        return net
+
+    def gates(self) -> list[Gate]:
+        gates = []
+        for channel in self.channels:
+            box = channel.bbox()
+            kind = "pmos" if not (db.Region(channel) & self.shapes["implant"]).is_empty() else "nmos"
+            gate = self.net(self.poly, inside(channel)).cluster_id
+            pieces = self.shapes["diffusion"].interacting(db.Region(channel)).merged()
+            nets = {self.net(self.diffusion, inside(piece)).cluster_id for piece in pieces.each()}
+            dummy = pieces.count() >= 1 and nets == {gate}
+            gates.append(Gate(box, kind, dummy))
+        return gates
+
+    def rings(self) -> list[Ring]:
+        rings = []
+        taps, implant, well = self.shapes["taps"], self.shapes["implant"], self.shapes["well"]
+        ptap = (taps & implant).merged()
+        ntap = ((taps - implant) & well).merged()
+        for kind, region in (("ptap", ptap), ("ntap", ntap)):
+            for outline in region.each():
+                net = self.net(self.taps, inside(outline))
+                name = net.name or "an unlabelled net"
+                holes = tuple(db.Polygon(list(outline.each_point_hole(h))) for h in range(outline.holes()))
+                rings.append(Ring(kind, name, outline, holes))
+        return rings
+
+
+def inside(polygon: db.Polygon) -> db.Point:
+    """A point inside a polygon, the centre of its first trapezoid."""
+    for piece in db.Region(polygon).decompose_trapezoids_to_region().each():
+        return piece.bbox().center()
+    raise LayoutCheckError(f"polygon {polygon} is empty")
+
+
+def arrays(cell: str, gates: list[Gate], rings: list[Ring]) -> list[Array]:
+    """Gates grouped by the innermost ring whose outline surrounds them."""
+    groups: dict[int, list[Gate]] = {}
+    for gate in gates:
+        around = [index for index, ring in enumerate(rings) if ring.surrounds(gate.box)]
+        key = min(around, key=lambda index: rings[index].area) if around else -1
+        groups.setdefault(key, []).append(gate)
+
+    result = []
+    for key, members in sorted(groups.items()):
+        span = members[0].box
+        for gate in members[1:]:
+            span = span + gate.box
+        around = sorted((ring for ring in rings if ring.surrounds(span)), key=lambda ring: ring.area)
+        result.append(Array(cell, members, around))
+    return result
+
+
+def judge(array: Array):
+    gates = boxes(array)
+    kinds = {gate.kind for gate in array.gates}
+    if not array.rings:
+        array.problems.append("no guard ring around it")
+    else:
+        for ring in array.rings:
+            if not ring.closed_around(gates):
+                array.problems.append(f"{OPEN_RING}: the {ring.kind} ring on {ring.net}")
+        innermost = array.rings[0].kind
+        if len(kinds) > 1:
+            array.problems.append("pmos and nmos inside one ring")
+        elif innermost != {"pmos": "ntap", "nmos": "ptap"}[kinds.pop()]:
+            array.problems.append(f"wrong tap kind: the innermost ring is {innermost}")
+
+    rows = array.rows
+    for number, row in enumerate(rows, start=1):
+        if not any(not gate.dummy for gate in row):
+            continue
+        where = "" if len(rows) == 1 else f" of row {number}"
+        if not row[0].dummy:
+            array.problems.append(f"{ROW_END}: left{where}")
+        if not row[-1].dummy:
+            array.problems.append(f"{ROW_END}: right{where}")
+    if len(rows) == 1:
+        return
+
+    for side, beyond in (("top", lambda g, h: h.box.bottom >= g.box.top),
+                         ("bottom", lambda g, h: h.box.top <= g.box.bottom)):
+        missing = 0
+        for gate in (g for g in array.gates if not g.dummy):
+            column = [h for h in array.gates if beyond(gate, h) and overlap(gate.box, h.box)]
+            if side == "top":
+                outermost = max(column, key=lambda h: h.box.bottom, default=None)
+            else:
+                outermost = min(column, key=lambda h: h.box.top, default=None)
+            if outermost is None or not outermost.dummy:
+                missing += 1
+        if missing:
+            array.problems.append(f"{SIDE}: {side}, over {missing} active gates")
+
+
+def overlap(first: db.Box, second: db.Box) -> bool:
+    return first.left < second.right and second.left < first.right
+
+
+def check(path: Path) -> list[Array]:
+    layout, top = read_layout(path)
+    extraction = Extraction(layout, top)
+    result = arrays(top.name, extraction.gates(), extraction.rings())
+    for array in result:
+        judge(array)
+    return result

@@ -1,0 +1,311 @@
+from dataclasses import dataclass
+from fractions import Fraction
+from string import ascii_uppercase
+
+from ..geometry import GRID, Box
+from ..kit import rule
+from ..views.cell import Cell, finish
+from ..views.gds import Canvas, Pin
+from .guard_ring import GuardRing
+from .matched_pair import UNIT_GAP
+from .transistor import (RING_CLEARANCE, TRACK_PITCH_MIN, DrawnTransistor, Transistor, check_names, gate_row,
+                         tracks)
+from .wiring import STRAP_WIDTH, Strap, ViaStack
+
+DUMMY = "."
+FIRST_TRACK = 450
+
+
+@dataclass(frozen=True)
+class DrawnArray:
+    units: tuple[tuple[DrawnTransistor, ...], ...]
+    ring: GuardRing
+    pins: tuple[Pin, ...]
+    extent: Box
+
+
+@dataclass(frozen=True)
+class CommonCentroid:
+    device: Transistor
+    names: tuple[str, ...]
+    drains: tuple[str, ...]
+    gate: str
+    source: str
+    bulk: str
+    units: int | tuple[int, ...] = 2
+    rows: int = 2
+    pattern: tuple[str, ...] = ()
+    dummies: bool = True
+
+    def __post_init__(self):
+        if not self.names:
+            raise ValueError("the device list is empty")
+        if len(self.names) > len(ascii_uppercase):
+            raise ValueError(f"{len(self.names)} devices are more than the {len(ascii_uppercase)} pattern letters")
+        if len(set(self.names)) != len(self.names):
+            raise ValueError(f"names {self.names!r} are not distinct")
+
+        check_names(self.names)
+        if len(self.drains) != len(self.names) or len(set(self.drains)) != len(self.drains):
+            raise ValueError(f"drains {self.drains!r} are not {len(self.names)} distinct nets, one per device")
+        if not all([*self.drains, self.gate, self.source, self.bulk]):
+            raise ValueError("a net of the array is empty")
+        if self.source in self.drains:
+            raise ValueError(f"source {self.source!r} is also a drain")
+
+        counts = self.counts
+        for value in (self.rows, *counts):
+            if not isinstance(value, int) or isinstance(value, bool):
+                raise TypeError(f"{value!r} is not an integer count")
+        if self.rows < 1 or min(counts) < 1:
+            raise ValueError(f"rows {self.rows} and units {counts} must be at least 1")
+        if sum(counts) % self.rows:
+            raise ValueError(f"{sum(counts)} units do not fill {self.rows} equal rows")
+
+        if self.pattern:
+            pattern = tuple(self.pattern)
+            self._check(pattern)
+        else:
+            pattern = centroid_pattern(counts, self.rows)
+        object.__setattr__(self, "pattern", pattern)
+
+        joins = self.device.series_track_count
+        if joins:
+            tracks(self.device.finger_width, joins)
+
+    @property
+    def counts(self) -> tuple[int, ...]:
+        if isinstance(self.units, tuple):
+            if len(self.units) != len(self.names):
+                raise ValueError(f"units {self.units!r} do not give one count per device")
+            return self.units
+        return (self.units,) * len(self.names)
+
+    def _check(self, pattern: tuple[str, ...]):
+        letters = ascii_uppercase[:len(self.names)]
+        if len(pattern) != self.rows:
+            raise ValueError(f"pattern has {len(pattern)} rows, not {self.rows}")
+        if len({len(row) for row in pattern}) != 1:
+            raise ValueError(f"pattern rows {pattern!r} differ in length")
+        stray = set("".join(pattern)) - set(letters)
+        if stray:
+            raise ValueError(f"pattern holds {''.join(sorted(stray))}, not only the letters {letters}")
+        for letter, count in zip(letters, self.counts):
+            found = "".join(pattern).count(letter)
+            if found != count:
+                raise ValueError(f"pattern holds {found} units of {letter}, not {count}")
+        centre = (Fraction(len(pattern) - 1, 2), Fraction(len(pattern[0]) - 1, 2))
+        for letter in letters:
+            if centroid(pattern, letter) != centre:
+                row, column = centroid(pattern, letter)
+                raise ValueError(f"pattern {pattern!r} is not common-centroid: {letter} sits at row {row}, "
+                                 f"column {column}, and the centre is at row {centre[0]}, column {centre[1]}")
+
+    @property
+    def grid(self) -> tuple[str, ...]:
+        """The rows from top to bottom with the dummy ring, a dot for a dummy."""
+        if not self.dummies:
+            return self.pattern
+        edge = DUMMY * (len(self.pattern[0]) + 2)
+        return (edge, *(DUMMY + row + DUMMY for row in self.pattern), edge)
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return (*self.drains, self.gate, self.source, self.bulk)
+
+    def spice_lines(self) -> list[str]:
+        lines = []
+        counts = [0] * len(self.names)
+        for row_index, row in enumerate(self.grid):
+            for column, letter in enumerate(row):
+                if letter == DUMMY:
+                    name = f"Xdummy_{row_index}_{column}"
+                    lines += self.device.spice_lines(name, self.bulk, self.bulk, self.bulk, self.bulk)
+                    continue
+                index = ascii_uppercase.index(letter)
+                counts[index] += 1
+                name = f"X{self.names[index]}_{counts[index]}"
+                lines += self.device.spice_lines(name, self.drains[index], self.gate, self.source, self.bulk)
+        return lines
+
+    def cell(self, name: str) -> Cell:
+        """The array alone, inside the ring of its bulk."""
+        canvas = Canvas(name)
+        drawn = self.draw(canvas)
+        return finish(canvas, tuple(dict.fromkeys(self.ports)), self.spice_lines(), list(drawn.pins))
+
+    def draw(self, canvas: Canvas) -> DrawnArray:
+        device = self.device
+        grid = self.grid
+        height = device.unit_height(canvas, own_well=False)
+        unit_width = device.width(canvas, own_well=False)
+        pitch = unit_width + UNIT_GAP
+        nets = (self.source, *self.drains)
+        joins = device.series_track_count
+        series_tracks = tuple(tracks(device.finger_width, joins)) if joins else ()
+        active = [any(letter != DUMMY for letter in row) for row in grid]
+        bottoms = self._row_bottoms(grid, active, height, len(nets))
+
+        units = []
+        for row, bottom in zip(grid, bottoms):
+            units.append(tuple(device.draw(canvas, column * pitch, bottom, own_well=False,
+                                           series_tracks=series_tracks) for column in range(len(row))))
+
+        # one implant over the array, so that no narrow gap opens between units
+        if device.is_pmos:
+            implant = units[0][0].implant
+            for unit in (u for placed in units for u in placed):
+                implant = implant.union(unit.implant)
+            canvas.box("pSD.drawing", implant)
+
+        # metal3 columns over the outermost units, one per net on each side, mirrored
+        order = (self.gate, *nets)
+        left_centre = unit_width // 2
+        right_centre = (len(grid[0]) - 1) * pitch + unit_width // 2
+        left = column_places(left_centre, len(order))
+        right = column_places(right_centre, len(order))[::-1]
+        columns = {net: (x_left, x_right) for net, x_left, x_right in zip(order, left, right)}
+        reach = ViaStack("Metal2", "Metal3").reach
+        track_low, track_high = min(left) - reach, max(right) + reach
+
+        # channel tracks under each row with active units, and the gate track over its strap
+        track_rows = {net: [] for net in order}
+        for row, bottom, placed, has_active in zip(grid, bottoms, units, active):
+            if not has_active:
+                continue
+            for index, net in enumerate(nets):
+                y = bottom - FIRST_TRACK - index * TRACK_PITCH_MIN
+                Strap("Metal2", True, y, track_low, track_high).draw(canvas)
+                track_rows[net].append(y)
+            for letter, unit in zip(row, placed):
+                if letter == DUMMY:
+                    continue
+                drain = 1 + ascii_uppercase.index(letter)
+                for strips, index in ((unit.sources, 0), (unit.drains, drain)):
+                    y = bottom - FIRST_TRACK - index * TRACK_PITCH_MIN
+                    for strip in strips:
+                        canvas.box("Metal1.drawing", Box(strip.left, y, strip.right, strip.bottom))
+                        ViaStack("Metal1", "Metal2").draw(canvas, strip.center[0], y, landing=True)
+
+            gates = [unit for letter, unit in zip(row, placed) if letter != DUMMY]
+            strap = Box(min(u.gate_strap.left for u in gates), gates[0].gate_strap.bottom,
+                        max(u.gate_strap.right for u in gates), gates[0].gate_strap.top)
+            canvas.box("Metal1.drawing", strap)
+            y = strap.center[1]
+            for unit in gates:
+                for pad in unit.gate_pads:
+                    ViaStack("Metal1", "Metal2").draw(canvas, pad.center[0], y)
+            Strap("Metal2", True, y, track_low, track_high).draw(canvas)
+            track_rows[self.gate].append(y)
+
+        pins = []
+        column_reach = ViaStack("Metal2", "Metal3").reach
+        for net in order:
+            for side, x in enumerate(columns[net]):
+                places = track_rows[net]
+                for y in places:
+                    ViaStack("Metal2", "Metal3").draw(canvas, x, y)
+                column = Strap.through("Metal3", False, x, places, column_reach)
+                if side == 0:
+                    pins.append(Pin(net, "Metal3", column.box))
+                else:
+                    column.draw(canvas)
+
+        extent = units[0][0].extent
+        for unit in (u for placed in units for u in placed):
+            extent = extent.union(unit.extent)
+        ring = GuardRing("ntap" if device.is_pmos else "ptap", self.bulk, extent.enlarged(RING_CLEARANCE))
+
+        # dummies tied to the bulk ring, a whole dummy row from side to side
+        for row, placed in zip(grid, units):
+            if all(letter == DUMMY for letter in row):
+                placed[0].tie(canvas, ring.inner.left, ring.inner.right)
+                for unit in placed[1:]:
+                    unit.tie(canvas, min(s.left for s in unit.all_strips), max(s.right for s in unit.all_strips))
+                continue
+            for column, (letter, unit) in enumerate(zip(row, placed)):
+                if letter != DUMMY:
+                    continue
+                strips = unit.all_strips
+                if column == 0:
+                    unit.tie(canvas, ring.inner.left, max(s.right for s in strips))
+                else:
+                    unit.tie(canvas, min(s.left for s in strips), ring.inner.right)
+
+        pins.append(ring.draw(canvas))
+        return DrawnArray(tuple(units), ring, tuple(pins), ring.well if device.is_pmos else ring.outer)
+
+    @staticmethod
+    def _row_bottoms(grid, active, height: int, track_count: int) -> list[int]:
+        """The bottom of Activ in each row, top row first, the bottom row at zero."""
+        row = gate_row()
+        gate_top = max(row.pad_top, (row.strap_bottom + row.strap_top) // 2 + STRAP_WIDTH // 2)
+        space = TRACK_PITCH_MIN - STRAP_WIDTH
+        channel = FIRST_TRACK + (track_count - 1) * TRACK_PITCH_MIN + STRAP_WIDTH // 2
+
+        # a row without tracks only keeps its gate endcaps clear of the gate heads below
+        endcap = rule("Gat_c") + rule("Gat_b")
+
+        bottoms = [0] * len(grid)
+        for index in range(len(grid) - 2, -1, -1):
+            gap = space + channel if active[index] else endcap
+            bottoms[index] = bottoms[index + 1] + height + gate_top + gap
+        return bottoms
+
+
+def column_places(centre: int, count: int) -> list[int]:
+    """Centres of count metal columns at the track pitch, spread about centre."""
+    first = centre - (count - 1) * TRACK_PITCH_MIN // 2
+    first -= first % GRID
+    return [first + index * TRACK_PITCH_MIN for index in range(count)]
+
+
+def centroid(pattern: tuple[str, ...], letter: str) -> tuple[Fraction, Fraction] | None:
+    places = [(row, column) for row, text in enumerate(pattern) for column, value in enumerate(text)
+              if value == letter]
+    if not places:
+        return None
+    return (Fraction(sum(r for r, _ in places), len(places)), Fraction(sum(c for _, c in places), len(places)))
+
+
+def centroid_pattern(counts: tuple[int, ...], rows: int) -> tuple[str, ...]:
+    """A point-symmetric pattern: pairs of units dealt in turn over the first half, each row turned, then mirrored."""
+    total = sum(counts)
+    if total % rows:
+        raise ValueError(f"{total} units do not fill {rows} equal rows")
+    columns = total // rows
+    odd = [index for index, count in enumerate(counts) if count % 2]
+    centre = rows % 2 == 1 and columns % 2 == 1
+    if len(odd) > (1 if centre else 0):
+        letters = "".join(ascii_uppercase[index] for index in odd)
+        where = "one centre place" if centre else "no centre place"
+        raise ValueError(f"units {counts} cannot be placed symmetrically in {rows} rows of {columns}: "
+                         f"{letters} have odd counts and the array has {where}")
+
+    remaining = [count // 2 for count in counts]
+    dealt = []
+    while any(remaining):
+        for index, left in enumerate(remaining):
+            if left:
+                dealt.append(index)
+                remaining[index] -= 1
+
+    # the first half is every place whose mirror comes later in row order
+    cells = [[None] * columns for _ in range(rows)]
+    half = [(r, c) for r in range(rows) for c in range(columns) if r * columns + c < total - 1 - (r * columns + c)]
+    turn = max(len(counts) // 2, 1)
+    start = 0
+    for r in range(rows):
+        places = [(rr, c) for rr, c in half if rr == r]
+        if not places:
+            continue
+        chunk = dealt[start:start + len(places)]
+        start += len(places)
+        shift = (r * turn) % len(chunk)
+        chunk = chunk[shift:] + chunk[:shift]
+        for (rr, c), index in zip(places, chunk):
+            cells[rr][c] = index
+            cells[rows - 1 - rr][columns - 1 - c] = index
+    if odd:
+        cells[rows // 2][columns // 2] = odd[0]
+    return tuple("".join(ascii_uppercase[index] for index in row) for row in cells)

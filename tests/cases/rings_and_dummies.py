@@ -1,0 +1,170 @@
+from pathlib import Path
+
+import klayout.db as db
+
+from sahmir import kit
+
+UNIT = 1000
+PITCH = 1600
+ROW_PITCH = 2400
+RING_WIDTH = 400
+CLEARANCE = 800
+
+
+class Drawing:
+    def __init__(self, name: str = "case"):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+
+    def box(self, layer: str, left: int, bottom: int, right: int, top: int):
+        index = self.layout.layer(*kit.layer(layer))
+        self.cell.shapes(index).insert(db.Box(left, bottom, right, top))
+
+    def write(self, path: Path) -> Path:
+        self.layout.write(str(path))
+        return path
+
+
+def unit(drawing: Drawing, x: int, y: int, dummy: bool, pmos: bool = False):
+    """A one-finger device with its lower left Activ corner at (x, y), a dummy with gate, source and drain shorted."""
+    drawing.box("Activ.drawing", x, y, x + UNIT, y + UNIT)
+    drawing.box("GatPoly.drawing", x + 400, y - 200, x + 600, y + UNIT + 150)
+    drawing.box("GatPoly.drawing", x + 350, y + UNIT + 150, x + 650, y + UNIT + 450)
+    for left, bottom in ((x + 100, y + 420), (x + 740, y + 420), (x + 420, y + UNIT + 220)):
+        drawing.box("Cont.drawing", left, bottom, left + 160, bottom + 160)
+    if pmos:
+        drawing.box("pSD.drawing", x - 100, y - 100, x + UNIT + 100, y + UNIT + 100)
+    if dummy:
+        drawing.box("Metal1.drawing", x + 50, y + 370, x + 950, y + UNIT + 430)
+    else:
+        drawing.box("Metal1.drawing", x + 50, y + 370, x + 310, y + 630)
+        drawing.box("Metal1.drawing", x + 690, y + 370, x + 950, y + 630)
+        drawing.box("Metal1.drawing", x + 370, y + UNIT + 170, x + 630, y + UNIT + 430)
+
+
+def grid(drawing: Drawing, rows: list[str], pmos: bool = False) -> db.Box:
+    """Units from a picture, top row first: D a dummy, A an active unit, a space nothing."""
+    extent = db.Box()
+    for number, row in enumerate(rows):
+        y = (len(rows) - 1 - number) * ROW_PITCH
+        for column, letter in enumerate(row):
+            if letter == " ":
+                continue
+            x = column * PITCH
+            unit(drawing, x, y, dummy=letter == "D", pmos=pmos)
+            extent += db.Box(x, y - 200, x + UNIT, y + UNIT + 450)
+    return extent
+
+
+def ring(drawing: Drawing, inner: db.Box, kind: str = "ptap", gap: int | None = None):
+    """A tap ring around inner, its right side cut by a gap of the given size, or split in two abutting halves at 0."""
+    left, bottom, right, top = inner.left, inner.bottom, inner.right, inner.top
+    width = RING_WIDTH
+    sides = [(left - width, bottom - width, right + width, bottom),
+             (left - width, top, right + width, top + width),
+             (left - width, bottom, left, top)]
+    if gap is None:
+        sides.append((right, bottom, right + width, top))
+    else:
+        middle = (bottom + top) // 2
+        sides.append((right, bottom, right + width, middle))
+        sides.append((right, middle + gap, right + width, top))
+    for side in sides:
+        drawing.box("Activ.drawing", *side)
+        drawing.box("Metal1.drawing", *side)
+        if kind == "ptap":
+            drawing.box("pSD.drawing", side[0] - 30, side[1] - 30, side[2] + 30, side[3] + 30)
+    if kind == "ntap":
+        drawing.box("NWell.drawing", left - width - 300, bottom - width - 300, right + width + 300, top + width + 300)
+    drawing.box("Cont.drawing", left, bottom - 280, left + 160, bottom - 120)
+
+
+def row_case(rows: list[str], gap: int | None = None, with_ring: bool = True, pmos: bool = False,
+             kind: str = "ptap"):
+    def build(path: Path) -> Path:
+        drawing = Drawing()
+        extent = grid(drawing, rows, pmos=pmos)
+        if with_ring:
+            ring(drawing, extent.enlarged(CLEARANCE, CLEARANCE), kind=kind, gap=gap)
+        return drawing.write(path)
+    return build
+
+
+def nested_case(inner_kind: str, outer_kind: str, inner_gap: int | None = None, outer_gap: int | None = None):
+    """A PMOS row inside two rings, the inner of one kind and the outer of the other."""
+    def build(path: Path) -> Path:
+        drawing = Drawing()
+        extent = grid(drawing, ["DAAD"], pmos=True)
+        inner = extent.enlarged(CLEARANCE, CLEARANCE)
+        ring(drawing, inner, kind=inner_kind, gap=inner_gap)
+        ring(drawing, inner.enlarged(RING_WIDTH + 1500, RING_WIDTH + 1500), kind=outer_kind, gap=outer_gap)
+        return drawing.write(path)
+    return build
+
+
+def two_tops(path: Path) -> Path:
+    drawing = Drawing()
+    grid(drawing, ["DAAD"])
+    drawing.layout.create_cell("other").shapes(drawing.layout.layer(*kit.layer("Activ.drawing"))).insert(
+        db.Box(0, 0, 500, 500))
+    return drawing.write(path)
+
+
+def garbled(path: Path) -> Path:
+    path.write_bytes(b"\x00\x06\x00\x02\x00\x03this is not a stream file\n" * 8)
+    return path
+
+
+def truncated(path: Path) -> Path:
+    row_case(["DAAD"])(path)
+    data = path.read_bytes()
+    path.write_bytes(data[:len(data) // 2])
+    return path
+
+
+FULL = ["DDDD", "DAAD", "DAAD", "DDDD"]
+
+# name: builder, and the phrases the check must print, none for a pass
+CASES = {
+    "row_both_dummies": (row_case(["DAAD"]), []),
+    "row_without_left_dummy": (row_case([" AAD"]), ["row end without a dummy: left"]),
+    "row_without_right_dummy": (row_case(["DAA "]), ["row end without a dummy: right"]),
+    "ring_just_closed": (row_case(["DAAD"], gap=0), []),
+    "ring_with_one_step_gap": (row_case(["DAAD"], gap=5), ["open guard ring"]),
+    "no_ring": (row_case(["DAAD"], with_ring=False), ["no guard ring"]),
+    "array_with_full_dummy_ring": (row_case(FULL), []),
+    "array_without_top_side": (row_case(FULL[1:]), ["side without a dummy: top"]),
+    "array_without_bottom_side": (row_case(FULL[:-1]), ["side without a dummy: bottom"]),
+    "array_without_left_side": (row_case(["DDDD", " AAD", " AAD", "DDDD"]),
+                                ["row end without a dummy: left of row 2",
+                                 "row end without a dummy: left of row 3"]),
+    "array_without_right_side": (row_case(["DDDD", "DAA ", "DAA ", "DDDD"]),
+                                 ["row end without a dummy: right of row 2"]),
+    "array_with_gap_in_top_side": (row_case(["DD D", "DAAD", "DAAD", "DDDD"]),
+                                   ["side without a dummy: top, over 2 active gates"]),
+    "pmos_in_ntap_ring": (row_case(["DAAD"], pmos=True, kind="ntap"), []),
+    "pmos_in_ptap_ring": (row_case(["DAAD"], pmos=True, kind="ptap"), ["wrong tap kind"]),
+    "ntap_inside_ptap": (nested_case("ntap", "ptap"), []),
+    "ptap_inside_ntap": (nested_case("ptap", "ntap"), ["wrong tap kind: the innermost ring is ptap"]),
+    "inner_open_outer_closed": (nested_case("ntap", "ptap", inner_gap=5), ["open guard ring: the ntap ring"]),
+    "inner_closed_outer_open": (nested_case("ntap", "ptap", outer_gap=5), ["open guard ring: the ptap ring"]),
+}
+
+# name: builder, the phrases the check should print and does not, and why
+MISSED = {
+    "two_rows_in_one_ring_inner_end_open": (
+        row_case(["DAA  DAAD"]), ["row end without a dummy"],
+        "rows at one height inside one ring are read as one row, so the open inner end of the left row is not seen"),
+    "lone_device_beside_an_array": (
+        row_case(["DAAD", "    ", "     A"]), [],
+        "every gate inside the innermost ring counts as one array, so a lone switch beside an array is "
+        "reported as a row end and an array side without a dummy"),
+}
+
+# name: builder, and a phrase of the error that must stop the check
+UNREADABLE = {
+    "garbled": (garbled, "unreadable GDS"),
+    "truncated": (truncated, "unreadable GDS"),
+    "two_top_cells": (two_tops, "2 top cells"),
+}

@@ -1,0 +1,94 @@
+import pytest
+
+from cases.rings_and_dummies import CASES, MISSED, UNREADABLE
+from sahmir import cells
+from sahmir.checks import LayoutCheckError, check
+from sahmir.checks.__main__ import main
+from sahmir.primitives.common_centroid import DUMMY
+
+
+@pytest.mark.parametrize("name", sorted(CASES))
+def test_case(name, tmp_path):
+    build, phrases = CASES[name]
+    arrays = check(build(tmp_path / f"{name}.gds"))
+    assert len(arrays) == 1
+    problems = "; ".join(arrays[0].problems)
+    if not phrases:
+        assert problems == ""
+    for phrase in phrases:
+        assert phrase in problems
+
+
+@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(reason=MISSED[name][2], strict=True))
+                                  for name in sorted(MISSED)])
+def test_missed_case(name, tmp_path):
+    build, phrases, _ = MISSED[name]
+    arrays = check(build(tmp_path / f"{name}.gds"))
+    problems = "; ".join(problem for array in arrays for problem in array.problems)
+    if not phrases:
+        assert problems == ""
+    for phrase in phrases:
+        assert phrase in problems
+
+
+@pytest.mark.parametrize("name", sorted(UNREADABLE))
+def test_unreadable(name, tmp_path):
+    build, phrase = UNREADABLE[name]
+    with pytest.raises(LayoutCheckError, match=phrase):
+        check(build(tmp_path / f"{name}.gds"))
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(LayoutCheckError, match="no such GDS file"):
+        check(tmp_path / "absent.gds")
+
+
+def test_command_fails_on_any_failing_layout(tmp_path, capsys):
+    good = CASES["row_both_dummies"][0](tmp_path / "good.gds")
+    bad = CASES["row_without_right_dummy"][0](tmp_path / "bad.gds")
+    assert main([str(good)]) == 0
+    assert main([str(good), str(bad)]) == 1
+    assert main([str(good), str(tmp_path / "absent.gds")]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1] == "layout check FAIL: 2 layouts, 1 arrays, 1 failing"
+
+
+def test_command_prints_one_line_per_array(tmp_path, capsys):
+    path = CASES["row_both_dummies"][0](tmp_path / "good.gds")
+    main([str(path)])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["case: nmos row, 4 gates (2 active, 2 dummy), ptap ring on an unlabelled net closed: pass",
+                     "layout check PASS: 1 layouts, 1 arrays, 0 failing"]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("build")
+    cells.pair().write(folder)
+    cells.centroid().write(folder)
+    return folder
+
+
+def test_centroid_counts_agree_with_its_construction(built):
+    array = cells.centroid_array()
+    grid = array.grid
+    dummies = sum(row.count(DUMMY) for row in grid)
+    found = check(built / "gds" / "centroid.gds")
+    assert len(found) == 1
+    assert found[0].problems == []
+    assert len(found[0].rows) == len(grid)
+    assert len(found[0].gates) == sum(len(row) for row in grid)
+    assert sum(gate.dummy for gate in found[0].gates) == dummies
+    assert [ring.kind for ring in found[0].rings] == ["ptap"]
+    assert [ring.net for ring in found[0].rings] == ["VSS"]
+
+
+def test_pair_counts_agree_with_its_construction(built):
+    pair = cells.pair_row()
+    fingers = pair.device.fingers
+    found = check(built / "gds" / "pair.gds")
+    assert len(found) == 1
+    assert found[0].problems == []
+    assert len(found[0].gates) == len(pair.row) * fingers
+    assert sum(gate.dummy for gate in found[0].gates) == pair.row.count("D") * fingers
+    assert [(ring.kind, ring.net) for ring in found[0].rings] == [("ntap", "W"), ("ptap", "VSS")]
