@@ -77,7 +77,8 @@ grid.
 coordinates must be integers, which is checked with ``TypeError``, and it may
 not have a negative width or height. It offers ``width``, ``height``,
 ``center``, ``moved``, ``enlarged``, ``union``, ``contains`` and ``on_grid``.
-Every box that the library draws is checked against the grid once more as it
+``bounding(boxes)`` is the smallest box around the given boxes and refuses an
+empty list. Every box that the library draws is checked against the grid once more as it
 is drawn.
 
 Transistor
@@ -234,6 +235,13 @@ bulk.
    * - ``dummies``
      - a dummy at each end of the row
      - true unless given
+
+``MatchedPair`` and ``CommonCentroid`` are both a ``DeviceGroup``, which holds
+the fields ``device`` to ``bulk``, checks the names and nets, gives the ports
+in the order drains, gate, source and bulk, writes a unit's netlist lines, ties
+the dummies at the ends of a row to the ring, and makes the cell of the
+primitive alone. A name may not repeat, each drain is a distinct net, no net is
+empty, and the source is none of the drains.
 
 A pattern is common-centroid when the mean position of the ``A`` units equals
 that of the ``B`` units. ``ABBA`` and ``ABBAABBA`` pass, and ``AABB`` is

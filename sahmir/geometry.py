@@ -77,5 +77,16 @@ class Box:
         return all(on_grid(v) for v in (self.left, self.bottom, self.right, self.top))
 
 
+def bounding(boxes) -> Box:
+    """The smallest box around all the given boxes."""
+    boxes = list(boxes)
+    if not boxes:
+        raise ValueError("no box to bound")
+    result = boxes[0]
+    for box in boxes[1:]:
+        result = result.union(box)
+    return result
+
+
 def centered(x: int, y: int, width: int, height: int) -> Box:
     return Box(x - width // 2, y - height // 2, x - width // 2 + width, y - height // 2 + height)

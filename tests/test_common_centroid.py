@@ -80,7 +80,7 @@ def test_explicit_pattern_is_kept():
     ({"names": ("A", "B"), "drains": ("DA",)}, "not 2 distinct nets"),
     ({"names": ("A", "B"), "drains": ("DA", "DA")}, "not 2 distinct nets"),
     ({"source": "DA"}, "source 'DA' is also a drain"),
-    ({"gate": ""}, "a net of the array is empty"),
+    ({"gate": ""}, "a net of the devices is empty"),
     ({"units": 0}, "must be at least 1"),
     ({"rows": 0}, "must be at least 1"),
     ({"rows": 3}, "16 units do not fill 3 equal rows"),

@@ -1,6 +1,6 @@
 import pytest
 
-from sahmir.geometry import Box, centered, nm_to_um, um
+from sahmir.geometry import Box, bounding, centered, nm_to_um, um
 
 
 @pytest.mark.parametrize("value, nanometres", [
@@ -90,3 +90,14 @@ def test_box_on_grid():
 
 def test_centered():
     assert centered(0, 0, 300, 200) == Box(-150, -100, 150, 100)
+
+
+def test_bounding_takes_the_extremes_in_any_order():
+    low, high = Box(0, 10, 50, 20), Box(30, -5, 80, 15)
+    assert bounding([low, high]) == bounding([high, low]) == Box(0, -5, 80, 20)
+    assert bounding(iter([low])) == low
+
+
+def test_bounding_refuses_nothing():
+    with pytest.raises(ValueError, match="no box to bound"):
+        bounding([])

@@ -35,9 +35,10 @@ def test_pattern_off_common_centroid_is_refused(pattern):
     ({"names": ("A_1", "B")}, "device name 'A_1' is not a letter"),
     ({"names": ("1A", "B")}, "device name '1A' is not a letter"),
     ({"names": ("A", "A")}, "not two distinct device names"),
-    ({"drains": ("D", "D")}, "not two distinct nets"),
-    ({"source": "DA"}, "source and drain nets of the pair must differ"),
-    ({"gate": ""}, "net of the pair is empty"),
+    ({"drains": ("D", "D")}, "not 2 distinct nets"),
+    ({"drains": ("DA",)}, "not 2 distinct nets"),
+    ({"source": "DA"}, "source 'DA' is also a drain"),
+    ({"gate": ""}, "a net of the devices is empty"),
 ])
 def test_refused(changes, message):
     with pytest.raises(ValueError, match=message):

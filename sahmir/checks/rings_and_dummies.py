@@ -49,6 +49,10 @@ class Array:
     problems: list[str] = field(default_factory=list)
 
     @property
+    def boxes(self) -> list[db.Box]:
+        return [gate.box for gate in self.gates]
+
+    @property
     def rows(self) -> list[list[Gate]]:
         """Gates grouped by the height of their channel, top row first, each row left to right."""
         rows = {}
@@ -61,15 +65,11 @@ class Array:
         dummies = sum(g.dummy for g in self.gates)
         rows = len(self.rows)
         shape = f"{kinds} row" if rows == 1 else f"{kinds} array of {rows} rows"
-        rings = ", ".join(f"{r.kind} ring on {r.net} {'closed' if r.closed_around(boxes(self)) else 'open'}"
+        rings = ", ".join(f"{r.kind} ring on {r.net} {'closed' if r.closed_around(self.boxes) else 'open'}"
                           for r in self.rings) or "no guard ring"
         verdict = "pass" if not self.problems else "fail: " + "; ".join(self.problems)
         return (f"{self.cell}: {shape}, {len(self.gates)} gates ({len(self.gates) - dummies} active, "
                 f"{dummies} dummy), {rings}: {verdict}")
-
-
-def boxes(array: Array) -> list[db.Box]:
-    return [gate.box for gate in array.gates]
 
 
 def read_layout(path: Path) -> tuple[db.Layout, db.Cell]:
@@ -198,7 +198,7 @@ def arrays(cell: str, gates: list[Gate], rings: list[Ring]) -> list[Array]:
 
 
 def judge(array: Array):
-    gates = boxes(array)
+    gates = array.boxes
     kinds = {gate.kind for gate in array.gates}
     if not array.rings:
         array.problems.append("no guard ring around it")

@@ -2,14 +2,13 @@ from dataclasses import dataclass
 from fractions import Fraction
 from string import ascii_uppercase
 
-from ..geometry import GRID, Box
+from ..geometry import GRID, Box, bounding
 from ..kit import rule
-from ..views.cell import Cell, finish
 from ..views.gds import Canvas, Pin
 from .guard_ring import GuardRing
+from .group import DeviceGroup, DrawnGroup
 from .matched_pair import UNIT_GAP
-from .transistor import (RING_CLEARANCE, TRACK_PITCH_MIN, DrawnTransistor, Transistor, check_names, gate_row,
-                         tracks)
+from .transistor import RING_CLEARANCE, TRACK_PITCH_MIN, gate_row, tracks
 from .wiring import STRAP_WIDTH, Strap, ViaStack
 
 DUMMY = "."
@@ -17,41 +16,16 @@ FIRST_TRACK = 450
 
 
 @dataclass(frozen=True)
-class DrawnArray:
-    units: tuple[tuple[DrawnTransistor, ...], ...]
-    ring: GuardRing
-    pins: tuple[Pin, ...]
-    extent: Box
-
-
-@dataclass(frozen=True)
-class CommonCentroid:
-    device: Transistor
-    names: tuple[str, ...]
-    drains: tuple[str, ...]
-    gate: str
-    source: str
-    bulk: str
+class CommonCentroid(DeviceGroup):
     units: int | tuple[int, ...] = 2
     rows: int = 2
     pattern: tuple[str, ...] = ()
     dummies: bool = True
 
     def __post_init__(self):
-        if not self.names:
-            raise ValueError("the device list is empty")
+        self.check_nets()
         if len(self.names) > len(ascii_uppercase):
             raise ValueError(f"{len(self.names)} devices are more than the {len(ascii_uppercase)} pattern letters")
-        if len(set(self.names)) != len(self.names):
-            raise ValueError(f"names {self.names!r} are not distinct")
-
-        check_names(self.names)
-        if len(self.drains) != len(self.names) or len(set(self.drains)) != len(self.drains):
-            raise ValueError(f"drains {self.drains!r} are not {len(self.names)} distinct nets, one per device")
-        if not all([*self.drains, self.gate, self.source, self.bulk]):
-            raise ValueError("a net of the array is empty")
-        if self.source in self.drains:
-            raise ValueError(f"source {self.source!r} is also a drain")
 
         counts = self.counts
         for value in (self.rows, *counts):
@@ -109,32 +83,20 @@ class CommonCentroid:
         edge = DUMMY * (len(self.pattern[0]) + 2)
         return (edge, *(DUMMY + row + DUMMY for row in self.pattern), edge)
 
-    @property
-    def ports(self) -> tuple[str, ...]:
-        return (*self.drains, self.gate, self.source, self.bulk)
-
     def spice_lines(self) -> list[str]:
         lines = []
         counts = [0] * len(self.names)
         for row_index, row in enumerate(self.grid):
             for column, letter in enumerate(row):
                 if letter == DUMMY:
-                    name = f"Xdummy_{row_index}_{column}"
-                    lines += self.device.spice_lines(name, self.bulk, self.bulk, self.bulk, self.bulk)
+                    lines += self.unit_lines(f"Xdummy_{row_index}_{column}", None)
                     continue
                 index = ascii_uppercase.index(letter)
                 counts[index] += 1
-                name = f"X{self.names[index]}_{counts[index]}"
-                lines += self.device.spice_lines(name, self.drains[index], self.gate, self.source, self.bulk)
+                lines += self.unit_lines(f"X{self.names[index]}_{counts[index]}", index)
         return lines
 
-    def cell(self, name: str) -> Cell:
-        """The array alone, inside the ring of its bulk."""
-        canvas = Canvas(name)
-        drawn = self.draw(canvas)
-        return finish(canvas, tuple(dict.fromkeys(self.ports)), self.spice_lines(), list(drawn.pins))
-
-    def draw(self, canvas: Canvas) -> DrawnArray:
+    def draw(self, canvas: Canvas) -> DrawnGroup:
         device = self.device
         grid = self.grid
         height = device.unit_height(canvas, own_well=False)
@@ -153,10 +115,7 @@ class CommonCentroid:
 
         # one implant over the array, so that no narrow gap opens between units
         if device.is_pmos:
-            implant = units[0][0].implant
-            for unit in (u for placed in units for u in placed):
-                implant = implant.union(unit.implant)
-            canvas.box("pSD.drawing", implant)
+            canvas.box("pSD.drawing", bounding(unit.implant for placed in units for unit in placed))
 
         # metal3 columns over the outermost units, one per net on each side, mirrored
         order = (self.gate, *nets)
@@ -188,8 +147,7 @@ class CommonCentroid:
                         ViaStack("Metal1", "Metal2").draw(canvas, strip.center[0], y, landing=True)
 
             gates = [unit for letter, unit in zip(row, placed) if letter != DUMMY]
-            strap = Box(min(u.gate_strap.left for u in gates), gates[0].gate_strap.bottom,
-                        max(u.gate_strap.right for u in gates), gates[0].gate_strap.top)
+            strap = bounding(unit.gate_strap for unit in gates)
             canvas.box("Metal1.drawing", strap)
             y = strap.center[1]
             for unit in gates:
@@ -211,29 +169,20 @@ class CommonCentroid:
                 else:
                     column.draw(canvas)
 
-        extent = units[0][0].extent
-        for unit in (u for placed in units for u in placed):
-            extent = extent.union(unit.extent)
-        ring = GuardRing("ntap" if device.is_pmos else "ptap", self.bulk, extent.enlarged(RING_CLEARANCE))
+        extent = bounding(unit.extent for placed in units for unit in placed)
+        ring = GuardRing(device.tap, self.bulk, extent.enlarged(RING_CLEARANCE))
 
         # dummies tied to the bulk ring, a whole dummy row from side to side
         for row, placed in zip(grid, units):
             if all(letter == DUMMY for letter in row):
                 placed[0].tie(canvas, ring.inner.left, ring.inner.right)
                 for unit in placed[1:]:
-                    unit.tie(canvas, min(s.left for s in unit.all_strips), max(s.right for s in unit.all_strips))
+                    unit.tie(canvas)
                 continue
-            for column, (letter, unit) in enumerate(zip(row, placed)):
-                if letter != DUMMY:
-                    continue
-                strips = unit.all_strips
-                if column == 0:
-                    unit.tie(canvas, ring.inner.left, max(s.right for s in strips))
-                else:
-                    unit.tie(canvas, min(s.left for s in strips), ring.inner.right)
+            self.tie_row_ends(canvas, [letter == DUMMY for letter in row], placed, ring)
 
         pins.append(ring.draw(canvas))
-        return DrawnArray(tuple(units), ring, tuple(pins), ring.well if device.is_pmos else ring.outer)
+        return DrawnGroup(tuple(units), ring, tuple(pins), ring.extent)
 
     @staticmethod
     def _row_bottoms(grid, active, height: int, track_count: int) -> list[int]:

@@ -39,6 +39,11 @@ class GuardRing:
         """The NWell that an ntap ring needs around itself."""
         return self.outer.enlarged(rule("NW_e"))
 
+    @property
+    def extent(self) -> Box:
+        """Everything the ring draws, its well included."""
+        return self.well if self.kind == "ntap" else self.outer
+
     def sides(self) -> list[Box]:
         inner, outer = self.inner, self.outer
         return [

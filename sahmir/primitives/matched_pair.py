@@ -1,32 +1,18 @@
 from dataclasses import dataclass
 from fractions import Fraction
 
-from ..geometry import Box
-from ..views.cell import Cell, finish
+from ..geometry import Box, bounding
 from ..views.gds import Canvas, Pin
 from .guard_ring import GuardRing
-from .transistor import RING_CLEARANCE, DrawnTransistor, Transistor, check_names, tracks, via, via_pad, via_reach
+from .group import DeviceGroup, DrawnGroup
+from .transistor import RING_CLEARANCE, tracks, via, via_pad, via_reach
 from .wiring import STRAP_WIDTH
 
 UNIT_GAP = 400
 
 
 @dataclass(frozen=True)
-class DrawnPair:
-    units: tuple[DrawnTransistor, ...]
-    ring: GuardRing
-    pins: tuple[Pin, ...]
-    extent: Box
-
-
-@dataclass(frozen=True)
-class MatchedPair:
-    device: Transistor
-    names: tuple[str, str]
-    drains: tuple[str, str]
-    gate: str
-    source: str
-    bulk: str
+class MatchedPair(DeviceGroup):
     units: int = 2
     pattern: str = "ABBA"
     dummies: bool = True
@@ -34,15 +20,7 @@ class MatchedPair:
     def __post_init__(self):
         if len(self.names) != 2 or len(set(self.names)) != 2:
             raise ValueError(f"names {self.names!r} are not two distinct device names")
-
-        check_names(self.names)
-        if len(self.drains) != 2 or len(set(self.drains)) != 2:
-            raise ValueError(f"drains {self.drains!r} are not two distinct nets")
-        nets = [*self.drains, self.gate, self.source, self.bulk]
-        if not all(nets):
-            raise ValueError("a net of the pair is empty")
-        if len({*self.drains, self.source}) != 3:
-            raise ValueError("source and drain nets of the pair must differ")
+        self.check_nets()
         if not isinstance(self.units, int) or isinstance(self.units, bool):
             raise TypeError(f"units {self.units!r} is not an integer")
         if self.units < 2:
@@ -76,25 +54,13 @@ class MatchedPair:
         for letter in self.row:
             counts[letter] += 1
             if letter == "D":
-                name = f"Xdummy_{('left', 'right')[counts[letter] - 1]}"
-                lines += self.device.spice_lines(name, self.bulk, self.bulk, self.bulk, self.bulk)
+                lines += self.unit_lines(f"Xdummy_{('left', 'right')[counts[letter] - 1]}", None)
             else:
                 index = self.device_of(letter)
-                name = f"X{self.names[index]}_{counts[letter]}"
-                lines += self.device.spice_lines(name, self.drains[index], self.gate, self.source, self.bulk)
+                lines += self.unit_lines(f"X{self.names[index]}_{counts[letter]}", index)
         return lines
 
-    @property
-    def ports(self) -> tuple[str, ...]:
-        return (*self.drains, self.gate, self.source, self.bulk)
-
-    def cell(self, name: str) -> Cell:
-        """The pair alone, inside the ring of its bulk."""
-        canvas = Canvas(name)
-        drawn = self.draw(canvas)
-        return finish(canvas, tuple(dict.fromkeys(self.ports)), self.spice_lines(), list(drawn.pins))
-
-    def draw(self, canvas: Canvas) -> DrawnPair:
+    def draw(self, canvas: Canvas) -> DrawnGroup:
         device = self.device
         pitch = device.width(canvas, own_well=False) + UNIT_GAP
         height = device.finger_width
@@ -109,15 +75,10 @@ class MatchedPair:
 
         # one implant over the row, so that no narrow gap opens between units
         if device.is_pmos:
-            implant = drawn[0].implant
-            for unit in drawn[1:]:
-                implant = implant.union(unit.implant)
-            canvas.box("pSD.drawing", implant)
+            canvas.box("pSD.drawing", bounding(unit.implant for unit in drawn))
 
-        extent = drawn[0].extent
-        for unit in drawn[1:]:
-            extent = extent.union(unit.extent)
-        ring = GuardRing("ntap" if device.is_pmos else "ptap", self.bulk, extent.enlarged(RING_CLEARANCE))
+        extent = bounding(unit.extent for unit in drawn)
+        ring = GuardRing(device.tap, self.bulk, extent.enlarged(RING_CLEARANCE))
 
         active = [(letter, unit) for letter, unit in zip(self.row, drawn) if letter != "D"]
 
@@ -133,8 +94,7 @@ class MatchedPair:
             pins.append(Pin(net, "Metal2", Box(left, y - STRAP_WIDTH // 2, right, y + STRAP_WIDTH // 2)))
 
         # gate strap over the active units
-        strap = Box(min(u.gate_strap.left for _, u in active), active[0][1].gate_strap.bottom,
-                    max(u.gate_strap.right for _, u in active), active[0][1].gate_strap.top)
+        strap = bounding(unit.gate_strap for _, unit in active)
         canvas.box("Metal1.drawing", strap)
         for _, unit in active:
             for pad in unit.gate_pads:
@@ -142,21 +102,10 @@ class MatchedPair:
         pins.append(Pin(self.gate, "Metal2", strap))
 
         # dummies tied to the bulk ring
-        for index, (letter, unit) in enumerate(zip(self.row, drawn)):
-            if letter != "D":
-                continue
-            strips = unit.all_strips
-            if index == 0:
-                unit.tie(canvas, ring.inner.left, max(s.right for s in strips))
-            else:
-                unit.tie(canvas, min(s.left for s in strips), ring.inner.right)
+        self.tie_row_ends(canvas, [letter == "D" for letter in self.row], tuple(drawn), ring)
 
         pins.append(ring.draw(canvas))
-        if device.is_pmos:
-            well = ring.well
-        else:
-            well = ring.outer
-        return DrawnPair(tuple(drawn), ring, tuple(pins), well)
+        return DrawnGroup(tuple(drawn), ring, tuple(pins), ring.extent)
 
     def _track_plan(self, active, source_track, drain_tracks):
         sources = [s for _, u in active for s in u.sources]

@@ -1,4 +1,3 @@
-import re
 from dataclasses import dataclass
 
 from ..geometry import GRID, Box, nm_to_um
@@ -39,17 +38,6 @@ def gate_row() -> GateRow:
     return GateRow(strap_bottom, contact_bottom, contact_top + rule("M1_c1"), contact_top + rule("Cnt_d"))
 
 
-def check_names(names):
-    """Device names as a letter followed by letters and digits.
-
-    Instance names are X, the name, an underscore and a unit number, so a name that held an underscore could
-    meet another device's instance.
-    """
-    for name in names:
-        if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9]*", name):
-            raise ValueError(f"device name {name!r} is not a letter followed by letters and digits")
-
-
 def tracks(height: int, count: int) -> list[int]:
     """Heights of count Metal2 tracks spread evenly over a channel of the given width."""
     if (count + 1) * TRACK_PITCH_MIN > height:
@@ -69,11 +57,14 @@ class DrawnTransistor:
     extent: Box
     implant: Box | None = None
 
-    def tie(self, canvas: Canvas, left: int, right: int):
-        """Every terminal on one net, the strips run up to the gate strap and the strap from left to right."""
+    def tie(self, canvas: Canvas, left: int | None = None, right: int | None = None):
+        """Every terminal on one net, the strips run up to the gate strap and the strap on to left and right."""
         strap = self.gate_strap
-        for strip in self.all_strips:
+        strips = self.all_strips
+        for strip in strips:
             canvas.box("Metal1.drawing", Box(strip.left, strip.top - 100, strip.right, strap.top))
+        left = min(s.left for s in strips) if left is None else left
+        right = max(s.right for s in strips) if right is None else right
         canvas.box("Metal1.drawing", Box(left, strap.bottom, right, strap.top))
 
 
@@ -135,6 +126,11 @@ class Transistor:
     def is_pmos(self) -> bool:
         return self.kind == "lv_pmos"
 
+    @property
+    def tap(self) -> str:
+        """The guard ring kind that ties this device's bulk."""
+        return "ntap" if self.is_pmos else "ptap"
+
     def spice_lines(self, name: str, drain: str, gate: str, source: str, bulk: str) -> list[str]:
         """One subcircuit line per series unit, from source to drain."""
         size = f"w={nm_to_um(self.w)}u l={nm_to_um(self.l)}u ng={self.fingers}"
@@ -159,7 +155,7 @@ class Transistor:
         pins = [Pin("S", "Metal2", self.strap(canvas, list(drawn.sources), heights[0])),
                 Pin("D", "Metal2", self.strap(canvas, list(drawn.drains), heights[1 + joins])),
                 Pin("G", "Metal1", drawn.gate_strap)]
-        ring = GuardRing("ntap" if self.is_pmos else "ptap", "B", drawn.extent.enlarged(RING_CLEARANCE))
+        ring = GuardRing(self.tap, "B", drawn.extent.enlarged(RING_CLEARANCE))
         pins.append(ring.draw(canvas))
         return finish(canvas, ("D", "G", "S", "B"), self.spice_lines("XM1", "D", "G", "S", "B"), pins)
 
