@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD ?= build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views check-layout signoff test clean
+.PHONY: all views sizing check-layout signoff test clean
 
 all: views
 
@@ -13,6 +13,9 @@ $(BUILD)/installed: pyproject.toml
 
 views: $(BUILD)/installed
 	$(PYTHON) -m sahmir.build --build $(BUILD)
+
+sizing: $(BUILD)/installed
+	$(PYTHON) -m sahmir.sizing.bdrc --build $(BUILD)
 
 check-layout: views
 	$(PYTHON) -m sahmir.checks $(BUILD)/gds/*.gds

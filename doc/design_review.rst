@@ -13,8 +13,11 @@ finding with its fix and with what covers it in the project now.
 Findings of the review
 ----------------------
 
-Nothing of the bulk-driven mirror is built yet, so each finding is held by a
-pending row until the block and its benches exist.
+The bulk-driven mirror is sized and has a schematic and its DC benches, so
+the findings that a schematic can show are covered by tests. The rest are held
+by pending rows until the layout, the power-down benches and the study exist.
+The sizing tests are in ``tests/test_bdrc_sizing.py`` and the tests of the
+``dc_out`` bench in ``tests/test_dc_out_bench.py``.
 
 .. list-table::
    :header-rows: 1
@@ -33,8 +36,9 @@ pending row until the block and its benches exist.
      - VG is set by a diode-connected PMOS replica at about 0.2 V of
        overdrive, so that M1, M2, M3, M5 and M6 saturate. The literal VSS case
        stays as a schematic study case.
-     - The block is not built yet. The pending rows ``bdrc:spec:rout`` and
-       ``bdrc:study:vss_case`` hold it.
+     - ``test_a3_from_operating_points_agrees_with_the_schematic`` and
+       ``test_hand_rout_agrees_with_the_small_signal_run``. The VSS case is
+       held by ``sahmir:bdrc:study:vss_case``.
    * - 2
      - critical
      - The mismatch budget held only the threshold terms of M3 and M6, yet
@@ -43,8 +47,9 @@ pending row until the block and its benches exist.
      - M2 and M5 saturate, so X against Y acts only through the Early voltage.
        The sizing code budgets the sink, current-factor, width and length terms
        from the kit's mismatch figures, for a true three sigma of 2.4%.
-     - The block is not built yet. The pending row ``bdrc:spec:mismatch``
-       holds it.
+     - ``test_every_mismatch_term_is_printed`` and
+       ``test_a_budget_line_prints_its_shortfall``, and the mismatch row at 30
+       samples on the schematic in CI.
    * - 3
      - critical
      - The power-down switch grounded the sink gate line, which IBIAS alone
@@ -52,8 +57,8 @@ pending row until the block and its benches exist.
      - The sink gate line stays biased, and power-down opens the sink drains
        instead. The settling budget is split over the VG line, the wells at A,
        B and IIN, and the output.
-     - The block is not built yet. The pending row ``bdrc:spec:settling``
-       holds it.
+     - The enable bench is not written. The pending row
+       ``bdrc:spec:settling`` holds it.
    * - 4
      - major
      - At ff and 125 C a minimum lv NMOS pull-down leaks 2.1 nA, which uses up
@@ -62,8 +67,9 @@ pending row until the block and its benches exist.
      - Every switch that is off in power-down is a stack or has a long channel.
        The budget has a subthreshold line, and gate tunnelling is taken from
        the power-down node voltages.
-     - The block is not built yet. The pending row ``bdrc:spec:powerdown``
-       holds it.
+     - The power-down bench is not written, and the switches are
+       placeholders. The pending rows ``bdrc:spec:powerdown`` and
+       ``sahmir:bdrc:powerdown_switches`` hold it.
    * - 5
      - major
      - The gain error is read at Vout = 0.6 V while the input sits near 0.8 V,
@@ -71,16 +77,17 @@ pending row until the block and its benches exist.
        drive than its bulk bias gives.
      - The Rout target is 10 MOhm, and M4 is wider than M1 so that B equals A
        at Vout = 0.6 V.
-     - The block is not built yet. The pending row ``bdrc:spec:gain_error``
-       holds it.
+     - ``test_a_equals_b_at_the_test_point``, and the gain_error row on the
+       schematic at every corner in CI.
    * - 6
      - major
      - Current into the A and B wells flows in the 1 uA sink legs and moves X
        by that current over gmb3, so 10 nA there shifts X by 15.6 mV.
      - The sizing code caps the forward bias of M1 and M4 so that this term
        stays inside the well-current line of the gain budget.
-     - The block is not built yet. The pending row ``bdrc:spec:well_current``
-       holds it.
+     - ``test_well_forward_bias_is_capped`` at ff_hot and
+       ``test_well_cap_stops_at_the_budget``, and the well_current row on the
+       schematic at every corner in CI.
    * - 7
      - major
      - Sign-off renumbers the devices of the extracted netlist, so a plain
@@ -89,8 +96,8 @@ pending row until the block and its benches exist.
      - ``dc_out`` is a command bench for ``bdrc`` that reads the netlist, sums
        ``ibe`` of every PMOS on a signal well, and keeps the locked figure
        names.
-     - The block is not built yet. The pending row ``bdrc:bench:dc_out``
-       holds it.
+     - ``test_well_current_follows_the_diode_equation``, which runs the
+       bench on a stand-in cell at 0.8 V of forward bias.
    * - 8
      - major
      - At VG = VSS, removing the gain of M3 changes Rout by only 3.5%, and a
@@ -98,8 +105,8 @@ pending row until the block and its benches exist.
        never fail the rout row.
      - The fault takes M3 to the smallest legal device, which cannot carry IB2
        at a safe bulk bias. Its effect is shown at schematic level first.
-     - The block is not built yet. The pending row
-       ``bdrc:faults:shrink_m3`` holds it.
+     - The fault is not written. The pending row
+       ``sahmir:bdrc:faults:shrink_m3`` holds it.
    * - 9
      - minor
      - The junctions between the signal wells and the substrate are in neither
@@ -107,8 +114,8 @@ pending row until the block and its benches exist.
        at node A about 45% fast.
      - One study run at ss_hot adds the well diodes to a copy of the extracted
        netlist. The datasheet names this gap and the unmodelled vertical PNP.
-     - The block is not built yet. The pending row
-       ``bdrc:study:well_junctions`` holds it.
+     - The study is not run. The pending row
+       ``sahmir:bdrc:study:well_junctions`` holds it.
    * - 10
      - minor
      - Thirty fixed-seed samples put the measured sigma between 0.78 and 1.21
@@ -116,23 +123,23 @@ pending row until the block and its benches exist.
        devices.
      - The design is sized for a true three sigma of 2.4%, and 300 samples run
        outside CI with a new seed at each review.
-     - The block is not built yet. The pending row
-       ``bdrc:study:monte_carlo`` holds it.
+     - The 30-sample row runs in CI. The 300 samples are held by
+       ``sahmir:bdrc:study:monte_carlo``.
    * - 11
      - minor
      - The 4 uA bias row closes with no margin at a sink ratio of 1:1:1, and
        large sink arrays break the 2000 um2 area row.
      - Both are stretch rows, and the sizing code reports both before layout.
-     - The block is not built yet. The pending rows ``bdrc:spec:bias_current``
-       and ``bdrc:spec:area`` hold it.
+     - The sizing prints both estimates, and the bias_current row runs on
+       the schematic in CI. The area is held by ``sahmir:bdrc:area``.
    * - 12
      - minor
      - A Rout of 10 MOhm changes Iout by 30 nA over the chord, close to what
        ngspice resolves with its default relative tolerance.
      - Benches set ``reltol`` to 1e-6, and the chord is compared once with an
        AC small-signal run.
-     - The block is not built yet. The pending row
-       ``bdrc:test:chord_against_ac`` holds it.
+     - ``test_chord_agrees_with_the_integrated_small_signal_conductance``,
+       and ``reltol`` of 1e-6 in ``dc_out``.
 
 Finding 2 also led to the library's rule that a channel longer than the
 model's range is made of units in series. That part is covered now by the
@@ -144,7 +151,8 @@ Findings raised after the review
 --------------------------------
 
 Two cases came up after the review, both in the change between power-down and
-normal operation. Each is held by a pending row until the block is built.
+normal operation. Each is held by a pending row until the power-down is
+built.
 
 .. list-table::
    :header-rows: 1
@@ -167,7 +175,7 @@ normal operation. Each is held by a pending row until the block is built.
      - A shunt PMOS from VDD to IIN carries Iin while EN is low and until VG
        has settled. The enable bench checks the forward bias of the IIN well
        through the whole run.
-     - ``bdrc:spec:iin_well_powerdown``
+     - ``sahmir:bdrc:iin_well_powerdown``
    * - b
      - major
      - The power-down current and the enable settling are never simulated at
@@ -176,7 +184,7 @@ normal operation. Each is held by a pending row until the block is built.
      - The powerdown and enable benches run on the extracted netlist at every
        crossing, as well as ``dc_out``, and are held to the same 10 nA and
        500 ns limits.
-     - ``bdrc:spec:powerdown_crossings``
+     - ``sahmir:bdrc:powerdown_crossings``
 
 Findings while building the library
 -----------------------------------
@@ -220,3 +228,42 @@ more cases. The first two are fixed in the library and the third stands open.
      - Not fixed yet. An array must be told apart within a ring before the
        check runs on the mirror's layout.
      - two expected failures in the unit tests of the check
+
+Findings while sizing the mirror
+--------------------------------
+
+Sizing the mirror and running its benches gave three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 30 18
+
+   * - case
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - f
+     - major
+     - An earlier sizing ran the sinks as 2 um by 8 um devices in weak
+       inversion and left M4 30 mV of VSD. On the schematic at tt the input
+       side collapsed. M4 kept 3 mV, B fell to 0.44 V, the gain error was
+       5.2% and the wells carried 106 nA.
+     - The sinks are long strong-inversion units, the hand solution takes each
+       sink current at its own drain voltage, and M4 keeps 60 mV.
+     - the dc_out rows at every corner in CI
+   * - g
+     - minor
+     - ngspice prints only a warning when a printed vector does not exist, and
+       exits with success, so a misspelt operating-point name could pass a
+       run as clean.
+     - ``sahmir.ngspice`` treats that warning as a failed run.
+     - ``test_a_missing_vector_raises``
+   * - h
+     - minor
+     - The ideal diode equation underestimates the well current at the
+       design's forward bias. Single-device runs at 21 C gave 26 times the
+       ideal term at 0.4 V, since recombination dominates there.
+     - The sizing takes every well current from PSP's ``ibe``. The diode
+       equation is used only for the bench check at 0.8 V.
+     - ``test_well_current_follows_the_diode_equation``

@@ -647,6 +647,49 @@ side in one ring are read as one, so the inner end of either is not judged, and
 a lone device beside an array is reported as a missing dummy. Both cases stand
 as expected failures in the unit tests.
 
+Simulation and sizing
+---------------------
+
+``sahmir.ngspice`` runs one deck in batch mode in a folder of its own. It
+writes a ``.spiceinit`` there that sets one thread and loads the kit's OSDI
+compact models, and raises ``SimulationError`` when ngspice exits with an error
+or prints an error, a convergence failure or a missing vector. ``values(text,
+names)`` reads printed ``name = number`` lines, and refuses a name that is
+missing, printed twice or not a finite number.
+
+``sahmir.sizing.DeviceTable`` runs operating points of single ``lv_pmos`` and
+``lv_nmos`` devices at a corner of the locked table. ``points`` takes a list
+of devices with their ``Bias`` (drain, gate, source and bulk against VSS) and
+runs them all in one deck. Each ``OperatingPoint`` holds the PSP values below,
+in the model's own sense, so a PMOS in normal operation reports positive
+currents and conductances.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - value
+     - meaning
+   * - ``ids``
+     - drain current
+   * - ``gm``, ``gmb``, ``gds``
+     - gate, bulk and drain conductances
+   * - ``vth``, ``vdss``
+     - threshold and saturation voltage
+   * - ``ibe``
+     - current out of the bulk terminal, positive when the well is forward
+       biased
+   * - ``igs``, ``igd``
+     - gate tunnelling currents to source and drain
+
+``sahmir.sizing.mismatch`` reads the kit's lv mismatch parameters from its
+statistical library. ``sahmir.sizing.bdrc`` sizes the bulk-driven mirror, and
+``sahmir.blocks.bdrc`` turns that sizing into the schematic netlist of
+``bdrc``. ``sahmir.measure`` holds the measurements of the mirror's benches,
+the output drop, the Rout chord, the ratio error and the sum of the signal-well
+currents. Each raises ``MeasureError`` on a sweep that is short, repeated, not
+finite or that never meets its condition, rather than return a number.
+
 Building
 --------
 
@@ -667,6 +710,8 @@ Every view is built from source with ``PDK_ROOT`` set.
      - runs ``signoff run`` on every sign-off configuration
    * - ``make test``
      - installs the test extras and runs the unit tests with pytest
+   * - ``make sizing``
+     - prints the sizing of the bulk-driven mirror with its budgets
    * - ``make clean``
      - removes ``build``
    * - ``python -m sahmir.build [--build DIR] [CELLS]``
@@ -684,6 +729,6 @@ The following parts of "Sahmir architecture" are not in the library yet.
   each device are still to come.
 - ``MatchedPair`` and ``Transistor.cell`` route over the channel, so they refuse
   a finger too narrow for their Metal2 tracks.
-- The blocks ``bdrc`` and ``gdrc`` will compose the primitives into the two
-  current mirrors.
+- The layout of ``bdrc`` and the whole of ``gdrc``, which will compose the
+  primitives into the two current mirrors.
 - The project's own scripts for LU.b and the wide-metal spacing rules.

@@ -55,3 +55,19 @@ def finish(canvas: Canvas, ports: tuple[str, ...], lines: list[str], pins: list[
     for pin in moved:
         canvas.pin(pin)
     return Cell(name, ports, lines, canvas, moved, uses or {})
+
+
+@dataclass
+class Schematic:
+    """A block that has its netlist and no layout yet."""
+
+    name: str
+    ports: tuple[str, ...]
+    lines: list[str]
+
+    def spice(self) -> str:
+        return subcircuit_text(self.name, self.ports, self.lines, GENERATOR)
+
+    def write(self, build: Path):
+        (build / "spice").mkdir(parents=True, exist_ok=True)
+        (build / "spice" / f"{self.name}.spice").write_text(self.spice())

@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+# the package of this tree comes first, so a planted copy is measured with its own code
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from sahmir import measure, ngspice  # noqa: E402
+from sahmir.blocks.bdrc import SIGNAL_WELLS  # noqa: E402
+
+CELL = "bdrc"
+IIN = 10e-6
+IBIAS = 1e-6
+VOUT = 0.6
+
+DECK = """bdrc output sweep and operating point at 0.6 V
+.include {header}
+.include {netlist}
+
+* supplies
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+ven en 0 {{vdd}}
+vbias vbias_supply 0 {{vdd}}
+
+* stimulus
+iin iin 0 {iin}
+ibias vbias_supply ibias {ibias}
+vout iout 0 {vout}
+
+* device under test
+xdut vdd vss iin iout ibias en {cell}
+
+.options reltol=1e-6
+.control
+* sweep
+dc vout 0 1.2 5m
+wrdata sweep.txt i(vout)
+
+* operating point
+op
+let iout_a = i(vout)
+let supply_a = -i(vdd)
+print iout_a supply_a
+{wells}
+.endc
+.end
+"""
+
+
+def deck(header: Path, netlist: Path, devices: dict[str, str]) -> str:
+    wells = "\n".join(f"print {measure.vector_name(name)}" for name in sorted(devices))
+    return DECK.format(header=header, netlist=netlist, iin=IIN, ibias=IBIAS, vout=VOUT, cell=CELL, wells=wells)
+
+
+def read_sweep(path: Path) -> tuple[list[float], list[float]]:
+    if not path.is_file():
+        raise measure.MeasureError(f"the sweep file {path} is missing")
+    volts, currents = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise measure.MeasureError(f"line {number} of {path.name} has {len(words)} columns, not 2")
+        try:
+            volts.append(float(words[0]))
+            currents.append(float(words[1]))
+        except ValueError:
+            raise measure.MeasureError(f"line {number} of {path.name} is not two numbers: {line!r}") from None
+    return volts, currents
+
+
+def figures(text: str, volts: list[float], currents: list[float], devices: dict[str, str],
+            vdd: float) -> dict[str, float]:
+    names = ["iout_a", "supply_a", *(measure.vector_name(name) for name in devices)]
+    found = ngspice.values(text, names)
+    iout = found["iout_a"]
+    wells = {name: found[measure.vector_name(name)] for name in devices}
+    return {
+        "drop_v": measure.output_drop(volts, currents, vdd),
+        "rout_mohm": measure.chord_rout(volts, currents) / 1e6,
+        "gain_error_pct": abs(measure.ratio_error(iout, IIN)),
+        "ratio_error_pct": measure.ratio_error(iout, IIN),
+        "well_na": measure.well_sum(wells) * 1e9,
+        "bias_ua": (found["supply_a"] - IIN - iout) * 1e6,
+    }
+
+
+def main() -> int:
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"dc_out: the run lacks {error}", file=sys.stderr)
+        return 2
+    try:
+        devices = measure.signal_well_devices(netlist.read_text(), CELL, SIGNAL_WELLS)
+        text = ngspice.run(deck(header, netlist, devices), folder, "dc_out")
+        volts, currents = read_sweep(folder / "sweep.txt")
+        results = figures(text, volts, currents, devices, vdd)
+    except (OSError, ngspice.SimulationError, measure.MeasureError) as error:
+        print(f"dc_out: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,3 @@
+from .bdrc import Bdrc, bdrc
+
+__all__ = ["Bdrc", "bdrc"]

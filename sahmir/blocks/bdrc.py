@@ -1,0 +1,44 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..sizing.bdrc import Sizing
+from ..views.cell import Schematic
+
+PORTS = ("VDD", "VSS", "IIN", "IOUT", "IBIAS", "EN")
+NETS = frozenset(PORTS) | {"VG", "X", "Y", "A", "B", "SR", "S1", "S2"}
+SIGNAL_WELLS = ("IIN", "A", "B", "X", "Y")
+
+
+@dataclass(frozen=True)
+class Bdrc:
+    """The bulk-driven regulated cascode mirror as sized, one netlist line per unit."""
+
+    sizing: Sizing
+
+    def __post_init__(self):
+        for name, part in self.sizing.parts.items():
+            stray = {part.drain, part.gate, part.source, part.bulk} - NETS
+            if stray:
+                raise ValueError(f"device {name} is on {', '.join(sorted(stray))}, which the mirror does not have")
+            if part.units < 1:
+                raise ValueError(f"device {name} has {part.units} units")
+
+    def spice_lines(self) -> list[str]:
+        lines = []
+        for name, part in self.sizing.parts.items():
+            for unit in range(1, part.units + 1):
+                label = f"X{name}" if part.units == 1 else f"X{name}_{unit}"
+                lines += part.device.spice_lines(label, part.drain, part.gate, part.source, part.bulk)
+        return lines
+
+    def schematic(self, name: str = "bdrc") -> Schematic:
+        return Schematic(name, PORTS, self.spice_lines())
+
+
+def bdrc(build: Path) -> Schematic:
+    """The mirror sized from single-device runs at tt, whose folders go under build/sizing/bdrc."""
+    from ..sizing import DeviceTable, corners
+    from ..sizing.bdrc import size
+
+    table = DeviceTable(corners()["tt"], build / "sizing" / "bdrc")
+    return Bdrc(size(table)).schematic()

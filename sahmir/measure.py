@@ -1,0 +1,133 @@
+import math
+import re
+
+FLAT_LOW = 0.3
+FLAT_HIGH = 0.6
+DROP_FRACTION = 0.99
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def sweep(vout: list[float], iout: list[float]) -> tuple[list[float], list[float]]:
+    """The sweep in rising Vout, refused when it is empty, uneven, repeated, not finite or short of the flat region."""
+    if len(vout) != len(iout) or len(vout) < 3:
+        raise MeasureError(f"the sweep has {len(vout)} voltages and {len(iout)} currents")
+    if not all(math.isfinite(value) for value in [*vout, *iout]):
+        raise MeasureError("the sweep holds a value that is not finite")
+    pairs = sorted(zip(vout, iout))
+    volts = [v for v, _ in pairs]
+    if any(b <= a for a, b in zip(volts, volts[1:])):
+        raise MeasureError("the sweep repeats a voltage")
+    if volts[0] > FLAT_LOW or volts[-1] <= FLAT_HIGH:
+        raise MeasureError(f"the sweep from {volts[0]:g} V to {volts[-1]:g} V does not span {FLAT_LOW} V to above {FLAT_HIGH} V")
+    return volts, [i for _, i in pairs]
+
+
+def at(volts: list[float], currents: list[float], where: float) -> float:
+    for k in range(len(volts) - 1):
+        if volts[k] <= where <= volts[k + 1]:
+            share = (where - volts[k]) / (volts[k + 1] - volts[k])
+            return currents[k] + share * (currents[k + 1] - currents[k])
+    raise MeasureError(f"the sweep does not reach {where} V")
+
+
+def output_drop(vout: list[float], iout: list[float], vdd: float) -> float:
+    """VDD less the lowest Vout above the flat region at which Iout falls below 99% of the flat-region line."""
+    volts, currents = sweep(vout, iout)
+    low, high = at(volts, currents, FLAT_LOW), at(volts, currents, FLAT_HIGH)
+    if low <= 0 or high <= 0:
+        raise MeasureError(f"Iout is {low:g} A at {FLAT_LOW} V and {high:g} A at {FLAT_HIGH} V, not a sourced current")
+    slope = (high - low) / (FLAT_HIGH - FLAT_LOW)
+
+    def margin(k: int) -> float:
+        return currents[k] - DROP_FRACTION * (low + slope * (volts[k] - FLAT_LOW))
+
+    start = next(k for k, v in enumerate(volts) if v >= FLAT_HIGH)
+    if margin(start) < 0:
+        raise MeasureError(f"Iout is already below {DROP_FRACTION:.0%} of the line at {FLAT_HIGH} V")
+    for k in range(start, len(volts) - 1):
+        if margin(k + 1) < 0:
+            share = margin(k) / (margin(k) - margin(k + 1))
+            return vdd - (volts[k] + share * (volts[k + 1] - volts[k]))
+    raise MeasureError(f"Iout never falls below {DROP_FRACTION:.0%} of the line up to {volts[-1]:g} V")
+
+
+def chord_rout(vout: list[float], iout: list[float]) -> float:
+    """0.3 V over the fall of Iout from Vout = 0.3 V to 0.6 V, in ohms."""
+    volts, currents = sweep(vout, iout)
+    fall = at(volts, currents, FLAT_LOW) - at(volts, currents, FLAT_HIGH)
+    if fall == 0:
+        raise MeasureError("Iout is the same at 0.3 V and 0.6 V, so the chord has no resistance")
+    return (FLAT_HIGH - FLAT_LOW) / fall
+
+
+def ratio_error(iout: float, iin: float) -> float:
+    """Iout/Iin - 1 in percent, with its sign."""
+    if not (math.isfinite(iout) and math.isfinite(iin)) or iin <= 0:
+        raise MeasureError(f"Iout {iout!r} and Iin {iin!r} give no ratio")
+    return (iout / iin - 1) * 100
+
+
+def signal_well_devices(netlist: str, cell: str, wells: tuple[str, ...]) -> dict[str, str]:
+    """Instances of lv PMOS in the cell whose bulk is a signal well, with that well."""
+    lines = joined(netlist)
+    inside = False
+    found = {}
+    seen = False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            inside, seen = True, True
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside or head.startswith("*"):
+            continue
+        if head.startswith("x") and any(w.lower() == "sg13_lv_pmos" for w in words):
+            model = [w.lower() for w in words].index("sg13_lv_pmos")
+            if model != 5:
+                raise MeasureError(f"the PMOS line {line!r} does not have four nodes before its model")
+            bulk = words[4]
+            for well in wells:
+                if bulk.lower() == well.lower():
+                    found[words[0]] = well
+    if not seen:
+        raise MeasureError(f"the netlist has no subcircuit {cell}")
+    missing = [well for well in wells if well not in found.values()]
+    if missing:
+        raise MeasureError(f"no PMOS of {cell} has its bulk on {', '.join(missing)}")
+    return found
+
+
+def joined(netlist: str) -> list[str]:
+    """Netlist lines with their continuation lines joined."""
+    lines: list[str] = []
+    for raw in netlist.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return lines
+
+
+def well_sum(currents: dict[str, float]) -> float:
+    """Total junction current of the signal wells in amperes, each device's current taken by its magnitude."""
+    if not currents:
+        raise MeasureError("no well current was read")
+    for name, value in currents.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"the well current of {name} is {value!r}")
+    return sum(abs(value) for value in currents.values())
+
+
+def vector_name(instance: str, model: str = "sg13_lv_pmos") -> str:
+    """The operating-point vector of an instance of the bench's xdut."""
+    if not re.fullmatch(r"[A-Za-z0-9_.]+", instance):
+        raise MeasureError(f"instance name {instance!r} cannot be probed")
+    return f"@n.xdut.{instance.lower()}.n{model}[ibe]"

@@ -1,0 +1,79 @@
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .kit import kit_root
+
+OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+FAILURES = re.compile(r"(?im)^.*\b(error|fatal|aborted|simulation interrupted|"
+                      r"doanalyses: timestep too small|singular matrix|gmin stepping failed|"
+                      r"source stepping failed|no such vector|not available|unknown model|could not find)\b.*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def spiceinit() -> str:
+    """Settings for one ngspice run, the kit's compact models and one thread."""
+    folder = kit_root() / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in OSDI_MODELS:
+        path = folder / name
+        if not path.is_file():
+            raise SimulationError(f"compact model {path} is missing")
+        lines.append(f"osdi '{path}'")
+    return "\n".join(lines) + "\n"
+
+
+def run(deck: str, folder: Path, name: str = "run") -> str:
+    """Run one deck in batch mode in its own folder and return what ngspice printed."""
+    executable = shutil.which("ngspice")
+    if executable is None:
+        raise SimulationError("ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / f"{name}.sp").write_text(deck)
+
+    # ngspice reads .spiceinit from its working folder, so it must start there
+    done = subprocess.run([executable, "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(text)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited with {done.returncode} on {folder / name}.sp: {last_line(text)}")
+    failure = FAILURES.search(text)
+    if failure:
+        raise SimulationError(f"ngspice reported {failure.group(0).strip()!r} on {folder / name}.sp")
+    return text
+
+
+def last_line(text: str) -> str:
+    lines = [line for line in text.splitlines() if line.strip()]
+    return lines[-1].strip() if lines else "no output"
+
+
+def values(text: str, names: list[str]) -> dict[str, float]:
+    """The named values that a run printed as 'name = number', each once and finite."""
+    wanted = {name.lower(): name for name in names}
+    found: dict[str, float] = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if not match or match.group(1).lower() not in wanted:
+            continue
+        key = wanted[match.group(1).lower()]
+        try:
+            number = float(match.group(2))
+        except ValueError:
+            raise SimulationError(f"{key} was printed as {match.group(2)!r}, which is not a number") from None
+        if not math.isfinite(number):
+            raise SimulationError(f"{key} was printed as {match.group(2)}")
+        if key in found:
+            raise SimulationError(f"{key} was printed twice")
+        found[key] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"the run printed no value for {', '.join(missing)}")
+    return found

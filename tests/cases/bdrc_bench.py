@@ -1,0 +1,90 @@
+import math
+import re
+from pathlib import Path
+
+from sahmir.kit import models_dir
+
+PROJECT = Path(__file__).resolve().parents[2]
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# supplies, stimulus and the cell as the dc_out bench wires them
+TOP = """vdd vdd 0 {vdd}
+vss vss 0 0
+ven en 0 {vdd}
+vbias vbias_supply 0 {vdd}
+iin iin 0 10u
+ibias vbias_supply ibias 1u
+vout iout 0 dc 0.6 ac 1
+xdut vdd vss iin iout ibias en bdrc
+.options reltol=1e-6
+"""
+
+# IOUT sources 10 uA that falls off over the last few tens of millivolts below VDD, A sits a fixed forward bias
+# below VDD, and B, X and Y sit at VDD, so only the A well and the IIN well conduct
+STANDIN = """.subckt bdrc VDD VSS IIN IOUT IBIAS EN
+bout VDD IOUT i = 10u * (1 - exp(-(v(VDD) - v(IOUT)) / 0.05))
+rin VDD IIN 10k
+va VDD A {forward}
+vb VDD B 0
+vx VDD X 0
+vy VDD Y 0
+XW_IIN VDD VDD VDD IIN sg13_lv_pmos w=1u l=1u ng=1
+XW_A VDD VDD VDD A sg13_lv_pmos w={width}u l=1u ng=1
+XW_B VDD VDD VDD B sg13_lv_pmos w=1u l=1u ng=1
+XW_X VDD VDD VDD X sg13_lv_pmos w=1u l=1u ng=1
+XW_Y VDD VDD VDD Y sg13_lv_pmos w=1u l=1u ng=1
+rbias IBIAS VSS 1meg
+.ends bdrc
+"""
+
+
+def header(folder: Path, process: str = "tt", temp: float = 27, vdd: float = 1.2) -> Path:
+    """A corner header of the form that the sign-off hands to each bench."""
+    models = models_dir()
+    path = folder / "header.spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {process}\n.lib {models / 'cornerMOSlv.lib'} mos_{process}\n"
+                    f".option seed=1\n.temp {temp:g}\n.param vdd={vdd:g}\n")
+    return path
+
+
+def environment(folder: Path, netlist: Path, temp: float = 27, process: str = "tt") -> dict[str, str]:
+    return {"SIGNOFF_HEADER": str(header(folder, process, temp)), "SIGNOFF_NETLIST": str(netlist),
+            "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": process,
+            "SIGNOFF_TEMP": f"{temp:g}"}
+
+
+def pmos_parameters() -> dict[str, float]:
+    """The numeric parameters of the kit's lv PMOS model card."""
+    text = (models_dir() / "sg13g2_moslv_parm.lib").read_text()
+    start = text.index(".model sg13g2_lv_pmos_psp ")
+    card = text[start:text.index(".model", start + 1)]
+    found = {}
+    for name, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)(?=\s|$)", card):
+        found[name.lower()] = float(value)
+    return found
+
+
+def source_width_z1() -> float:
+    text = (models_dir() / "sg13g2_moslv_mod.lib").read_text()
+    line = re.search(r"(?im)^\.subckt sg13_lv_pmos .*\n\+.*", text).group(0)
+    return float(re.search(r"z1=(\S+)", line).group(1))
+
+
+def diode_current(width: float, forward: float, temp: float) -> float:
+    """Ideal junction current of a one-finger lv PMOS with drain and source at one potential.
+
+    Each of the two junctions has the area W z1 and the STI edge PS - W = W + 2 z1, as the kit's subcircuit
+    passes them for one finger. Only the ideal term is taken, so the forward bias must be high enough for
+    recombination to be small beside it.
+    """
+    card = pmos_parameters()
+    if abs(temp - card["trj"]) > 1e-9:
+        raise ValueError("the hand equation leaves out temperature scaling, so it holds only at trj")
+    z1 = source_width_z1()
+    area = width * z1
+    edge = width + 2 * z1
+    saturation = card["idsatrbot"] * area + card["idsatrsti"] * edge
+    thermal = BOLTZMANN * (temp + 273.15) / CHARGE
+    return 2 * saturation * math.expm1(forward / thermal)

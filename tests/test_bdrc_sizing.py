@@ -1,0 +1,170 @@
+import math
+
+import pytest
+
+from cases.bdrc_bench import TOP, header
+from sahmir import measure, ngspice
+from sahmir.blocks.bdrc import Bdrc
+from sahmir.sizing import bdrc as sizing
+from sahmir.sizing.bdrc import CAP_STEPS, GAIN_BUDGET, IIN, Line, report, well_cap
+
+ROUT_TOLERANCE = 0.25
+CHORD_TOLERANCE = 0.02
+AC_POINTS = [0.3 + 0.025 * k for k in range(13)]
+
+OPERATING_POINT = """bdrc operating point at 0.6 V
+.include {header}
+.include {netlist}
+{top}
+.control
+op
+print v(xdut.x) v(xdut.y) v(xdut.a) v(xdut.b)
+print @n.xdut.xm3.nsg13_lv_pmos[gmb] @n.xdut.xm3.nsg13_lv_pmos[gds]
+print {sink_gds}
+print {wells}
+.endc
+.end
+"""
+
+SMALL_SIGNAL = """bdrc small-signal output conductance
+.include {header}
+.include {netlist}
+{top}
+.control
+{runs}
+.endc
+.end
+"""
+
+SWEEP = """bdrc output sweep
+.include {header}
+.include {netlist}
+{top}
+.control
+dc vout 0 1.2 5m
+wrdata sweep.txt i(vout)
+.endc
+.end
+"""
+
+SINKS = [f"xib2_{unit}" for unit in range(1, 5)]
+
+
+@pytest.fixture(scope="module")
+def analysis(tmp_path_factory):
+    return sizing.run(tmp_path_factory.mktemp("sizing"))
+
+
+@pytest.fixture(scope="module")
+def netlist(analysis, tmp_path_factory):
+    path = tmp_path_factory.mktemp("netlist") / "bdrc.spice"
+    path.write_text(Bdrc(analysis.sizing).schematic().spice())
+    return path
+
+
+def operating_point(folder, netlist, process, temp):
+    sink = [f"@n.xdut.{name}.nsg13_lv_nmos[gds]" for name in SINKS]
+    wells = [measure.vector_name(name) for name in ("xm2", "xm5", "xm1", "xm4")]
+    deck = OPERATING_POINT.format(header=header(folder, process, temp), netlist=netlist, top=TOP.format(vdd=1.2),
+                                  sink_gds=" ".join(sink), wells=" ".join(wells))
+    names = ["v(xdut.x)", "v(xdut.y)", "v(xdut.a)", "v(xdut.b)", "@n.xdut.xm3.nsg13_lv_pmos[gmb]",
+             "@n.xdut.xm3.nsg13_lv_pmos[gds]", *sink, *wells]
+    found = ngspice.values(ngspice.run(deck, folder), names)
+    return {
+        "x": found["v(xdut.x)"], "y": found["v(xdut.y)"], "a": found["v(xdut.a)"], "b": found["v(xdut.b)"],
+        "a3": found[names[4]] / (found[names[5]] + sum(found[n] for n in sink)),
+        "gmb3": found[names[4]],
+        "iin_well": found[wells[0]] + found[wells[1]], "a_well": found[wells[2]], "b_well": found[wells[3]],
+    }
+
+
+def small_signal(folder, netlist, points):
+    runs = []
+    for index, volts in enumerate(points):
+        runs += [f"alter vout dc = {volts}", "ac lin 1 1 1", f"let conductance{index} = -real(i(vout))",
+                 f"print conductance{index}"]
+    deck = SMALL_SIGNAL.format(header=header(folder), netlist=netlist, top=TOP.format(vdd=1.2),
+                               runs="\n".join(runs))
+    found = ngspice.values(ngspice.run(deck, folder), [f"conductance{k}" for k in range(len(points))])
+    return [found[f"conductance{k}"] for k in range(len(points))]
+
+
+@pytest.fixture(scope="module")
+def typical(netlist, tmp_path_factory):
+    return operating_point(tmp_path_factory.mktemp("tt"), netlist, "tt", 27)
+
+
+@pytest.fixture(scope="module")
+def hot(netlist, tmp_path_factory):
+    return operating_point(tmp_path_factory.mktemp("ff_hot"), netlist, "ff", 125)
+
+
+@pytest.fixture(scope="module")
+def conductances(netlist, tmp_path_factory):
+    return small_signal(tmp_path_factory.mktemp("ac"), netlist, AC_POINTS)
+
+
+def test_a3_from_operating_points_agrees_with_the_schematic(analysis, typical):
+    assert analysis.a3 > 1
+    assert analysis.a3 == pytest.approx(typical["a3"], rel=ROUT_TOLERANCE)
+
+
+def test_hand_rout_agrees_with_the_small_signal_run(analysis, conductances):
+    assert analysis.rout == pytest.approx(1 / conductances[-1], rel=ROUT_TOLERANCE)
+
+
+def test_chord_agrees_with_the_integrated_small_signal_conductance(netlist, conductances, tmp_path):
+    # Simpson's rule over 25 mV steps of the conductance gives the fall of Iout from 0.3 V to 0.6 V
+    step = AC_POINTS[1] - AC_POINTS[0]
+    weights = [1] + [4 if k % 2 else 2 for k in range(1, len(AC_POINTS) - 1)] + [1]
+    fall = step / 3 * sum(w * g for w, g in zip(weights, conductances))
+    deck = SWEEP.format(header=header(tmp_path), netlist=netlist, top=TOP.format(vdd=1.2))
+    ngspice.run(deck, tmp_path)
+    volts, currents = zip(*(map(float, line.split()) for line in (tmp_path / "sweep.txt").read_text().splitlines()))
+    chord = measure.chord_rout(list(volts), list(currents))
+    assert chord == pytest.approx(0.3 / fall, rel=CHORD_TOLERANCE)
+
+
+def test_every_mismatch_term_is_printed(analysis):
+    text = report(analysis)
+    assert len(analysis.mismatch) == 7
+    for name, value in analysis.mismatch.items():
+        assert f"{name:<30} {value:.4f} %" in text
+    three_sigma = 3 * math.sqrt(sum(v ** 2 for v in analysis.mismatch.values()))
+    line = next(line for line in analysis.lines if line.name == "mismatch, three sigma")
+    assert line.value == pytest.approx(three_sigma)
+    assert line.text() in text
+
+
+@pytest.mark.parametrize("value, state", [(2.3999, "met"), (2.4001, "UNMET by 0.0001 %")])
+def test_a_budget_line_prints_its_shortfall(value, state):
+    assert f"at most 2.4  {state}" in Line("mismatch, three sigma", value, 2.4, "%").text()
+
+
+def test_a_equals_b_at_the_test_point(analysis, typical):
+    # X against Y reaches Iout through the Early voltage of M2, inside its line of the gain budget
+    early = analysis.points["M2"].early
+    assert abs(typical["x"] - typical["y"]) / early * 100 <= GAIN_BUDGET["x_against_y"]
+    assert abs(typical["a"] - typical["b"]) < 0.01
+
+
+def test_well_forward_bias_is_capped(analysis, hot):
+    cap = analysis.well_cap
+    assert 0 < cap
+    for well, source in (("a", "x"), ("b", "y")):
+        assert hot[source] - hot[well] <= cap
+
+    # the well-diode line of the gain budget from the schematic's own currents at ff_hot
+    early = analysis.points["M2"].early
+    share = (abs(hot["iin_well"]) / IIN + abs(hot["a_well"] - hot["b_well"]) / hot["gmb3"] / early) * 100
+    assert share <= GAIN_BUDGET["well_diodes"]
+
+
+@pytest.mark.parametrize("terms, budget, cap", [
+    ([0.1, 0.5, 0.9, 1.2] + [2.0] * 37, 0.9, CAP_STEPS[2]),
+    ([0.1, 0.5, 0.9, 1.2] + [2.0] * 37, 0.8999, CAP_STEPS[1]),
+    ([1.2] * 41, 1.0, math.nan),
+])
+def test_well_cap_stops_at_the_budget(terms, budget, cap):
+    found = well_cap(terms, budget)
+    assert found == cap or (math.isnan(cap) and math.isnan(found))

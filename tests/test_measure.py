@@ -1,0 +1,157 @@
+import math
+
+import pytest
+
+from sahmir import measure
+from sahmir.measure import MeasureError
+
+VDD = 1.2
+NETLIST = """* generated
+.subckt bdrc VDD VSS IIN IOUT IBIAS EN
+XM2 X VG VDD IIN sg13_lv_pmos w=9.24u
++ l=4u ng=2
+XM5 Y VG VDD IIN sg13_lv_pmos w=9.24u l=4u ng=2
+XM1 IOUT VG X a sg13_lv_pmos w=1u l=0.5u ng=1
+XM4 IIN VG Y B sg13_lv_pmos w=1u l=0.5u ng=1
+XM3 A VG VDD X sg13_lv_pmos w=1u l=10u ng=1
+XM6 B VG VDD Y sg13_lv_pmos w=1u l=10u ng=1
+XMR VG VG VDD VDD sg13_lv_pmos w=1u l=4u ng=1
+XS1 B EN S1 VSS sg13_lv_nmos w=2u l=2u ng=1
+.ends bdrc
+"""
+
+
+def flat_then_fall(knee: float, slope: float = 0.0, step: float = 0.005):
+    """10 uA with a slope, falling linearly to zero over 0.1 V from the knee."""
+    volts = [round(k * step, 6) for k in range(int(round(VDD / step)) + 1)]
+    currents = []
+    for v in volts:
+        line = 10e-6 - slope * (v - 0.3)
+        currents.append(line * (1 - max(0.0, v - knee) / 0.1))
+    return volts, currents
+
+
+def test_drop_of_a_linear_fall():
+    # 99% of the line is reached 1 mV past the knee, so the drop is VDD - knee - 1 mV
+    volts, currents = flat_then_fall(0.9)
+    assert measure.output_drop(volts, currents, VDD) == pytest.approx(VDD - 0.901, abs=1e-6)
+
+
+def test_drop_follows_the_sloped_line():
+    volts, currents = flat_then_fall(0.9, slope=1e-7)
+    assert measure.output_drop(volts, currents, VDD) == pytest.approx(VDD - 0.901, abs=1e-6)
+
+
+def test_drop_just_either_side_of_the_fraction():
+    # a step to 99.01% of the line never crosses, and a step to 98.99% crosses inside its interval
+    volts = [0.0, 0.3, 0.6, 0.9, 1.2]
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.output_drop(volts, [10e-6, 10e-6, 10e-6, 10e-6, 9.901e-6], VDD)
+    drop = measure.output_drop(volts, [10e-6, 10e-6, 10e-6, 10e-6, 9.899e-6], VDD)
+    assert drop == pytest.approx(VDD - (0.9 + 0.3 * 0.1e-6 / 0.101e-6), abs=1e-9)
+
+
+def test_first_dip_above_the_flat_region_sets_the_drop():
+    volts, currents = flat_then_fall(1.0)
+    dipped = list(currents)
+    dipped[volts.index(0.8)] = 9.8e-6
+    drop = measure.output_drop(volts, dipped, VDD)
+    assert drop == pytest.approx(VDD - (0.795 + 0.005 * 0.1e-6 / 0.2e-6), abs=1e-9)
+    assert measure.output_drop(list(reversed(volts)), list(reversed(dipped)), VDD) == pytest.approx(drop)
+
+
+def test_drop_refuses_a_sweep_that_starts_below_the_line():
+    # the first point at or above 0.6 V is 0.62 V, where Iout has already fallen
+    volts = [0.0, 0.3, 0.59, 0.62, 1.2]
+    currents = [10e-6, 10e-6, 10e-6, 5e-6, 1e-6]
+    with pytest.raises(MeasureError, match="already below"):
+        measure.output_drop(volts, currents, VDD)
+
+
+@pytest.mark.parametrize("volts, currents, message", [
+    ([], [], "0 voltages"),
+    ([0.0, 0.6, 1.2], [1e-5, 1e-5], "3 voltages and 2"),
+    ([0.0, 0.6, 1.2], [1e-5, math.nan, 1e-5], "not finite"),
+    ([0.0, 0.6, 0.6, 1.2], [1e-5] * 4, "repeats"),
+    ([0.4, 0.7, 1.2], [1e-5] * 3, "does not span"),
+    ([0.0, 0.3, 0.6], [1e-5] * 3, "does not span"),
+    ([0.0, 0.6, 1.2], [-1e-5] * 3, "not a sourced current"),
+])
+def test_drop_refuses_a_garbled_sweep(volts, currents, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.output_drop(volts, currents, VDD)
+
+
+def test_chord_of_a_known_slope():
+    # 1e-7 A/V over 0.3 V is a fall of 30 nA, so the chord is 10 MOhm
+    volts, currents = flat_then_fall(1.1, slope=1e-7)
+    assert measure.chord_rout(volts, currents) == pytest.approx(10e6, rel=1e-9)
+
+
+def test_chord_between_grid_points():
+    volts = [0.0, 0.25, 0.35, 0.55, 0.65, 1.2]
+    currents = [10e-6 - 2e-7 * v for v in volts]
+    assert measure.chord_rout(volts, currents) == pytest.approx(5e6, rel=1e-9)
+
+
+def test_chord_of_a_rising_current_is_negative():
+    volts, currents = flat_then_fall(1.1, slope=-1e-7)
+    assert measure.chord_rout(volts, currents) == pytest.approx(-10e6, rel=1e-9)
+
+
+def test_chord_refuses_no_fall():
+    volts, currents = flat_then_fall(1.1)
+    with pytest.raises(MeasureError, match="no resistance"):
+        measure.chord_rout(volts, currents)
+
+
+def test_ratio_error_keeps_its_sign():
+    assert measure.ratio_error(10.1e-6, 10e-6) == pytest.approx(1.0)
+    assert measure.ratio_error(9.9e-6, 10e-6) == pytest.approx(-1.0)
+    with pytest.raises(MeasureError):
+        measure.ratio_error(math.nan, 10e-6)
+    with pytest.raises(MeasureError):
+        measure.ratio_error(10e-6, 0.0)
+
+
+def test_signal_wells_are_found_by_bulk():
+    found = measure.signal_well_devices(NETLIST, "bdrc", ("IIN", "A", "B", "X", "Y"))
+    assert found == {"XM2": "IIN", "XM5": "IIN", "XM1": "A", "XM4": "B", "XM3": "X", "XM6": "Y"}
+
+
+def test_signal_wells_read_a_continued_line():
+    found = measure.signal_well_devices(NETLIST, "bdrc", ("IIN",))
+    assert "XM2" in found
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace(".subckt bdrc", ".subckt other"), "no subcircuit bdrc"),
+    (lambda text: text.replace("XM4 IIN VG Y B", "XM4 IIN VG Y VDD"), "bulk on B"),
+    (lambda text: text.replace("XM3 A VG VDD X sg13", "XM3 A VG VDD sg13"), "four nodes"),
+])
+def test_signal_wells_refuse_a_netlist_without_them(edit, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.signal_well_devices(edit(NETLIST), "bdrc", ("IIN", "A", "B", "X", "Y"))
+
+
+def test_devices_outside_the_cell_are_not_counted():
+    text = NETLIST + ".subckt spare A\nXP A A A A sg13_lv_pmos w=1u l=1u\n.ends spare\n"
+    assert "XP" not in measure.signal_well_devices(text, "bdrc", ("A",))
+
+
+@pytest.mark.parametrize("currents", [{"a": 3e-9, "b": -1e-9}, {"b": -1e-9, "a": 3e-9}])
+def test_well_sum_takes_magnitudes_in_any_order(currents):
+    assert measure.well_sum(currents) == pytest.approx(4e-9)
+
+
+@pytest.mark.parametrize("currents, message", [({}, "no well current"), ({"a": math.nan}, "nan"),
+                                               ({"a": "1e-9"}, "'1e-9'")])
+def test_well_sum_refuses_missing_or_garbled(currents, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.well_sum(currents)
+
+
+def test_vector_names_refuse_odd_instances():
+    assert measure.vector_name("XM2") == "@n.xdut.xm2.nsg13_lv_pmos[ibe]"
+    with pytest.raises(MeasureError):
+        measure.vector_name("XM2;quit")

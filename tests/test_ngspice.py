@@ -1,0 +1,60 @@
+import pytest
+
+from sahmir import ngspice
+from sahmir.ngspice import SimulationError
+
+DIVIDER = """divider
+v1 top 0 1.2
+r1 top mid 1k
+r2 mid 0 2k
+.control
+op
+print v(mid)
+.endc
+.end
+"""
+
+
+def test_a_deck_runs_in_its_folder(tmp_path):
+    text = ngspice.run(DIVIDER, tmp_path / "divider")
+    assert ngspice.values(text, ["v(mid)"])["v(mid)"] == pytest.approx(0.8)
+    assert "num_threads=1" in (tmp_path / "divider" / ".spiceinit").read_text()
+
+
+def test_an_unknown_model_raises(tmp_path):
+    deck = DIVIDER.replace("r2 mid 0 2k", "x2 mid 0 nosuchcell")
+    with pytest.raises(SimulationError):
+        ngspice.run(deck, tmp_path)
+
+
+def test_a_missing_vector_raises(tmp_path):
+    with pytest.raises(SimulationError):
+        ngspice.run(DIVIDER.replace("print v(mid)", "print v(nowhere)"), tmp_path)
+
+
+def test_a_missing_compact_model_raises(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "kit_root", lambda: tmp_path)
+    with pytest.raises(SimulationError, match="psp103.osdi"):
+        ngspice.spiceinit()
+
+
+def test_a_missing_simulator_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimulationError, match="not on PATH"):
+        ngspice.run(DIVIDER, tmp_path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("a = 1\n", "no value for b"),
+    ("a = 1\nb = nan\n", "b was printed as nan"),
+    ("a = 1\nb = 2x\n", "not a number"),
+    ("a = 1\nb = 2\nb = 3\n", "twice"),
+])
+def test_values_refuse_missing_or_garbled(text, message):
+    with pytest.raises(SimulationError, match=message):
+        ngspice.values(text, ["a", "b"])
+
+
+def test_values_ignore_other_lines():
+    text = "Circuit: x\nA = 1.5e-06\nc = 7\n"
+    assert ngspice.values(text, ["a"]) == {"a": 1.5e-6}
