@@ -232,7 +232,7 @@ more cases. The first two are fixed in the library and the third stands open.
 Findings while sizing the mirror
 --------------------------------
 
-Sizing the mirror and running its benches gave three more cases.
+Sizing the mirror and running its benches and CI gave four more cases.
 
 .. list-table::
    :header-rows: 1
@@ -267,3 +267,12 @@ Sizing the mirror and running its benches gave three more cases.
      - The sizing takes every well current from PSP's ``ibe``. The diode
        equation is used only for the bench check at 0.8 V.
      - ``test_well_current_follows_the_diode_equation``
+   * - i
+     - minor
+     - The kit's PCell library writes its preprocessed modules under fixed
+       names in the temporary folder and deletes them after import. Two
+       builds at once, as the sign-off runs its faults, raced on those files,
+       and one of them stopped with a missing file.
+     - ``sahmir.kit`` points the temporary folder at a private one while the
+       PCell library loads.
+     - ``test_concurrent_builds_load_the_pcells``

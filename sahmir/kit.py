@@ -2,6 +2,7 @@ import json
 import os
 import re
 import sys
+import tempfile
 from functools import cache
 from pathlib import Path
 
@@ -117,7 +118,15 @@ def pcell_library():
         if str(path) not in sys.path:
             sys.path.insert(0, str(path))
 
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # the kit writes preprocessed modules under fixed names in the temporary folder and deletes them, so two
+    # builds at once race on them; a private folder for the import keeps each build to its own files
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="sahmir-pcells-") as folder:
+        tempfile.tempdir = folder
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = shared
 
     library = db.Library.library_by_name("SG13_dev")
     if library is None:

@@ -1,4 +1,6 @@
 import json
+import subprocess
+import sys
 
 import pytest
 
@@ -129,3 +131,12 @@ def test_technology_file_with_parameters_that_are_no_table_is_refused(swapped_ki
     swapped_kit.setattr(kit, "technology_path", lambda: path)
     with pytest.raises(KitError, match="no table of rules"):
         kit.rules()
+
+
+def test_concurrent_builds_load_the_pcells(tmp_path):
+    # eight imports at once; with the kit's shared temporary files some of them failed
+    script = "from sahmir import kit; kit.pcell_library()"
+    runs = [subprocess.Popen([sys.executable, "-c", script], stdout=subprocess.DEVNULL, stderr=subprocess.PIPE,
+                             text=True) for _ in range(8)]
+    errors = [run.communicate(timeout=300)[1] for run in runs]
+    assert [run.returncode for run in runs] == [0] * 8, "\n".join(errors)
