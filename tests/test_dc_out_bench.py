@@ -46,13 +46,15 @@ def test_well_current_follows_the_diode_equation(trj_run):
 
 
 def test_standin_figures_by_hand(trj_run):
-    # Iout is 10 uA (1 - exp(-(VDD - Vout) / 50 mV)), so 99% of the flat line is reached 50 mV ln 100 below VDD
+    # Iout is 10.1 uA (1 - exp(-(VDD - Vout) / 50 mV)), so 99% of the flat line is reached 50 mV ln 100 below
+    # VDD, Iout at 0.6 V is 1% high, and rload draws 1 uA while IBIAS comes from its own supply
     (result, figures), _ = trj_run
     assert figures["drop_v"] == pytest.approx(0.05 * math.log(100), abs=1e-3)
-    fall = 10e-6 * (math.exp(-0.6 / 0.05) - math.exp(-0.9 / 0.05))
+    fall = 10.1e-6 * (math.exp(-0.6 / 0.05) - math.exp(-0.9 / 0.05))
     assert figures["rout_mohm"] == pytest.approx(0.3 / fall / 1e6, rel=0.01)
-    assert figures["gain_error_pct"] == pytest.approx(0, abs=1e-3)
-    assert figures["bias_ua"] == pytest.approx(0, abs=1e-3)
+    assert figures["gain_error_pct"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["ratio_error_pct"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["bias_ua"] == pytest.approx(1.0, abs=1e-3)
 
 
 def test_the_bench_sees_every_forward_well(tmp_path):

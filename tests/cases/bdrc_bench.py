@@ -20,10 +20,12 @@ xdut vdd vss iin iout ibias en bdrc
 .options reltol=1e-6
 """
 
-# IOUT sources 10 uA that falls off over the last few tens of millivolts below VDD, A sits a fixed forward bias
-# below VDD, and B, X and Y sit at VDD, so only the A well and the IIN well conduct
+# IOUT sources 10.1 uA that falls off over the last few tens of millivolts below VDD, rload draws 1 uA of bias
+# from VDD, A sits a fixed forward bias below VDD, and B, X and Y sit at VDD, so only the A well and the IIN
+# well conduct
 STANDIN = """.subckt bdrc VDD VSS IIN IOUT IBIAS EN
-bout VDD IOUT i = 10u * (1 - exp(-(v(VDD) - v(IOUT)) / 0.05))
+bout VDD IOUT i = 10.1u * (1 - exp(-(v(VDD) - v(IOUT)) / 0.05))
+rload VDD VSS 1.2meg
 rin VDD IIN 10k
 va VDD A {forward}
 vb VDD B 0

@@ -1,0 +1,23 @@
+import pytest
+
+from cases.bdrc_bench import PROJECT, STANDIN, header
+from sahmir import ngspice
+
+BENCH = PROJECT / "benches" / "dc_in.sp"
+
+
+def run(folder, standin):
+    title, body = BENCH.read_text().split("\n", 1)
+    (folder / "standin.spice").write_text(standin)
+    deck = f"{title}\n.include {header(folder)}\n.include {folder / 'standin.spice'}\n{body}"
+    return ngspice.values(ngspice.run(deck, folder), ["drop_v"])["drop_v"]
+
+
+def test_input_drop_by_hand(tmp_path):
+    # 10 uA through the stand-in's 10 kOhm from VDD to IIN drops 0.1 V
+    assert run(tmp_path, STANDIN.format(forward=0.3, width=1)) == pytest.approx(0.1, rel=1e-4)
+
+
+def test_input_drop_without_the_cell_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        run(tmp_path, STANDIN.format(forward=0.3, width=1).replace(".subckt bdrc", ".subckt other"))
