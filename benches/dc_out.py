@@ -14,24 +14,29 @@ IIN = 10e-6
 IBIAS = 1e-6
 VOUT = 0.6
 
-DECK = """bdrc output sweep and operating point at 0.6 V
-.include {header}
-.include {netlist}
-
-* supplies
+WIRING = f"""* supplies
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 ven en 0 {{vdd}}
 vbias vbias_supply 0 {{vdd}}
 
 * stimulus
-iin iin 0 {iin}
-ibias vbias_supply ibias {ibias}
-vout iout 0 {vout}
+iin iin 0 {IIN}
+ibias vbias_supply ibias {IBIAS}
+vout iout 0 dc {VOUT} ac 1
 
 * device under test
-xdut vdd vss iin iout ibias en {cell}
+xdut vdd vss iin iout ibias en {CELL}
+"""
 
+
+def deck(header: Path, netlist: Path, devices: dict[str, str]) -> str:
+    wells = "\n".join(f"print {measure.vector_name(name)}" for name in sorted(devices))
+    return f"""bdrc output sweep and operating point at 0.6 V
+.include {header}
+.include {netlist}
+
+{WIRING}
 .options reltol=1e-6
 .control
 * sweep
@@ -47,11 +52,6 @@ print iout_a supply_a
 .endc
 .end
 """
-
-
-def deck(header: Path, netlist: Path, devices: dict[str, str]) -> str:
-    wells = "\n".join(f"print {measure.vector_name(name)}" for name in sorted(devices))
-    return DECK.format(header=header, netlist=netlist, iin=IIN, ibias=IBIAS, vout=VOUT, cell=CELL, wells=wells)
 
 
 def read_sweep(path: Path) -> tuple[list[float], list[float]]:

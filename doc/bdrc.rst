@@ -387,8 +387,9 @@ have nothing to judge. The power-down devices are placeholders, the shunt on
 IIN is missing, and the enable and power-down benches are not written. The
 junctions between the signal wells and the substrate are in neither PSP nor
 the netlist, and neither is the vertical PNP from the PMOS sources through the
-wells to the substrate. M2 and M5 work at the edge of saturation, with an
-Early voltage of about 1.6 V at tt against the 10 V that the architecture
-assumed, so X against Y costs six times more on Iout than planned. The study
-runs of the architecture, the VSS case, the sweep of VG, the well junctions,
-300 mismatch samples and the corner crossings, are not run yet.
+wells to the substrate. M2 and M5 work at the edge of saturation. The
+sizing's operating points give them an Early voltage of about 1.6 V at tt
+against the 10 V that the architecture assumed, so X against Y costs six times
+more on Iout than planned. The study runs of the architecture, the VSS case,
+the sweep of VG, the well junctions, 300 mismatch samples and the corner
+crossings, are not run yet.

@@ -246,8 +246,8 @@ Sizing the mirror and running its benches and CI gave four more cases.
    * - f
      - major
      - An earlier sizing ran the sinks as 2 um by 8 um devices in weak
-       inversion and left M4 30 mV of VSD. On the schematic at tt the input
-       side collapsed. M4 kept 3 mV, B fell to 0.44 V, the gain error was
+       inversion and left M4 30 mV of VSD. In a sign-off run of that
+       schematic the input side collapsed at tt. M4 kept 3 mV, B fell to 0.44 V, the gain error was
        5.2% and the wells carried 106 nA.
      - The sinks are long strong-inversion units, the hand solution takes each
        sink current at its own drain voltage, and M4 keeps 60 mV.

@@ -65,7 +65,7 @@ def netlist(analysis, tmp_path_factory):
 def operating_point(folder, netlist, process, temp):
     sink = [f"@n.xdut.{name}.nsg13_lv_nmos[gds]" for name in SINKS]
     wells = [measure.vector_name(name) for name in ("xm2", "xm5", "xm1", "xm4")]
-    deck = OPERATING_POINT.format(header=header(folder, process, temp), netlist=netlist, top=TOP.format(vdd=1.2),
+    deck = OPERATING_POINT.format(header=header(folder, process, temp), netlist=netlist, top=TOP,
                                   sink_gds=" ".join(sink), wells=" ".join(wells))
     names = ["v(xdut.x)", "v(xdut.y)", "v(xdut.a)", "v(xdut.b)", "@n.xdut.xm3.nsg13_lv_pmos[gmb]",
              "@n.xdut.xm3.nsg13_lv_pmos[gds]", *sink, *wells]
@@ -83,7 +83,7 @@ def small_signal(folder, netlist, points):
     for index, volts in enumerate(points):
         runs += [f"alter vout dc = {volts}", "ac lin 1 1 1", f"let conductance{index} = -real(i(vout))",
                  f"print conductance{index}"]
-    deck = SMALL_SIGNAL.format(header=header(folder), netlist=netlist, top=TOP.format(vdd=1.2),
+    deck = SMALL_SIGNAL.format(header=header(folder), netlist=netlist, top=TOP,
                                runs="\n".join(runs))
     found = ngspice.values(ngspice.run(deck, folder), [f"conductance{k}" for k in range(len(points))])
     return [found[f"conductance{k}"] for k in range(len(points))]
@@ -118,7 +118,7 @@ def test_chord_agrees_with_the_integrated_small_signal_conductance(netlist, cond
     step = AC_POINTS[1] - AC_POINTS[0]
     weights = [1] + [4 if k % 2 else 2 for k in range(1, len(AC_POINTS) - 1)] + [1]
     fall = step / 3 * sum(w * g for w, g in zip(weights, conductances))
-    deck = SWEEP.format(header=header(tmp_path), netlist=netlist, top=TOP.format(vdd=1.2))
+    deck = SWEEP.format(header=header(tmp_path), netlist=netlist, top=TOP)
     ngspice.run(deck, tmp_path)
     volts, currents = zip(*(map(float, line.split()) for line in (tmp_path / "sweep.txt").read_text().splitlines()))
     chord = measure.chord_rout(list(volts), list(currents))

@@ -5,11 +5,9 @@ import sys
 
 import pytest
 
-from cases.bdrc_bench import PROJECT, STANDIN, diode_current, environment, pmos_parameters
+from cases.bdrc_bench import PROJECT, STANDIN, dc_out, diode_current, environment, pmos_parameters
 
 BENCH = PROJECT / "benches" / "dc_out.py"
-sys.path.insert(0, str(BENCH.parent))
-import dc_out  # noqa: E402
 
 
 def run_bench(folder, netlist, temp=27):

@@ -3,7 +3,7 @@ from dataclasses import replace
 import pytest
 
 from sahmir import ngspice
-from sahmir.kit import kit_root
+from sahmir.kit import models_dir
 from sahmir.primitives import Transistor
 from sahmir.sizing import Bias, Corner, DeviceTable, corners
 
@@ -36,7 +36,7 @@ def table(tmp_path_factory):
 
 @pytest.mark.parametrize("device, bias", [(PMOS, PMOS_BIAS), (NMOS, NMOS_BIAS)])
 def test_current_agrees_with_a_plain_deck(table, tmp_path, device, bias):
-    deck = SECOND.format(models=kit_root() / "libs.tech" / "ngspice" / "models", kind=device.kind,
+    deck = SECOND.format(models=models_dir(), kind=device.kind,
                          w=device.w / 1000, l=device.l / 1000, **vars(bias))
     drain = ngspice.values(ngspice.run(deck, tmp_path), ["drain_a"])["drain_a"]
     point = table.point(device, bias)

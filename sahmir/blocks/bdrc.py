@@ -1,12 +1,11 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..sizing.bdrc import Sizing
+from ..sizing.bdrc import SIGNAL_WELLS, Sizing
 from ..views.cell import Schematic
 
 PORTS = ("VDD", "VSS", "IIN", "IOUT", "IBIAS", "EN")
 NETS = frozenset(PORTS) | {"VG", "X", "Y", "A", "B", "SR", "S1", "S2"}
-SIGNAL_WELLS = ("IIN", "A", "B", "X", "Y")
 
 
 @dataclass(frozen=True)

@@ -227,7 +227,7 @@ def design_biases(sizing: Sizing) -> dict[str, Bias]:
     }
 
 
-SIGNAL_WELLS = {"IIN": ("M2", "M5"), "A": ("M1",), "B": ("M4",), "X": ("M3",), "Y": ("M6",)}
+SIGNAL_WELLS = ("IIN", "A", "B", "X", "Y")
 
 
 def operating_points(table: DeviceTable, sizing: Sizing) -> dict[str, OperatingPoint]:
@@ -245,8 +245,13 @@ def operating_points(table: DeviceTable, sizing: Sizing) -> dict[str, OperatingP
     return points
 
 
-def well_currents(points: dict[str, OperatingPoint]) -> dict[str, float]:
-    return {well: sum(points[name].ibe for name in names) for well, names in SIGNAL_WELLS.items()}
+def well_devices(sizing: Sizing) -> dict[str, tuple[str, ...]]:
+    """The devices whose bulk is each signal well."""
+    return {well: tuple(name for name, part in sizing.parts.items() if part.bulk == well) for well in SIGNAL_WELLS}
+
+
+def well_currents(sizing: Sizing, points: dict[str, OperatingPoint]) -> dict[str, float]:
+    return {well: sum(points[name].ibe for name in names) for well, names in well_devices(sizing).items()}
 
 
 CAP_STEPS = [0.01 * k for k in range(41)]
@@ -261,7 +266,7 @@ def well_terms(table: DeviceTable, sizing: Sizing, points: dict[str, OperatingPo
     s = sizing
     cascode = s.parts["M1"].device
     found = table.points([(cascode, Bias(VOUT, s.vg, s.x, s.x - bias)) for bias in CAP_STEPS])
-    input_share = sum(points[name].ibe for name in SIGNAL_WELLS["IIN"]) / IIN * 100
+    input_share = well_currents(s, points)["IIN"] / IIN * 100
     early = points["M2"].early
     return [input_share + max(point.ibe, 0.0) / points["M3"].gmb / early * 100 for point in found]
 
@@ -285,7 +290,7 @@ def mismatch_terms(sizing: Sizing, points: dict[str, OperatingPoint]) -> dict[st
     sink = sizing.parts["IB2"]
     m2, m3, ib = points["M2"], points["M3"], points["IB2"]
     pair = math.sqrt(2)
-    early = m2.ids / m2.gds
+    early = m2.early
 
     # X against Y reaches Iout through the Early voltage of M2
     x_per_sink = 1 / (m3.gmb / m3.ids)
@@ -319,9 +324,9 @@ def analyse(sizing: Sizing, typical: DeviceTable, hot: DeviceTable) -> Analysis:
     rout = ro1 + ro2 + ro1 * ro2 * (m1.gm + m1.gmb * (1 + a3))
 
     # gain error
-    early = m2.ids / m2.gds
-    hot_early = hot_points["M2"].ids / hot_points["M2"].gds
-    hot_wells = well_currents(hot_points)
+    early = m2.early
+    hot_early = hot_points["M2"].early
+    hot_wells = well_currents(s, hot_points)
     a_shift = (hot_wells["A"] - hot_wells["B"]) / hot_points["M3"].gmb
     gates = sum(abs(hot_points[n].igs) + abs(hot_points[n].igd) for n in ("M1", "M2", "M3", "M4", "M5", "M6"))
     gain = {
@@ -331,7 +336,7 @@ def analyse(sizing: Sizing, typical: DeviceTable, hot: DeviceTable) -> Analysis:
         "gate_leakage": gates / IIN * 100,
     }
     wells = {well: (forward, current) for well, forward, current in zip(
-        SIGNAL_WELLS, (VDD - s.iin, s.x - s.a, s.y - s.b, VDD - s.x, VDD - s.y), well_currents(points).values())}
+        SIGNAL_WELLS, (VDD - s.iin, s.x - s.a, s.y - s.b, VDD - s.x, VDD - s.y), well_currents(s, points).values())}
     hot_sum = {well: (wells[well][0], current) for well, current in hot_wells.items()}
     cap = well_cap(well_terms(hot, s, hot_points), GAIN_BUDGET["well_diodes"])
     result = Analysis(s, points, a3, rout, gain, mismatch_terms(s, points),

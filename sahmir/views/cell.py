@@ -11,24 +11,34 @@ GENERATOR = "python -m sahmir.build"
 
 
 @dataclass
-class Cell:
+class Schematic:
+    """A block that has its netlist and no layout yet."""
+
     name: str
     ports: tuple[str, ...]
     lines: list[str]
-    canvas: Canvas
-    pins: list[Pin]
-    uses: dict[str, str] = field(default_factory=dict)
 
     def spice(self) -> str:
         return subcircuit_text(self.name, self.ports, self.lines, GENERATOR)
+
+    def write(self, build: Path):
+        (build / "spice").mkdir(parents=True, exist_ok=True)
+        (build / "spice" / f"{self.name}.spice").write_text(self.spice())
+
+
+@dataclass
+class Cell(Schematic):
+    canvas: Canvas
+    pins: list[Pin]
+    uses: dict[str, str] = field(default_factory=dict)
 
     def lef(self) -> str:
         return lef_text(self.name, self.canvas, self.pins, self.uses, GENERATOR)
 
     def write(self, build: Path):
-        for folder in ("spice", "gds", "lef"):
+        super().write(build)
+        for folder in ("gds", "lef"):
             (build / folder).mkdir(parents=True, exist_ok=True)
-        (build / "spice" / f"{self.name}.spice").write_text(self.spice())
         self.canvas.write(build / "gds" / f"{self.name}.gds")
         (build / "lef" / f"{self.name}.lef").write_text(self.lef())
 
@@ -55,19 +65,3 @@ def finish(canvas: Canvas, ports: tuple[str, ...], lines: list[str], pins: list[
     for pin in moved:
         canvas.pin(pin)
     return Cell(name, ports, lines, canvas, moved, uses or {})
-
-
-@dataclass
-class Schematic:
-    """A block that has its netlist and no layout yet."""
-
-    name: str
-    ports: tuple[str, ...]
-    lines: list[str]
-
-    def spice(self) -> str:
-        return subcircuit_text(self.name, self.ports, self.lines, GENERATOR)
-
-    def write(self, build: Path):
-        (build / "spice").mkdir(parents=True, exist_ok=True)
-        (build / "spice" / f"{self.name}.spice").write_text(self.spice())

@@ -1,5 +1,6 @@
 import math
 import re
+import sys
 from pathlib import Path
 
 from sahmir.kit import models_dir
@@ -8,17 +9,12 @@ PROJECT = Path(__file__).resolve().parents[2]
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
+# the bench script is not in a package, so its folder goes on the path
+sys.path.insert(0, str(PROJECT / "benches"))
+import dc_out  # noqa: E402
+
 # supplies, stimulus and the cell as the dc_out bench wires them
-TOP = """vdd vdd 0 {vdd}
-vss vss 0 0
-ven en 0 {vdd}
-vbias vbias_supply 0 {vdd}
-iin iin 0 10u
-ibias vbias_supply ibias 1u
-vout iout 0 dc 0.6 ac 1
-xdut vdd vss iin iout ibias en bdrc
-.options reltol=1e-6
-"""
+TOP = dc_out.WIRING + ".options reltol=1e-6\n"
 
 # IOUT sources 10.1 uA that falls off over the last few tens of millivolts below VDD, rload draws 1 uA of bias
 # from VDD, A sits a fixed forward bias below VDD, and B, X and Y sit at VDD, so only the A well and the IIN
