@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD ?= build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views sizing check-layout signoff test clean
+.PHONY: all views sizing check-layout signoff test study clean
 
 all: views
 
@@ -22,6 +22,10 @@ check-layout: views
 
 signoff: views
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+study: $(BUILD)/installed
+	$(PYTHON) -m sahmir.build --build $(BUILD) bdrc
+	$(PYTHON) -m sahmir.study --build $(BUILD)
 
 test:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'

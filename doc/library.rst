@@ -679,8 +679,17 @@ currents and conductances.
    * - ``ibe``
      - current out of the bulk terminal, positive when the well is forward
        biased
-   * - ``igs``, ``igd``
-     - gate tunnelling currents to source and drain
+   * - ``igs``, ``igd``, ``igb``
+     - gate tunnelling currents to source, drain and bulk
+   * - ``ijs``, ``ijd``
+     - junction currents of source and drain
+   * - ``cgg``, ``cbb``
+     - total gate and bulk capacitances
+
+``times(units)`` gives the point of that many equal devices in parallel.
+``Transistor.series_units`` names each unit of a series chain with its
+terminals, as the netlist writes them, so that the sizing can take the
+operating point of each unit of a switch stack.
 
 ``sahmir.sizing.mismatch`` reads the kit's lv mismatch parameters from its
 statistical library. ``sahmir.sizing.bdrc`` sizes the bulk-driven mirror, and
@@ -712,13 +721,18 @@ Every view is built from source with ``PDK_ROOT`` set.
      - installs the test extras and runs the unit tests with pytest
    * - ``make sizing``
      - prints the sizing of the bulk-driven mirror with its budgets
+   * - ``make study``
+     - runs the study of the bulk-driven mirror outside CI and rewrites
+       ``doc/bdrc_study.rst``
    * - ``make clean``
      - removes ``build``
    * - ``python -m sahmir.build [--build DIR] [CELLS]``
      - builds the named cells, or all of them, into ``DIR`` (``build`` unless
        given)
 
-An unknown cell name stops the build with the list of known cells.
+An unknown cell name stops the build with the list of known cells. A missing
+kit, a refused size or a failed sizing run stops it with one line on standard
+error, naming the cell and the error, and exit status 1.
 
 Not yet built
 -------------

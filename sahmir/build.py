@@ -1,10 +1,17 @@
 import argparse
+import sys
 from pathlib import Path
 
 from .blocks import bdrc
 from .cells import CELLS
+from .kit import KitError
+from .ngspice import SimulationError
+from .sizing.bdrc import SizingError
 
 BLOCKS = {"bdrc": bdrc}
+
+# what a refused size, a missing kit or a failed sizing run raises, each reported as one line
+REFUSALS = (KitError, SimulationError, SizingError, TypeError, ValueError)
 
 
 def main(argv=None):
@@ -13,13 +20,15 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", default=sorted(CELLS) + sorted(BLOCKS))
     arguments = parser.parse_args(argv)
     for name in arguments.cells:
-        if name in CELLS:
-            CELLS[name]().write(arguments.build)
-        elif name in BLOCKS:
-            BLOCKS[name](arguments.build).write(arguments.build)
-        else:
+        if name not in CELLS and name not in BLOCKS:
             known = sorted(CELLS) + sorted(BLOCKS)
             parser.error(f"cell {name!r} is unknown; known cells are {', '.join(known)}")
+        try:
+            cell = CELLS[name]() if name in CELLS else BLOCKS[name](arguments.build)
+            cell.write(arguments.build)
+        except REFUSALS as error:
+            print(f"{parser.prog}: {name}: {type(error).__name__}: {error}", file=sys.stderr)
+            sys.exit(1)
         print(f"built {name}")
 
 

@@ -1,16 +1,13 @@
 import pytest
 
-from cases.bdrc_bench import PROJECT, STANDIN, header
+from cases.bdrc_bench import PROJECT, STANDIN, run_deck
 from sahmir import ngspice
 
 BENCH = PROJECT / "benches" / "dc_in.sp"
 
 
 def run(folder, standin):
-    title, body = BENCH.read_text().split("\n", 1)
-    (folder / "standin.spice").write_text(standin)
-    deck = f"{title}\n.include {header(folder)}\n.include {folder / 'standin.spice'}\n{body}"
-    return ngspice.values(ngspice.run(deck, folder), ["drop_v"])["drop_v"]
+    return ngspice.values(run_deck(BENCH, folder, standin), ["drop_v"])["drop_v"]
 
 
 def test_input_drop_by_hand(tmp_path):

@@ -1,3 +1,7 @@
+import os
+import subprocess
+import sys
+
 import klayout.db as db
 import pytest
 
@@ -124,3 +128,30 @@ def test_pair_has_one_shared_well(layout):
     number, datatype = kit.layer("NWell.drawing")
     well = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(number, datatype))).merged()
     assert well.count() == 1
+
+
+def run_build(tmp_path, code, **environment):
+    variables = {**os.environ, **environment}
+    return subprocess.run([sys.executable, "-c", code], cwd=tmp_path, env=variables, capture_output=True,
+                          text=True, timeout=300)
+
+
+def test_build_reports_a_refused_size_in_one_line(tmp_path):
+    code = ("import sahmir.build as build\n"
+            "from sahmir.primitives import Transistor\n"
+            "build.CELLS['narrow'] = lambda: Transistor('lv_pmos', w=100, l=130).cell('narrow')\n"
+            f"build.main(['--build', {str(tmp_path)!r}, 'narrow'])\n")
+    done = run_build(tmp_path, code)
+    assert done.returncode != 0
+    assert "Traceback" not in done.stderr
+    assert done.stderr.strip().splitlines() == [done.stderr.strip()]
+    assert "narrow: ValueError: finger width 100 nm" in done.stderr
+
+
+def test_build_reports_a_missing_kit_in_one_line(tmp_path):
+    code = f"import sahmir.build as build\nbuild.main(['--build', {str(tmp_path)!r}, 'pair'])\n"
+    done = run_build(tmp_path, code, PDK_ROOT=str(tmp_path / "nokit"))
+    assert done.returncode != 0
+    assert "Traceback" not in done.stderr
+    assert len(done.stderr.strip().splitlines()) == 1
+    assert "pair: KitError:" in done.stderr

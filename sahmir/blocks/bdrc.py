@@ -5,7 +5,7 @@ from ..sizing.bdrc import SIGNAL_WELLS, Sizing
 from ..views.cell import Schematic
 
 PORTS = ("VDD", "VSS", "IIN", "IOUT", "IBIAS", "EN")
-NETS = frozenset(PORTS) | {"VG", "X", "Y", "A", "B", "SR", "S1", "S2"}
+NETS = frozenset(PORTS) | {"VG", "X", "Y", "A", "B", "SR", "S1", "S2", "D", "F"}
 
 
 @dataclass(frozen=True)

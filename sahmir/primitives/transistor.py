@@ -131,17 +131,23 @@ class Transistor:
         """The guard ring kind that ties this device's bulk."""
         return "ntap" if self.is_pmos else "ptap"
 
-    def spice_lines(self, name: str, drain: str, gate: str, source: str, bulk: str) -> list[str]:
-        """One subcircuit line per series unit, from source to drain."""
-        size = f"w={nm_to_um(self.w)}u l={nm_to_um(self.l)}u ng={self.fingers}"
+    def series_units(self, name: str, drain: str, gate: str, source: str,
+                     bulk: str) -> list[tuple[str, str, str, str, str]]:
+        """Label, drain, gate, source and bulk of each series unit, from source to drain."""
         tied = drain == gate == source == bulk
-        lines = []
+        found = []
         for unit in range(1, self.series + 1):
             low = source if unit == 1 or tied else f"{name}_n{unit - 1}"
             high = drain if unit == self.series or tied else f"{name}_n{unit}"
             label = name if self.series == 1 else f"{name}_{unit}"
-            lines.append(f"{label} {high} {gate} {low} {bulk} {self.model} {size}")
-        return lines
+            found.append((label, high, gate, low, bulk))
+        return found
+
+    def spice_lines(self, name: str, drain: str, gate: str, source: str, bulk: str) -> list[str]:
+        """One subcircuit line per series unit, from source to drain."""
+        size = f"w={nm_to_um(self.w)}u l={nm_to_um(self.l)}u ng={self.fingers}"
+        return [f"{label} {high} {gate} {low} {bulk} {self.model} {size}"
+                for label, high, gate, low, bulk in self.series_units(name, drain, gate, source, bulk)]
 
     def cell(self, name: str) -> Cell:
         """The device alone, with ports D, G, S and B, inside a ring of its bulk."""

@@ -1,5 +1,5 @@
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import ngspice
@@ -7,7 +7,8 @@ from ..kit import models_dir
 from ..primitives import Transistor
 
 PROJECT = Path(__file__).resolve().parents[2]
-QUANTITIES = ("ids", "gm", "gmb", "gds", "vth", "vdss", "ibe", "igs", "igd")
+QUANTITIES = ("ids", "gm", "gmb", "gds", "vth", "vdss", "ibe", "igs", "igd", "igb", "ijs", "ijd", "cgg", "cbb")
+SCALED = ("ids", "gm", "gmb", "gds", "ibe", "igs", "igd", "igb", "ijs", "ijd", "cgg", "cbb")
 
 
 @dataclass(frozen=True)
@@ -33,7 +34,8 @@ class OperatingPoint:
 
     For a PMOS the model reports currents, conductances and thresholds as for an NMOS, so ids, gm, gmb, gds,
     vth and vdss are positive in normal operation. ibe is the current out of the bulk terminal of a forward
-    biased PMOS well, and igs and igd are the gate tunnelling currents to source and drain.
+    biased PMOS well, igs, igd and igb are the gate tunnelling currents to source, drain and bulk, ijs and ijd
+    the junction currents of source and drain, and cgg and cbb the total gate and bulk capacitances.
     """
 
     ids: float
@@ -45,10 +47,19 @@ class OperatingPoint:
     ibe: float
     igs: float
     igd: float
+    igb: float
+    ijs: float
+    ijd: float
+    cgg: float
+    cbb: float
 
     @property
     def early(self) -> float:
         return self.ids / self.gds
+
+    def times(self, units: int) -> "OperatingPoint":
+        """The point of units equal devices in parallel."""
+        return replace(self, **{name: getattr(self, name) * units for name in SCALED})
 
 
 def corners(path: Path | None = None) -> dict[str, Corner]:

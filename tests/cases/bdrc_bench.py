@@ -3,6 +3,7 @@ import re
 import sys
 from pathlib import Path
 
+from sahmir import ngspice
 from sahmir.kit import models_dir
 
 PROJECT = Path(__file__).resolve().parents[2]
@@ -86,3 +87,11 @@ def diode_current(width: float, forward: float, temp: float) -> float:
     saturation = card["idsatrbot"] * area + card["idsatrsti"] * edge
     thermal = BOLTZMANN * (temp + 273.15) / CHARGE
     return 2 * saturation * math.expm1(forward / thermal)
+
+
+def run_deck(bench: Path, folder: Path, standin: str) -> str:
+    """A plain bench deck run on a stand-in cell, with the corner header that the sign-off would add."""
+    title, body = bench.read_text().split("\n", 1)
+    (folder / "standin.spice").write_text(standin)
+    deck = f"{title}\n.include {header(folder)}\n.include {folder / 'standin.spice'}\n{body}"
+    return ngspice.run(deck, folder)

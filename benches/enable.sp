@@ -1,0 +1,45 @@
+bdrc enable settling
+
+* supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+ven en 0 pwl(0 0 100n 0 101n {vdd})
+vbias vbias_supply 0 {vdd}
+
+* stimulus
+iin iin 0 10u
+ibias vbias_supply ibias 1u
+
+* load
+vsense iout load 0
+cload load vss 200f
+rload load vss 60k
+
+* device under test
+xdut vdd vss iin iout ibias en bdrc
+
+* gear integration, because the trapezoidal rule rings in the load capacitor's current that vsense carries
+.options method=gear
+
+.control
+* steps of at most 0.1 ns, a tenth of the EN edge, because meas interpolates linearly between points
+tran 0.1n 3u 0 0.1n
+
+* meas prints its result as name = value, which the sign-off would judge as a figure, so each meas writes to /dev/null
+let vdd_half = v(vdd) / 2
+meas tran enable_at when v(en)=vdd_half rise=1 > /dev/null
+
+* the final Iout is read at 3 us, not at the last point, so that a transient that stops early gives none
+let iout_a = i(vsense)
+meas tran final_a find iout_a at=3u > /dev/null
+
+* last crossing of the 1% band
+let deviation = abs(iout_a - final_a) / abs(final_a)
+meas tran settle_at when deviation=0.01 cross=last td=enable_at > /dev/null
+let settle_ns = (settle_at - enable_at) * 1e9
+
+* IIN well forward bias
+let iin_well_max_v = vecmax(v(vdd) - v(iin))
+print settle_ns iin_well_max_v
+.endc
+.end

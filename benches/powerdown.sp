@@ -1,0 +1,22 @@
+bdrc supply current in power-down
+
+* supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+ven en 0 0
+vbias vbias_supply 0 {vdd}
+
+* stimulus
+iin iin 0 0
+ibias vbias_supply ibias 0
+vout iout 0 0.6
+
+* device under test
+xdut vdd vss iin iout ibias en bdrc
+
+.control
+op
+let ipd_na = -i(vdd) * 1e9
+print ipd_na
+.endc
+.end
