@@ -1,10 +1,12 @@
 import math
+from dataclasses import replace
 
 import pytest
 
 from cases.bdrc_bench import TOP, header
 from sahmir import measure, ngspice
 from sahmir.blocks.bdrc import Bdrc
+from sahmir.sizing import corners
 from sahmir.sizing import bdrc as sizing
 from sahmir.sizing.bdrc import (CAP_STEPS, GAIN_BUDGET, IIN, POWERDOWN_ROW, SETTLING_BUDGET, Line,
                                 powerdown_lines, report, well_cap)
@@ -226,3 +228,16 @@ def test_powerdown_total_agrees_with_the_schematic(analysis, netlist, tmp_path):
 
 def test_shunt_leakage_is_a_gain_error_line(analysis):
     assert 0 < analysis.gain["shunt_leakage"] <= GAIN_BUDGET["shunt_leakage"]
+
+
+def test_powerdown_voltages_refuse_a_net_that_is_not_held(analysis, tmp_path):
+    # without the pull-up only the replica's diode holds VG, a threshold below VDD
+    parts = {name: part for name, part in analysis.sizing.parts.items() if name != "MU"}
+    floating = replace(analysis.sizing, parts=parts)
+    with pytest.raises(sizing.SizingError, match="VG sits at"):
+        sizing.powerdown_voltages(floating, corners()["ff_hot"], tmp_path)
+
+
+def test_powerdown_terms_refuse_a_missing_node_voltage(analysis):
+    with pytest.raises(KeyError):
+        sizing.powerdown_terms(analysis.sizing, None, {"VDD": 1.2})
