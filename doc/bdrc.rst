@@ -503,8 +503,10 @@ Checks of the hand analysis
 ---------------------------
 
 The sizing tests compare the hand figures with schematic runs of the netlist
-that the same sizing writes. The simulated figures below are from the decks
-of those tests and of the sign-off run named above.
+that the same sizing writes. In the table below, A3 is from the op run of the
+study at tt, the Rout from the AC deck of the sizing test, the power-down
+current from the sign-off run named above, and the well current from the test
+of the dc_out bench on its stand-in.
 
 .. list-table::
    :header-rows: 1
@@ -516,7 +518,7 @@ of those tests and of the sign-off run named above.
      - tolerance of the test
    * - A3 against the schematic's operating point at tt
      - 9.23
-     - 7.67
+     - 7.66
      - 25%
    * - Rout at Vout = 0.6 V against an AC run at tt
      - 37.3 MOhm

@@ -82,7 +82,7 @@ def test_a_failed_run_never_yields_a_number(tmp_path, monkeypatch):
 def test_corners_of_the_locked_table():
     found = corners()
     assert found["tt"] == Corner("tt", "tt", 27)
-    assert found["ff_hot"] == Corner("ff_hot", "ff", 125)
+    assert found["ff_hot"] == Corner("ff_hot", "ff", 125, "wcs", "wcs")
     assert len(found) == 7
 
 

@@ -16,6 +16,8 @@ class Corner:
     name: str
     process: str
     temp: float
+    res: str = "typ"
+    cap: str = "typ"
 
 
 @dataclass(frozen=True)
@@ -72,7 +74,8 @@ def corners(path: Path | None = None) -> dict[str, Corner]:
     found = {}
     for entry in table.get("corner", []):
         try:
-            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["temp"]))
+            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["temp"]),
+                                          entry.get("res", "typ"), entry.get("cap", "typ"))
         except (KeyError, TypeError, ValueError):
             raise ngspice.SimulationError(f"a corner of {path} lacks its name, process or temperature") from None
     if "tt" not in found:

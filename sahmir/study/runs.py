@@ -10,6 +10,7 @@ from pathlib import Path
 
 from .. import ngspice
 from ..kit import models_dir
+from ..sizing.devices import corners as locked_corners
 from .netlist import units
 
 PROJECT = Path(__file__).resolve().parents[2]
@@ -85,17 +86,11 @@ def locked_table(path: Path = LIMITS) -> dict:
 
 
 def corners(path: Path = LIMITS) -> dict[str, Corner]:
-    found = {}
-    for entry in locked_table(path).get("corner", []):
-        try:
-            corner = Corner(entry["name"], entry["process"], float(entry["temp"]),
-                            entry.get("res", "typ"), entry.get("cap", "typ"))
-        except (KeyError, TypeError, ValueError):
-            raise StudyError(f"a corner of {path} lacks its name, process or temperature") from None
-        found[corner.name] = corner
-    if "tt" not in found:
-        raise StudyError(f"{path} has no corner tt")
-    return found
+    try:
+        table = locked_corners(path)
+    except ngspice.SimulationError as error:
+        raise StudyError(str(error)) from None
+    return {name: Corner(c.name, c.process, c.temp, c.res, c.cap) for name, c in table.items()}
 
 
 def limits(path: Path = LIMITS, bench: str = "dc_out") -> dict[str, Limit]:
