@@ -7,12 +7,15 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from sahmir import measure, ngspice  # noqa: E402
-from sahmir.blocks.bdrc import SIGNAL_WELLS  # noqa: E402
+from sahmir.sizing.bdrc import SIGNAL_WELLS  # noqa: E402
 
 CELL = "bdrc"
 IIN = 10e-6
 IBIAS = 1e-6
 VOUT = 0.6
+
+# a farad at 1 Hz holds node A for small signals and leaves every DC value as it was
+HOLD = "cbench_hold"
 
 WIRING = f"""* supplies
 vdd vdd 0 {{vdd}}
@@ -32,7 +35,7 @@ xdut vdd vss iin iout ibias en {CELL}
 
 def deck(header: Path, netlist: Path, devices: dict[str, str]) -> str:
     wells = "\n".join(f"print {measure.vector_name(name)}" for name in sorted(devices))
-    return f"""bdrc output sweep and operating point at 0.6 V
+    return f"""bdrc output sweep, operating point and output conductance at 0.6 V
 .include {header}
 .include {netlist}
 
@@ -49,9 +52,24 @@ let iout_a = i(vout)
 let supply_a = -i(vdd)
 print iout_a supply_a
 {wells}
+
+* output conductance with the loop closed, then with node A held
+ac lin 1 1 1
+let conductance_closed = -real(i(vout))
+print conductance_closed
+alter c.xdut.{HOLD} = 1
+ac lin 1 1 1
+let conductance_held = -real(i(vout))
+print conductance_held
 .endc
 .end
 """
+
+
+def held_copy(netlist: str) -> str:
+    """The netlist with a capacitor from node A to VDD inside the cell, too small to matter until it is altered."""
+    node = measure.held_node(netlist, CELL, "IOUT")
+    return measure.add_to_cell(netlist, CELL, f"{HOLD} {node} VDD 1e-30")
 
 
 def read_sweep(path: Path) -> tuple[list[float], list[float]]:
@@ -74,10 +92,12 @@ def read_sweep(path: Path) -> tuple[list[float], list[float]]:
 
 def figures(text: str, volts: list[float], currents: list[float], devices: dict[str, str],
             vdd: float) -> dict[str, float]:
-    names = ["iout_a", "supply_a", *(measure.vector_name(name) for name in devices)]
+    names = ["iout_a", "supply_a", "conductance_closed", "conductance_held",
+             *(measure.vector_name(name) for name in devices)]
     found = ngspice.values(text, names)
     iout = found["iout_a"]
     wells = {name: found[measure.vector_name(name)] for name in devices}
+    closed, held = found["conductance_closed"], found["conductance_held"]
     return {
         "drop_v": measure.output_drop(volts, currents, vdd),
         "rout_mohm": measure.chord_rout(volts, currents) / 1e6,
@@ -85,6 +105,8 @@ def figures(text: str, volts: list[float], currents: list[float], devices: dict[
         "ratio_error_pct": measure.ratio_error(iout, IIN),
         "well_na": measure.well_sum(wells) * 1e9,
         "bias_ua": (found["supply_a"] - IIN - iout) * 1e6,
+        "rout_ac_mohm": measure.resistance(closed) / 1e6,
+        "regulation": measure.regulation(closed, held),
     }
 
 
@@ -98,8 +120,11 @@ def main() -> int:
         print(f"dc_out: the run lacks {error}", file=sys.stderr)
         return 2
     try:
-        devices = measure.signal_well_devices(netlist.read_text(), CELL, SIGNAL_WELLS)
-        text = ngspice.run(deck(header, netlist, devices), folder, "dc_out")
+        text = netlist.read_text()
+        devices = measure.signal_well_devices(text, CELL, SIGNAL_WELLS)
+        copy = folder / "held.spice"
+        copy.write_text(held_copy(text))
+        text = ngspice.run(deck(header, copy, devices), folder, "dc_out")
         volts, currents = read_sweep(folder / "sweep.txt")
         results = figures(text, volts, currents, devices, vdd)
     except (OSError, ngspice.SimulationError, measure.MeasureError) as error:

@@ -22,8 +22,15 @@ follows Iin.
 The replica MR is a diode-connected PMOS fed by the sink IR, and it holds VG
 about 0.25 V of overdrive below VDD. With the gates at VSS the amplifiers could
 not saturate at a safe bulk bias and their gain would stay below one. The
-sinks copy IBIAS from the diode MD in units of 0.5 um by 10 um in strong
-inversion, four for IR and five each for IB1 and IB2.
+sinks copy IBIAS from the diode MD in units of 0.3 um by 10 um, four for IR
+and five each for IB1 and IB2. A narrow unit runs in stronger inversion than a
+wide one of the same length, and its output resistance is about twice as high.
+
+The cascodes are narrow, so that M1 needs about 0.35 V of forward bias on the
+A well at tt. M1 works near its threshold, so it conducts more as it warms and
+needs less forward bias at 125 C, which lifts A towards X. The forward bias
+that is left there, 0.19 V to 0.22 V, keeps M3 saturated with 0.14 V to
+0.17 V to spare.
 
 Power-down and enable
 ---------------------
@@ -37,14 +44,18 @@ leaks more than a short one.
 The detector MK, a copy of MR with its gate on VG, works against the sink ID
 of 0.25 uA. Its drain D stays low while VG is above about 0.1 V over its final
 level and goes high once MK can carry more than ID. While D is low and EN is
-high, the fast path MF1 and MF2 pulls VG down from VDD. The gate line carries
-about 1.46 pF of gate capacitance at tt, which the replica's 1 uA alone would
-slew at about 1.5 us per volt. MF2 carries about 39 uA at mid-swing.
+high, the fast path MF1 and MF2 pulls VG down from VDD. The section "Gate line
+at enable" of ``make sizing`` gives the gate capacitance on VG, 1.44 pF at tt,
+which the replica's own current alone would slew at 1.41 us per volt, and the
+current of MF2 at mid-swing, 38.6 uA.
 
 D also drives the shunt MS from VDD to IIN. While EN is low, MS carries the
 current that the driving sink still draws out of IIN, so the IIN well is not
 forward biased, and it lets go of IIN as VG reaches the level at which M5
 takes the current over.
+
+The node voltages in operation are those of the hand design point of
+``make sizing`` at tt.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +67,7 @@ takes the current over.
      - held by
    * - VG
      - VDD
-     - 0.607 V at tt
+     - 0.607 V
      - MU in power-down, MR and IR in operation
    * - D
      - VSS
@@ -64,11 +75,15 @@ takes the current over.
      - ID in power-down, MK in operation
    * - IIN
      - VDD less the drop of MS
-     - 0.890 V at tt
+     - 0.925 V
      - MS in power-down, M5 and M4 in operation
-   * - A, B, X, Y
+   * - X, Y
      - floating
-     - 0.80 V to 0.95 V at tt
+     - 0.960 V
+     - the regulation loops
+   * - A, B
+     - floating
+     - 0.612 V, 0.613 V
      - the regulation loops
 
 Ports
@@ -114,16 +129,16 @@ locked table, with Iin = 10 uA drawn through the whole run and a load of
      - worst
      - worst corner
    * - EN rising through VDD/2 to Iout within 1% for good
-     - 207 ns
-     - 396 ns
-     - ff_cold
+     - 177 ns
+     - 292 ns
+     - ss_cold
    * - highest forward bias of the IIN well over power-down and enable
-     - 0.323 V
-     - 0.369 V
+     - 0.301 V
+     - 0.365 V
      - ss_hot
    * - current from VDD with EN low, IIN and IBIAS at zero
-     - 0.15 nA
-     - 7.59 nA
+     - 0.13 nA
+     - 6.88 nA
      - ff_hot
 
 Devices
@@ -131,8 +146,13 @@ Devices
 
 ``python3 -m sahmir.sizing.bdrc`` (``make sizing``) sizes every device from
 single-device operating points at tt and prints the table below with the
-design point, the operating points, the well currents, the power-down
-leakage by device, the mismatch terms and the budgets.
+design point at tt and at the hot corners, the operating points, the output
+resistance by hand, the well currents, the power-down leakage by device, the
+mismatch terms and the budgets. The design choices are the fields of
+``Targets``: 0.25 V of replica overdrive, 0.24 V of forward bias on the X and
+Y wells, 0.35 V on the A well, 60 mV across M4 and sink units 0.3 um wide. M4
+is sized at the point where the rounded output side and M5 settle, so that B
+sits at A at Vout = 0.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -146,43 +166,43 @@ leakage by device, the mismatch terms and the budgets.
      - role
    * - MR
      - lv PMOS
-     - 1.43
+     - 1.41
      - 4
      - 1
      - replica that sets VG
    * - M5, M2
      - lv PMOS
-     - 9.84
+     - 10.08
      - 4
-     - 2
+     - 4
      - input and output mirror devices
    * - M4
      - lv PMOS
-     - 49.10
+     - 23.40
      - 0.25
-     - 10
+     - 5
      - input cascode, in triode
    * - M1
      - lv PMOS
-     - 37.44
+     - 12.18
      - 0.25
-     - 8
+     - 3
      - output cascode
    * - M6, M3
      - lv PMOS
-     - 3.36
+     - 3.30
      - 10
      - 1
      - input and output regulation amplifiers
    * - MD, IR
      - lv NMOS
-     - 0.50
+     - 0.30
      - 10
      - 1, four units each
      - bias diode and replica sink
    * - IB1, IB2
      - lv NMOS
-     - 0.50
+     - 0.30
      - 10
      - 1, five units each
      - sinks of the amplifiers
@@ -200,13 +220,13 @@ leakage by device, the mismatch terms and the budgets.
      - pull-up of VG in power-down
    * - MK
      - lv PMOS
-     - 1.43
+     - 1.41
      - 4
      - 1
      - detector of the gate line
    * - ID
      - lv NMOS
-     - 0.50
+     - 0.30
      - 10
      - 1
      - detector sink
@@ -229,50 +249,114 @@ leakage by device, the mismatch terms and the budgets.
      - 1
      - shunt from VDD to IIN
 
-Operating point
----------------
+Output impedance and regulation
+-------------------------------
 
-The hand design point at tt, with Iin = 10 uA and Vout = 0.6 V, is the one
-that the sizing solves for. It takes each amplifier sink through its switch.
+Section III.A of "A Low Voltage High Output Impedance Bulk Driven Regulated
+Cascode Current Mirror" gives the output impedance as
+Rout = ro1 + ro2 + ro1 ro2 (gm1 + gmb1 (1 + A3)), with A3 = gmb3 (ro3 || ro_IB2).
+The sizing takes ro_IB2 as the leg that A sees, the five sinks cascoded by the
+two units of their switch, and adds the junctions of the X and A wells. The
+source junction of M1 and the drain junction of M3 join A to X and take back
+part of the amplifier's gain, and the source junction of M3 and the drain
+junction of M2 load X. At 125 C these junctions are what limits the loop.
+Without them the expression is the reference document's.
+
+The project's own row ``regulation`` holds Rout with the loop closed over Rout
+with A held for small signals to at least 3 at every corner, since a regulated
+cascode whose loop fades at one corner is a plain cascode there. The dc_out
+bench reads both at Vout = 0.6 V. The table below gives them from
+``signoff run signoff/bdrc.toml`` on the schematic, and the hand figures from
+``make sizing``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 15 65
+   :widths: 16 16 16 16 18 18
 
-   * - node
-     - volts
-     - set by
-   * - VG
-     - 0.6068
-     - MR carrying the replica sink
-   * - X, Y
-     - 0.9502, 0.9502
-     - M3 and M6 carrying their sinks through the bulk
-   * - A, B
-     - 0.8014, 0.8019
-     - M1 and M4 carrying 10 uA
-   * - IIN
-     - 0.8896
-     - M5 and M4 in series with Iin
-   * - sink gate
-     - 0.3663
-     - MD carrying IBIAS
+   * - corner
+     - Rout, AC (MOhm)
+     - regulation
+     - hand Rout (MOhm)
+     - hand Rout, A held (MOhm)
+     - hand regulation
+   * - tt
+     - 46.7
+     - 4.88
+     - 47.0
+     - 9.64
+     - 4.87
+   * - ss_hot
+     - 25.5
+     - 3.75
+     - 30.5
+     - 7.21
+     - 4.23
+   * - ff_cold
+     - 43.1
+     - 3.42
+     -
+     -
+     -
+   * - ss_cold
+     - 47.3
+     - 4.42
+     -
+     -
+     -
+   * - ff_hot
+     - 25.4
+     - 3.34
+     - 30.2
+     - 7.53
+     - 4.00
+   * - sf
+     - 59.1
+     - 5.94
+     -
+     -
+     -
+   * - fs
+     - 38.4
+     - 4.04
+     -
+     -
+     -
 
-The amplifier gain A3 = gmb3 / (gds3 + gds of IB2) is 9.23 at this point.
-Section III.A of "A Low Voltage High Output Impedance Bulk Driven Regulated
-Cascode Current Mirror" gives the output impedance as
-Rout = ro1 + ro2 + ro1 ro2 (gm1 + gmb1 (1 + A3)), which is 37.3 MOhm here at
-Vout = 0.6 V. Without the loop, A3 = 0, the same expression still gives about
-12 MOhm.
+The hand figures run high at 125 C, where the junctions of the A and X wells
+are taken at their operating-point conductance only. The study's section
+"Sizing attempts" records how this sizing was reached from the first one,
+whose regulation fell to 1.25 at ff_hot. Its attempt 3, with the X and Y wells
+at 0.25 V, also meets every row and matches better, while the design keeps
+more margin on the regulation row at ff_hot and less well current at 125 C.
+
+Transfer range
+--------------
+
+The project's own stretch row ``transfer`` holds the gain error at most 3%
+for Iin from 7 uA to 11 uA, the range of Fig. 8 of the reference document
+scaled to 10 uA. The block misses it at every corner, with 19.4% at tt and
+21.4% at ff_hot at worst (``signoff run signoff/bdrc.toml``).
+
+The input cascode M4 needs a drop across it, and that drop is the forward
+bias of the IIN well less that of the Y well, which M6 holds near the 0.24 V
+of the design. The forward bias that M5 needs falls with Iin. In the study's
+section "Transfer range" it is 0.151 V at 7 uA at tt, so M4 has no drop left,
+B falls until its well conducts, 130 nA there, and Y leaves X. The mirror then
+gives 19.4% too much at 7 uA. A lower gate overdrive raises the forward bias
+that M5 needs and moves the low end down, at the cost of forward bias and
+well current at the high end, as the study's gate levels show. Against the
+first sizing, whose M4 was twice as wide, the study gives 19.4% against 14.5%
+at tt. The row stands in ``signoff/pending``.
 
 Results
 -------
 
 The rows below are from ``signoff run signoff/bdrc.toml`` on the schematic
 netlist, at all seven corners of the locked table. Mismatch is three sigma of
-30 fixed-seed samples at tt. iin_well_powerdown is the project's own row,
-held to the input drop limit. No row can be signed off until the layout
-exists, so every row stands in ``signoff/pending`` with the figure below.
+30 fixed-seed samples at tt. iin_well_powerdown and regulation are the
+project's own rows, and transfer its own stretch row. No row can be signed off
+until the layout exists, so every row stands in ``signoff/pending`` with the
+figure below.
 
 .. list-table::
    :header-rows: 1
@@ -286,64 +370,76 @@ exists, so every row stands in ``signoff/pending`` with the figure below.
      - state
    * - output_drop
      - at most 0.40 V
-     - 0.243 V
-     - 0.312 V
+     - 0.255 V
+     - 0.307 V
      - ss_hot
      - met on the schematic
    * - rout
      - at least 2 MOhm
-     - 73.1 MOhm
-     - 18.4 MOhm
-     - ss_hot
+     - 62.6 MOhm
+     - 32.4 MOhm
+     - ff_hot
      - met on the schematic
    * - gain_error
      - at most 3%
-     - 0.029%
-     - 0.215%
+     - 0.030%
+     - 0.302%
      - ss_hot
      - met on the schematic
    * - mismatch
      - at most 3%
-     - 1.79%
-     - 1.79%
+     - 2.39%
+     - 2.39%
      - tt
      - met on the schematic
    * - settling
      - at most 500 ns
-     - 207 ns
-     - 396 ns
-     - ff_cold
+     - 177 ns
+     - 292 ns
+     - ss_cold
      - met on the schematic
    * - powerdown
      - at most 10 nA
-     - 0.150 nA
-     - 7.59 nA
+     - 0.131 nA
+     - 6.88 nA
      - ff_hot
      - met on the schematic
    * - well_current
      - at most 100 nA
-     - 0.014 nA
-     - 34.8 nA
-     - ss_hot
+     - 0.055 nA
+     - 25.5 nA
+     - ff_hot
      - met on the schematic
    * - iin_well_powerdown
      - at most 0.40 V
-     - 0.323 V
-     - 0.369 V
+     - 0.301 V
+     - 0.365 V
      - ss_hot
+     - met on the schematic
+   * - regulation
+     - at least 3
+     - 4.88
+     - 3.34
+     - ff_hot
      - met on the schematic
    * - input_drop (stretch)
      - at most 0.40 V
-     - 0.316 V
-     - 0.343 V
+     - 0.277 V
+     - 0.314 V
      - ss_hot
      - met on the schematic
    * - bias_current (stretch)
      - at most 4 uA
-     - 3.90 uA
-     - 3.97 uA
+     - 3.83 uA
+     - 3.88 uA
      - ff_hot
      - met on the schematic
+   * - transfer (stretch)
+     - at most 3%
+     - 19.4%
+     - 21.4%
+     - ff_hot
+     - missed on the schematic
    * - area (stretch)
      - at most 2000 um2
      -
@@ -353,22 +449,34 @@ exists, so every row stands in ``signoff/pending`` with the figure below.
 
 The study of the block, "Study of the bulk-driven mirror", runs the crossings
 of process and temperature that the locked table leaves out, the case with
-the gates at VSS, a sweep of the gate level, the smallest M3 and 300 mismatch
-samples. ``make study`` regenerates it.
+the gates at VSS, a sweep of the gate level, the sizing attempts, the shrunk
+M3, the transfer range and 300 mismatch samples. ``make study`` regenerates
+it.
 
 Benches
 -------
 
 ``dc_out`` is a command bench, ``benches/dc_out.py``. It writes one deck that
-includes the corner header and the netlist, sweeps Vout from 0 to 1.2 V in
-5 mV steps with ``reltol`` at 1e-6, and takes the operating point at 0.6 V. It
-finds every lv PMOS of ``bdrc`` whose bulk is IIN, A, B, X or Y by reading the
-netlist, so the renumbered devices of an extracted netlist are found as well,
-and sums the magnitudes of their ``ibe``. It prints ``drop_v``, ``rout_mohm``,
-``gain_error_pct``, ``ratio_error_pct``, ``well_na`` and ``bias_ua``, and exits
-with 1 when a run fails or a figure cannot be computed and with 2 when the
-sign-off environment is missing. ``dc_in`` is a plain deck that prints
-``drop_v``, VDD less V(IIN) at 10 uA.
+includes the corner header and a copy of the netlist, sweeps Vout from 0 to
+1.2 V in 5 mV steps with ``reltol`` at 1e-6, and takes the operating point at
+0.6 V. It finds every lv PMOS of ``bdrc`` whose bulk is IIN, A, B, X or Y by
+reading the netlist, so the renumbered devices of an extracted netlist are
+found as well, and sums the magnitudes of their ``ibe``. It then runs AC at
+1 Hz with the loop closed and again with node A held. Node A is the bulk of
+the PMOS devices on IOUT, and the bench's copy of the netlist holds it with a
+capacitor to VDD inside the cell, 1e-30 F for the first run and 1 F for the
+second, which leaves every DC value as it was. It prints ``drop_v``,
+``rout_mohm``, ``gain_error_pct``, ``ratio_error_pct``, ``well_na``,
+``bias_ua``, ``rout_ac_mohm`` and ``regulation``, and exits with 1 when a run
+fails or a figure cannot be computed and with 2 when the sign-off environment
+is missing. ``dc_in`` is a plain deck that prints ``drop_v``, VDD less V(IIN)
+at 10 uA.
+
+``transfer`` sweeps Iin from 2 uA to 20 uA in 0.05 uA steps at Vout = 0.6 V
+and prints ``transfer_error_pct``, the largest magnitude of Iout/Iin - 1 at
+the sweep points from 7 uA to 11 uA. The figure includes the error at 7 uA and
+at 11 uA found by value, so a sweep that misses either end fails instead of
+reading zero.
 
 ``enable`` steps EN from 0 V to VDD at 100 ns in 1 ns and runs 3 us with
 Iin = 10 uA throughout. It reads the final Iout at 3 us and prints
@@ -384,19 +492,21 @@ Faults
 ------
 
 ``tests/faults/shrink_m3.patch`` is a deliberate test bug that takes M3 to the
-smallest legal lv PMOS, 0.15 um by 0.13 um. Every whole run plants it twice.
-As ``shrink_m3_gain_error`` it is caught by the gain_error row, which reads
-8.8% at ff_cold. As ``shrink_m3`` it is meant to fail the rout row and does
-not, since the smallest device is stronger than the sized M3 and M1 alone
-holds Rout near 12 MOhm by the hand expression. The schematic with the patch
-gives 5.1 MOhm at ff_cold at worst, so ``bdrc:faults:shrink_m3`` stands in
-``signoff/pending``.
+smallest legal lv PMOS, 0.15 um by 0.13 um. Every whole run plants it three
+times. As ``shrink_m3_regulation`` it is caught by the regulation row, which
+reads 1.01 at ff_hot, and as ``shrink_m3_gain_error`` by the gain_error row,
+which reads 17.7% at ff_cold. As ``shrink_m3`` it runs against the rout row,
+which it cannot fail without a weaker design. The smallest M3 leaves Rout at
+2.79 MOhm at ff_cold, because the bare cascode ro1 ro2 (gm1 + gmb1) already
+gives 9.64 MOhm by hand at tt with A held (``make sizing``). The study's
+section "Smallest M3" records the three attempts, and
+``bdrc:faults:shrink_m3`` stands in ``signoff/pending`` with them.
 
 Budgets
 -------
 
 The sizing prints each budget of "Sahmir architecture" with its figure. These
-are the lines of the run behind the device table.
+are the lines of ``make sizing`` for the device table above.
 
 .. list-table::
    :header-rows: 1
@@ -407,35 +517,43 @@ are the lines of the run behind the device table.
      - target
      - state
    * - output drop, VSD2 + VDsat1
-     - 0.368 V
+     - 0.371 V
      - at most 0.30 V
-     - unmet by 0.068 V
+     - unmet by 0.071 V
    * - input drop
-     - 0.310 V
+     - 0.275 V
      - at most 0.25 V
-     - unmet by 0.060 V
+     - unmet by 0.025 V
    * - gain of M3, A3
-     - 9.23
+     - 21.4
      - above 1
      - met
    * - hand Rout
-     - 37.3 MOhm
+     - 47.0 MOhm
      - at least 10 MOhm
      - met
+   * - regulation at tt, ss_hot, ff_hot
+     - 4.87, 4.23, 4.00
+     - at least 3
+     - met
+   * - M3 headroom at ss_hot, ff_hot
+     - 0.174 V, 0.140 V
+     - at least 0.05 V
+     - met
    * - gain error, finite Rout
-     - 0.078%
+     - 0.069%
      - at most 0.4%
      - met
    * - gain error, X against Y
-     - 0.001%
+     - 0.007%
      - at most 0.5%
      - met
    * - gain error, well diodes at ff_hot
-     - 0.429%
+     - 0.168%
      - at most 1%
      - met
    * - gain error, gate leakage at ff_hot
-     - 0.018%
+     - 0.010%
      - at most 0.1%
      - met
    * - gain error, leakage of MS at ff_hot
@@ -443,39 +561,39 @@ are the lines of the run behind the device table.
      - at most 0.1%
      - met
    * - gain error with 1% margin
-     - 1.57%
+     - 1.30%
      - at most 3%
      - met
    * - mismatch, three sigma
-     - 1.88%
+     - 2.42%
      - at most 2.4%
+     - unmet by 0.016%
+   * - forward bias of the A well at ss_hot, ff_hot
+     - 0.220 V, 0.186 V
+     - at most 0.33 V
      - met
-   * - forward bias of the A and B wells
-     - 0.149 V, 0.148 V
-     - at most 0.23 V
-     - met
-   * - well current at ff_hot
-     - 30.0 nA
+   * - well current at ss_hot, ff_hot
+     - 26.1 nA, 20.7 nA
      - at most 100 nA
      - met
    * - settling, sum of the time constants at tt
-     - 170 ns
+     - 124 ns
      - at most 250 ns
      - met
    * - power-down at ff_hot, subthreshold
-     - 4.42 nA
+     - 4.27 nA
      - at most 6 nA
      - met
    * - power-down at ff_hot, junction
-     - 1.94 nA
+     - 1.43 nA
      - at most 2.5 nA
      - met
    * - power-down at ff_hot, gate tunnelling
-     - 1.25 nA
+     - 1.18 nA
      - at most 1.5 nA
      - met
    * - power-down at ff_hot, total
-     - 7.61 nA
+     - 6.88 nA
      - at most 10 nA
      - met
    * - bias current
@@ -483,64 +601,66 @@ are the lines of the run behind the device table.
      - at most 4 uA
      - met
    * - area estimate
-     - 2171 um2
+     - 1781 um2
      - at most 2000 um2
-     - unmet by 172 um2
+     - met
 
 The two drop budgets are the architecture's hand budgets and are tighter than
-the rows. The schematic meets both rows at every corner, with 0.312 V and
-0.343 V at ss_hot. The settling time constants are the gate line slewed by
-MF2 at mid-swing (22.5 ns), the A well (47.7 ns) and the B well (74.9 ns),
+the rows. The schematic meets both rows at every corner. The hot corners are
+solved with the same devices at their own models, so the well lines are taken
+at the forward bias that the wells have there. The mismatch line misses the
+true 2.4% that the architecture sizes for by 0.016%, while 30 samples give
+2.39% against the row's 3%. The sink term, 0.72% of one sigma, is the largest,
+because M2 works at the edge of saturation and its Early voltage is low. The
+settling time constants are the gate line slewed by MF2, the A and B wells,
 each its capacitance over the amplifier's gmb times the cascode's share
-gmb / (gm + gmb + gds), the IIN well over gmb5 (12.9 ns) and the load
-(12.0 ns). The schematic takes 396 ns at ff_cold, more than the 250 ns that the
-architecture allots, which a pending row holds. The power-down lines count
-what leaves the nets that power-down holds at VDD (VDD, VG and IIN) through
-channels, junctions and gate oxide, at the node voltages of a schematic run
-with EN low at ff_hot. M2 leaks the most, 1.77 nA into X.
+gmb / (gm + gmb + gds), the IIN well over gmb5 and the load. The schematic
+takes 292 ns at ss_cold, more than the 250 ns that the architecture allots,
+which a pending row holds. The power-down lines count what leaves the nets
+that power-down holds at VDD (VDD, VG and IIN) through channels, junctions
+and gate oxide, at the node voltages of a schematic run with EN low at
+ff_hot.
 
 Checks of the hand analysis
 ---------------------------
 
 The sizing tests compare the hand figures with schematic runs of the netlist
-that the same sizing writes. In the table below, A3 is from the op run of the
-study at tt, the Rout from the AC deck of the sizing test, the power-down
-current from the sign-off run named above, and the well current from the test
-of the dc_out bench on its stand-in.
+that the same sizing writes, each within the tolerance below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 40 30 30
 
    * - figure
-     - hand
-     - simulated
-     - tolerance of the test
-   * - A3 against the schematic's operating point at tt
-     - 9.23
-     - 7.66
+     - test
+     - tolerance
+   * - A3 against the schematic's operating point at tt, with the switch stack
+     - ``test_a3_from_operating_points_agrees_with_the_schematic``
      - 25%
-   * - Rout at Vout = 0.6 V against an AC run at tt
-     - 37.3 MOhm
-     - 63.8 MOhm
-     - 25%, expected to fail
+   * - Rout at Vout = 0.6 V against the dc_out bench's AC at tt and ss_hot
+     - ``test_hand_rout_agrees_with_the_small_signal_run``
+     - 25%
+   * - regulation against the dc_out bench at tt and ss_hot
+     - ``test_hand_regulation_agrees_with_the_bench``
+     - 25%
+   * - the bench's AC Rout against a plain AC deck at tt
+     - ``test_bench_rout_agrees_with_a_plain_small_signal_run``
+     - 0.01%
    * - power-down current at ff_hot against the schematic
-     - 7.61 nA
-     - 7.59 nA
+     - ``test_powerdown_total_agrees_with_the_schematic``
      - 10%
    * - well current of a stand-in at 0.8 V and 21 C against the diode equation
-     - 2155 nA
-     - 2181 nA
+     - ``test_well_current_follows_the_diode_equation``
      - 5%
+   * - regulation of a stand-in whose conductances give 2.99 and 3.01
+     - ``test_regulation_just_either_side_of_three``
+     - 0.1%
 
 The chord Rout is compared with the AC conductance integrated from 0.3 V to
 0.6 V within 2% in ``test_chord_agrees_with_the_integrated_small_signal_conductance``.
-The hand Rout misses the AC run, because the switch stack in each sink drain
-drops about 0.27 V and works as a cascode over the sink, which raises the
-real A3 and which the hand expression leaves out. The test stays in as an
-expected failure. The diode equation takes the ideal term of the kit's JUNCAP2
-parameters, which holds at high forward bias only, so the sizing takes every
-well current from PSP's ``ibe``.
+The diode equation takes the ideal term of the kit's JUNCAP2 parameters, which
+holds at high forward bias only, so the sizing takes every well current from
+PSP's ``ibe``.
 
 Gaps
 ----
@@ -550,8 +670,10 @@ have nothing to judge. The junctions between the signal wells and the
 substrate are in neither PSP nor the netlist, and neither is the vertical PNP
 from the PMOS sources through the wells to the substrate. The study run at
 ss_hot with the well junctions added waits for the extracted netlist. M2 and
-M5 work at the edge of saturation, with an Early voltage of about 1.6 V at tt
-against the 10 V that the architecture assumed. The bias current reaches
-3.97 uA at ff_hot against the 4 uA stretch row. The enable bench takes the
-final Iout at 3 us and sets no floor under it, so a mirror that never turned
-on would show a short settling time, which the gain_error row would catch.
+M5 work at the edge of saturation, so their Early voltage is far below the
+10 V that the architecture assumed, and the sink mismatch reaches Iout through
+it. The hand design point equalises B and A at tt only, and at the hot corners
+B sits up to 92 mV above A (``make sizing``). The bias range, the overload clamp and their rows
+are not built yet. The enable bench takes the final Iout at 3 us and sets no
+floor under it, so a mirror that never turned on would show a short settling
+time, which the gain_error row would catch.

@@ -615,8 +615,10 @@ Rows are the gates whose channels share their bottom and top edges, numbered
 from the top. A single row needs its end dummies only. The check prints one line
 per array with its gate counts, its rings from the innermost out and its
 verdict, and a last line with the totals. A file that is missing, cannot be
-read or has other than one top cell fails with its reason. The command exits
-with 1 when any layout fails.
+read or has other than one top cell fails with its reason, and so does a
+layout with nothing to judge, one without shapes on Activ or GatPoly or in
+which no GatPoly crosses Activ. The command exits with 1 when any layout
+fails.
 
 .. code-block:: text
 
@@ -653,7 +655,8 @@ Simulation and sizing
 ``sahmir.ngspice`` runs one deck in batch mode in a folder of its own. It
 writes a ``.spiceinit`` there that sets one thread and loads the kit's OSDI
 compact models, and raises ``SimulationError`` when ngspice exits with an error
-or prints an error, a convergence failure or a missing vector. ``values(text,
+or prints an error, a convergence failure or a missing vector, or when a run
+does not end within ``TIME_LIMIT``, 600 s, which only a hung run reaches. ``values(text,
 names)`` reads printed ``name = number`` lines, and refuses a name that is
 missing, printed twice or not a finite number.
 
@@ -685,6 +688,8 @@ currents and conductances.
      - junction currents of source and drain
    * - ``cgg``, ``cbb``
      - total gate and bulk capacitances
+   * - ``gjs``, ``gjd``
+     - conductances of the source and drain junctions, negative for a PMOS
 
 ``times(units)`` gives the point of that many equal devices in parallel.
 ``Transistor.series_units`` names each unit of a series chain with its
@@ -692,12 +697,17 @@ terminals, as the netlist writes them, so that the sizing can take the
 operating point of each unit of a switch stack.
 
 ``sahmir.sizing.mismatch`` reads the kit's lv mismatch parameters from its
-statistical library. ``sahmir.sizing.bdrc`` sizes the bulk-driven mirror, and
-``sahmir.blocks.bdrc`` turns that sizing into the schematic netlist of
-``bdrc``. ``sahmir.measure`` holds the measurements of the mirror's benches,
-the output drop, the Rout chord, the ratio error and the sum of the signal-well
-currents. Each raises ``MeasureError`` on a sweep that is short, repeated, not
-finite or that never meets its condition, rather than return a number.
+statistical library. ``sahmir.sizing.bdrc`` sizes the bulk-driven mirror from
+its ``Targets``, solves its design point at tt and at the hot corners, and
+writes the lines of its netlist. ``sahmir.blocks.bdrc`` checks the nets of
+that sizing and gives it as the schematic of ``bdrc``, so the import runs one
+way only. ``sahmir.measure`` holds the measurements of the mirror's benches,
+the output drop, the Rout chord, the ratio error, the sum of the signal-well
+currents, the output resistance of an AC conductance, the regulation and the
+node A that the dc_out bench holds. Each raises ``MeasureError`` on a sweep
+that is short, repeated, not finite or that never meets its condition, or on
+a value that is missing or not a finite positive number, rather than return a
+number.
 
 Building
 --------

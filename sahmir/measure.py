@@ -35,6 +35,8 @@ def at(volts: list[float], currents: list[float], where: float) -> float:
 
 def output_drop(vout: list[float], iout: list[float], vdd: float) -> float:
     """VDD less the lowest Vout above the flat region at which Iout falls below 99% of the flat-region line."""
+    if not isinstance(vdd, (int, float)) or isinstance(vdd, bool) or not math.isfinite(vdd) or vdd <= 0:
+        raise MeasureError(f"VDD {vdd!r} is not a positive voltage")
     volts, currents = sweep(vout, iout)
     low, high = at(volts, currents, FLAT_LOW), at(volts, currents, FLAT_HIGH)
     if low <= 0 or high <= 0:
@@ -121,7 +123,7 @@ def well_sum(currents: dict[str, float]) -> float:
     if not currents:
         raise MeasureError("no well current was read")
     for name, value in currents.items():
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
             raise MeasureError(f"the well current of {name} is {value!r}")
     return sum(abs(value) for value in currents.values())
 
@@ -131,3 +133,62 @@ def vector_name(instance: str, model: str = "sg13_lv_pmos") -> str:
     if not re.fullmatch(r"[A-Za-z0-9_.]+", instance):
         raise MeasureError(f"instance name {instance!r} cannot be probed")
     return f"@n.xdut.{instance.lower()}.n{model}[ibe]"
+
+
+def resistance(conductance: float) -> float:
+    """The output resistance of an AC output conductance in siemens, refused unless finite and positive."""
+    if not isinstance(conductance, (int, float)) or isinstance(conductance, bool) or not math.isfinite(conductance) \
+            or conductance <= 0:
+        raise MeasureError(f"the output conductance {conductance!r} S is not a finite positive value")
+    return 1 / conductance
+
+
+def regulation(closed: float, held: float) -> float:
+    """Rout with the loop closed over Rout with node A held, from the two output conductances."""
+    return resistance(closed) / resistance(held)
+
+
+def cell_lines(netlist: str, cell: str) -> tuple[list[str], int]:
+    """The joined lines of the cell's subcircuit and the index of its .ends among all joined lines."""
+    lines = joined(netlist)
+    body, inside = [], False
+    for index, line in enumerate(lines):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            inside = True
+            body.append(line)
+            continue
+        if inside and head == ".ends":
+            return body, index
+        if inside:
+            body.append(line)
+    raise MeasureError(f"the netlist has no subcircuit {cell}" if not inside else f"the subcircuit {cell} has no .ends")
+
+
+def held_node(netlist: str, cell: str, port: str) -> str:
+    """The bulk of the lv PMOS whose drain or source is the port, node A of the mirror, one net for all of them."""
+    body, _ = cell_lines(netlist, cell)
+    ports = [word.lower() for word in body[0].split()[2:]]
+    if port.lower() not in ports:
+        raise MeasureError(f"{cell} has no port {port}")
+    bulks = set()
+    for line in body[1:]:
+        words = line.split()
+        if not words or not words[0].lower().startswith("x") or "sg13_lv_pmos" not in (w.lower() for w in words):
+            continue
+        if [w.lower() for w in words].index("sg13_lv_pmos") != 5:
+            raise MeasureError(f"the PMOS line {line!r} does not have four nodes before its model")
+        if port.lower() in (words[1].lower(), words[3].lower()):
+            bulks.add(words[4])
+    if len(bulks) != 1:
+        found = ", ".join(sorted(bulks)) or "none"
+        raise MeasureError(f"the PMOS of {cell} on {port} have bulks {found}, not one")
+    return bulks.pop()
+
+
+def add_to_cell(netlist: str, cell: str, line: str) -> str:
+    """The netlist with one line added before the .ends of the cell, continuation lines joined."""
+    lines = joined(netlist)
+    _, ends = cell_lines(netlist, cell)
+    return "\n".join([*lines[:ends], line, *lines[ends:]]) + "\n"

@@ -7,6 +7,7 @@ from pathlib import Path
 from .kit import kit_root
 
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+TIME_LIMIT = 600.0
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 FAILURES = re.compile(r"(?im)^.*\b(error|fatal|aborted|simulation interrupted|"
                       r"doanalyses: timestep too small|singular matrix|gmin stepping failed|"
@@ -29,8 +30,8 @@ def spiceinit() -> str:
     return "\n".join(lines) + "\n"
 
 
-def run(deck: str, folder: Path, name: str = "run") -> str:
-    """Run one deck in batch mode in its own folder and return what ngspice printed."""
+def run(deck: str, folder: Path, name: str = "run", limit: float = TIME_LIMIT) -> str:
+    """Run one deck in batch mode in its own folder, for at most limit seconds, and return what ngspice printed."""
     executable = shutil.which("ngspice")
     if executable is None:
         raise SimulationError("ngspice is not on PATH")
@@ -39,7 +40,14 @@ def run(deck: str, folder: Path, name: str = "run") -> str:
     (folder / f"{name}.sp").write_text(deck)
 
     # ngspice reads .spiceinit from its working folder, so it must start there
-    done = subprocess.run([executable, "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    try:
+        done = subprocess.run([executable, "-b", f"{name}.sp"], cwd=folder, stdin=subprocess.DEVNULL,
+                              capture_output=True, text=True, timeout=limit)
+    except subprocess.TimeoutExpired as error:
+        # the output so far comes as bytes even in text mode
+        printed = b"".join(part or b"" for part in (error.stdout, error.stderr))
+        (folder / f"{name}.log").write_text(printed.decode(errors="replace"))
+        raise SimulationError(f"ngspice ran past its limit of {limit:g} s on {folder / name}.sp") from None
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
     if done.returncode != 0:

@@ -1,9 +1,14 @@
+import ast
 import math
+import os
+import subprocess
+import sys
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
-from cases.bdrc_bench import TOP, header
+from cases.bdrc_bench import PROJECT, TOP, environment, header
 from sahmir import measure, ngspice
 from sahmir.blocks.bdrc import Bdrc
 from sahmir.sizing import corners
@@ -24,6 +29,7 @@ op
 print v(xdut.x) v(xdut.y) v(xdut.a) v(xdut.b)
 print @n.xdut.xm3.nsg13_lv_pmos[gmb] @n.xdut.xm3.nsg13_lv_pmos[gds]
 print {sink_gds}
+print {switches}
 print {wells}
 .endc
 .end
@@ -69,6 +75,8 @@ print ipd
 """
 
 SINKS = [f"xib2_{unit}" for unit in range(1, sizing.AMPLIFIER_UNITS + 1)]
+SWITCHES = ["xs2_1", "xs2_2"]
+HAND_CORNERS = {"tt": ("tt", 27), "ss_hot": ("ss", 125)}
 
 
 @pytest.fixture(scope="module")
@@ -85,15 +93,20 @@ def netlist(analysis, tmp_path_factory):
 
 def operating_point(folder, netlist, process, temp):
     sink = [f"@n.xdut.{name}.nsg13_lv_nmos[gds]" for name in SINKS]
+    switches = [f"@n.xdut.{name}.nsg13_lv_nmos[{quantity}]" for name in SWITCHES for quantity in ("gm", "gmb", "gds")]
     wells = [measure.vector_name(name) for name in ("xm2", "xm5", "xm1", "xm4")]
     deck = OPERATING_POINT.format(header=header(folder, process, temp), netlist=netlist, top=TOP,
-                                  sink_gds=" ".join(sink), wells=" ".join(wells))
+                                  sink_gds=" ".join(sink), switches=" ".join(switches), wells=" ".join(wells))
     names = ["v(xdut.x)", "v(xdut.y)", "v(xdut.a)", "v(xdut.b)", "@n.xdut.xm3.nsg13_lv_pmos[gmb]",
-             "@n.xdut.xm3.nsg13_lv_pmos[gds]", *sink, *wells]
+             "@n.xdut.xm3.nsg13_lv_pmos[gds]", *sink, *switches, *wells]
     found = ngspice.values(ngspice.run(deck, folder), names)
+
+    # the IB2 leg as the sizing takes it, the parallel sinks cascoded by the two units of their switch
+    leg = sizing.cascoded(1 / sum(found[n] for n in sink),
+                          [tuple(found[n] for n in switches[k:k + 3]) for k in (0, 3)])
     return {
         "x": found["v(xdut.x)"], "y": found["v(xdut.y)"], "a": found["v(xdut.a)"], "b": found["v(xdut.b)"],
-        "a3": found[names[4]] / (found[names[5]] + sum(found[n] for n in sink)),
+        "a3": found[names[4]] / (found[names[5]] + 1 / leg),
         "gmb3": found[names[4]],
         "iin_well": found[wells[0]] + found[wells[1]], "a_well": found[wells[2]], "b_well": found[wells[3]],
     }
@@ -125,15 +138,54 @@ def conductances(netlist, tmp_path_factory):
     return small_signal(tmp_path_factory.mktemp("ac"), netlist, AC_POINTS)
 
 
+@pytest.fixture(scope="module")
+def bench(netlist, tmp_path_factory):
+    """The dc_out bench on the sized schematic at tt and at ss_hot."""
+    found = {}
+    for name, (process, temp) in HAND_CORNERS.items():
+        folder = tmp_path_factory.mktemp(f"dc_out_{name}")
+        variables = {**os.environ, "OMP_NUM_THREADS": "1", **environment(folder, netlist, temp, process)}
+        done = subprocess.run([sys.executable, str(PROJECT / "benches" / "dc_out.py")], cwd=PROJECT, env=variables,
+                              capture_output=True, text=True, timeout=600)
+        assert done.returncode == 0, done.stderr
+        found[name] = ngspice.values(done.stdout, ["rout_ac_mohm", "regulation"])
+    return found
+
+
 def test_a3_from_operating_points_agrees_with_the_schematic(analysis, typical):
     assert analysis.a3 > 1
     assert analysis.a3 == pytest.approx(typical["a3"], rel=ROUT_TOLERANCE)
 
 
-@pytest.mark.xfail(strict=True, reason="the switch stack in each sink drain cascodes the sink, which the hand "
-                   "expression leaves out; hand 37.3 MOhm against 63.8 MOhm from AC at tt")
-def test_hand_rout_agrees_with_the_small_signal_run(analysis, conductances):
-    assert analysis.rout == pytest.approx(1 / conductances[-1], rel=ROUT_TOLERANCE)
+@pytest.mark.parametrize("corner", sorted(HAND_CORNERS))
+def test_hand_rout_agrees_with_the_small_signal_run(analysis, bench, corner):
+    # the tolerance is a quarter, so a factor of two in any term of the expression shows
+    assert analysis.impedance[corner].rout / 1e6 == pytest.approx(bench[corner]["rout_ac_mohm"], rel=ROUT_TOLERANCE)
+
+
+@pytest.mark.parametrize("corner", sorted(HAND_CORNERS))
+def test_hand_regulation_agrees_with_the_bench(analysis, bench, corner):
+    assert analysis.impedance[corner].regulation == pytest.approx(bench[corner]["regulation"], rel=ROUT_TOLERANCE)
+
+
+def test_bench_rout_agrees_with_a_plain_small_signal_run(bench, conductances):
+    assert bench["tt"]["rout_ac_mohm"] == pytest.approx(1 / conductances[-1] / 1e6, rel=1e-4)
+
+
+def test_regulation_holds_by_hand_where_the_loop_faded(analysis):
+    for name, impedance in analysis.impedance.items():
+        assert impedance.regulation >= sizing.REGULATION_ROW, name
+    lines = {line.name: line for line in analysis.lines}
+    for name in sizing.HOT:
+        assert lines[f"M3 headroom at {name}, VSD3 - VDsat3"].met
+
+
+def test_the_sizing_imports_nothing_of_the_blocks():
+    # the block's netlist comes from the sizing, so an import the other way would close a circle
+    tree = ast.parse(Path(sizing.__file__).read_text())
+    modules = [node.module or "" for node in ast.walk(tree) if isinstance(node, ast.ImportFrom)]
+    modules += [alias.name for node in ast.walk(tree) if isinstance(node, ast.Import) for alias in node.names]
+    assert not [module for module in modules if "blocks" in module]
 
 
 def test_chord_agrees_with_the_integrated_small_signal_conductance(netlist, conductances, tmp_path):

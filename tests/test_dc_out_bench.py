@@ -5,7 +5,10 @@ import sys
 
 import pytest
 
-from cases.bdrc_bench import PROJECT, STANDIN, dc_out, diode_current, environment, pmos_parameters
+from cases.bdrc_bench import (PROJECT, dc_out, diode_current, environment, loop_standin, pmos_parameters,
+                              standin_text)
+from sahmir import measure, ngspice
+from sahmir.study.netlist import resize
 
 BENCH = PROJECT / "benches" / "dc_out.py"
 
@@ -23,7 +26,7 @@ def run_bench(folder, netlist, temp=27):
 
 def standin(folder, forward, width=2):
     path = folder / "standin.spice"
-    path.write_text(STANDIN.format(forward=forward, width=width))
+    path.write_text(standin_text(forward, width))
     return path
 
 
@@ -97,3 +100,64 @@ def test_a_garbled_sweep_file_fails(tmp_path, text, message):
 def test_a_missing_sweep_file_fails(tmp_path):
     with pytest.raises(dc_out.measure.MeasureError, match="missing"):
         dc_out.read_sweep(tmp_path / "sweep.txt")
+
+
+@pytest.mark.parametrize("regulation", [2.99, 3.01])
+def test_regulation_just_either_side_of_three(tmp_path, regulation):
+    # the stand-in's conductances with the well held and with the loop closed are chosen for the regulation
+    text, closed = loop_standin(0.3, regulation)
+    (tmp_path / "loop.spice").write_text(text)
+    result, figures = run_bench(tmp_path, tmp_path / "loop.spice")
+    assert result.returncode == 0, result.stderr
+    assert figures["regulation"] == pytest.approx(regulation, rel=1e-3)
+    assert figures["rout_ac_mohm"] == pytest.approx(closed / 1e6, rel=1e-3)
+
+
+def test_the_held_copy_adds_one_capacitor_inside_the_cell():
+    text = standin_text(0.3)
+    copy = dc_out.held_copy("* top\n" + text)
+    assert copy.splitlines()[-2] == f"{dc_out.HOLD} AH VDD 1e-30"
+    assert [line for line in copy.splitlines() if line not in text.splitlines()] == ["* top", f"{dc_out.HOLD} AH VDD 1e-30"]
+
+
+FOUND = "iout_a = 1.01e-05\nsupply_a = 1.4e-05\nconductance_closed = 2e-08\nconductance_held = 8e-08\n"
+
+
+def test_figures_read_both_conductances():
+    volts = [0.005 * k for k in range(241)]
+    currents = [10e-6 * (1 - math.exp(-(1.2 - v) / 0.05)) for v in volts]
+    figures = dc_out.figures(FOUND + "@n.xdut.xw.nsg13_lv_pmos[ibe] = 1e-12\n", volts, currents, {"XW": "A"}, 1.2)
+    assert figures["regulation"] == pytest.approx(4.0)
+    assert figures["rout_ac_mohm"] == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("text, error, message", [
+    (FOUND.replace("conductance_held = 8e-08\n", ""), ngspice.SimulationError, "conductance_held"),
+    (FOUND.replace("conductance_held = 8e-08", "conductance_held = 8e-O8"), ngspice.SimulationError, "not a number"),
+    (FOUND.replace("conductance_closed = 2e-08", "conductance_closed = -2e-08"), measure.MeasureError, "positive"),
+])
+def test_figures_refuse_a_missing_or_garbled_small_signal_result(text, error, message):
+    volts = [0.005 * k for k in range(241)]
+    currents = [10e-6 * (1 - math.exp(-(1.2 - v) / 0.05)) for v in volts]
+    with pytest.raises(error, match=message):
+        dc_out.figures(text + "@n.xdut.xw.nsg13_lv_pmos[ibe] = 1e-12\n", volts, currents, {"XW": "A"}, 1.2)
+
+
+def test_a_netlist_without_a_held_well_exits_one(tmp_path):
+    text = standin_text(0.8).replace("XW_HOLD IOUT IOUT IOUT AH", "XW_HOLD VDD VDD VDD AH")
+    (tmp_path / "nohold.spice").write_text(text)
+    result, figures = run_bench(tmp_path, tmp_path / "nohold.spice")
+    assert result.returncode == 1
+    assert "on IOUT have bulks none" in result.stderr
+
+
+@pytest.mark.xfail(strict=True, reason="with M3 at 0.15 um by 10 um the loop has no gain (A3 0.0175 at tt in the "
+                   "study's op run), yet A falls until the source junction of M1 clamps it, and that junction loads "
+                   "X while A is held, so the figure reads about 3.3 at tt")
+def test_regulation_is_below_three_without_an_amplifier(tmp_path):
+    netlist = tmp_path / "bdrc.spice"
+    netlist.write_text(resize((PROJECT / "netlist" / "bdrc.spice").read_text(), "M3",
+                              {"w": "0.15u", "l": "10u", "ng": "1"}))
+    result, figures = run_bench(tmp_path, netlist)
+    assert result.returncode == 0, result.stderr
+    assert figures["regulation"] < 3

@@ -155,3 +155,58 @@ def test_vector_names_refuse_odd_instances():
     assert measure.vector_name("XM2") == "@n.xdut.xm2.nsg13_lv_pmos[ibe]"
     with pytest.raises(MeasureError):
         measure.vector_name("XM2;quit")
+
+
+@pytest.mark.parametrize("vdd", [float("nan"), float("inf"), 0.0, -1.2, True, "1.2"])
+def test_drop_refuses_a_supply_that_is_not_a_positive_voltage(vdd):
+    volts, currents = flat_then_fall(0.9)
+    with pytest.raises(MeasureError, match="not a positive voltage"):
+        measure.output_drop(volts, currents, vdd)
+
+
+def test_well_sum_refuses_a_boolean():
+    with pytest.raises(MeasureError, match="True"):
+        measure.well_sum({"XM2": 1e-9, "XM1": True})
+
+
+@pytest.mark.parametrize("held, expected", [(2.99e-7, 2.99), (3.01e-7, 3.01)])
+def test_regulation_just_either_side_of_three(held, expected):
+    assert measure.regulation(1e-7, held) == pytest.approx(expected, rel=1e-12)
+
+
+def test_regulation_takes_closed_over_held_resistance():
+    # the loop lowers the output conductance, so closed and held swapped give the reciprocal
+    assert measure.regulation(1e-8, 4e-8) == pytest.approx(4.0)
+    assert measure.regulation(4e-8, 1e-8) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("closed, held", [(0.0, 1e-7), (1e-7, -1e-7), (float("nan"), 1e-7), (1e-7, float("inf")),
+                                          (None, 1e-7), (1e-7, True)])
+def test_regulation_refuses_a_missing_or_garbled_conductance(closed, held):
+    with pytest.raises(MeasureError, match="not a finite positive value"):
+        measure.regulation(closed, held)
+
+
+def test_held_node_is_the_bulk_of_the_cascode():
+    assert measure.held_node(NETLIST, "bdrc", "IOUT") == "a"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("XM1 IOUT VG X a", "XM1 OUT VG X a"), "bulks none"),
+    (lambda text: text.replace(".ends bdrc", "XM7 IOUT VG X B sg13_lv_pmos w=1u l=0.5u ng=1\n.ends bdrc"),
+     "bulks B, a"),
+    (lambda text: text.replace("IIN IOUT IBIAS", "IIN IBIAS"), "no port IOUT"),
+    (lambda text: text.replace(".subckt bdrc", ".subckt other"), "no subcircuit bdrc"),
+    (lambda text: text.replace(".ends bdrc\n", ""), "has no .ends"),
+])
+def test_held_node_refuses_a_netlist_without_one(edit, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.held_node(edit(NETLIST), "bdrc", "IOUT")
+
+
+def test_a_line_goes_before_the_ends_of_the_cell():
+    text = "* top\n.subckt other A\nR1 A 0 1\n.ends other\n" + NETLIST
+    added = measure.add_to_cell(text, "bdrc", "chold a VDD 1e-30").splitlines()
+    assert added[added.index(".ends bdrc") - 1] == "chold a VDD 1e-30"
+    assert added[added.index(".ends other") - 1] == "R1 A 0 1"
+    assert "XM2 X VG VDD IIN sg13_lv_pmos w=9.24u l=4u ng=2".split() in [line.split() for line in added]

@@ -1,5 +1,8 @@
+import re
+
 import pytest
 
+from cases.hung_runs import HUNG, running_in
 from sahmir import ngspice
 from sahmir.ngspice import SimulationError
 
@@ -58,3 +61,16 @@ def test_values_refuse_missing_or_garbled(text, message):
 def test_values_ignore_other_lines():
     text = "Circuit: x\nA = 1.5e-06\nc = 7\n"
     assert ngspice.values(text, ["a"]) == {"a": 1.5e-6}
+
+
+def test_a_hung_deck_ends_at_its_limit(tmp_path):
+    folder = tmp_path / "hung"
+    with pytest.raises(SimulationError, match=re.escape(f"limit of 3 s on {folder / 'hung'}.sp")):
+        ngspice.run(HUNG, folder, "hung", limit=3)
+    assert (folder / "hung.log").is_file()
+    assert running_in(folder) == []
+
+
+def test_a_deck_within_the_limit_runs(tmp_path):
+    text = ngspice.run(DIVIDER, tmp_path, limit=3)
+    assert ngspice.values(text, ["v(mid)"])["v(mid)"] == pytest.approx(0.8)

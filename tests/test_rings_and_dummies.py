@@ -1,7 +1,7 @@
 import pytest
 
-from cases.rings_and_dummies import CASES, MISSED, UNREADABLE
-from sahmir import cells
+from cases.rings_and_dummies import CASES, EMPTY, MISSED, UNREADABLE, poly_beside_activ, shifted
+from sahmir import cells, kit
 from sahmir.checks import LayoutCheckError, check
 from sahmir.checks.__main__ import main
 from sahmir.primitives.common_centroid import DUMMY
@@ -36,6 +36,30 @@ def test_unreadable(name, tmp_path):
     build, phrase = UNREADABLE[name]
     with pytest.raises(LayoutCheckError, match=phrase):
         check(build(tmp_path / f"{name}.gds"))
+
+
+@pytest.mark.parametrize("name", sorted(EMPTY))
+def test_no_transistor(name, tmp_path):
+    build, phrase = EMPTY[name]
+    with pytest.raises(LayoutCheckError, match=phrase):
+        check(build(tmp_path / f"{name}.gds"))
+
+
+def test_poly_one_step_into_activ_is_a_gate(tmp_path):
+    arrays = check(poly_beside_activ(1)(tmp_path / "case.gds"))
+    assert len(arrays) == 1
+    assert len(arrays[0].gates) == 1
+    assert "no guard ring" in "; ".join(arrays[0].problems)
+
+
+def test_command_fails_without_a_transistor(tmp_path, capsys):
+    good = CASES["row_both_dummies"][0](tmp_path / "good.gds")
+    empty = EMPTY["metal_only"][0](tmp_path / "empty.gds")
+    assert main([str(good), str(empty)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    number, datatype = kit.layer("Activ.drawing")
+    assert lines[-2] == f"{empty}: fail: no transistor: no shape on Activ.drawing ({number}/{datatype})"
+    assert lines[-1] == "layout check FAIL: 2 layouts, 1 arrays, 1 failing"
 
 
 def test_missing_file(tmp_path):
@@ -92,3 +116,9 @@ def test_pair_counts_agree_with_its_construction(built):
     assert len(found[0].gates) == len(pair.row) * fingers
     assert sum(gate.dummy for gate in found[0].gates) == pair.row.count("D") * fingers
     assert [(ring.kind, ring.net) for ring in found[0].rings] == [("ntap", "W"), ("ptap", "VSS")]
+
+
+def test_pair_with_shifted_datatypes_fails(built, tmp_path):
+    path = shifted(built / "gds" / "pair.gds", tmp_path / "pair.gds")
+    with pytest.raises(LayoutCheckError, match=r"no transistor: no shape on Activ\.drawing"):
+        check(path)

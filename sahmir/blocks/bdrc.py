@@ -1,10 +1,9 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..sizing.bdrc import SIGNAL_WELLS, Sizing
+from ..sizing.bdrc import PORTS, Sizing, schematic
 from ..views.cell import Schematic
 
-PORTS = ("VDD", "VSS", "IIN", "IOUT", "IBIAS", "EN")
 NETS = frozenset(PORTS) | {"VG", "X", "Y", "A", "B", "SR", "S1", "S2", "D", "F"}
 
 
@@ -22,16 +21,8 @@ class Bdrc:
             if part.units < 1:
                 raise ValueError(f"device {name} has {part.units} units")
 
-    def spice_lines(self) -> list[str]:
-        lines = []
-        for name, part in self.sizing.parts.items():
-            for unit in range(1, part.units + 1):
-                label = f"X{name}" if part.units == 1 else f"X{name}_{unit}"
-                lines += part.device.spice_lines(label, part.drain, part.gate, part.source, part.bulk)
-        return lines
-
     def schematic(self, name: str = "bdrc") -> Schematic:
-        return Schematic(name, PORTS, self.spice_lines())
+        return schematic(self.sizing, name)
 
 
 def bdrc(build: Path) -> Schematic:

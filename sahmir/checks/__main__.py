@@ -21,8 +21,6 @@ def main(argv=None) -> int:
             print(f"{path}: fail: {error}")
             failures += 1
             continue
-        if not found:
-            print(f"{path}: no transistor")
         for array in found:
             print(array.line())
             arrays += 1

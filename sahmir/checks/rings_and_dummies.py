@@ -91,6 +91,10 @@ class Extraction:
 
     def __init__(self, layout: db.Layout, top: db.Cell):
         self.layout = layout
+        for name in ("Activ.drawing", "GatPoly.drawing"):
+            if not self.holds(top, name):
+                number, datatype = kit.layer(name)
+                raise LayoutCheckError(f"no transistor: no shape on {name} ({number}/{datatype})")
         self.netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         activ = self.layer("Activ.drawing")
         self.poly = self.layer("GatPoly.drawing")
@@ -126,9 +130,15 @@ class Extraction:
                        (("diffusion", self.diffusion), ("taps", self.taps), ("implant", self.implant),
                         ("well", self.well), ("channels", channels))}
         self.channels = [polygon.dup() for polygon in self.shapes["channels"].merged().each()]
+        if not self.channels:
+            raise LayoutCheckError("no transistor: no GatPoly.drawing crosses Activ.drawing")
 
     def index(self, name: str):
         return self.layout.find_layer(*kit.layer(name))
+
+    def holds(self, top: db.Cell, name: str) -> bool:
+        index = self.index(name)
+        return index is not None and not db.RecursiveShapeIterator(self.layout, top, index).at_end()
 
     def layer(self, name: str) -> db.Region:
         index = self.index(name)

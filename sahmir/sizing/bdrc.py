@@ -6,6 +6,7 @@ from pathlib import Path
 from .. import ngspice
 from ..kit import models_dir
 from ..primitives import Transistor
+from ..views.cell import Schematic
 from .devices import Bias, DeviceTable, OperatingPoint, corners
 from .mismatch import kit_mismatch
 
@@ -15,18 +16,31 @@ IIN = 10e-6
 IBIAS = 1e-6
 SINK = 1e-6
 
-# replica overdrive over the zero-bias threshold, the middle of the range that the headroom allows
-OVERDRIVE = 0.25
+PORTS = ("VDD", "VSS", "IIN", "IOUT", "IBIAS", "EN")
 
-# M2 and M5 leave triode slowly at this overdrive, so the X and Y wells take more than VDsat
-WELL_XY = 0.25
-INPUT_CASCODE_DROP = 0.06
-WELL_AB = 0.15
+
+@dataclass(frozen=True)
+class Targets:
+    """The design choices that the sizing turns into devices, voltages at the design point at tt.
+
+    The replica sits this overdrive above the zero-bias threshold. M2 and M5 leave triode slowly at that overdrive,
+    so the X and Y wells take more than VDsat. The cascodes are sized for the forward bias of their wells, and a
+    narrow cascode needs more, which keeps M3 saturated where M1 conducts most, at 125 C. Narrow sinks run in
+    stronger inversion, where their Early voltage is about twice that of wide ones.
+    """
+
+    overdrive: float = 0.25
+    well_xy: float = 0.24
+    input_cascode_drop: float = 0.06
+    well_ab: float = 0.35
+    sink_width: int = 300
+
+
+TARGETS = Targets()
 
 MIRROR_LENGTH = 4000
 AMPLIFIER_LENGTH = 10_000
 SINK_LENGTH = 10_000
-SINK_WIDTH = 500
 SINK_UNITS = 4
 DETECTOR_UNITS = 1
 FINGER_MAX = 5000
@@ -42,6 +56,7 @@ SWITCH = Transistor("lv_nmos", w=500, l=130, series=2)
 
 # the on switch is taken as one device of the stack's whole length, close enough in strong inversion
 SWITCH_ON = Transistor("lv_nmos", w=500, l=260)
+SWITCH_UNIT = replace(SWITCH, series=1)
 PULL_UP = Transistor("lv_pmos", w=1000, l=1000)
 SHUNT = Transistor("lv_pmos", w=4000, l=500)
 FAST_SWITCH = Transistor("lv_nmos", w=1000, l=130)
@@ -58,6 +73,11 @@ POWERDOWN_ROW = 10e-9
 
 ROUT_TARGET = 10e6
 ROUT_ROW = 2e6
+REGULATION_ROW = 3.0
+
+# VSD3 less VDsat3 at the hot corners, where the loop fades when M3 leaves saturation
+M3_HEADROOM = 0.05
+HOT = ("ss_hot", "ff_hot")
 MISMATCH_TARGET = 2.4
 MISMATCH_ROW = 3.0
 WELL_ROW = 100e-9
@@ -87,7 +107,7 @@ class Part:
 
 @dataclass(frozen=True)
 class Sizing:
-    """The sized devices of the mirror and the node voltages of the hand design point at tt."""
+    """The sized devices of the mirror and the node voltages that they settle to at one corner."""
 
     parts: dict[str, Part]
     vg: float
@@ -139,6 +159,29 @@ class Line:
         return f"{self.name:<38} {self.value:>12.4g} {self.unit:<5} {sense} {self.limit:g}  {state}{note}"
 
 
+@dataclass(frozen=True)
+class Impedance:
+    """Output resistance by hand, with the loop closed and with node A held, and the loop gain at node A."""
+
+    rout: float
+    held: float
+    a3: float
+    loop: float
+
+    @property
+    def regulation(self) -> float:
+        return self.rout / self.held
+
+
+@dataclass(frozen=True)
+class GateLine:
+    """The gate line at enable, its capacitance and the currents that pull it from VDD to VG."""
+
+    capacitance: float
+    fast: float
+    replica: float
+
+
 @dataclass
 class Analysis:
     sizing: Sizing
@@ -151,6 +194,10 @@ class Analysis:
     well_cap: float
     settling: dict[str, float]
     powerdown: dict[str, dict[str, float]]
+    settled: dict[str, Sizing] = field(default_factory=dict)
+    impedance: dict[str, Impedance] = field(default_factory=dict)
+    gate_line: GateLine | None = None
+    leakage: dict[str, float] = field(default_factory=dict)
     lines: list[Line] = field(default_factory=list)
 
     @property
@@ -215,44 +262,34 @@ def switched_sink(table: DeviceTable, unit: Transistor, gate: float, node: float
     raise SizingError(f"the switched sink finds no drain voltage below {node:.3f} V")
 
 
-def size(table: DeviceTable) -> Sizing:
+def size(table: DeviceTable, targets: Targets = TARGETS) -> Sizing:
     """Size every device from single-device operating points at tt."""
     pmos = "lv_pmos"
 
     # sinks and their diode
-    unit = Transistor("lv_nmos", SINK_WIDTH, SINK_LENGTH)
+    unit = Transistor("lv_nmos", targets.sink_width, SINK_LENGTH)
     sink_gate = solve(table, unit, lambda v: Bias(v, v, 0, 0), IBIAS / SINK_UNITS, 0.1, 1.0)
 
     # replica and gate line, fed by a sink whose drain is the gate line itself
     trial = table.point(Transistor(pmos, 2000, MIRROR_LENGTH), Bias(0.6, 0.6, VDD, VDD))
-    gate = VDD - (trial.vth + OVERDRIVE)
+    gate = VDD - (trial.vth + targets.overdrive)
     replica = scaled_width(table, pmos, MIRROR_LENGTH, Bias(gate, gate, VDD, VDD),
                            switched_sink(table, unit, sink_gate, gate, SINK_UNITS)[0])
-    vg = gate
-    for _ in range(2):
-        load = switched_sink(table, unit, sink_gate, vg, SINK_UNITS)[0]
-        vg = solve(table, replica, lambda v: Bias(v, v, VDD, VDD), load, 0.2, 1.0)
+    vg = gate_level(table, replica, unit, sink_gate, gate)
 
     # devices at the design point
-    x = VDD - WELL_XY
-    a = x - WELL_AB
-    iin = VDD - WELL_XY - INPUT_CASCODE_DROP
+    x = VDD - targets.well_xy
+    a = x - targets.well_ab
+    iin = VDD - targets.well_xy - targets.input_cascode_drop
     load = switched_sink(table, unit, sink_gate, a, AMPLIFIER_UNITS)[0]
     mirror = scaled_width(table, pmos, MIRROR_LENGTH, Bias(x, vg, VDD, iin), IIN, even=True)
     amplifier = scaled_width(table, pmos, AMPLIFIER_LENGTH, Bias(a, vg, VDD, x), load)
     cascode = scaled_width(table, pmos, CASCODE_LENGTH, Bias(VOUT, vg, x, a), IIN)
-    input_cascode = scaled_width(table, pmos, CASCODE_LENGTH, Bias(iin, vg, x, a), IIN)
 
-    # node voltages of the rounded devices, both sides solved together
-    y, b = x, a
-    for _ in range(3):
-        x = solve(table, amplifier, lambda v: Bias(a, vg, VDD, v),
-                  switched_sink(table, unit, sink_gate, a, AMPLIFIER_UNITS)[0], VDD - 0.5, VDD)
-        a = solve(table, cascode, lambda v: Bias(VOUT, vg, x, v), IIN, x - 0.5, x + 0.1)
-        y = solve(table, amplifier, lambda v: Bias(b, vg, VDD, v),
-                  switched_sink(table, unit, sink_gate, b, AMPLIFIER_UNITS)[0], VDD - 0.5, VDD)
-        iin = solve(table, mirror, lambda v: Bias(y, vg, VDD, v), IIN, VDD - 0.5, VDD)
-        b = solve(table, input_cascode, lambda v: Bias(iin, vg, y, v), IIN, y - 0.5, y + 0.1)
+    # M4 is sized at the point where the rounded output side and M5 settle, so that B sits at A
+    settled_x, settled_a = output_side(table, amplifier, cascode, unit, vg, sink_gate, x, a)
+    iin = solve(table, mirror, lambda v: Bias(settled_x, vg, VDD, v), IIN, VDD - 0.5, VDD)
+    input_cascode = scaled_width(table, pmos, CASCODE_LENGTH, Bias(iin, vg, settled_x, settled_a), IIN)
 
     parts = {
         "MR": Part(replica, 1, "VG", "VG", "VDD", "VDD", "gate-level replica"),
@@ -276,6 +313,50 @@ def size(table: DeviceTable) -> Sizing:
         "MF2": Part(FAST_PULL_DOWN, 1, "VSS", "D", "F", "VDD", "fast pull-down of the gate line"),
         "MS": Part(SHUNT, 1, "IIN", "D", "VDD", "VDD", "input shunt in power-down"),
     }
+
+    # the design point comes from the devices as designed, so that a device planted in the parts changes the
+    # netlist and not the point that the sizing reports
+    designed = {"MR": replica, "MD": unit, "IB2": unit, "M3": amplifier, "M1": cascode, "M2": mirror,
+                "M4": input_cascode}
+    return settle(table, Sizing(parts, vg, x, x, a, a, iin, sink_gate, a, a), designed)
+
+
+def gate_level(table: DeviceTable, replica: Transistor, unit: Transistor, sink_gate: float, start: float) -> float:
+    """VG where the replica carries the current of its switched sink."""
+    vg = start
+    for _ in range(2):
+        load = switched_sink(table, unit, sink_gate, vg, SINK_UNITS)[0]
+        vg = solve(table, replica, lambda v: Bias(v, v, VDD, VDD), load, 0.2, 1.0)
+    return vg
+
+
+def output_side(table: DeviceTable, amplifier: Transistor, cascode: Transistor, unit: Transistor, vg: float,
+                sink_gate: float, x: float, a: float) -> tuple[float, float]:
+    """X and A where M3 carries its switched sink and M1 carries Iin at Vout = 0.6 V."""
+    for _ in range(3):
+        x = solve(table, amplifier, lambda v: Bias(a, vg, VDD, v),
+                  switched_sink(table, unit, sink_gate, a, AMPLIFIER_UNITS)[0], VDD - 0.5, VDD)
+        a = solve(table, cascode, lambda v: Bias(VOUT, vg, x, v), IIN, x - 0.6, x + 0.1)
+    return x, a
+
+
+def settle(table: DeviceTable, sizing: Sizing, designed: dict[str, Transistor] | None = None) -> Sizing:
+    """The node voltages of the sized devices at the table's corner, each side of the mirror solved on its own."""
+    parts = sizing.parts
+    device = {**{name: part.device for name, part in parts.items()}, **(designed or {})}
+    unit = device["IB2"]
+    amplifier, cascode, mirror, input_cascode = device["M3"], device["M1"], device["M2"], device["M4"]
+    sink_gate = solve(table, device["MD"], lambda v: Bias(v, v, 0, 0), IBIAS / parts["MD"].units, 0.1, 1.0)
+    vg = gate_level(table, device["MR"], unit, sink_gate, sizing.vg)
+
+    x, a = output_side(table, amplifier, cascode, unit, vg, sink_gate, sizing.x, sizing.a)
+    y, b = sizing.y, sizing.b
+    for _ in range(3):
+        y = solve(table, amplifier, lambda v: Bias(b, vg, VDD, v),
+                  switched_sink(table, unit, sink_gate, b, AMPLIFIER_UNITS)[0], VDD - 0.5, VDD)
+        iin = solve(table, mirror, lambda v: Bias(y, vg, VDD, v), IIN, VDD - 0.5, VDD)
+        b = solve(table, input_cascode, lambda v: Bias(iin, vg, y, v), IIN, y - 0.6, y + 0.1)
+
     sink_a = switched_sink(table, unit, sink_gate, a, AMPLIFIER_UNITS)[1]
     sink_b = switched_sink(table, unit, sink_gate, b, AMPLIFIER_UNITS)[1]
     return Sizing(parts, vg, x, y, a, b, iin, sink_gate, sink_a, sink_b)
@@ -359,6 +440,14 @@ def units(sizing: Sizing) -> list[Unit]:
     return found
 
 
+def spice_lines(sizing: Sizing) -> list[str]:
+    return [line for u in units(sizing) for line in u.device.spice_lines(u.label, u.drain, u.gate, u.source, u.bulk)]
+
+
+def schematic(sizing: Sizing, name: str = "bdrc") -> Schematic:
+    return Schematic(name, PORTS, spice_lines(sizing))
+
+
 POWERDOWN_DECK = """bdrc node voltages in power-down
 .lib {models}/cornerMOSlv.lib mos_{process}
 .temp {temp:g}
@@ -385,13 +474,11 @@ def node_vector(net: str) -> str:
 
 def powerdown_voltages(sizing: Sizing, corner, folder: Path) -> dict[str, float]:
     """Node voltages of the schematic with EN low, IIN and IBIAS at zero and Vout at 0.6 V."""
-    from ..blocks.bdrc import Bdrc
-
     nets = sorted({net for u in units(sizing) for net in (u.drain, u.gate, u.source, u.bulk)} - set(FIXED))
     vectors = [node_vector(net) for net in nets]
     prints = "\n".join(f"print {vector}" for vector in vectors)
     deck = POWERDOWN_DECK.format(models=models_dir(), process=corner.process, temp=corner.temp,
-                                 netlist=Bdrc(sizing).schematic().spice(), vdd=VDD, vout=VOUT, prints=prints)
+                                 netlist=schematic(sizing).spice(), vdd=VDD, vout=VOUT, prints=prints)
     found = ngspice.values(ngspice.run(deck, folder, "powerdown"), vectors)
     voltages = {net: found[vector] for net, vector in zip(nets, vectors)}
     for net in HELD - set(FIXED):
@@ -428,29 +515,45 @@ def powerdown_lines(terms: dict[str, dict[str, float]]) -> dict[str, float]:
     return {mechanism: sum(device[mechanism] for device in terms.values()) for mechanism in POWERDOWN_BUDGET}
 
 
-def settling_terms(sizing: Sizing, table: DeviceTable, points: dict[str, OperatingPoint]) -> dict[str, float]:
+def gate_line(sizing: Sizing, table: DeviceTable, points: dict[str, OperatingPoint]) -> GateLine:
+    """Gate capacitance on VG at the design point, MF2's current at mid-swing and the replica's own current."""
+    s = sizing
+    replica, detector, fast = table.points([(s.parts["MR"].device, Bias(s.vg, s.vg, VDD, VDD)),
+                                            (s.parts["MK"].device, Bias(VDD, s.vg, VDD, VDD)),
+                                            (FAST_PULL_DOWN, Bias(0, 0, (VDD + s.vg) / 2, VDD))])
+    gates = [points[name] for name in ("M1", "M2", "M3", "M4", "M5", "M6")] + [replica, detector]
+    return GateLine(sum(p.cgg for p in gates), fast.ids, replica.ids)
+
+
+def settling_terms(sizing: Sizing, line: GateLine, points: dict[str, OperatingPoint]) -> dict[str, float]:
     """Time constants of the slow nodes after enable, in seconds.
 
     The fast path slews the gate line from VDD to VG with the current of MF2 at mid-swing. Each well closes a
     loop whose time constant is its capacitance over the amplifier's gmb times the cascode's share of it.
     """
-    s = sizing
     m1, m2, m3, m4, m5, m6 = (points[name] for name in ("M1", "M2", "M3", "M4", "M5", "M6"))
-    extra = table.points([(s.parts["MR"].device, Bias(s.vg, s.vg, VDD, VDD)),
-                          (s.parts["MK"].device, Bias(VDD, s.vg, VDD, VDD)),
-                          (FAST_PULL_DOWN, Bias(0, 0, (VDD + s.vg) / 2, VDD))])
-    gate_line = sum(p.cgg for p in (m1, m2, m3, m4, m5, m6, extra[0], extra[1]))
 
     def share(p: OperatingPoint) -> float:
         return p.gmb / (p.gm + p.gmb + p.gds)
 
     return {
-        "gate line": gate_line * (VDD - s.vg) / extra[2].ids,
+        "gate line": line.capacitance * (VDD - sizing.vg) / line.fast,
         "A well": m1.cbb / (m3.gmb * share(m1)),
         "B well": m4.cbb / (m6.gmb * share(m4)),
         "IIN well": (m2.cbb + m5.cbb) / m5.gmb,
         "output": LOAD_CAPACITANCE * LOAD_RESISTANCE,
     }
+
+
+# the off switch as built, the smallest lv NMOS and a long one, each with VDD across it
+LEAKERS = {"switch unit": SWITCH_UNIT, "smallest": Transistor("lv_nmos", 150, 130),
+           "long": Transistor("lv_nmos", 2000, 2000)}
+
+
+def off_leakage(table: DeviceTable) -> dict[str, float]:
+    """Drain current of each of LEAKERS off, gate, source and bulk at VSS and the drain at VDD."""
+    found = table.points([(device, Bias(VDD, 0, 0, 0)) for device in LEAKERS.values()])
+    return {name: point.ids for name, point in zip(LEAKERS, found)}
 
 
 def mismatch_terms(sizing: Sizing, points: dict[str, OperatingPoint]) -> dict[str, float]:
@@ -484,53 +587,118 @@ def gate_area(sizing: Sizing) -> float:
     return sum(part.device.w * part.device.l * part.units for part in sizing.parts.values()) * 1e-6
 
 
-def analyse(sizing: Sizing, typical: DeviceTable, hot: DeviceTable, voltages: dict[str, float]) -> Analysis:
+def sink_leg(table: DeviceTable, sizing: Sizing) -> float:
+    """Resistance of the IB2 leg seen from A, the parallel sinks cascoded by the two units of their switch.
+
+    The stack is solved from A down at the current of the sinks, because a single unit of the switch is not half
+    of the device of twice its length that the switched sink is solved with.
+    """
     s = sizing
-    points = operating_points(typical, s)
-    hot_points = operating_points(hot, s)
+    unit = s.parts["IB2"].device
+    current = sink_current(table, unit, s.sink_gate, s.sink_a, AMPLIFIER_UNITS)
+    middle = solve(table, SWITCH_UNIT, lambda v: Bias(s.a, VDD, v, 0), current, s.a - 0.3, s.a)
+    bottom = solve(table, SWITCH_UNIT, lambda v: Bias(middle, VDD, v, 0), current, middle - 0.3, middle)
+    sink, lower, upper = table.points([(unit, Bias(bottom, s.sink_gate, 0, 0)),
+                                       (SWITCH_UNIT, Bias(middle, VDD, bottom, 0)),
+                                       (SWITCH_UNIT, Bias(s.a, VDD, middle, 0))])
+    return cascoded(1 / (sink.gds * AMPLIFIER_UNITS), [(p.gm, p.gmb, p.gds) for p in (lower, upper)])
+
+
+def cascoded(resistance: float, devices: list[tuple[float, float, float]]) -> float:
+    """Resistance seen into the drain of a stack on a source resistance, each device given as gm, gmb and gds."""
+    for gm, gmb, gds in devices:
+        resistance += 1 / gds + (gm + gmb) * resistance / gds
+    return resistance
+
+
+def output_impedance(table: DeviceTable, sizing: Sizing, points: dict[str, OperatingPoint]) -> Impedance:
+    """Rout of the reference document's Section III.A with the junctions of the X and A wells added.
+
+    The source junction of M1 and the drain junction of M3 join A to X, and the source junction of M3 and the
+    drain junction of M2 load X. With them at zero, Rout is ro1 + ro2 + ro1 ro2 (gm1 + gmb1 (1 + A3)).
+    """
     m1, m2, m3 = points["M1"], points["M2"], points["M3"]
+    leg = sink_leg(table, sizing)
+    a3 = m3.gmb / (m3.gds + 1 / leg)
+    a_to_x = abs(m1.gjs) + abs(m3.gjd)
+    x_load = m2.gds + abs(m3.gjs) + abs(m2.gjd)
+    loop = (m3.gmb - a_to_x) / (m3.gds + 1 / leg + a_to_x)
 
-    # output impedance
-    a3 = m3.gmb / (m3.gds + points["IB2"].gds)
-    ro1, ro2 = 1 / m1.gds, 1 / m2.gds
-    rout = ro1 + ro2 + ro1 * ro2 * (m1.gm + m1.gmb * (1 + a3))
+    def rout(gain: float) -> float:
+        x_total = x_load + a_to_x * (1 + gain)
+        return 1 / m1.gds + 1 / x_total + (m1.gm + m1.gmb * (1 + gain)) / (m1.gds * x_total)
 
-    # gain error
+    return Impedance(rout(loop), rout(0.0), a3, loop)
+
+
+def analyse(sizing: Sizing, tables: dict[str, DeviceTable], voltages: dict[str, float]) -> Analysis:
+    s = sizing
+    typical = tables["tt"]
+    settled = {"tt": s, **{name: settle(tables[name], s) for name in HOT}}
+    points = operating_points(typical, s)
+    hot_points = {name: operating_points(tables[name], settled[name]) for name in HOT}
+    impedance = {name: output_impedance(tables[name], settled[name], operating_points(tables[name], settled[name]))
+                 for name in ("tt", *HOT)}
+    m1, m2 = points["M1"], points["M2"]
+    hand = impedance["tt"]
+
+    # gain error, the leakage lines at ff_hot where they are largest
+    hot, leaky, leaky_points = tables["ff_hot"], settled["ff_hot"], hot_points["ff_hot"]
     early = m2.early
-    hot_early = hot_points["M2"].early
-    hot_wells = well_currents(s, hot_points)
-    a_shift = (hot_wells["A"] - hot_wells["B"]) / hot_points["M3"].gmb
-    gates = sum(abs(hot_points[n].igs) + abs(hot_points[n].igd) for n in ("M1", "M2", "M3", "M4", "M5", "M6"))
-    shunt = hot.point(s.parts["MS"].device, Bias(s.iin, VDD, VDD, VDD))
+    hot_early = leaky_points["M2"].early
+    hot_wells = well_currents(s, leaky_points)
+    a_shift = (hot_wells["A"] - hot_wells["B"]) / leaky_points["M3"].gmb
+    gates = sum(abs(leaky_points[n].igs) + abs(leaky_points[n].igd) for n in ("M1", "M2", "M3", "M4", "M5", "M6"))
+    shunt = hot.point(s.parts["MS"].device, Bias(leaky.iin, VDD, VDD, VDD))
     gain = {
-        "finite_rout": (s.iin - VOUT) / rout / IIN * 100,
+        "finite_rout": (s.iin - VOUT) / hand.rout / IIN * 100,
         "x_against_y": abs(s.x - s.y) / early * 100,
         "well_diodes": (abs(hot_wells["IIN"]) / IIN + abs(a_shift) / hot_early) * 100,
         "gate_leakage": gates / IIN * 100,
         "shunt_leakage": abs(shunt.ids) / IIN * 100,
     }
-    wells = {well: (forward, current) for well, forward, current in zip(
-        SIGNAL_WELLS, (VDD - s.iin, s.x - s.a, s.y - s.b, VDD - s.x, VDD - s.y), well_currents(s, points).values())}
-    hot_sum = {well: (wells[well][0], current) for well, current in hot_wells.items()}
-    cap = well_cap(well_terms(hot, s, hot_points), GAIN_BUDGET["well_diodes"])
-    result = Analysis(s, points, a3, rout, gain, mismatch_terms(s, points), {"tt": wells, "ff_hot": hot_sum}, cap,
-                      settling_terms(s, typical, points), powerdown_terms(s, hot, voltages))
+
+    # signal wells at each corner, forward bias and junction current
+    wells = {}
+    for name, corner_points in (("tt", points), *hot_points.items()):
+        c = settled[name]
+        forward = (VDD - c.iin, c.x - c.a, c.y - c.b, VDD - c.x, VDD - c.y)
+        wells[name] = dict(zip(SIGNAL_WELLS, zip(forward, well_currents(s, corner_points).values())))
+    caps = {name: well_cap(well_terms(tables[name], settled[name], hot_points[name]), GAIN_BUDGET["well_diodes"])
+            for name in HOT}
+    line = gate_line(s, typical, points)
+    result = Analysis(s, points, hand.a3, hand.rout, gain, mismatch_terms(s, points), wells, caps["ff_hot"],
+                      settling_terms(s, line, points), powerdown_terms(s, hot, voltages), settled, impedance, line,
+                      off_leakage(hot))
 
     # budget lines
     lines = result.lines
     lines.append(Line("output drop, VSD2 + VDsat1", (VDD - s.x) + m1.vdss, 0.30, "V"))
     lines.append(Line("input drop", VDD - s.iin, 0.25, "V"))
-    lines.append(Line("gain of M3, A3", a3, 1.0, "", upper=False, note="the loop needs a gain above one"))
-    lines.append(Line("hand Rout", rout / 1e6, ROUT_TARGET / 1e6, "MOhm", upper=False))
+    lines.append(Line("gain of M3, A3", hand.a3, 1.0, "", upper=False, note="the loop needs a gain above one"))
+    lines.append(Line("hand Rout", hand.rout / 1e6, ROUT_TARGET / 1e6, "MOhm", upper=False))
+    lines.append(Line("hand Rout with A3 = 0", hand.held / 1e6, ROUT_ROW / 1e6, "MOhm", upper=False,
+                      note="node A held"))
+    for name, value in impedance.items():
+        lines.append(Line(f"regulation at {name}", value.regulation, REGULATION_ROW, "", upper=False,
+                          note=f"loop gain at A {value.loop:.3g}"))
+    for name in HOT:
+        c, m3 = settled[name], hot_points[name]["M3"]
+        lines.append(Line(f"M3 headroom at {name}, VSD3 - VDsat3", VDD - c.a - m3.vdss, M3_HEADROOM, "V",
+                          upper=False))
     for name, value in gain.items():
         lines.append(Line(f"gain error, {name.replace('_', ' ')}", value, GAIN_BUDGET[name], "%"))
     total = sum(gain.values()) + GAIN_MARGIN
     lines.append(Line("gain error with 1% margin", total, 3.0, "%"))
     lines.append(Line("mismatch, three sigma", result.mismatch_three_sigma, MISMATCH_TARGET, "%",
                       note=f"the row allows {MISMATCH_ROW:g}%"))
-    lines.append(Line("forward bias of the A well", s.x - s.a, cap, "V", note="cap from the well-diode line at ff_hot"))
-    lines.append(Line("forward bias of the B well", s.y - s.b, cap, "V"))
-    lines.append(Line("well current at ff_hot", sum(abs(v) for _, v in hot_sum.values()) * 1e9, WELL_ROW * 1e9, "nA"))
+    for name in HOT:
+        c = settled[name]
+        lines.append(Line(f"forward bias of the A well at {name}", c.x - c.a, caps[name], "V",
+                          note="cap from the well-diode line there"))
+        lines.append(Line(f"forward bias of the B well at {name}", c.y - c.b, caps[name], "V"))
+        lines.append(Line(f"well current at {name}", sum(abs(v) for _, v in wells[name].values()) * 1e9,
+                          WELL_ROW * 1e9, "nA"))
     for name, value in result.settling.items():
         lines.append(Line(f"settling, {name}", value * 1e9, None, "ns"))
     lines.append(Line("settling, sum of time constants", sum(result.settling.values()) * 1e9,
@@ -557,17 +725,34 @@ def report(analysis: Analysis) -> str:
                    f"fingers {d.fingers:<2}{units:<5} {part.role}{series}")
     out += ["", "Design point at tt", ""]
     for label, value in (("VG", s.vg), ("X", s.x), ("Y", s.y), ("A", s.a), ("B", s.b), ("IIN", s.iin),
-                         ("sink gate", s.sink_gate)):
+                         ("sink gate", s.sink_gate), ("S2", s.sink_a), ("S1", s.sink_b)):
         out.append(f"{label:<10} {value:.4f} V")
     out += ["", "Operating points at tt", ""]
     for name, p in analysis.points.items():
         out.append(f"{name:<4} ids {p.ids * 1e6:8.3f} uA  gm {p.gm * 1e6:8.2f} uS  gmb {p.gmb * 1e6:7.2f} uS  "
                    f"gds {p.gds * 1e9:8.2f} nS  vth {p.vth:.3f} V  vdss {p.vdss:.3f} V")
-    out += ["", "Signal wells", ""]
-    for well, (forward, current) in analysis.wells["tt"].items():
-        hot = analysis.wells["ff_hot"][well][1]
-        out.append(f"{well:<4} forward bias {forward:.3f} V  junction current {current * 1e9:9.4f} nA at tt, "
-                   f"{hot * 1e9:9.4f} nA at ff_hot")
+    out += ["", "Design point at the hot corners", ""]
+    for name in HOT:
+        c = analysis.settled[name]
+        out.append(f"{name:<7} " + "  ".join(f"{label} {value:.4f} V" for label, value in
+                                             (("VG", c.vg), ("X", c.x), ("Y", c.y), ("A", c.a), ("B", c.b),
+                                              ("IIN", c.iin))))
+    out += ["", "Output resistance by hand", ""]
+    for name, value in analysis.impedance.items():
+        out.append(f"{name:<7} A3 {value.a3:7.3g}  loop gain at A {value.loop:7.3g}  Rout {value.rout / 1e6:7.4g} MOhm  "
+                   f"with A held {value.held / 1e6:7.4g} MOhm  regulation {value.regulation:.3g}")
+    out += ["", "Signal wells, forward bias and junction current", ""]
+    for well in SIGNAL_WELLS:
+        out.append(f"{well:<4} " + "  ".join(f"{name} {forward:.3f} V {current * 1e9:9.4f} nA" for name, (forward, current)
+                                             in ((name, analysis.wells[name][well]) for name in analysis.wells)))
+    line = analysis.gate_line
+    out += ["", "Gate line at enable, tt", ""]
+    out.append(f"gate capacitance on VG {line.capacitance * 1e12:.3g} pF, MF2 at mid-swing {line.fast * 1e6:.3g} uA, "
+               f"the replica alone slews {line.capacitance / line.replica * 1e6:.3g} us per volt")
+    out += ["", "Off lv NMOS at ff_hot with VDD across it", ""]
+    for name, current in analysis.leakage.items():
+        device = LEAKERS[name]
+        out.append(f"{name:<12} W {device.w / 1000:.2f} um  L {device.l / 1000:.2f} um  {current * 1e9:8.3f} nA")
     out += ["", "Power-down at ff_hot, devices above 0.1 nA", ""]
     for label, device in analysis.powerdown.items():
         if sum(device.values()) > 1e-10:
@@ -582,12 +767,11 @@ def report(analysis: Analysis) -> str:
     return "\n".join(out) + "\n"
 
 
-def run(folder: Path) -> Analysis:
+def run(folder: Path, targets: Targets = TARGETS) -> Analysis:
     table = corners()
-    typical = DeviceTable(table["tt"], folder)
-    hot = DeviceTable(table["ff_hot"], folder)
-    sizing = size(typical)
-    return analyse(sizing, typical, hot, powerdown_voltages(sizing, table["ff_hot"], folder / "powerdown"))
+    tables = {name: DeviceTable(table[name], folder) for name in ("tt", *HOT)}
+    sizing = size(tables["tt"], targets)
+    return analyse(sizing, tables, powerdown_voltages(sizing, table["ff_hot"], folder / "powerdown"))
 
 
 def main(argv=None):

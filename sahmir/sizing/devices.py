@@ -7,8 +7,9 @@ from ..kit import models_dir
 from ..primitives import Transistor
 
 PROJECT = Path(__file__).resolve().parents[2]
-QUANTITIES = ("ids", "gm", "gmb", "gds", "vth", "vdss", "ibe", "igs", "igd", "igb", "ijs", "ijd", "cgg", "cbb")
-SCALED = ("ids", "gm", "gmb", "gds", "ibe", "igs", "igd", "igb", "ijs", "ijd", "cgg", "cbb")
+QUANTITIES = ("ids", "gm", "gmb", "gds", "vth", "vdss", "ibe", "igs", "igd", "igb", "ijs", "ijd", "cgg", "cbb",
+              "gjs", "gjd")
+SCALED = ("ids", "gm", "gmb", "gds", "ibe", "igs", "igd", "igb", "ijs", "ijd", "cgg", "cbb", "gjs", "gjd")
 
 
 @dataclass(frozen=True)
@@ -37,7 +38,8 @@ class OperatingPoint:
     For a PMOS the model reports currents, conductances and thresholds as for an NMOS, so ids, gm, gmb, gds,
     vth and vdss are positive in normal operation. ibe is the current out of the bulk terminal of a forward
     biased PMOS well, igs, igd and igb are the gate tunnelling currents to source, drain and bulk, ijs and ijd
-    the junction currents of source and drain, and cgg and cbb the total gate and bulk capacitances.
+    the junction currents of source and drain, cgg and cbb the total gate and bulk capacitances, and gjs and gjd
+    the conductances of the source and drain junctions, negative for a PMOS.
     """
 
     ids: float
@@ -54,6 +56,8 @@ class OperatingPoint:
     ijd: float
     cgg: float
     cbb: float
+    gjs: float
+    gjd: float
 
     @property
     def early(self) -> float:

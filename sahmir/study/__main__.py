@@ -4,12 +4,14 @@ import os
 import shutil
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from ..sizing import bdrc as sizing
 from .netlist import NetlistError
 from .report import report
-from .runs import StudyError, corners, limits
-from .study import REPORT, WORKERS, Results, plan, run_all, variants
+from .runs import StudyError, corners, limits, own_limit
+from .study import ATTEMPTS, DESIGN, REPORT, WORKERS, Results, check_design, plan, run_jobs, size_attempts, variants
 
 
 def main(argv=None) -> int:
@@ -31,18 +33,30 @@ def main(argv=None) -> int:
                              f"python3 -m sahmir.build --build {arguments.build} bdrc")
         text = netlist.read_text()
         digest = hashlib.sha256(text.encode()).hexdigest()[:12]
-        cases = variants(text)
         locked = corners()
-        results = Results(shown, digest, cases, locked, limits())
-        jobs = plan(cases, locked)
+        rows = {**limits(), "regulation": own_limit("regulation", "dc_out")}
+        results = Results(shown, digest, {}, locked, rows, own_limit("transfer", "transfer"))
 
         # the folder holds only this study's runs
         if root.exists():
             shutil.rmtree(root)
         root.mkdir(parents=True)
         workers = min(arguments.workers, os.cpu_count() or 1)
-        print(f"study: {len(jobs)} runs and the sizing report on {workers} workers in {root}", flush=True)
-        results.figures, results.sizing = run_all(jobs, root, workers)
+        design = next(attempt for attempt in ATTEMPTS if attempt.name == DESIGN)
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            try:
+                print(f"study: {len(ATTEMPTS)} sizings and the sizing analysis on {workers} workers in {root}",
+                      flush=True)
+                analysis = pool.submit(sizing.run, root / "sizing", design.targets)
+                netlists = size_attempts(pool, root)
+                check_design(text, netlists[DESIGN], shown)
+                results.cases = variants(text, netlists)
+                jobs = plan(results.cases, locked)
+                print(f"study: {len(jobs)} runs", flush=True)
+                results.figures, results.analysis = run_jobs(pool, jobs, root, analysis)
+            except BaseException:
+                pool.shutdown(cancel_futures=True)
+                raise
         text = report(results)
     except (StudyError, NetlistError) as error:
         print(f"study: {error}", file=sys.stderr)

@@ -10,6 +10,9 @@ LEVEL_SOURCE = "VGATE_LEVEL"
 # the smallest lv PMOS that the kit allows, one finger
 SMALLEST_PMOS = {"w": "0.15u", "l": "0.13u", "ng": "1"}
 
+# the narrowest lv PMOS at a length of 10 um, one finger
+NARROW_PMOS = {"w": "0.15u", "l": "10u", "ng": "1"}
+
 
 class NetlistError(ValueError):
     pass
@@ -72,14 +75,38 @@ def device(text: str, name: str) -> Statement:
     return found[0]
 
 
-def units(text: str, name: str) -> list[tuple[str, str]]:
-    """Instance and model of every unit of NAME, written X<NAME> alone or X<NAME>_1, X<NAME>_2 and on."""
+def unit_statements(text: str, name: str) -> list[Statement]:
+    """Every unit of NAME, written X<NAME> alone or X<NAME>_1, X<NAME>_2 and on."""
     body, _ = cell_body(text.splitlines(keepends=True))
     pattern = re.compile(rf"X{re.escape(name)}(_\d+)?", re.IGNORECASE)
-    found = [(statement.name, statement.words[5]) for statement in body
-             if pattern.fullmatch(statement.name) and len(statement.words) >= 6]
+    found = [statement for statement in body if pattern.fullmatch(statement.name) and len(statement.words) >= 6]
     if not found:
         raise NetlistError(f"{CELL} has no unit of {name}")
+    return found
+
+
+def units(text: str, name: str) -> list[tuple[str, str]]:
+    """Instance and model of every unit of NAME."""
+    return [(statement.name, statement.words[5]) for statement in unit_statements(text, name)]
+
+
+def stack(text: str, name: str, sink: str) -> list[tuple[str, str]]:
+    """Instance and model of each series unit of NAME, from the one on the drain of SINK up."""
+    drains = {statement.words[1].upper() for statement in unit_statements(text, sink)}
+    if len(drains) != 1:
+        raise NetlistError(f"the units of {sink} have {len(drains)} drain nets, not one")
+    left = unit_statements(text, name)
+
+    # each unit's drain is the next one's source
+    found = []
+    net = drains.pop()
+    while left:
+        step = [statement for statement in left if statement.words[3].upper() == net]
+        if len(step) != 1:
+            raise NetlistError(f"{len(step)} units of {name} have their source on {net}, not one")
+        found.append((step[0].name, step[0].words[5]))
+        left.remove(step[0])
+        net = step[0].words[1].upper()
     return found
 
 
@@ -143,3 +170,7 @@ def resize(text: str, name: str, size: dict[str, str]) -> str:
 
 def shrink_m3(text: str) -> str:
     return resize(text, "M3", SMALLEST_PMOS)
+
+
+def narrow_m3(text: str) -> str:
+    return resize(text, "M3", NARROW_PMOS)

@@ -2,23 +2,35 @@ import importlib.util
 import math
 import os
 import re
+import signal
 import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import ngspice
+from .. import measure, ngspice
 from ..kit import models_dir
+from ..sizing.bdrc import SIGNAL_WELLS, cascoded
+from ..sizing.devices import Corner as LockedCorner
 from ..sizing.devices import corners as locked_corners
-from .netlist import units
+from .netlist import CELL, device, stack, units
 
 PROJECT = Path(__file__).resolve().parents[2]
 BENCH = PROJECT / "benches" / "dc_out.py"
+TRANSFER = PROJECT / "benches" / "transfer.sp"
 LIMITS = PROJECT / "signoff" / "bdrc.limits.toml"
+OWN = PROJECT / "signoff" / "bdrc.toml"
+# above the limit of the bench's own ngspice run, so that a hung simulation is named by the bench
+BENCH_TIME_LIMIT = ngspice.TIME_LIMIT + 300
 VDD = 1.2
 SEED = 1
-FIGURES = ("drop_v", "rout_mohm", "gain_error_pct", "ratio_error_pct", "well_na", "bias_ua")
+FIGURES = ("drop_v", "rout_mohm", "gain_error_pct", "ratio_error_pct", "well_na", "bias_ua", "regulation",
+           "rout_ac_mohm")
+BENCHES = ("dc_out", "op", "transfer", "transfer_op")
+
+# input currents of the transfer_op run, in uA
+POINTS = (2, 7, 10, 11, 20)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 PASSIVES = {"typ": "typical", "wcs": "wcs", "bcs": "bcs"}
 DIODES = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}
@@ -29,13 +41,7 @@ class StudyError(RuntimeError):
 
 
 @dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    temp: float
-    res: str = "typ"
-    cap: str = "typ"
-
+class Corner(LockedCorner):
     def __post_init__(self):
         if self.process not in DIODES:
             raise StudyError(f"process {self.process!r} of corner {self.name} is not one of the kit's MOS corners")
@@ -58,6 +64,7 @@ class Limit:
     lower: float | None = None
     stretch: bool = False
     statistic: str = ""
+    own: bool = False
 
     def met(self, value: float) -> bool:
         if not math.isfinite(value):
@@ -72,9 +79,9 @@ class Limit:
     def text(self) -> str:
         bounds = []
         if self.lower is not None:
-            bounds.append(f"at least {self.lower:g} {self.unit}")
+            bounds.append(f"at least {self.lower:g} {self.unit}".rstrip())
         if self.upper is not None:
-            bounds.append(f"at most {self.upper:g} {self.unit}")
+            bounds.append(f"at most {self.upper:g} {self.unit}".rstrip())
         return " and ".join(bounds)
 
 
@@ -93,20 +100,35 @@ def corners(path: Path = LIMITS) -> dict[str, Corner]:
     return {name: Corner(c.name, c.process, c.temp, c.res, c.cap) for name, c in table.items()}
 
 
+def row_limit(entry: dict, path: Path, own: bool = False) -> Limit:
+    if "max" not in entry and "min" not in entry:
+        raise StudyError(f"row {entry.get('name')} of {path} has neither max nor min")
+    figure = str(entry.get("figure", "")).partition(".")[2]
+    return Limit(entry["name"], figure, entry.get("unit", ""), entry.get("max"), entry.get("min"),
+                 bool(entry.get("stretch", False)), entry.get("statistic", ""), own)
+
+
 def limits(path: Path = LIMITS, bench: str = "dc_out") -> dict[str, Limit]:
     """The rows of the locked table on figures of one bench, by figure name."""
     found = {}
     for entry in locked_table(path).get("spec", []):
         owner, _, figure = str(entry.get("figure", "")).partition(".")
-        if owner != bench:
-            continue
-        if "max" not in entry and "min" not in entry:
-            raise StudyError(f"row {entry.get('name')} of {path} has neither max nor min")
-        found[figure] = Limit(entry["name"], figure, entry.get("unit", ""), entry.get("max"), entry.get("min"),
-                              bool(entry.get("stretch", False)), entry.get("statistic", ""))
+        if owner == bench:
+            found[figure] = row_limit(entry, path)
     if not found:
         raise StudyError(f"{path} has no row on {bench}")
     return found
+
+
+def own_limit(name: str, bench: str, path: Path = OWN) -> Limit:
+    """The project's own row of that name, which must judge a figure of the bench."""
+    found = [entry for entry in locked_table(path).get("spec", []) if entry.get("name") == name]
+    if len(found) != 1:
+        raise StudyError(f"{path} has {len(found)} rows named {name}, not one")
+    owner = str(found[0].get("figure", "")).partition(".")[0]
+    if owner != bench:
+        raise StudyError(f"row {name} of {path} judges a figure of {owner or 'no bench'}, not of {bench}")
+    return row_limit(found[0], path, own=True)
 
 
 def header(corner: Corner, seed: int = SEED, vdd: float = VDD, mismatch: bool = False) -> str:
@@ -131,7 +153,8 @@ def header(corner: Corner, seed: int = SEED, vdd: float = VDD, mismatch: bool = 
 
 @dataclass(frozen=True)
 class Job:
-    """One ngspice run of a netlist variant, the dc_out bench or the operating point at 0.6 V."""
+    """One run of a netlist variant: the dc_out bench, the operating point at 0.6 V, the transfer bench, or the
+    operating points at the input currents of POINTS."""
 
     name: str
     bench: str
@@ -141,7 +164,7 @@ class Job:
     mismatch: bool = False
 
     def __post_init__(self):
-        if self.bench not in ("dc_out", "op"):
+        if self.bench not in BENCHES:
             raise StudyError(f"job {self.name} has the unknown bench {self.bench!r}")
         if not re.fullmatch(r"[a-z0-9_]+", self.name):
             raise StudyError(f"job name {self.name!r} cannot name a folder")
@@ -156,20 +179,39 @@ def perform(job: Job, root: Path) -> dict[str, float]:
     netlist_path.write_text(job.netlist)
     if job.bench == "dc_out":
         return dc_out(job, folder, header_path, netlist_path)
+    if job.bench == "transfer":
+        return transfer(folder, header_path, netlist_path)
+    if job.bench == "transfer_op":
+        return transfer_points(job, folder, header_path, netlist_path)
     return operating_point(job, folder, header_path, netlist_path)
 
 
-def dc_out(job: Job, folder: Path, header_path: Path, netlist_path: Path) -> dict[str, float]:
+def dc_out(job: Job, folder: Path, header_path: Path, netlist_path: Path,
+           limit: float = BENCH_TIME_LIMIT) -> dict[str, float]:
     variables = {**os.environ, "OMP_NUM_THREADS": "1",
                  "SIGNOFF_HEADER": str(header_path), "SIGNOFF_NETLIST": str(netlist_path),
                  "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": f"{VDD:g}", "SIGNOFF_CORNER": job.corner.name,
                  "SIGNOFF_PROCESS": job.corner.process, "SIGNOFF_TEMP": f"{job.corner.temp:g}",
                  "SIGNOFF_SEED": str(job.seed)}
-    done = subprocess.run([sys.executable, str(BENCH)], cwd=PROJECT, env=variables, capture_output=True, text=True)
-    (folder / "command.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise StudyError(f"dc_out exited with {done.returncode} in {folder}: {ngspice.last_line(done.stderr)}")
-    return bench_figures(done.stdout, folder)
+
+    # the bench starts ngspice, so both run in a session of their own and end together at the limit
+    with subprocess.Popen([sys.executable, str(BENCH)], cwd=PROJECT, env=variables, stdout=subprocess.PIPE,
+                          stderr=subprocess.PIPE, text=True, start_new_session=True) as bench:
+        try:
+            stdout, stderr = bench.communicate(timeout=limit)
+        except subprocess.TimeoutExpired:
+            os.killpg(bench.pid, signal.SIGKILL)
+            stdout, stderr = bench.communicate()
+            (folder / "command.log").write_text(stdout + stderr)
+            raise StudyError(f"dc_out ran past its limit of {limit:g} s in {folder}") from None
+        except BaseException:
+            # an interrupt at the terminal does not reach that session, so it ends here too
+            os.killpg(bench.pid, signal.SIGKILL)
+            raise
+    (folder / "command.log").write_text(stdout + stderr)
+    if bench.returncode != 0:
+        raise StudyError(f"dc_out exited with {bench.returncode} in {folder}: {ngspice.last_line(stderr)}")
+    return bench_figures(stdout, folder)
 
 
 def bench_figures(text: str, folder: Path) -> dict[str, float]:
@@ -198,28 +240,44 @@ def vector(instance: str, model: str, quantity: str) -> str:
 
 @dataclass(frozen=True)
 class Loop:
-    """Small-signal values of the regulation amplifier M3 and its sink at the operating point."""
+    """Small-signal values of the regulation amplifier M3 and of the IB2 leg at the operating point.
+
+    The leg is the parallel sinks cascoded by the series units of their switch, each unit given as gm, gmb and
+    gds from the sink up, taken as the sizing takes it.
+    """
 
     gmb: float
     gds: float
     sink_gds: float
+    switch: tuple[tuple[float, float, float], ...]
+
+    @property
+    def leg(self) -> float:
+        return cascoded(1 / self.sink_gds, list(self.switch))
 
     @property
     def gain(self) -> float:
-        return self.gmb / (self.gds + self.sink_gds)
+        return self.gmb / (self.gds + 1 / self.leg)
 
 
-def loop_vectors(amplifier: tuple[str, str], sinks: list[tuple[str, str]]) -> list[str]:
-    return [vector(*amplifier, "gmb"), vector(*amplifier, "gds"), *(vector(*sink, "gds") for sink in sinks)]
+def loop_vectors(amplifier: tuple[str, str], sinks: list[tuple[str, str]],
+                 switch: list[tuple[str, str]]) -> list[str]:
+    return [vector(*amplifier, "gmb"), vector(*amplifier, "gds"), *(vector(*sink, "gds") for sink in sinks),
+            *(vector(*unit, quantity) for unit in switch for quantity in ("gm", "gmb", "gds"))]
 
 
-def read_loop(text: str, amplifier: tuple[str, str], sinks: list[tuple[str, str]]) -> Loop:
-    """gmb3, gds3 and the gds of the IB2 sink, whose parallel units add, from what the run printed."""
+def read_loop(text: str, amplifier: tuple[str, str], sinks: list[tuple[str, str]],
+              switch: list[tuple[str, str]]) -> Loop:
+    """gmb3, gds3, the gds of the IB2 sink, whose parallel units add, and its switch units, from what the run
+    printed."""
     if not sinks:
         raise StudyError("the IB2 sink has no unit to read")
-    found = ngspice.values(text, loop_vectors(amplifier, sinks))
+    if not switch:
+        raise StudyError("the switch of IB2 has no unit to read")
+    found = ngspice.values(text, loop_vectors(amplifier, sinks, switch))
     sink_gds = sum(found[vector(*sink, "gds")] for sink in sinks)
-    return Loop(found[vector(*amplifier, "gmb")], found[vector(*amplifier, "gds")], sink_gds)
+    stacked = tuple(tuple(found[vector(*unit, quantity)] for quantity in ("gm", "gmb", "gds")) for unit in switch)
+    return Loop(found[vector(*amplifier, "gmb")], found[vector(*amplifier, "gds")], sink_gds, stacked)
 
 
 NODES = ("vg", "x", "a")
@@ -230,7 +288,8 @@ def operating_point(job: Job, folder: Path, header_path: Path, netlist_path: Pat
     if len(amplifier) != 1:
         raise StudyError(f"the netlist of {job.name} has {len(amplifier)} lines for M3")
     sinks = units(job.netlist, "IB2")
-    probes = " ".join(loop_vectors(amplifier[0], sinks))
+    switch = stack(job.netlist, "S2", "IB2")
+    probes = " ".join(loop_vectors(amplifier[0], sinks, switch))
     deck = f"""bdrc operating point at 0.6 V for the loop gain of M3
 .include {header_path}
 .include {netlist_path}
@@ -245,7 +304,77 @@ print {probes}
 .end
 """
     text = ngspice.run(deck, folder, "op")
-    loop = read_loop(text, amplifier[0], sinks)
+    loop = read_loop(text, amplifier[0], sinks, switch)
     nodes = ngspice.values(text, [f"v(xdut.{node})" for node in NODES])
-    return {"a3": loop.gain, "gmb3": loop.gmb, "gds3": loop.gds, "sink_gds": loop.sink_gds,
+    return {"a3": loop.gain, "gmb3": loop.gmb, "gds3": loop.gds, "sink_gds": loop.sink_gds, "leg": loop.leg,
             **{node: nodes[f"v(xdut.{node})"] for node in NODES}}
+
+
+def transfer_deck(bench: str, header_path: Path, netlist_path: Path) -> str:
+    """The bench deck with the header and the netlist included after its title line, as the sign-off runs it."""
+    title, newline, body = bench.partition("\n")
+    if not newline or not title.strip():
+        raise StudyError("the transfer bench has no title line")
+    return f"{title}\n.include {header_path}\n.include {netlist_path}\n{body}"
+
+
+def transfer(folder: Path, header_path: Path, netlist_path: Path) -> dict[str, float]:
+    deck = transfer_deck(TRANSFER.read_text(), header_path, netlist_path)
+    return ngspice.values(ngspice.run(deck, folder, "transfer"), ["transfer_error_pct"])
+
+
+def point_names(current: int, devices: dict[str, str]) -> dict[str, str]:
+    """The names that the transfer_op run gives its values at one input current, by quantity."""
+    names = {quantity: f"{quantity}_{current}u" for quantity in ("iout", "iin", "vg", "gate")}
+    names.update({f"ibe {instance}": f"ibe_{instance.lower()}_{current}u" for instance in devices})
+    return names
+
+
+def transfer_op_deck(header_path: Path, netlist_path: Path, gate: str, devices: dict[str, str]) -> str:
+    steps = []
+    for current in POINTS:
+        names = point_names(current, devices)
+        lets = [f"let {names['iout']} = i(vout)", f"let {names['iin']} = v(iin)",
+                f"let {names['vg']} = v(xdut.vg)", f"let {names['gate']} = v(xdut.{gate.lower()})",
+                *(f"let {names[f'ibe {instance}']} = {measure.vector_name(instance)}" for instance in devices)]
+        steps += [f"alter iin dc = {current}u", "op", *lets, f"print {' '.join(names.values())}", ""]
+    body = "\n".join(steps)
+    return f"""bdrc operating points at 0.6 V over the input current
+.include {header_path}
+.include {netlist_path}
+
+{bench_module().WIRING}
+.options reltol=1e-6
+.control
+{body}.endc
+.end
+"""
+
+
+def read_points(text: str, devices: dict[str, str]) -> dict[str, float]:
+    """Iout, V(IIN), VG, the gate of M5 and the current into the signal wells, in all and well by well, at each
+    input current."""
+    figures = {}
+    for current in POINTS:
+        names = point_names(current, devices)
+        found = ngspice.values(text, list(names.values()))
+        figures[f"iout_{current}u"] = found[names["iout"]]
+        figures[f"iin_{current}u"] = found[names["iin"]]
+        figures[f"vg_{current}u"] = found[names["vg"]]
+        figures[f"gate_{current}u"] = found[names["gate"]]
+        wells = {instance: found[names[f"ibe {instance}"]] for instance in devices}
+        figures[f"well_{current}u"] = measure.well_sum(wells)
+        for well in sorted(set(devices.values())):
+            figures[f"well_{well.lower()}_{current}u"] = measure.well_sum(
+                {instance: value for instance, value in wells.items() if devices[instance] == well})
+    return figures
+
+
+def transfer_points(job: Job, folder: Path, header_path: Path, netlist_path: Path) -> dict[str, float]:
+    try:
+        devices = measure.signal_well_devices(job.netlist, CELL, SIGNAL_WELLS)
+    except measure.MeasureError as error:
+        raise StudyError(f"the netlist of {job.name}: {error}") from None
+    gate = device(job.netlist, "M5").words[2]
+    text = ngspice.run(transfer_op_deck(header_path, netlist_path, gate, devices), folder, "transfer_op")
+    return read_points(text, devices)

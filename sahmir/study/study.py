@@ -1,9 +1,12 @@
-from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
+from concurrent.futures import FIRST_EXCEPTION, Future, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..sizing import bdrc as sizing
-from .netlist import gates_at, shrink_m3, strap_gates
+from ..sizing.bdrc import Targets
+from ..sizing.devices import DeviceTable
+from ..sizing.devices import corners as sizing_corners
+from .netlist import gates_at, narrow_m3, shrink_m3, strap_gates
 from .runs import PROJECT, Corner, Job, Limit, StudyError, perform
 
 WORKERS = 4
@@ -22,6 +25,28 @@ CROSSINGS = (
     Corner("fs_hot", "fs", 125),
 )
 
+DESIGN = "built"
+
+
+@dataclass(frozen=True)
+class Attempt:
+    name: str
+    title: str
+    targets: Targets
+
+
+# the sizings tried on the way to the design, in the order tried, the design last
+ATTEMPTS = (
+    Attempt("first_sizing", "the first sizing", Targets(well_xy=0.25, well_ab=0.15, sink_width=500)),
+    Attempt("attempt_1", "attempt 1", Targets(well_xy=0.25, well_ab=0.35, sink_width=500)),
+    Attempt("attempt_2", "attempt 2", Targets(well_xy=0.20, well_ab=0.35, sink_width=150)),
+    Attempt("attempt_3", "attempt 3", Targets(well_xy=0.25, well_ab=0.35, sink_width=300)),
+    Attempt(DESIGN, "the design as built", Targets()),
+)
+
+# the gate levels whose transfer the study runs beside the design and the first sizing
+TRANSFER_LEVELS = (0.55, 0.60, 0.65, 0.70)
+
 
 @dataclass(frozen=True)
 class Variant:
@@ -34,12 +59,25 @@ def level_name(level: float) -> str:
     return f"gate_{round(level * 1000):03d}mv"
 
 
-def variants(text: str) -> dict[str, Variant]:
-    found = [Variant("built", "as built", text),
+def transfer_cases() -> list[str]:
+    return [DESIGN, ATTEMPTS[0].name, *(level_name(level) for level in TRANSFER_LEVELS)]
+
+
+def variants(text: str, attempts: dict[str, str] | None = None) -> dict[str, Variant]:
+    """Every case of the study, the attempts given as netlists by name, the design's left out as it is built."""
+    found = [Variant(DESIGN, "as built", text),
              Variant("vss", "gates of M1 to M6 on VSS", strap_gates(text))]
     found += [Variant(level_name(level), f"gates of M1 to M6 at {level:.2f} V", gates_at(text, level))
               for level in LEVELS]
     found.append(Variant("m3_smallest", "M3 at W 0.15 um, L 0.13 um, one finger", shrink_m3(text)))
+    found.append(Variant("m3_narrow", "M3 at W 0.15 um, L 10 um, one finger", narrow_m3(text)))
+    titles = {attempt.name: attempt.title for attempt in ATTEMPTS}
+    for name, netlist in (attempts or {}).items():
+        if name == DESIGN:
+            continue
+        if name not in titles:
+            raise StudyError(f"{name} is not an attempt of the study")
+        found.append(Variant(name, titles[name], netlist))
     return {variant.name: variant for variant in found}
 
 
@@ -51,31 +89,95 @@ def job_name(variant: str, corner: str, bench: str, seed: int | None = None) -> 
 def plan(cases: dict[str, Variant], locked: dict[str, Corner]) -> list[Job]:
     tt = locked["tt"]
     jobs = []
+    missing = [attempt.name for attempt in ATTEMPTS if attempt.name not in cases]
+    if missing:
+        raise StudyError(f"the study has no netlist of {', '.join(missing)}")
 
     # every case at tt
     for case in cases.values():
         jobs += [Job(job_name(case.name, "tt", bench), bench, case.netlist, tt) for bench in ("dc_out", "op")]
 
-    # the design and the smallest M3 at the locked corners
+    # the design, the shrunk M3 and the attempts at the locked corners
+    spread = [DESIGN, "m3_smallest", "m3_narrow", *(attempt.name for attempt in ATTEMPTS if attempt.name != DESIGN)]
     for corner in locked.values():
         if corner.name == "tt":
             continue
-        for name in ("built", "m3_smallest"):
+        for name in spread:
             jobs.append(Job(job_name(name, corner.name, "dc_out"), "dc_out", cases[name].netlist, corner))
 
     # crossings
     for corner in CROSSINGS:
-        jobs.append(Job(job_name("built", corner.name, "dc_out"), "dc_out", cases["built"].netlist, corner))
+        jobs.append(Job(job_name(DESIGN, corner.name, "dc_out"), "dc_out", cases[DESIGN].netlist, corner))
 
-    # mismatch samples
+    # mismatch samples, the design's also taken for its attempt
     for seed in range(1, SAMPLES + 1):
-        jobs.append(Job(job_name("built", "tt", "dc_out", seed), "dc_out", cases["built"].netlist, tt, seed,
+        jobs.append(Job(job_name(DESIGN, "tt", "dc_out", seed), "dc_out", cases[DESIGN].netlist, tt, seed,
                         mismatch=True))
+    for attempt in ATTEMPTS:
+        if attempt.name == DESIGN:
+            continue
+        for seed in range(1, CI_SAMPLES + 1):
+            jobs.append(Job(job_name(attempt.name, "tt", "dc_out", seed), "dc_out", cases[attempt.name].netlist,
+                            tt, seed, mismatch=True))
+
+    # transfer
+    for name in transfer_cases():
+        jobs += [Job(job_name(name, "tt", bench), bench, cases[name].netlist, tt)
+                 for bench in ("transfer", "transfer_op")]
+    for corner in locked.values():
+        if corner.name != "tt":
+            jobs.append(Job(job_name(DESIGN, corner.name, "transfer"), "transfer", cases[DESIGN].netlist, corner))
+
+    # each run keeps a folder of its own
+    names = [job.name for job in jobs]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise StudyError(f"the study plans {', '.join(repeated)} more than once")
     return jobs
 
 
-def sizing_report(folder: Path) -> str:
-    return sizing.report(sizing.run(folder))
+def size_attempt(attempt: Attempt, root: Path) -> str:
+    """The netlist that the sizing gives for the attempt's targets, written into a folder of its own."""
+    folder = root / job_name(attempt.name, "tt", "sizing")
+    folder.mkdir(parents=True, exist_ok=True)
+    table = DeviceTable(sizing_corners()["tt"], folder)
+    text = sizing.schematic(sizing.size(table, attempt.targets)).spice()
+    (folder / "bdrc.spice").write_text(text)
+    return text
+
+
+def check_design(built: str, sized: str, shown: Path) -> None:
+    """Refuse a built netlist that is not what the design's targets size."""
+    if built == sized:
+        return
+    ours, theirs = built.splitlines(), sized.splitlines()
+    line = next((k for k, (a, b) in enumerate(zip(ours, theirs)) if a != b), min(len(ours), len(theirs)))
+    first = ours[line] if line < len(ours) else "its end"
+    raise StudyError(f"{shown} is not what the design's targets size, from line {line + 1} ({first!r}), so rebuild "
+                     f"it with python3 -m sahmir.build --build {shown.parent.parent} bdrc")
+
+
+def collect(futures: dict[Future, str]) -> None:
+    """Wait for every future, stopped at the first failure, which is named by its label."""
+    done, _ = wait(list(futures), return_when=FIRST_EXCEPTION)
+    for future in done:
+        error = future.exception()
+        if error is not None:
+            raise StudyError(f"{futures[future]} failed: {error}")
+
+
+def size_attempts(pool: ProcessPoolExecutor, root: Path) -> dict[str, str]:
+    futures = {attempt.name: pool.submit(size_attempt, attempt, root) for attempt in ATTEMPTS}
+    collect({future: f"the sizing of {name}" for name, future in futures.items()})
+    return {name: future.result() for name, future in futures.items()}
+
+
+def run_jobs(pool: ProcessPoolExecutor, jobs: list[Job], root: Path,
+             analysis: Future) -> tuple[dict[str, dict[str, float]], sizing.Analysis]:
+    """Every job, and the sizing analysis already under way, stopped at the first failure."""
+    futures = {job.name: pool.submit(perform, job, root) for job in jobs}
+    collect({**{future: f"run {name}" for name, future in futures.items()}, analysis: "the sizing analysis"})
+    return {name: future.result() for name, future in futures.items()}, analysis.result()
 
 
 @dataclass
@@ -85,26 +187,13 @@ class Results:
     cases: dict[str, Variant]
     locked: dict[str, Corner]
     limits: dict[str, Limit]
+    transfer: Limit
+    attempts: tuple[Attempt, ...] = ATTEMPTS
     figures: dict[str, dict[str, float]] = field(default_factory=dict)
-    sizing: str = ""
+    analysis: sizing.Analysis | None = None
 
     def get(self, variant: str, corner: str, bench: str, seed: int | None = None) -> dict[str, float]:
         name = job_name(variant, corner, bench, seed)
         if name not in self.figures:
             raise StudyError(f"the study has no result of run {name}")
         return self.figures[name]
-
-
-def run_all(jobs: list[Job], root: Path, workers: int) -> tuple[dict[str, dict[str, float]], str]:
-    """Every job and the sizing report, on at most WORKERS processes, stopped at the first failure."""
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        budgets = pool.submit(sizing_report, root / "sizing")
-        pending = {pool.submit(perform, job, root): job.name for job in jobs}
-        done, _ = wait([budgets, *pending], return_when=FIRST_EXCEPTION)
-        for future in done:
-            error = future.exception()
-            if error is not None:
-                pool.shutdown(cancel_futures=True)
-                what = f"run {pending[future]}" if future in pending else "the sizing report"
-                raise StudyError(f"{what} failed: {error}")
-        return {name: future.result() for future, name in pending.items()}, budgets.result()

@@ -19,9 +19,12 @@ TOP = dc_out.WIRING + ".options reltol=1e-6\n"
 
 # IOUT sources 10.1 uA that falls off over the last few tens of millivolts below VDD, rload draws 1 uA of bias
 # from VDD, A sits a fixed forward bias below VDD, and B, X and Y sit at VDD, so only the A well and the IIN
-# well conduct
+# well conduct. XW_HOLD is the device on IOUT whose well the bench holds, kept at zero bias through rhold.
 STANDIN = """.subckt bdrc VDD VSS IIN IOUT IBIAS EN
 bout VDD IOUT i = 10.1u * (1 - exp(-(v(VDD) - v(IOUT)) / 0.05))
+rhold IOUT AH {hold}
+XW_HOLD IOUT IOUT IOUT AH sg13_lv_pmos w=0.15u l=0.13u ng=1
+{loop}
 rload VDD VSS 1.2meg
 rin VDD IIN 10k
 va VDD A {forward}
@@ -36,6 +39,26 @@ XW_Y VDD VDD VDD Y sg13_lv_pmos w=1u l=1u ng=1
 rbias IBIAS VSS 1meg
 .ends bdrc
 """
+HOLD = 1e9
+KNEE = 0.05
+
+
+def standin_text(forward: float, width: float = 2, loop: str = "") -> str:
+    return STANDIN.format(forward=forward, width=width, hold=f"{HOLD:g}", loop=loop)
+
+
+def loop_standin(forward: float, regulation: float, load: float = 1e-7, vout: float = 0.6,
+                 vdd: float = 1.2) -> tuple[str, float]:
+    """A stand-in whose loop, a current into IOUT set by the held well, gives the regulation asked for.
+
+    With the well held, IOUT sees rload, rhold and the slope of bout. With the loop closed the well follows IOUT,
+    and gloop takes back part of that conductance. The second value is the closed-loop Rout in ohms.
+    """
+    source = 10.1e-6 / KNEE * math.exp(-(vdd - vout) / KNEE)
+    held = source + load + 1 / HOLD
+    gain = source + load - held / regulation
+    loop = f"rout IOUT VSS {1 / load:g}\ngloop VSS IOUT AH VSS {gain:.12g}"
+    return standin_text(forward, loop=loop), 1 / (held / regulation)
 
 
 def header(folder: Path, process: str = "tt", temp: float = 27, vdd: float = 1.2) -> Path:

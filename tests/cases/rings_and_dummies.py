@@ -123,6 +123,46 @@ def truncated(path: Path) -> Path:
     return path
 
 
+def metal_only(path: Path) -> Path:
+    drawing = Drawing()
+    drawing.box("Metal1.drawing", 0, 0, 2000, 1000)
+    return drawing.write(path)
+
+
+def activ_only(path: Path) -> Path:
+    drawing = Drawing()
+    drawing.box("Activ.drawing", 0, 0, UNIT, UNIT)
+    drawing.box("Metal1.drawing", 0, 0, UNIT, UNIT)
+    return drawing.write(path)
+
+
+def poly_only(path: Path) -> Path:
+    drawing = Drawing()
+    drawing.box("GatPoly.drawing", 0, 0, 200, UNIT)
+    return drawing.write(path)
+
+
+def poly_beside_activ(overlap: int):
+    """A GatPoly strip whose left edge reaches the given distance into Activ, touching it at 0."""
+    def build(path: Path) -> Path:
+        drawing = Drawing()
+        drawing.box("Activ.drawing", 0, 0, UNIT, UNIT)
+        drawing.box("GatPoly.drawing", UNIT - overlap, -200, UNIT - overlap + 200, UNIT + 200)
+        return drawing.write(path)
+    return build
+
+
+def shifted(source: Path, path: Path, offset: int = 50) -> Path:
+    """A copy of source with every layer moved to its datatype plus offset."""
+    layout = db.Layout()
+    layout.read(str(source))
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        layout.set_info(index, db.LayerInfo(info.layer, info.datatype + offset))
+    layout.write(str(path))
+    return path
+
+
 FULL = ["DDDD", "DAAD", "DAAD", "DDDD"]
 
 # name: builder, and the phrases the check must print, none for a pass
@@ -167,4 +207,12 @@ UNREADABLE = {
     "garbled": (garbled, "unreadable GDS"),
     "truncated": (truncated, "unreadable GDS"),
     "two_top_cells": (two_tops, "2 top cells"),
+}
+
+# name: builder, and a phrase of the error: layouts that hold no transistor to judge
+EMPTY = {
+    "metal_only": (metal_only, r"no shape on Activ\.drawing"),
+    "activ_only": (activ_only, r"no shape on GatPoly\.drawing"),
+    "poly_only": (poly_only, r"no shape on Activ\.drawing"),
+    "poly_touching_activ": (poly_beside_activ(0), "no GatPoly.drawing crosses Activ.drawing"),
 }

@@ -1,0 +1,401 @@
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from sahmir.sizing.bdrc import SIGNAL_WELLS, Impedance, Targets
+from sahmir.study.report import attempts, crossings, smallest_m3, table, transfer_range, worst
+from sahmir.study.runs import POINTS, VDD, Corner, Limit, StudyError
+from sahmir.study.study import (CI_SAMPLES, CROSSINGS, DESIGN, TRANSFER_LEVELS, Attempt, Results, Variant, job_name,
+                                level_name, transfer_cases)
+
+DROP = Limit("output_drop", "drop_v", "V", upper=0.4)
+ROUT = Limit("rout", "rout_mohm", "MOhm", lower=2.0)
+GAIN = Limit("gain_error", "gain_error_pct", "%", upper=3.0)
+MISMATCH = Limit("mismatch", "ratio_error_pct", "%", upper=3.0, statistic="3sigma")
+WELL = Limit("well_current", "well_na", "nA", upper=100)
+REGULATION = Limit("regulation", "regulation", "", lower=3.0, own=True)
+TRANSFER = Limit("transfer", "transfer_error_pct", "%", upper=3.0, stretch=True, own=True)
+LIMITS = {row.figure: row for row in (DROP, ROUT, GAIN, MISMATCH, WELL, REGULATION)}
+CORNERS = {"tt": Corner("tt", "tt", 27), "ss_hot": Corner("ss_hot", "ss", 125, "wcs", "wcs")}
+FIRST = Attempt("first_sizing", "the first sizing", Targets(well_xy=0.25, well_ab=0.15, sink_width=500))
+BUILT = Attempt(DESIGN, "the design as built", Targets())
+
+
+def dc(**figures) -> dict[str, float]:
+    """dc_out figures that meet every row, with the given ones in their place."""
+    return {"drop_v": 0.2, "rout_mohm": 5.0, "gain_error_pct": 1.0, "ratio_error_pct": 0.0, "well_na": 10.0,
+            "bias_ua": 3.0, "regulation": 4.0, "rout_ac_mohm": 6.0, **figures}
+
+
+def study(figures: dict[str, dict[str, float]], names: list[str], analysis=None,
+          attempted: tuple[Attempt, ...] = (FIRST, BUILT)) -> Results:
+    titles = {DESIGN: "as built", FIRST.name: FIRST.title}
+    cases = {name: Variant(name, titles.get(name, name.replace("_", " ")), "") for name in names}
+    return Results(Path("bdrc.spice"), "0" * 12, cases, CORNERS, LIMITS, TRANSFER, attempted, figures, analysis)
+
+
+def hand(held: dict[str, float]):
+    """A sizing analysis that holds only its output resistance with node A held, in MOhm by corner."""
+    return SimpleNamespace(impedance={name: Impedance(10 * value * 1e6, value * 1e6, 5.0, 5.0)
+                                      for name, value in held.items()})
+
+
+def smallest(rout: dict[str, tuple[float, float]], gain: dict[str, float] | None = None,
+             regulation: dict[str, float] | None = None, narrow: dict[str, float] | None = None,
+             held: dict[str, float] | None = None) -> Results:
+    """A study of two corners, with Rout as built, with the smallest M3 and with the narrow M3 at each corner."""
+    gain, regulation, narrow = gain or {}, regulation or {}, narrow or {}
+    figures = {}
+    for corner, (built, small) in rout.items():
+        figures[job_name(DESIGN, corner, "dc_out")] = dc(rout_mohm=built)
+        figures[job_name("m3_smallest", corner, "dc_out")] = dc(rout_mohm=small, gain_error_pct=gain.get(corner, 1.0),
+                                                                regulation=regulation.get(corner, 1.0))
+        figures[job_name("m3_narrow", corner, "dc_out")] = dc(rout_mohm=narrow.get(corner, 9.0), regulation=2.0)
+    for case in (DESIGN, "m3_smallest", "m3_narrow"):
+        figures[job_name(case, "tt", "op")] = {"a3": 10.0}
+    return study(figures, [DESIGN, "m3_smallest", "m3_narrow"], hand(held or {"tt": 8.0, "ss_hot": 7.0}))
+
+
+def flat(parts: list[str]) -> list[str]:
+    return [" ".join(part.split()) for part in parts]
+
+
+def closing(results: Results, start: str) -> str:
+    """The paragraph of a section that begins with the given words, on one line."""
+    found = [part for part in flat(smallest_m3(results)) if part.startswith(start)]
+    assert len(found) == 1
+    return found[0]
+
+
+def summary(results: Results) -> str:
+    return closing(results, "As built, Rout is lowest")
+
+
+def rows_of(parts: list[str], header: str) -> dict[str, str]:
+    """The rows of the one table whose header line holds the given words, by their first word."""
+    found = [part for part in parts if part.startswith("=") and header in part.splitlines()[1]]
+    assert len(found) == 1
+    lines = found[0].splitlines()[3:-1]
+    return {line.split()[0]: line for line in lines}
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({"tt": 5.0, "ss_hot": 4.0}, "ss_hot"),
+    ({"tt": 4.0, "ss_hot": 5.0}, "tt"),
+])
+def test_the_least_or_greatest_by_the_sense_of_the_row_in_both_orders(values, expected):
+    assert worst(ROUT, values) == (expected, 4.0)
+    greatest = next(name for name in values if name != expected)
+    assert worst(DROP, values) == (greatest, 5.0)
+    with pytest.raises(StudyError, match="no value of rout_mohm"):
+        worst(ROUT, {})
+
+
+@pytest.mark.parametrize("rout, built, small", [
+    ({"tt": (5.0, 4.0), "ss_hot": (8.0, 3.0)}, "tt with 5 MOhm", "ss_hot with 3 MOhm"),
+    ({"tt": (8.0, 3.0), "ss_hot": (5.0, 4.0)}, "ss_hot with 5 MOhm", "tt with 3 MOhm"),
+])
+def test_least_rout_and_its_corner_in_both_orders(rout, built, small):
+    text = summary(smallest(rout))
+    assert f"As built, Rout is lowest at {built}, 2.5 times the limit" in text
+    assert f"With the smallest M3, Rout is lowest at {small}," in text
+
+
+def test_rout_just_past_the_limit_counts_at_one_corner():
+    text = summary(smallest({"tt": (2.001, 1.999), "ss_hot": (1.999, 2.001)}))
+    assert "As built, Rout is lowest at ss_hot with 2 MOhm" in text
+    assert "the rout row is met at 1 of 2 corners. With the smallest M3" in text
+    assert "With the smallest M3, Rout is lowest at tt with 2 MOhm, the rout row is met at 1 of 2 corners" in text
+
+
+def test_rout_and_regulation_states_in_the_corner_table():
+    results = smallest({"tt": (2.001, 1.999), "ss_hot": (1.999, 2.001)}, regulation={"tt": 3.001, "ss_hot": 2.999})
+    rows = rows_of(smallest_m3(results), "Rout as built")
+    assert re.search(r"\b2 +met +2 +unmet +3 +met\b", rows["tt"])
+    assert re.search(r"\b2 +unmet +2 +met +3 +unmet\b", rows["ss_hot"])
+
+
+def test_gain_error_just_past_the_limit_is_missed_at_one_corner():
+    text = summary(smallest({"tt": (5.0, 5.0), "ss_hot": (5.0, 5.0)}, {"tt": 2.999, "ss_hot": 3.001}))
+    assert "and the gain error row is missed at 1 of 2." in text
+
+
+@pytest.mark.parametrize("narrow, corner", [({"tt": 9.0, "ss_hot": 6.0}, "ss_hot"), ({"tt": 6.0, "ss_hot": 9.0}, "tt")])
+def test_the_narrow_m3_at_its_least_rout_in_both_orders(narrow, corner):
+    results = smallest({"tt": (5.0, 4.0), "ss_hot": (8.0, 3.0)}, narrow=narrow)
+    assert f"With M3 at 0.15 um by 10 um, Rout is lowest at {corner} with 6 MOhm" in summary(results)
+    fault = [line for line in smallest_m3(results)[-2].splitlines() if line.startswith("the M3 of")]
+    assert re.match(rf"the M3 of 0.15 um by 10 um +6 +{corner} +met", fault[0])
+
+
+@pytest.mark.parametrize("held, corner", [({"tt": 8.0, "ss_hot": 7.0}, "ss_hot"), ({"tt": 7.0, "ss_hot": 8.0}, "tt")])
+def test_the_hand_rout_with_a3_at_zero_at_its_least_in_both_orders(held, corner):
+    results = smallest({"tt": (50.0, 40.0), "ss_hot": (50.0, 30.0)}, narrow={"tt": 20.0, "ss_hot": 20.0}, held=held)
+    fault = [line for line in smallest_m3(results)[-2].splitlines() if line.startswith("the hand Rout")]
+    assert re.match(rf"the hand Rout with A3 = 0 +7 +{corner} +met +sizing analysis, as built, tt and ss_hot",
+                    fault[0])
+    text = " ".join(smallest_m3(results)[-1].split())
+    assert text.startswith(f"None of the three takes Rout below the row. The least is 7 MOhm, 3.5 times the limit, "
+                           f"from the hand Rout with A3 = 0 at {corner}.")
+    given = " and ".join(f"{value:g} MOhm at {name}" for name, value in held.items())
+    assert " ".join(smallest_m3(results)[-3].split()).endswith(f"at its least over tt and ss_hot, where it gives "
+                                                               f"{given}.")
+
+
+def test_an_attempt_below_the_rout_row_is_named():
+    results = smallest({"tt": (5.0, 4.0), "ss_hot": (8.0, 3.0)}, narrow={"tt": 9.0, "ss_hot": 1.5})
+    text = " ".join(smallest_m3(results)[-1].split())
+    assert text.startswith("The M3 of 0.15 um by 10 um (1.5 MOhm at ss_hot) takes Rout below the row")
+    fault = [line for line in smallest_m3(results)[-2].splitlines() if line.startswith("the M3 of")]
+    assert re.match(r"the M3 of 0.15 um by 10 um +1.5 +ss_hot +unmet", fault[0])
+
+
+@pytest.mark.parametrize("regulation, expected", [
+    ({"tt": 1.0, "ss_hot": 2.999}, "misses the regulation row at every corner, with a regulation of 1 at tt to 3 "
+                                   "at ss_hot."),
+    ({"tt": 2.999, "ss_hot": 1.0}, "misses the regulation row at every corner, with a regulation of 1 at ss_hot to 3 "
+                                   "at tt."),
+    ({"tt": 1.0, "ss_hot": 3.001}, "misses the regulation row at 1 of 2 corners, tt, and meets it at the others, up "
+                                   "to 3 at ss_hot."),
+    ({"tt": 3.001, "ss_hot": 3.5}, "meets the regulation row at every corner, its least regulation 3 at tt."),
+])
+def test_whether_the_smallest_m3_misses_the_regulation_row_at_every_corner(regulation, expected):
+    results = smallest({"tt": (5.0, 4.0), "ss_hot": (8.0, 3.0)}, regulation=regulation)
+    assert " ".join(smallest_m3(results)[-1].split()).endswith(f"The smallest M3 {expected}")
+
+
+def test_a_missing_run_or_analysis_is_refused():
+    results = smallest({"tt": (5.0, 4.0), "ss_hot": (8.0, 3.0)})
+    del results.figures[job_name("m3_smallest", "ss_hot", "dc_out")]
+    with pytest.raises(StudyError, match="m3_smallest_ss_hot_dc_out"):
+        smallest_m3(results)
+    results = smallest({"tt": (5.0, 4.0), "ss_hot": (8.0, 3.0)})
+    results.analysis = None
+    with pytest.raises(StudyError, match="no sizing analysis"):
+        smallest_m3(results)
+
+
+def test_the_crossings_show_the_regulation_against_its_own_row():
+    figures = {job_name(DESIGN, corner.name, "dc_out"): dc(regulation=3.5) for corner in CROSSINGS}
+    figures[job_name(DESIGN, "sf_hot", "dc_out")] = dc(regulation=2.999)
+    section = crossings(study(figures, [DESIGN]))
+    assert re.search(r"^regulation +regulation +at least 3 +own, binding$", section[2], re.M)
+    rows = rows_of(section, "crossing")
+    assert re.search(r" 3.5 met +dc_out", rows["sf_cold"])
+    assert re.search(r" 3 unmet +dc_out", rows["sf_hot"])
+    assert " ".join(section[-1].split()) == "The crossings miss regulation at sf_hot."
+
+
+def spread_of(three_sigma: float) -> list[float]:
+    """Thirty samples about a zero mean whose sample deviation is a third of the given value."""
+    step = three_sigma / 3 * ((CI_SAMPLES - 1) / CI_SAMPLES) ** 0.5
+    return [step if seed % 2 else -step for seed in range(1, CI_SAMPLES + 1)]
+
+
+def attempted(per_corner: dict[str, dict[str, dict[str, float]]], sigma: dict[str, float] | None = None) -> Results:
+    """Two attempts at two corners, each corner's figures given by attempt, and the three sigma of each one's
+    samples."""
+    sigma = sigma or {}
+    figures = {}
+    for name in (FIRST.name, DESIGN):
+        for corner in CORNERS:
+            figures[job_name(name, corner, "dc_out")] = dc(**per_corner.get(name, {}).get(corner, {}))
+        for seed, value in enumerate(spread_of(sigma.get(name, 2.0)), 1):
+            figures[job_name(name, "tt", "dc_out", seed)] = dc(ratio_error_pct=value)
+    return study(figures, [DESIGN, FIRST.name])
+
+
+def attempt_cells(results: Results, title: str) -> list[str]:
+    section = attempts(results)
+    lines = [line for line in section[2].splitlines() if line.startswith(title)]
+    assert len(lines) == 1
+    return re.split(r"\s{2,}", lines[0])
+
+
+@pytest.mark.parametrize("regulation, corner", [({"tt": 2.9, "ss_hot": 3.5}, "tt"), ({"tt": 3.5, "ss_hot": 2.9}, "ss_hot")])
+def test_the_least_regulation_of_an_attempt_in_both_orders(regulation, corner):
+    per_corner = {FIRST.name: {name: {"regulation": value} for name, value in regulation.items()}}
+    results = attempted(per_corner)
+    cells = attempt_cells(results, "the first sizing")
+    assert cells[4] == f"2.9 at {corner}, unmet"
+    text = " ".join(attempts(results)[-1].split())
+    assert f"The others were left on their figures: the first sizing misses regulation (2.9 at {corner})." in text
+
+
+@pytest.mark.parametrize("drop, corner", [({"tt": 0.41, "ss_hot": 0.3}, "tt"), ({"tt": 0.3, "ss_hot": 0.41}, "ss_hot")])
+def test_the_worst_drop_of_an_attempt_in_both_orders(drop, corner):
+    per_corner = {DESIGN: {name: {"drop_v": value} for name, value in drop.items()}}
+    results = attempted(per_corner)
+    assert attempt_cells(results, "the design as built")[5] == f"0.410 at {corner}, unmet"
+    assert f"It misses output_drop (0.410 at {corner})." in " ".join(attempts(results)[-1].split())
+
+
+def test_the_rows_of_an_attempt_just_past_each_limit():
+    per_corner = {DESIGN: {"tt": {"regulation": 3.001, "rout_mohm": 2.001, "gain_error_pct": 2.999, "well_na": 99.9},
+                           "ss_hot": {"regulation": 3.5, "rout_mohm": 3.0, "gain_error_pct": 1.0, "well_na": 50}},
+                  FIRST.name: {"tt": {"regulation": 3.5, "rout_mohm": 1.999, "gain_error_pct": 3.001, "well_na": 100.1},
+                               "ss_hot": {"regulation": 2.999}}}
+    results = attempted(per_corner, {DESIGN: 2.999, FIRST.name: 3.001})
+    assert attempt_cells(results, "the design as built")[4:10] == [
+        "3 at tt, met", "0.200 at tt, met", "2 at tt, met", "3 at tt, met", "99.9 at tt, met", "3.00, met"]
+    assert attempt_cells(results, "the first sizing")[4:10] == [
+        "3 at ss_hot, unmet", "0.200 at tt, met", "2 at tt, unmet", "3 at tt, unmet", "100 at tt, unmet", "3.00, unmet"]
+    text = " ".join(attempts(results)[-1].split())
+    assert "It meets every row, its least regulation 3 at tt and its three sigma 3.00%." in text
+    assert ("the first sizing misses regulation (3 at ss_hot), rout (2 at tt), gain_error (3 at tt), well_current "
+            "(100 at tt) and mismatch (three sigma 3.00%, from -3.00% to 3.00%).") in text
+
+
+def test_an_attempt_that_meets_every_row_is_set_against_the_design():
+    per_corner = {DESIGN: {"ss_hot": {"regulation": 3.3}}, FIRST.name: {"tt": {"regulation": 3.1}}}
+    results = attempted(per_corner, {DESIGN: 2.5, FIRST.name: 2.0})
+    text = " ".join(attempts(results)[-1].split())
+    assert text.startswith("Of the 2 attempts, the design as built is the one built, with X and Y well bias 0.24 V, "
+                           "A and B well bias 0.35 V and sink width 300 nm.")
+    assert ("the first sizing meets every row, with a least regulation of 3.1 at tt, below the design's 3.3, and a "
+            "three sigma of 2.00%, below the design's 2.50%.") in text
+
+
+def test_the_attempts_show_only_the_targets_that_differ():
+    section = attempts(attempted({}))
+    headers = section[2].splitlines()[1]
+    assert headers.startswith("attempt")
+    assert "X and Y well bias (V)  A and B well bias (V)  sink width (nm)  least regulation" in headers
+    assert "overdrive" not in headers
+    assert "Every attempt keeps the same overdrive 0.25 V and input cascode drop 0.06 V." in " ".join(
+        section[1].split())
+    assert re.search(r"^the first sizing +4 met +4 met +dc_out, the first sizing, the 2 locked corners$", section[4],
+                     re.M)
+
+
+def test_a_missing_sample_or_design_is_refused():
+    results = attempted({})
+    del results.figures[job_name(FIRST.name, "tt", "dc_out", 30)]
+    with pytest.raises(StudyError, match="first_sizing_tt_seed_030_dc_out"):
+        attempts(results)
+    results = attempted({})
+    results.attempts = (FIRST,)
+    with pytest.raises(StudyError, match="0 attempts named built"):
+        attempts(results)
+
+
+def points(gate: float, errors: dict[int, float], forward: dict[int, float], wells: dict[int, float],
+           largest: str = "B") -> dict[str, float]:
+    """What a transfer_op run gives, from the errors in percent, forward biases in volts and well currents in nA
+    at the input currents."""
+    found = {}
+    for current in POINTS:
+        found[f"iout_{current}u"] = current * 1e-6 * (1 + errors.get(current, 0.0) / 100)
+        found[f"iin_{current}u"] = VDD - forward.get(current, 0.2)
+        found[f"vg_{current}u"] = found[f"gate_{current}u"] = gate
+        found[f"well_{current}u"] = wells.get(current, 1.0) * 1e-9
+        for well in SIGNAL_WELLS:
+            found[f"well_{well.lower()}_{current}u"] = found[f"well_{current}u"] if well == largest else 0.0
+    return found
+
+
+# the gate levels from the highest overdrive down: errors at 2, 7 and 11 uA, forward bias and wells at 11 uA
+FALLING = [(150.0, 40.0, 1.0, 0.20, 0.01), (100.0, 20.0, -0.5, 0.30, 1.0), (60.0, 2.5, -1.0, 0.45, 200.0),
+           (30.0, -1.0, -2.0, 0.60, 900.0)]
+
+
+def transferred(levels=FALLING, built=(250.0, 19.0, -0.3, 0.34, 130.0), first=(230.0, 14.0, -0.1, 0.38, 100.0),
+                corners=None, bench=None) -> Results:
+    """The transfer cases at tt, each given as its errors at 2, 7 and 11 uA, its forward bias and its wells at 11 uA,
+    the transfer bench giving the worst end of the window unless told otherwise, and the design at the corners."""
+    names = [level_name(level) for level in sorted(TRANSFER_LEVELS)]
+    gates = {**dict(zip(names, sorted(TRANSFER_LEVELS))), DESIGN: 0.608, FIRST.name: 0.607}
+    rows = {**dict(zip(names, levels)), DESIGN: built, FIRST.name: first}
+    assert set(rows) == set(transfer_cases())
+    figures = {}
+    for name, (low, seven, eleven, forward, wells) in rows.items():
+        figures[job_name(name, "tt", "transfer_op")] = points(gates[name], {2: low, 7: seven, 11: eleven},
+                                                              {11: forward}, {7: wells, 11: wells})
+        figures[job_name(name, "tt", "transfer")] = {"transfer_error_pct": max(abs(seven), abs(eleven))}
+    for corner, value in (corners or {"ss_hot": 21.0}).items():
+        figures[job_name(DESIGN, corner, "transfer")] = {"transfer_error_pct": value}
+    for name, value in (bench or {}).items():
+        figures[job_name(name, "tt", "transfer")] = {"transfer_error_pct": value}
+    return study(figures, list(rows))
+
+
+def transfer_text(results: Results) -> str:
+    return " ".join(" ".join(transfer_range(results)).split())
+
+
+def test_the_gate_levels_set_the_range_when_every_step_agrees():
+    text = transfer_text(transferred())
+    assert "the gate overdrive VDD - VG runs from 0.650 V to 0.500 V, falling at every step." in text
+    assert "Iout at Iin = 2 uA goes from 5 uA to 2.6 uA, falling at every step" in text
+    assert "Iout/Iin - 1 at 7 uA from 40% to -1%, falling at every step." in text
+    assert "A lower gate overdrive so lowers the current of M2 and M5 close to zero bulk bias" in text
+    assert ("The forward bias of the IIN well and the current into the signal wells at the high end grow at every "
+            "step as the overdrive falls.") in text
+    assert ("The transfer row is met with the gates at 0.65 V, where the signal wells draw 200 nA at 7 uA and 200 nA "
+            "at 11 uA, which the well_current row, at most 100 nA at 10 uA, would fail.") in text
+    assert "met with the gates at 0.70 V, where the signal wells draw 900 nA" in text
+
+
+def test_a_step_against_the_trend_is_said():
+    levels = list(FALLING)
+    levels[2] = (110.0, 25.0, -1.0, 0.25, 0.5)
+    text = transfer_text(transferred(levels))
+    assert "The low end of the range does not fall with the overdrive at every step." in text
+    assert ("The forward bias of the IIN well and the current into the signal wells at the high end do not grow at "
+            "every step as the overdrive falls.") in text
+    assert "The transfer row is met with the gates at 0.70 V, where the signal wells draw 900 nA" in text
+
+
+def test_a_level_within_the_well_row_passes_it():
+    levels = list(FALLING)
+    levels[3] = (30.0, -1.0, -2.0, 0.60, 99.0)
+    assert "99 nA at 11 uA, which the well_current row, at most 100 nA at 10 uA, would pass." in transfer_text(
+        transferred(levels))
+
+
+@pytest.mark.parametrize("built, first, words", [
+    ((250.0, 19.0, -0.3, 0.34, 130.0), (230.0, 14.0, -0.1, 0.38, 100.0), ("raises", "lowers")),
+    ((230.0, 14.0, -0.1, 0.38, 100.0), (250.0, 19.0, -0.3, 0.34, 130.0), ("lowers", "raises")),
+])
+def test_the_design_against_the_first_sizing_in_both_orders(built, first, words):
+    text = transfer_text(transferred(built=built, first=first))
+    assert (f"transfer error is {built[1]:g}% against {first[1]:g}%, set at the 7 uA end in both.") in text
+    assert (f"The design's sizing so {words[0]} the transfer error against the first sizing, and {words[1]} the "
+            "forward bias that the IIN well needs at 11 uA.") in text
+    assert f"most of it into the B well in both ({built[4]:g} nA against {first[4]:g} nA)" in text
+
+
+@pytest.mark.parametrize("corners, least, greatest", [
+    ({"tt": 2.999, "ss_hot": 3.001}, "tt with 3%", "ss_hot with 3%"),
+    ({"tt": 3.001, "ss_hot": 2.999}, "ss_hot with 3%", "tt with 3%"),
+])
+def test_the_design_at_the_corners_in_both_orders(corners, least, greatest):
+    results = transferred(corners=corners, built=(250.0, 2.0, -0.3, 0.34, 130.0))
+    text = transfer_text(results)
+    assert f"The row is met at 1 of 2 corners; the error is least at {least} and greatest at {greatest}." in text
+    rows = rows_of(transfer_range(results), "conditions")
+    assert re.search(r" 3 +met ", rows["tt" if corners["tt"] < 3 else "ss_hot"])
+    assert re.search(r" 3 +unmet ", rows["ss_hot" if corners["tt"] < 3 else "tt"])
+
+
+def test_a_transfer_bench_below_its_own_window_ends_is_refused():
+    with pytest.raises(StudyError, match="the transfer bench gives 10.000% for built, below the 19.000%"):
+        transfer_range(transferred(bench={DESIGN: 10.0}))
+    results = transferred()
+    del results.figures[job_name(FIRST.name, "tt", "transfer_op")]
+    with pytest.raises(StudyError, match="first_sizing_tt_transfer_op"):
+        transfer_range(results)
+    results = transferred()
+    del results.figures[job_name(DESIGN, "tt", "transfer_op")]["well_b_7u"]
+    with pytest.raises(StudyError, match="gives no well_b_7u"):
+        transfer_range(results)
+
+
+def test_a_row_too_short_or_too_long_or_unnamed_is_refused():
+    headers = ["case", "value"]
+    assert table(headers, [["a", "1"]]).splitlines()[1] == "case  value"
+    for row in (["a"], ["a", "1", "2"], ["", "1"]):
+        with pytest.raises(StudyError, match="does not fit its 2 columns"):
+            table(headers, [["b", "2"], row])
