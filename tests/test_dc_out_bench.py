@@ -161,3 +161,14 @@ def test_regulation_is_below_three_without_an_amplifier(tmp_path):
     result, figures = run_bench(tmp_path, netlist)
     assert result.returncode == 0, result.stderr
     assert figures["regulation"] < 3
+
+
+@pytest.mark.parametrize("vdd", ["nan", "0", "-1.2"])
+def test_a_supply_that_is_not_a_positive_voltage_exits_one(tmp_path, vdd):
+    variables = {**os.environ, "OMP_NUM_THREADS": "1", **environment(tmp_path, standin(tmp_path, 0.8)),
+                 "SIGNOFF_VDD": vdd}
+    result = subprocess.run([sys.executable, str(BENCH)], cwd=PROJECT, env=variables, capture_output=True,
+                            text=True, timeout=600)
+    assert result.returncode == 1
+    assert "not a positive voltage" in result.stderr
+    assert "drop_v" not in result.stdout
