@@ -74,36 +74,28 @@ def ratio_error(iout: float, iin: float) -> float:
 
 def signal_well_devices(netlist: str, cell: str, wells: tuple[str, ...]) -> dict[str, str]:
     """Instances of lv PMOS in the cell whose bulk is a signal well, with that well."""
-    lines = joined(netlist)
-    inside = False
     found = {}
-    seen = False
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
-            inside, seen = True, True
-            continue
-        if head == ".ends":
-            inside = False
-            continue
-        if not inside or head.startswith("*"):
-            continue
-        if head.startswith("x") and any(w.lower() == "sg13_lv_pmos" for w in words):
-            model = [w.lower() for w in words].index("sg13_lv_pmos")
-            if model != 5:
-                raise MeasureError(f"the PMOS line {line!r} does not have four nodes before its model")
-            bulk = words[4]
-            for well in wells:
-                if bulk.lower() == well.lower():
-                    found[words[0]] = well
-    if not seen:
-        raise MeasureError(f"the netlist has no subcircuit {cell}")
+    for words in pmos_lines(netlist, cell):
+        for well in wells:
+            if words[4].lower() == well.lower():
+                found[words[0]] = well
     missing = [well for well in wells if well not in found.values()]
     if missing:
         raise MeasureError(f"no PMOS of {cell} has its bulk on {', '.join(missing)}")
+    return found
+
+
+def pmos_lines(netlist: str, cell: str) -> list[list[str]]:
+    """The words of every lv PMOS instance in the cell, each with four nodes before its model."""
+    body, _ = cell_lines(netlist, cell)
+    found = []
+    for line in body[1:]:
+        words = line.split()
+        if not words or not words[0].lower().startswith("x") or "sg13_lv_pmos" not in (w.lower() for w in words):
+            continue
+        if [w.lower() for w in words].index("sg13_lv_pmos") != 5:
+            raise MeasureError(f"the PMOS line {line!r} does not have four nodes before its model")
+        found.append(words)
     return found
 
 
@@ -172,15 +164,7 @@ def held_node(netlist: str, cell: str, port: str) -> str:
     ports = [word.lower() for word in body[0].split()[2:]]
     if port.lower() not in ports:
         raise MeasureError(f"{cell} has no port {port}")
-    bulks = set()
-    for line in body[1:]:
-        words = line.split()
-        if not words or not words[0].lower().startswith("x") or "sg13_lv_pmos" not in (w.lower() for w in words):
-            continue
-        if [w.lower() for w in words].index("sg13_lv_pmos") != 5:
-            raise MeasureError(f"the PMOS line {line!r} does not have four nodes before its model")
-        if port.lower() in (words[1].lower(), words[3].lower()):
-            bulks.add(words[4])
+    bulks = {words[4] for words in pmos_lines(netlist, cell) if port.lower() in (words[1].lower(), words[3].lower())}
     if len(bulks) != 1:
         found = ", ".join(sorted(bulks)) or "none"
         raise MeasureError(f"the PMOS of {cell} on {port} have bulks {found}, not one")

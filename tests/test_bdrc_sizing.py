@@ -1,14 +1,11 @@
 import ast
 import math
-import os
-import subprocess
-import sys
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from cases.bdrc_bench import PROJECT, TOP, environment, header
+from cases.bdrc_bench import TOP, header, run_dc_out
 from sahmir import measure, ngspice
 from sahmir.blocks.bdrc import Bdrc
 from sahmir.sizing import corners
@@ -143,12 +140,8 @@ def bench(netlist, tmp_path_factory):
     """The dc_out bench on the sized schematic at tt and at ss_hot."""
     found = {}
     for name, (process, temp) in HAND_CORNERS.items():
-        folder = tmp_path_factory.mktemp(f"dc_out_{name}")
-        variables = {**os.environ, "OMP_NUM_THREADS": "1", **environment(folder, netlist, temp, process)}
-        done = subprocess.run([sys.executable, str(PROJECT / "benches" / "dc_out.py")], cwd=PROJECT, env=variables,
-                              capture_output=True, text=True, timeout=600)
+        done, found[name] = run_dc_out(tmp_path_factory.mktemp(f"dc_out_{name}"), netlist, temp, process)
         assert done.returncode == 0, done.stderr
-        found[name] = ngspice.values(done.stdout, ["rout_ac_mohm", "regulation"])
     return found
 
 

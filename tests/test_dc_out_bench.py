@@ -5,23 +5,12 @@ import sys
 
 import pytest
 
-from cases.bdrc_bench import (PROJECT, dc_out, diode_current, environment, loop_standin, pmos_parameters,
-                              standin_text)
+from cases.bdrc_bench import (PROJECT, dc_out, diode_current, loop_standin, pmos_parameters,
+                              run_dc_out, standin_text)
 from sahmir import measure, ngspice
 from sahmir.study.netlist import resize
 
 BENCH = PROJECT / "benches" / "dc_out.py"
-
-
-def run_bench(folder, netlist, temp=27):
-    variables = {**os.environ, "OMP_NUM_THREADS": "1", **environment(folder, netlist, temp)}
-    result = subprocess.run([sys.executable, str(BENCH)], cwd=PROJECT, env=variables, capture_output=True,
-                            text=True, timeout=600)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result, figures
 
 
 def standin(folder, forward, width=2):
@@ -34,7 +23,7 @@ def standin(folder, forward, width=2):
 def trj_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("standin")
     temp = pmos_parameters()["trj"]
-    return run_bench(folder, standin(folder, 0.8), temp), temp
+    return run_dc_out(folder, standin(folder, 0.8), temp), temp
 
 
 def test_well_current_follows_the_diode_equation(trj_run):
@@ -60,7 +49,7 @@ def test_standin_figures_by_hand(trj_run):
 
 def test_the_bench_sees_every_forward_well(tmp_path):
     # the same stand-in at 0.75 V carries several times less, so a bench that missed A would read near zero
-    result, figures = run_bench(tmp_path, standin(tmp_path, 0.75), pmos_parameters()["trj"])
+    result, figures = run_dc_out(tmp_path, standin(tmp_path, 0.75), pmos_parameters()["trj"])
     assert result.returncode == 0, result.stderr
     assert figures["well_na"] > 100
 
@@ -76,7 +65,7 @@ def test_missing_environment_exits_two(tmp_path):
 def test_a_broken_netlist_exits_one(tmp_path):
     path = standin(tmp_path, 0.8).read_text().replace("sg13_lv_pmos w=2u", "nosuchmodel w=2u")
     (tmp_path / "broken.spice").write_text(path)
-    result, figures = run_bench(tmp_path, tmp_path / "broken.spice")
+    result, figures = run_dc_out(tmp_path, tmp_path / "broken.spice")
     assert result.returncode == 1
     assert figures == {}
 
@@ -84,7 +73,7 @@ def test_a_broken_netlist_exits_one(tmp_path):
 def test_a_netlist_without_a_signal_well_exits_one(tmp_path):
     text = standin(tmp_path, 0.8).read_text().replace("XW_B VDD VDD VDD B", "XW_B VDD VDD VDD VDD")
     (tmp_path / "nowell.spice").write_text(text)
-    result, figures = run_bench(tmp_path, tmp_path / "nowell.spice")
+    result, figures = run_dc_out(tmp_path, tmp_path / "nowell.spice")
     assert result.returncode == 1
     assert "bulk on B" in result.stderr
 
@@ -107,7 +96,7 @@ def test_regulation_just_either_side_of_three(tmp_path, regulation):
     # the stand-in's conductances with the well held and with the loop closed are chosen for the regulation
     text, closed = loop_standin(0.3, regulation)
     (tmp_path / "loop.spice").write_text(text)
-    result, figures = run_bench(tmp_path, tmp_path / "loop.spice")
+    result, figures = run_dc_out(tmp_path, tmp_path / "loop.spice")
     assert result.returncode == 0, result.stderr
     assert figures["regulation"] == pytest.approx(regulation, rel=1e-3)
     assert figures["rout_ac_mohm"] == pytest.approx(closed / 1e6, rel=1e-3)
@@ -146,7 +135,7 @@ def test_figures_refuse_a_missing_or_garbled_small_signal_result(text, error, me
 def test_a_netlist_without_a_held_well_exits_one(tmp_path):
     text = standin_text(0.8).replace("XW_HOLD IOUT IOUT IOUT AH", "XW_HOLD VDD VDD VDD AH")
     (tmp_path / "nohold.spice").write_text(text)
-    result, figures = run_bench(tmp_path, tmp_path / "nohold.spice")
+    result, figures = run_dc_out(tmp_path, tmp_path / "nohold.spice")
     assert result.returncode == 1
     assert "on IOUT have bulks none" in result.stderr
 
@@ -158,17 +147,14 @@ def test_regulation_is_below_three_without_an_amplifier(tmp_path):
     netlist = tmp_path / "bdrc.spice"
     netlist.write_text(resize((PROJECT / "netlist" / "bdrc.spice").read_text(), "M3",
                               {"w": "0.15u", "l": "10u", "ng": "1"}))
-    result, figures = run_bench(tmp_path, netlist)
+    result, figures = run_dc_out(tmp_path, netlist)
     assert result.returncode == 0, result.stderr
     assert figures["regulation"] < 3
 
 
 @pytest.mark.parametrize("vdd", ["nan", "0", "-1.2"])
 def test_a_supply_that_is_not_a_positive_voltage_exits_one(tmp_path, vdd):
-    variables = {**os.environ, "OMP_NUM_THREADS": "1", **environment(tmp_path, standin(tmp_path, 0.8)),
-                 "SIGNOFF_VDD": vdd}
-    result = subprocess.run([sys.executable, str(BENCH)], cwd=PROJECT, env=variables, capture_output=True,
-                            text=True, timeout=600)
+    result, figures = run_dc_out(tmp_path, standin(tmp_path, 0.8), SIGNOFF_VDD=vdd)
     assert result.returncode == 1
     assert "not a positive voltage" in result.stderr
-    assert "drop_v" not in result.stdout
+    assert "drop_v" not in figures

@@ -1,5 +1,7 @@
 import math
+import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -75,6 +77,19 @@ def environment(folder: Path, netlist: Path, temp: float = 27, process: str = "t
     return {"SIGNOFF_HEADER": str(header(folder, process, temp)), "SIGNOFF_NETLIST": str(netlist),
             "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": process,
             "SIGNOFF_TEMP": f"{temp:g}"}
+
+
+def run_dc_out(folder: Path, netlist: Path, temp: float = 27, process: str = "tt",
+               **extra: str) -> tuple[subprocess.CompletedProcess, dict[str, float]]:
+    """The dc_out bench run as the sign-off runs it, with the figures it printed."""
+    variables = {**os.environ, "OMP_NUM_THREADS": "1", **environment(folder, netlist, temp, process), **extra}
+    result = subprocess.run([sys.executable, str(PROJECT / "benches" / "dc_out.py")], cwd=PROJECT, env=variables,
+                            capture_output=True, text=True, timeout=600)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result, figures
 
 
 def pmos_parameters() -> dict[str, float]:
