@@ -1,5 +1,8 @@
 bdrc input drop at 10 uA
 
+* the sign-off's own value of ibias, given after the deck, replaces this one
+.param ibias=1u
+
 * supplies
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -8,7 +11,7 @@ vbias vbias_supply 0 {vdd}
 
 * stimulus
 iin iin 0 10u
-ibias vbias_supply ibias 1u
+ibias vbias_supply ibias {ibias}
 vout iout 0 0.6
 
 * device under test

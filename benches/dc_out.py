@@ -17,7 +17,10 @@ VOUT = 0.6
 # a farad at 1 Hz holds node A for small signals and leaves every DC value as it was
 HOLD = "cbench_hold"
 
-WIRING = f"""* supplies
+
+
+def wiring(ibias: float = IBIAS, output: str = f"dc {VOUT} ac 1") -> str:
+    return f"""* supplies
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 ven en 0 {{vdd}}
@@ -25,21 +28,24 @@ vbias vbias_supply 0 {{vdd}}
 
 * stimulus
 iin iin 0 {IIN}
-ibias vbias_supply ibias {IBIAS}
-vout iout 0 dc {VOUT} ac 1
+ibias vbias_supply ibias {ibias:g}
+vout iout 0 {output}
 
 * device under test
 xdut vdd vss iin iout ibias en {CELL}
 """
 
 
-def deck(header: Path, netlist: Path, devices: dict[str, str]) -> str:
+WIRING = wiring()
+
+
+def deck(header: Path, netlist: Path, devices: dict[str, str], ibias: float = IBIAS) -> str:
     wells = "\n".join(f"print {measure.vector_name(name)}" for name in sorted(devices))
     return f"""bdrc output sweep, operating point and output conductance at 0.6 V
 .include {header}
 .include {netlist}
 
-{WIRING}
+{wiring(ibias)}
 .options reltol=1e-6
 .control
 * sweep
@@ -110,21 +116,25 @@ def figures(text: str, volts: list[float], currents: list[float], devices: dict[
     }
 
 
+def run_environment() -> tuple[Path, Path, Path, float]:
+    """Corner header, netlist, run folder and supply that the sign-off hands to a command bench."""
+    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
+            float(os.environ["SIGNOFF_VDD"]))
+
+
 def main() -> int:
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        header, netlist, folder, vdd = run_environment()
     except (KeyError, ValueError) as error:
         print(f"dc_out: the run lacks {error}", file=sys.stderr)
         return 2
     try:
+        ibias = measure.bias_current(os.environ.get("SIGNOFF_IBIAS"), IBIAS)
         text = netlist.read_text()
         devices = measure.signal_well_devices(text, CELL, SIGNAL_WELLS)
         copy = folder / "held.spice"
         copy.write_text(held_copy(text))
-        text = ngspice.run(deck(header, copy, devices), folder, "dc_out")
+        text = ngspice.run(deck(header, copy, devices, ibias), folder, "dc_out")
         volts, currents = read_sweep(folder / "sweep.txt")
         results = figures(text, volts, currents, devices, vdd)
     except (OSError, ngspice.SimulationError, measure.MeasureError) as error:

@@ -32,6 +32,12 @@ needs less forward bias at 125 C, which lifts A towards X. The forward bias
 that is left there, 0.19 V to 0.22 V, keeps M3 saturated with 0.14 V to
 0.17 V to spare.
 
+The clamp MC is an NMOS from X to A whose gate is the output. Inside the
+compliance range the output stays below A plus an NMOS threshold, so MC is off.
+When a load holds the output above its compliance, X follows it up to VDD, and
+MC feeds A from X and keeps the A well from taking the current of IB2 (section
+"Overload").
+
 Power-down and enable
 ---------------------
 
@@ -129,11 +135,11 @@ locked table, with Iin = 10 uA drawn through the whole run and a load of
      - worst
      - worst corner
    * - EN rising through VDD/2 to Iout within 1% for good
-     - 177 ns
-     - 292 ns
+     - 184 ns
+     - 304 ns
      - ss_cold
    * - highest forward bias of the IIN well over power-down and enable
-     - 0.301 V
+     - 0.303 V
      - 0.365 V
      - ss_hot
    * - current from VDD with EN low, IIN and IBIAS at zero
@@ -248,6 +254,12 @@ sits at A at Vout = 0.6 V.
      - 0.5
      - 1
      - shunt from VDD to IIN
+   * - MC
+     - lv NMOS
+     - 0.50
+     - 1
+     - 1
+     - clamp from X to A, gate on IOUT
 
 Output impedance and regulation
 -------------------------------
@@ -280,50 +292,51 @@ bench reads both at Vout = 0.6 V. The table below gives them from
      - hand Rout, A held (MOhm)
      - hand regulation
    * - tt
-     - 46.7
-     - 4.88
+     - 45.5
+     - 4.77
      - 47.0
      - 9.64
      - 4.87
    * - ss_hot
-     - 25.5
-     - 3.75
+     - 25.3
+     - 3.73
      - 30.5
      - 7.21
      - 4.23
    * - ff_cold
-     - 43.1
-     - 3.42
+     - 40.2
+     - 3.22
      -
      -
      -
    * - ss_cold
-     - 47.3
-     - 4.42
+     - 47.2
+     - 4.41
      -
      -
      -
    * - ff_hot
-     - 25.4
-     - 3.34
+     - 23.7
+     - 3.14
      - 30.2
      - 7.53
      - 4.00
    * - sf
-     - 59.1
-     - 5.94
+     - 58.3
+     - 5.87
      -
      -
      -
    * - fs
-     - 38.4
-     - 4.04
+     - 35.8
+     - 3.78
      -
      -
      -
 
 The hand figures run high at 125 C, where the junctions of the A and X wells
-are taken at their operating-point conductance only. The study's section
+are taken at their operating-point conductance only, and they leave out the
+clamp MC, through which the output's signal reaches A. The study's section
 "Sizing attempts" records how this sizing was reached from the first one,
 whose regulation fell to 1.25 at ff_hot. Its attempt 3, with the X and Y wells
 at 0.25 V, also meets every row and matches better, while the design keeps
@@ -348,13 +361,80 @@ well current at the high end, as the study's gate levels show. Against the
 first sizing, whose M4 was twice as wide, the study gives 19.4% against 14.5%
 at tt. The row stands in ``signoff/pending``.
 
+Bias range
+----------
+
+The table holds at IBIAS = 1 uA. IBIAS from an untrimmed reference lies
+anywhere from 0.8 uA to 1.2 uA, and there the block misses the project's own
+rows gain_error_bias and well_current_bias, as the table below gives from
+``signoff run signoff/bdrc.toml``, which runs dc_out and dc_in at both ends at
+every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 28 28
+
+   * - figure, worst over the corners
+     - limit
+     - IBIAS = 0.8 uA
+     - IBIAS = 1.2 uA
+   * - gain error
+     - at most 3%
+     - 2.20% at ss_hot
+     - 8.03% at ff_hot
+   * - well current
+     - at most 100 nA
+     - 146 nA at ss_hot
+     - 109 nA at ff_hot
+   * - input drop (stretch)
+     - at most 0.40 V
+     - 0.431 V at ss_hot
+     - 0.245 V at ss_hot
+
+MR sets VG from IBIAS, so IBIAS at 1.2 uA lowers VG. M5 then carries Iin with
+less forward bias on the IIN well while M6 carries IB1 with less on Y, until
+M5 has too little drop to stay saturated and Iout runs high. IBIAS at 0.8 uA
+raises VG, and the IIN well needs 0.431 V of forward bias at ss_hot, where it
+conducts. The hand design point of ``make sizing`` gives 0.391 V of forward
+bias at 0.8 uA at tt, and dc_in gives 0.394 V. The study's section "Bias
+range" records four attempts to make VG follow the input current. The one
+that puts M2 and M5 on a gate line of their own meets both rows and the
+transfer row, but misses settling, iin_well_powerdown, regulation and
+overload_well_na, so none of them is built. Both rows and the stretch row
+stand in ``signoff/pending``.
+
+Overload
+--------
+
+A load may hold the output above its compliance, up to VDD. X then follows
+the output, M3 loses its forward bias and no longer carries IB2, and the clamp
+MC takes over from the junctions of M1. The overload bench holds Vout at VDD
+and then steps it to 0.6 V in 1 ns. With the clamp, the current into the
+signal wells at VDD is at most 86.8 nA (ss_hot), and Iout is back inside 1%
+of its final value at most 226 ns after the step (tt), from
+``signoff run signoff/bdrc.toml``. Without it the A well
+takes 344 nA to 426 nA (the fault ``drop_clamp``). The hand analysis of
+``make sizing`` puts A 0.385 V below X at tt with 396 nA in MC.
+
+The clamp turns on near the top of the compliance range, so the output drop
+rises from 0.307 V at ss_hot to 0.370 V at ff_cold, and the signal on the
+output reaches A through MC, so the regulation at ff_hot falls from 3.34 to
+3.14, against the case without the clamp in the study's section "Overload
+clamp". A clamp with its drain on VDD instead of X keeps more output drop, but
+wherever A sits within a threshold of the output inside compliance it feeds
+the output's signal back and the output conductance turns negative, as with
+the gates of M1 to M6 at a fixed 0.70 V. The study's section "Overload clamp"
+sets the clamp as built against none, one from VDD, one from VDD with its
+gate on X, a wider and shorter one and a longer one.
+
 Results
 -------
 
 The rows below are from ``signoff run signoff/bdrc.toml`` on the schematic
 netlist, at all seven corners of the locked table. Mismatch is three sigma of
-30 fixed-seed samples at tt. iin_well_powerdown and regulation are the
-project's own rows, and transfer its own stretch row. No row can be signed off
+30 fixed-seed samples at tt. iin_well_powerdown, regulation,
+gain_error_bias, well_current_bias, overload_well_na and recovery_ns are the
+project's own rows, and transfer and input_drop_bias its own stretch rows. No row can be signed off
 until the layout exists, so every row stands in ``signoff/pending`` with the
 figure below.
 
@@ -370,14 +450,14 @@ figure below.
      - state
    * - output_drop
      - at most 0.40 V
-     - 0.255 V
-     - 0.307 V
-     - ss_hot
+     - 0.325 V
+     - 0.370 V
+     - ff_cold
      - met on the schematic
    * - rout
      - at least 2 MOhm
-     - 62.6 MOhm
-     - 32.4 MOhm
+     - 62.4 MOhm
+     - 32.1 MOhm
      - ff_hot
      - met on the schematic
    * - gain_error
@@ -394,8 +474,8 @@ figure below.
      - met on the schematic
    * - settling
      - at most 500 ns
-     - 177 ns
-     - 292 ns
+     - 184 ns
+     - 304 ns
      - ss_cold
      - met on the schematic
    * - powerdown
@@ -412,15 +492,39 @@ figure below.
      - met on the schematic
    * - iin_well_powerdown
      - at most 0.40 V
-     - 0.301 V
+     - 0.303 V
      - 0.365 V
      - ss_hot
      - met on the schematic
    * - regulation
      - at least 3
-     - 4.88
-     - 3.34
+     - 4.77
+     - 3.14
      - ff_hot
+     - met on the schematic
+   * - gain_error_bias
+     - at most 3%
+     - 6.46% at 1.2 uA
+     - 8.03%
+     - ff_hot, 1.2 uA
+     - missed on the schematic
+   * - well_current_bias
+     - at most 100 nA
+     - 65.3 nA at 1.2 uA
+     - 146 nA
+     - ss_hot, 0.8 uA
+     - missed on the schematic
+   * - overload_well_na
+     - at most 100 nA
+     - 0.102 nA
+     - 86.8 nA
+     - ss_hot
+     - met on the schematic
+   * - recovery_ns
+     - at most 500 ns
+     - 226 ns
+     - 226 ns
+     - tt
      - met on the schematic
    * - input_drop (stretch)
      - at most 0.40 V
@@ -440,6 +544,12 @@ figure below.
      - 21.4%
      - ff_hot
      - missed on the schematic
+   * - input_drop_bias (stretch)
+     - at most 0.40 V
+     - 0.394 V at 0.8 uA
+     - 0.431 V
+     - ss_hot, 0.8 uA
+     - missed on the schematic
    * - area (stretch)
      - at most 2000 um2
      -
@@ -450,7 +560,8 @@ figure below.
 The study of the block, "Study of the bulk-driven mirror", runs the crossings
 of process and temperature that the locked table leaves out, the case with
 the gates at VSS, a sweep of the gate level, the sizing attempts, the shrunk
-M3, the transfer range and 300 mismatch samples. ``make study`` regenerates
+M3, the transfer range, the attempts at the bias range, the clamps and 300
+mismatch samples. ``make study`` regenerates
 it.
 
 Benches
@@ -470,7 +581,20 @@ second, which leaves every DC value as it was. It prints ``drop_v``,
 ``bias_ua``, ``rout_ac_mohm`` and ``regulation``, and exits with 1 when a run
 fails or a figure cannot be computed and with 2 when the sign-off environment
 is missing. ``dc_in`` is a plain deck that prints ``drop_v``, VDD less V(IIN)
-at 10 uA.
+at 10 uA. Both take IBIAS from the run, dc_out from ``SIGNOFF_IBIAS`` and
+dc_in from the parameter ``ibias``, which the sign-off gives after the deck's
+own value of 1 uA. Without it both run at 1 uA, and dc_out refuses a value
+that is not a positive number.
+
+``overload`` is a command bench, ``benches/overload.py``, with the wiring of
+dc_out. Vout holds VDD for 100 ns and falls to 0.6 V in 1 ns, and the run ends
+at 2.1 us. The operating point at VDD gives ``well_na``, the sum of ``ibe``
+over the signal wells, and the transient gives ``recovery_ns``, the time from
+the start of the step to the last exit of the 1% band around Iout at 2.1 us,
+with the crossing interpolated. The bench refuses a run that ends early, a
+current that never leaves its band, a last exit before the step, and one in
+the last fifth of the time after the step, where the final value would not be
+settled.
 
 ``transfer`` sweeps Iin from 2 uA to 20 uA in 0.05 uA steps at Vout = 0.6 V
 and prints ``transfer_error_pct``, the largest magnitude of Iout/Iin - 1 at
@@ -497,10 +621,17 @@ times. As ``shrink_m3_regulation`` it is caught by the regulation row, which
 reads 1.01 at ff_hot, and as ``shrink_m3_gain_error`` by the gain_error row,
 which reads 17.7% at ff_cold. As ``shrink_m3`` it runs against the rout row,
 which it cannot fail without a weaker design. The smallest M3 leaves Rout at
-2.79 MOhm at ff_cold, because the bare cascode ro1 ro2 (gm1 + gmb1) already
-gives 9.64 MOhm by hand at tt with A held (``make sizing``). The study's
-section "Smallest M3" records the three attempts, and
-``bdrc:faults:shrink_m3`` stands in ``signoff/pending`` with them.
+2.80 MOhm at ff_cold in the study's section "Smallest M3", because the bare
+cascode ro1 ro2 (gm1 + gmb1) already gives 9.64 MOhm by hand at tt with A held
+(``make sizing``). The same section runs an M3 of 0.15 um by 10 um, whose
+weak drive lets A fall to 0.224 V at tt, where the clamp MC conducts at
+Vout = 0.6 V and takes Rout to 0.406 MOhm at ff_cold. That is the clamp's
+doing and not the fault's, and ``bdrc:faults:shrink_m3`` stands in
+``signoff/pending`` with the figures.
+
+``tests/faults/drop_clamp.patch`` is a deliberate test bug that leaves the
+clamp MC out of the sizing. The overload_well_na row catches it, with 426 nA
+at ff_hot.
 
 Budgets
 -------
@@ -524,6 +655,14 @@ are the lines of ``make sizing`` for the device table above.
      - 0.275 V
      - at most 0.25 V
      - unmet by 0.025 V
+   * - input drop at IBIAS 0.8 uA
+     - 0.391 V
+     - at most 0.40 V
+     - met
+   * - forward bias of the A well, Vout at VDD
+     - 0.385 V, 396 nA in MC
+     - at most 0.40 V
+     - met
    * - gain of M3, A3
      - 21.4
      - above 1
@@ -601,7 +740,7 @@ are the lines of ``make sizing`` for the device table above.
      - at most 4 uA
      - met
    * - area estimate
-     - 1781 um2
+     - 1784 um2
      - at most 2000 um2
      - met
 
@@ -615,7 +754,7 @@ because M2 works at the edge of saturation and its Early voltage is low. The
 settling time constants are the gate line slewed by MF2, the A and B wells,
 each its capacitance over the amplifier's gmb times the cascode's share
 gmb / (gm + gmb + gds), the IIN well over gmb5 and the load. The schematic
-takes 292 ns at ss_cold, more than the 250 ns that the architecture allots,
+takes 304 ns at ss_cold, more than the 250 ns that the architecture allots,
 which a pending row holds. The power-down lines count what leaves the nets
 that power-down holds at VDD (VDD, VG and IIN) through channels, junctions
 and gate oxide, at the node voltages of a schematic run with EN low at
@@ -655,6 +794,19 @@ that the same sizing writes, each within the tolerance below.
    * - regulation of a stand-in whose conductances give 2.99 and 3.01
      - ``test_regulation_just_either_side_of_three``
      - 0.1%
+   * - forward bias of the IIN well at IBIAS = 0.8 uA against dc_in at tt
+     - ``test_input_drop_at_low_bias_by_hand_agrees_with_the_bench``
+     - 5%
+   * - node A and the clamp's current with Vout at VDD against an operating
+       point at tt
+     - ``test_clamp_current_by_hand_agrees_with_the_schematic``
+     - 20 mV and 10%
+   * - recovery of a stand-in with a 100 ns time constant, tau ln 100
+     - ``test_recovery_of_the_stand_in_by_hand``
+     - 1%
+   * - overload well current of a stand-in at 0.8 V against the diode equation
+     - ``test_overload_well_current_follows_the_diode_equation``
+     - 5%
 
 The chord Rout is compared with the AC conductance integrated from 0.3 V to
 0.6 V within 2% in ``test_chord_agrees_with_the_integrated_small_signal_conductance``.
@@ -673,7 +825,7 @@ ss_hot with the well junctions added waits for the extracted netlist. M2 and
 M5 work at the edge of saturation, so their Early voltage is far below the
 10 V that the architecture assumed, and the sink mismatch reaches Iout through
 it. The hand design point equalises B and A at tt only, and at the hot corners
-B sits up to 92 mV above A (``make sizing``). The bias range, the overload clamp and their rows
-are not built yet. The enable bench takes the final Iout at 3 us and sets no
+B sits up to 92 mV above A (``make sizing``). The block misses the bias
+range rows (section "Bias range"). The enable bench takes the final Iout at 3 us and sets no
 floor under it, so a mirror that never turned on would show a short settling
 time, which the gain_error row would catch.

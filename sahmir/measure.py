@@ -4,6 +4,10 @@ import re
 FLAT_LOW = 0.3
 FLAT_HIGH = 0.6
 DROP_FRACTION = 0.99
+BAND = 0.01
+
+# the band must hold over this share of the time after the step, so that the final value is a settled one
+SETTLED_SHARE = 0.2
 
 
 class MeasureError(ValueError):
@@ -70,6 +74,54 @@ def ratio_error(iout: float, iin: float) -> float:
     if not (math.isfinite(iout) and math.isfinite(iin)) or iin <= 0:
         raise MeasureError(f"Iout {iout!r} and Iin {iin!r} give no ratio")
     return (iout / iin - 1) * 100
+
+
+def bias_current(text: str | None, nominal: float) -> float:
+    """IBIAS in amperes from the run's parameter, the nominal value when the run sets none."""
+    if text is None:
+        return nominal
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"IBIAS {text!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"IBIAS {text!r} is not a positive current")
+    return value
+
+
+def waveform(times: list[float], values: list[float]) -> None:
+    """Refuse a waveform that is short, uneven, not finite or not in rising time."""
+    if len(times) != len(values) or len(times) < 3:
+        raise MeasureError(f"the waveform has {len(times)} times and {len(values)} values")
+    if not all(math.isfinite(value) for value in [*times, *values]):
+        raise MeasureError("the waveform holds a value that is not finite")
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise MeasureError("the waveform's times do not rise")
+
+
+def recovery(times: list[float], currents: list[float], start: float, stop: float) -> float:
+    """Seconds from start to the last exit of the band of BAND around Iout at stop."""
+    waveform(times, currents)
+    if not times[0] <= start < stop:
+        raise MeasureError(f"the step at {start:g} s is not inside the run from {times[0]:g} s to {stop:g} s")
+    if times[-1] < stop:
+        raise MeasureError(f"the run ended at {times[-1]:g} s, before its stop time of {stop:g} s")
+    final = at(times, currents, stop)
+    if final == 0:
+        raise MeasureError("Iout is zero at the end of the run, so it has no band")
+    band = BAND * abs(final)
+    deviation = [abs(value - final) for value in currents]
+    outside = [k for k, value in enumerate(deviation) if value > band and times[k] <= stop]
+    if not outside:
+        raise MeasureError("Iout never leaves its band, so the run shows no step")
+    k = outside[-1]
+    share = (deviation[k] - band) / (deviation[k] - deviation[k + 1])
+    leaves = times[k] + share * (times[k + 1] - times[k])
+    if leaves < start:
+        raise MeasureError(f"Iout last leaves its band at {leaves:g} s, before the step at {start:g} s")
+    if stop - leaves < SETTLED_SHARE * (stop - start):
+        raise MeasureError(f"Iout last leaves its band at {leaves:g} s, too close to the end of the run to be settled")
+    return leaves - start
 
 
 def signal_well_devices(netlist: str, cell: str, wells: tuple[str, ...]) -> dict[str, str]:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from cases.bdrc_bench import TOP, header, run_dc_out
+from cases.bdrc_bench import PROJECT, TOP, dc_out, header, run_dc_out
 from sahmir import measure, ngspice
 from sahmir.blocks.bdrc import Bdrc
 from sahmir.sizing import corners
@@ -269,6 +269,43 @@ def test_powerdown_total_agrees_with_the_schematic(analysis, netlist, tmp_path):
     deck = POWERDOWN.format(header=header(tmp_path, "ff", 125), netlist=netlist)
     supply = ngspice.values(ngspice.run(deck, tmp_path), ["ipd"])["ipd"]
     assert sum(powerdown_lines(analysis.powerdown).values()) == pytest.approx(supply, rel=0.1)
+
+
+def test_input_drop_at_low_bias_by_hand_agrees_with_the_bench(analysis, netlist, tmp_path):
+    # the review saw 0.43 V at tt on the first sizing, so the two must agree far inside a factor of 2
+    bench = (PROJECT / "benches" / "dc_in.sp").read_text()
+    title, body = bench.replace(".param ibias=1u", f".param ibias={sizing.LOW_BIAS:g}").split("\n", 1)
+    deck = f"{title}\n.include {header(tmp_path)}\n.include {netlist}\n{body}"
+    simulated = ngspice.values(ngspice.run(deck, tmp_path), ["drop_v"])["drop_v"]
+    assert analysis.low_bias_forward == pytest.approx(simulated, rel=0.05)
+
+
+OVERLOAD = """bdrc operating point with the output at VDD
+.include {header}
+.include {netlist}
+{top}
+.control
+op
+print v(xdut.a) @n.xdut.xmc.nsg13_lv_nmos[ids]
+.endc
+.end
+"""
+
+
+def test_clamp_current_by_hand_agrees_with_the_schematic(analysis, netlist, tmp_path):
+    # the hand value leaves out the junctions of M1, which carry a few hundred picoamperes at tt
+    top = dc_out.wiring(output="dc 1.2")
+    deck = OVERLOAD.format(header=header(tmp_path), netlist=netlist, top=top)
+    found = ngspice.values(ngspice.run(deck, tmp_path), ["v(xdut.a)", "@n.xdut.xmc.nsg13_lv_nmos[ids]"])
+    node, current = analysis.clamp
+    assert node == pytest.approx(found["v(xdut.a)"], abs=0.02)
+    assert current == pytest.approx(found["@n.xdut.xmc.nsg13_lv_nmos[ids]"], rel=0.1)
+
+
+def test_the_clamp_keeps_a_within_the_input_drop_of_x_at_tt(analysis):
+    node, current = analysis.clamp
+    assert sizing.VDD - node <= 0.40
+    assert current > 0
 
 
 def test_shunt_leakage_is_a_gain_error_line(analysis):

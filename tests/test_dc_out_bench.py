@@ -140,9 +140,9 @@ def test_a_netlist_without_a_held_well_exits_one(tmp_path):
     assert "on IOUT have bulks none" in result.stderr
 
 
-@pytest.mark.xfail(strict=True, reason="with M3 at 0.15 um by 10 um the loop has no gain (A3 0.0175 at tt in the "
-                   "study's op run), yet A falls until the source junction of M1 clamps it, and that junction loads "
-                   "X while A is held, so the figure reads about 3.3 at tt")
+@pytest.mark.xfail(strict=True, reason="with M3 at 0.15 um by 10 um the loop has little gain (A3 0.17 at tt in the "
+                   "study's op run), yet A falls to 0.224 V, where the clamp MC conducts from X and passes the "
+                   "output's signal to A, so the figure reads 18.2 at tt in the study's dc_out run")
 def test_regulation_is_below_three_without_an_amplifier(tmp_path):
     netlist = tmp_path / "bdrc.spice"
     netlist.write_text(resize((PROJECT / "netlist" / "bdrc.spice").read_text(), "M3",
@@ -158,3 +158,18 @@ def test_a_supply_that_is_not_a_positive_voltage_exits_one(tmp_path, vdd):
     assert result.returncode == 1
     assert "not a positive voltage" in result.stderr
     assert "drop_v" not in figures
+
+
+@pytest.mark.parametrize("ibias, message", [("0.8u", "not a number"), ("0", "not a positive current"),
+                                            ("nan", "not a positive current")])
+def test_a_garbled_bias_current_exits_one(tmp_path, ibias, message):
+    result, figures = run_dc_out(tmp_path, standin(tmp_path, 0.8), SIGNOFF_IBIAS=ibias)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert figures == {}
+
+
+@pytest.mark.parametrize("ibias, printed", [(8e-7, "8e-07"), (1.2e-6, "1.2e-06")])
+def test_the_deck_carries_the_bias_current_of_the_run(ibias, printed):
+    text = dc_out.deck(PROJECT / "header.spice", PROJECT / "cell.spice", {"XW": "A"}, ibias)
+    assert f"ibias vbias_supply ibias {printed}\n" in text

@@ -210,3 +210,15 @@ def test_a_line_goes_before_the_ends_of_the_cell():
     assert added[added.index(".ends bdrc") - 1] == "chold a VDD 1e-30"
     assert added[added.index(".ends other") - 1] == "R1 A 0 1"
     assert "XM2 X VG VDD IIN sg13_lv_pmos w=9.24u l=4u ng=2".split() in [line.split() for line in added]
+
+
+@pytest.mark.parametrize("text, expected", [(None, 1e-6), ("8e-07", 8e-7), ("1.2e-06", 1.2e-6)])
+def test_bias_current_takes_the_run_value_or_the_nominal_one(text, expected):
+    assert measure.bias_current(text, 1e-6) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("text, message", [("", "not a number"), ("0.8u", "not a number"), ("0", "positive"),
+                                           ("-1e-6", "positive"), ("inf", "positive")])
+def test_bias_current_refuses_a_garbled_value(text, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.bias_current(text, 1e-6)

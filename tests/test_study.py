@@ -10,11 +10,13 @@ from cases.transfer_bench import cell, linear
 from sahmir.kit import models_dir
 from sahmir.ngspice import SimulationError
 from sahmir.study import runs
-from sahmir.study.netlist import (LEVEL_NET, LEVEL_SOURCE, NetlistError, gates_at, narrow_m3, shrink_m3, stack,
-                                  strap_gates)
-from sahmir.study.runs import (POINTS, Corner, Job, StudyError, bench_figures, header, limits, own_limit, read_loop,
-                               read_points, transfer_deck, transfer_op_deck, vector)
-from sahmir.study.study import ATTEMPTS, CI_SAMPLES, DESIGN, SAMPLES, check_design, plan, transfer_cases, variants
+from sahmir.study.netlist import (LEVEL_NET, LEVEL_SOURCE, NetlistError, add, all_on_copy, clamp_from_vdd,
+                                  clamp_on_x, copy_into_bias_diode, drop_clamp, gates_at, long_clamp, narrow_m3,
+                                  remove, replica_on_copy, shrink_m3, split_gate_line, stack, strap_gates)
+from sahmir.study.runs import (POINTS, Corner, Job, StudyError, bench_deck, bench_figures, header, limits, own_limit,
+                               read_loop, read_points, transfer_op_deck, vector)
+from sahmir.study.study import (ATTEMPTS, BIAS_ATTEMPTS, CI_SAMPLES, CLAMP_CASES, DESIGN, LEVELS, SAMPLES,
+                                check_design, job_name, level_name, plan, transfer_cases, variants)
 
 NETLIST = (Path(__file__).parent / "cases" / "study_bdrc.spice").read_text()
 GATED = {"XM1", "XM2", "XM3", "XM4", "XM5", "XM6"}
@@ -242,11 +244,11 @@ def test_a_bench_within_its_limit_passes(tmp_path, monkeypatch):
 
 
 def test_the_transfer_bench_takes_the_includes_after_its_title(tmp_path):
-    lines = transfer_deck("title\nbody one\nbody two\n", Path("h.spice"), Path("n.spice")).splitlines()
+    lines = bench_deck("title\nbody one\nbody two\n", Path("h.spice"), Path("n.spice")).splitlines()
     assert lines == ["title", ".include h.spice", ".include n.spice", "body one", "body two"]
     for bench in ("\nbody\n", "title only"):
         with pytest.raises(StudyError, match="no title line"):
-            transfer_deck(bench, Path("h.spice"), Path("n.spice"))
+            bench_deck(bench, Path("h.spice"), Path("n.spice"))
 
 
 def test_the_transfer_run_reads_the_bench_on_a_standin(tmp_path):
@@ -323,7 +325,8 @@ def test_the_plan_runs_every_attempt_and_the_transfer_cases():
     for name in transfer_cases():
         assert {f"{name}_tt_transfer", f"{name}_tt_transfer_op"} <= jobs.keys()
     assert {job for job in jobs if job.endswith("_transfer")} == (
-        {f"{name}_tt_transfer" for name in transfer_cases()} | {f"{DESIGN}_{corner}_transfer" for corner in LOCKED})
+        {f"{name}_tt_transfer" for name in transfer_cases()} | {f"{DESIGN}_{corner}_transfer" for corner in LOCKED}
+        | {f"{name}_{corner}_transfer" for name, _, _ in BIAS_ATTEMPTS for corner in LOCKED})
     assert jobs["attempt_2_ss_hot_dc_out"].corner == LOCKED["ss_hot"]
     assert jobs["attempt_2_tt_seed_030_dc_out"].mismatch
 
@@ -343,3 +346,106 @@ def test_the_built_netlist_must_be_what_the_design_sizes():
         check_design(NETLIST, changed, Path("build/spice/bdrc.spice"))
     with pytest.raises(StudyError, match="python3 -m sahmir.build --build build bdrc"):
         check_design(NETLIST, NETLIST + "* one line more\n", Path("build/spice/bdrc.spice"))
+
+
+def copy_stack(after):
+    return sorted(name for name in after if name.startswith("XCOPY_") and not name.startswith("XCOPY_DIODE"))
+
+
+def test_replica_on_copy_feeds_mr_from_five_units_in_the_iin_well():
+    before, after = devices(NETLIST), devices(replica_on_copy(NETLIST))
+    stack_names = copy_stack(after)
+    assert len(stack_names) == 5
+    assert {after[name][2] for name in stack_names} == {"VG"}
+    assert {after[name][4] for name in stack_names} == {"IIN"}
+    assert after["XCOPY_1"][3] == "VDD" and after["XCOPY_5"][1] == "COPY"
+    assert {after[name][2] for name in after if name.startswith("XIR_")} == {"COPY"}
+    assert after["XMR"][6] == "w=0.66u"
+    assert {after[name][2] for name in after if name.startswith("XIB")} == {"IBIAS"}
+    assert {name for name in before if after.get(name) != before[name]} == {"XMR", "XIR_1", "XIR_2"}
+
+
+def test_all_on_copy_moves_both_amplifier_sinks_to_the_copy():
+    after = devices(all_on_copy(NETLIST))
+    assert {after[name][2] for name in after if name.startswith(("XIB1", "XIB2"))} == {"COPY"}
+    assert after["XMK"][6] == "w=0.66u"
+
+
+def test_copy_into_bias_diode_ends_on_ibias():
+    after = devices(copy_into_bias_diode(NETLIST))
+    assert after["XCOPY_5"][1] == "IBIAS"
+    assert [after[name][1:4] for name in after if name.startswith("XMD_COPY")] == [["IBIAS", "IBIAS", "VSS"]] * 2
+
+
+def test_split_gate_line_leaves_only_the_mirror_pair_on_vg():
+    after = devices(split_gate_line(NETLIST))
+    assert {name for name in ("XM1", "XM2", "XM3", "XM4", "XM5", "XM6") if after[name][2] == "VG"} == {"XM2", "XM5"}
+    assert after["XMK"][2] == "VGA" and after["XMU"][1] == "VGA" and after["XMF1"][1] == "VGA"
+    assert after["XSR_2"][1] == "VGA"
+    assert after["XMR_2"][1:3] == ["VGA", "VGA"] and after["XMR_1"][3] == "VDD"
+    assert after["XTIE"][1:5] == ["VG", "D", "VGA", "VDD"]
+    assert after["XSRM_2"][1] == "VG" and after["XMRM"][1:3] == ["VG", "VG"]
+
+
+@pytest.mark.parametrize("edit, words", [
+    (clamp_on_x, ["XMC", "VDD", "X", "A", "VSS", "sg13_lv_nmos", "w=1u", "l=0.5u", "ng=1"]),
+    (long_clamp, ["XMC", "X", "IOUT", "A", "VSS", "sg13_lv_nmos", "w=0.3u", "l=2u", "ng=1"]),
+    (clamp_from_vdd, ["XMC", "VDD", "IOUT", "A", "VSS", "sg13_lv_nmos", "w=0.5u", "l=1u", "ng=1"]),
+])
+def test_a_clamp_edit_changes_only_the_clamp(edit, words):
+    before, after = devices(NETLIST), devices(edit(NETLIST))
+    assert {name for name in before if after[name] != before[name]} == {"XMC"}
+    assert after["XMC"] == words
+
+
+def test_drop_clamp_removes_the_clamp_alone():
+    before, after = devices(NETLIST), devices(drop_clamp(NETLIST))
+    assert set(before) - set(after) == {"XMC"}
+
+
+def test_an_added_device_may_not_take_a_name():
+    with pytest.raises(NetlistError, match="already has a device XM3"):
+        add(NETLIST, ["XM3 A VG VDD X sg13_lv_pmos w=1u l=1u ng=1"])
+    with pytest.raises(NetlistError, match="no unit of MQ"):
+        remove(NETLIST, "MQ")
+
+
+def test_the_plan_runs_the_bias_range_and_the_clamps():
+    netlists = {attempt.name: NETLIST for attempt in ATTEMPTS}
+    jobs = {job.name: job for job in plan(variants(NETLIST, netlists), LOCKED)}
+    for name in (DESIGN, *(attempt[0] for attempt in BIAS_ATTEMPTS)):
+        for corner in LOCKED:
+            assert {f"{name}_{corner}_dc_out_ibias_800na", f"{name}_{corner}_dc_out_ibias_1200na",
+                    f"{name}_{corner}_enable", f"{name}_{corner}_overload", f"{name}_{corner}_dc_out"} <= jobs.keys()
+    for name, _, _ in BIAS_ATTEMPTS:
+        assert {f"{name}_{corner}_transfer" for corner in LOCKED} <= jobs.keys()
+    for name, _, _ in CLAMP_CASES:
+        assert {f"{name}_{corner}_{bench}" for corner in LOCKED for bench in ("overload", "dc_out")} <= jobs.keys()
+    assert jobs["split_gate_line_ss_hot_dc_out_ibias_800na"].ibias == pytest.approx(0.8e-6)
+    assert jobs["split_gate_line_ss_hot_dc_out"].ibias is None
+
+
+@pytest.mark.parametrize("ibias, suffix", [(None, ""), (0.8e-6, "_ibias_800na"), (1.2e-6, "_ibias_1200na")])
+def test_a_job_names_its_bias_current(ibias, suffix):
+    assert job_name("built", "tt", "dc_out", ibias=ibias) == f"built_tt_dc_out{suffix}"
+
+
+@pytest.mark.parametrize("message, negative", [
+    ("dc_out exited with 1 in run: dc_out: the output conductance -3.4e-07 S is not a finite positive value", 1.0),
+    ("dc_out exited with 1 in run: dc_out: the output conductance 0 S is not a finite positive value", 0.0),
+])
+def test_a_job_that_may_fail_records_the_refusal(tmp_path, monkeypatch, message, negative):
+    def refuse(job, root):
+        raise StudyError(message)
+
+    monkeypatch.setattr(runs, "run", refuse)
+    job = Job("gate_700mv_tt_dc_out", "dc_out", NETLIST, Corner("tt", "tt", 27), may_fail=True)
+    assert runs.perform(job, tmp_path) == {runs.REFUSED: 1.0, runs.NEGATIVE: negative}
+    with pytest.raises(StudyError, match="output conductance"):
+        runs.perform(Job("built_tt_dc_out", "dc_out", NETLIST, Corner("tt", "tt", 27)), tmp_path)
+
+
+def test_only_the_dc_out_runs_of_the_gate_levels_may_fail():
+    netlists = {attempt.name: NETLIST for attempt in ATTEMPTS}
+    jobs = plan(variants(NETLIST, netlists), LOCKED)
+    assert {job.name for job in jobs if job.may_fail} == {f"{level_name(level)}_tt_dc_out" for level in LEVELS}

@@ -5,10 +5,11 @@ from types import SimpleNamespace
 import pytest
 
 from sahmir.sizing.bdrc import SIGNAL_WELLS, Impedance, Targets
-from sahmir.study.report import attempts, crossings, smallest_m3, table, transfer_range, worst
-from sahmir.study.runs import POINTS, VDD, Corner, Limit, StudyError
-from sahmir.study.study import (CI_SAMPLES, CROSSINGS, DESIGN, TRANSFER_LEVELS, Attempt, Results, Variant, job_name,
-                                level_name, transfer_cases)
+from sahmir.study.report import (attempts, bias_range, crossings, overload_clamp, smallest_m3, sweep, table,
+                                 transfer_range, worst)
+from sahmir.study.runs import NEGATIVE, POINTS, REFUSED, VDD, Corner, Limit, StudyError
+from sahmir.study.study import (BIAS_ATTEMPTS, BIAS_LEVELS, CI_SAMPLES, CLAMP_CASES, CROSSINGS, DESIGN, LEVELS,
+                                TRANSFER_LEVELS, Attempt, Results, Variant, job_name, level_name, transfer_cases)
 
 DROP = Limit("output_drop", "drop_v", "V", upper=0.4)
 ROUT = Limit("rout", "rout_mohm", "MOhm", lower=2.0)
@@ -54,7 +55,7 @@ def smallest(rout: dict[str, tuple[float, float]], gain: dict[str, float] | None
                                                                 regulation=regulation.get(corner, 1.0))
         figures[job_name("m3_narrow", corner, "dc_out")] = dc(rout_mohm=narrow.get(corner, 9.0), regulation=2.0)
     for case in (DESIGN, "m3_smallest", "m3_narrow"):
-        figures[job_name(case, "tt", "op")] = {"a3": 10.0}
+        figures[job_name(case, "tt", "op")] = {"a3": 10.0, "a": 0.6 if case == DESIGN else 0.25}
     return study(figures, [DESIGN, "m3_smallest", "m3_narrow"], hand(held or {"tt": 8.0, "ss_hot": 7.0}))
 
 
@@ -399,3 +400,118 @@ def test_a_row_too_short_or_too_long_or_unnamed_is_refused():
     for row in (["a"], ["a", "1", "2"], ["", "1"]):
         with pytest.raises(StudyError, match="does not fit its 2 columns"):
             table(headers, [["b", "2"], row])
+
+
+OWN_ROWS = {
+    "gain_error_bias": Limit("gain_error_bias", "gain_error_pct", "%", upper=3.0, own=True),
+    "well_current_bias": Limit("well_current_bias", "well_na", "nA", upper=100, own=True),
+    "iin_well_powerdown": Limit("iin_well_powerdown", "iin_well_max_v", "V", upper=0.40, own=True),
+    "overload_well_na": Limit("overload_well_na", "well_na", "nA", upper=100, own=True),
+    "recovery_ns": Limit("recovery_ns", "recovery_ns", "ns", upper=500, own=True),
+    "settling": Limit("settling", "settle_ns", "ns", upper=500),
+}
+
+
+def interface(names: list[str], changed: dict[str, dict[str, float]] | None = None) -> Results:
+    """A study of two corners whose runs of the bias range, enable and overload meet every row, with some changed."""
+    figures = {}
+    for name in names:
+        for corner in CORNERS:
+            figures[job_name(name, corner, "dc_out")] = dc()
+            for ibias in BIAS_LEVELS:
+                figures[job_name(name, corner, "dc_out", ibias=ibias)] = dc()
+            figures[job_name(name, corner, "enable")] = {"settle_ns": 300.0, "iin_well_max_v": 0.35}
+            figures[job_name(name, corner, "overload")] = {"well_na": 50.0, "recovery_ns": 200.0}
+            figures[job_name(name, corner, "transfer")] = {"transfer_error_pct": 2.0}
+    for run, values in (changed or {}).items():
+        figures[run] = {**figures[run], **values}
+    results = study(figures, names)
+    results.rows = OWN_ROWS
+    return results
+
+
+BIAS_CASES = [DESIGN, *(name for name, _, _ in BIAS_ATTEMPTS)]
+CLAMPS = [DESIGN, *(name for name, _, _ in CLAMP_CASES)]
+
+
+def bias_line(results: Results, start: str) -> list[str]:
+    tables = [part for part in bias_range(results) if part.startswith("=")]
+    return next(line for line in tables[0].splitlines() if line.startswith(start)).split()
+
+
+@pytest.mark.parametrize("low, high, expected", [(3.1, 2.0, ["3.1", "(tt)"]), (2.0, 3.1, ["3.1", "(ss_hot)"])])
+def test_the_worst_gain_error_at_low_bias_in_both_orders(low, high, expected):
+    run = job_name(DESIGN, "tt", "dc_out", ibias=0.8e-6)
+    other = job_name(DESIGN, "ss_hot", "dc_out", ibias=0.8e-6)
+    results = interface(BIAS_CASES, {run: {"gain_error_pct": low}, other: {"gain_error_pct": high}})
+    assert bias_line(results, "gain_error_bias at 0.8 uA")[4:6] == expected
+
+
+@pytest.mark.parametrize("value, missed", [(100.1, True), (99.9, False)])
+def test_the_well_current_at_high_bias_just_either_side_of_its_row(value, missed):
+    run = job_name("split_gate_line", "ss_hot", "dc_out", ibias=1.2e-6)
+    results = interface(BIAS_CASES, {run: {"well_na": value}})
+    closing_words = " ".join(flat(bias_range(results))[-2:])
+    said = "Split gate line misses well_current_bias at 1.2 uA." in closing_words
+    assert said == missed
+
+
+def test_a_negative_gain_error_counts_by_its_magnitude():
+    run = job_name(DESIGN, "ss_hot", "dc_out", ibias=1.2e-6)
+    results = interface(BIAS_CASES, {run: {"gain_error_pct": -3.5}})
+    assert "As built misses gain_error_bias at 1.2 uA." in " ".join(flat(bias_range(results)))
+
+
+def test_the_bias_range_refuses_a_missing_run():
+    results = interface(BIAS_CASES)
+    del results.figures[job_name("all_on_copy", "tt", "enable")]
+    with pytest.raises(StudyError, match="all_on_copy_tt_enable"):
+        bias_range(results)
+
+
+@pytest.mark.parametrize("slow, corner", [("tt", "tt"), ("ss_hot", "ss_hot")])
+def test_the_slowest_recovery_of_a_clamp_in_both_orders(slow, corner):
+    runs = {job_name("long_clamp", name, "overload"): {"recovery_ns": 400.0 if name == slow else 100.0}
+            for name in CORNERS}
+    results = interface(CLAMPS, runs)
+    rows = [part for part in overload_clamp(results) if part.startswith("=")][0]
+    line = next(line for line in rows.splitlines() if line.startswith("long clamp"))
+    assert line.split()[4:6] == ["400", f"({corner})"]
+
+
+@pytest.mark.parametrize("value, missed", [(100.1, True), (99.9, False)])
+def test_the_overload_well_current_just_either_side_of_its_row(value, missed):
+    results = interface(CLAMPS, {job_name("no_clamp", "ss_hot", "overload"): {"well_na": value}})
+    said = "No clamp misses overload_well_na." in " ".join(flat(overload_clamp(results)))
+    assert said == missed
+
+
+def swept(refused: dict[float, float]) -> Results:
+    """A sweep of every gate level that meets the dc_out rows, with the given levels refused by the bench."""
+    figures = {job_name(DESIGN, "tt", "dc_out"): dc(), job_name(DESIGN, "tt", "op"): {"a3": 10.0, "vg": 0.6, "a": 0.6}}
+    for level in LEVELS:
+        name = level_name(level)
+        figures[job_name(name, "tt", "op")] = {"a3": 5.0, "vg": 0.6, "a": 0.3}
+        figures[job_name(name, "tt", "dc_out")] = (
+            {REFUSED: 1.0, NEGATIVE: refused[level]} if level in refused else dc())
+    return study(figures, [DESIGN, *(level_name(level) for level in LEVELS)])
+
+
+@pytest.mark.parametrize("negative, words", [
+    (1.0, "At 0.70 V the dc_out bench refused the run, because the output conductance came out negative. A sits "
+          "at 0.300 V there"),
+    (0.0, "At 0.70 V the dc_out bench refused the run for the reason that its log gives."),
+])
+def test_a_refused_gate_level_is_said_and_not_counted(negative, words):
+    parts = sweep(swept({LEVELS[-1]: negative}))
+    text = " ".join(flat(parts))
+    assert words in text
+    assert "0.65 V meet" in text and "0.70 V meet" not in text and ", 0.70" not in text.split("meet")[0]
+    rows = [part for part in parts if part.startswith("=")][0]
+    line = next(line for line in rows.splitlines() if line.startswith("0.70"))
+    assert line.split()[1:4] == ["refused"] * 3
+
+
+def test_the_node_a_of_the_narrow_m3_is_set_against_the_design():
+    text = summary(smallest({"tt": (40.0, 3.0), "ss_hot": (30.0, 4.0)}))
+    assert "At tt node A sits at 0.250 V with this M3, against 0.600 V as built" in text

@@ -62,6 +62,11 @@ SHUNT = Transistor("lv_pmos", w=4000, l=500)
 FAST_SWITCH = Transistor("lv_nmos", w=1000, l=130)
 FAST_PULL_DOWN = Transistor("lv_pmos", w=2000, l=500)
 
+# the clamp's gate is the output, so it feeds node A only once Vout stands an NMOS threshold above A, which happens
+# only out of compliance. Its drain is X, not VDD, because a clamp from VDD gives a negative output conductance
+# wherever A sits that low inside compliance, and a shorter or wider clamp costs regulation.
+CLAMP = Transistor("lv_nmos", w=500, l=1000)
+
 LOAD_CAPACITANCE = 200e-15
 LOAD_RESISTANCE = 60e3
 SETTLING_BUDGET = 250e-9
@@ -198,6 +203,8 @@ class Analysis:
     impedance: dict[str, Impedance] = field(default_factory=dict)
     gate_line: GateLine | None = None
     leakage: dict[str, float] = field(default_factory=dict)
+    low_bias_forward: float = math.nan
+    clamp: tuple[float, float] = (math.nan, math.nan)
     lines: list[Line] = field(default_factory=list)
 
     @property
@@ -312,6 +319,7 @@ def size(table: DeviceTable, targets: Targets = TARGETS) -> Sizing:
         "MF1": Part(FAST_SWITCH, 1, "VG", "EN", "F", "VSS", "enable switch of the fast path"),
         "MF2": Part(FAST_PULL_DOWN, 1, "VSS", "D", "F", "VDD", "fast pull-down of the gate line"),
         "MS": Part(SHUNT, 1, "IIN", "D", "VDD", "VDD", "input shunt in power-down"),
+        "MC": Part(CLAMP, 1, "X", "IOUT", "A", "VSS", "overload clamp of node A"),
     }
 
     # the design point comes from the devices as designed, so that a device planted in the parts changes the
@@ -340,13 +348,14 @@ def output_side(table: DeviceTable, amplifier: Transistor, cascode: Transistor, 
     return x, a
 
 
-def settle(table: DeviceTable, sizing: Sizing, designed: dict[str, Transistor] | None = None) -> Sizing:
+def settle(table: DeviceTable, sizing: Sizing, designed: dict[str, Transistor] | None = None,
+           ibias: float = IBIAS) -> Sizing:
     """The node voltages of the sized devices at the table's corner, each side of the mirror solved on its own."""
     parts = sizing.parts
     device = {**{name: part.device for name, part in parts.items()}, **(designed or {})}
     unit = device["IB2"]
     amplifier, cascode, mirror, input_cascode = device["M3"], device["M1"], device["M2"], device["M4"]
-    sink_gate = solve(table, device["MD"], lambda v: Bias(v, v, 0, 0), IBIAS / parts["MD"].units, 0.1, 1.0)
+    sink_gate = solve(table, device["MD"], lambda v: Bias(v, v, 0, 0), ibias / parts["MD"].units, 0.1, 1.0)
     vg = gate_level(table, device["MR"], unit, sink_gate, sizing.vg)
 
     x, a = output_side(table, amplifier, cascode, unit, vg, sink_gate, sizing.x, sizing.a)
@@ -360,6 +369,43 @@ def settle(table: DeviceTable, sizing: Sizing, designed: dict[str, Transistor] |
     sink_a = switched_sink(table, unit, sink_gate, a, AMPLIFIER_UNITS)[1]
     sink_b = switched_sink(table, unit, sink_gate, b, AMPLIFIER_UNITS)[1]
     return Sizing(parts, vg, x, y, a, b, iin, sink_gate, sink_a, sink_b)
+
+
+LOW_BIAS = 0.8e-6
+
+
+def input_forward_bias(table: DeviceTable, sizing: Sizing, ibias: float) -> float:
+    """Forward bias of the IIN well where M5 carries Iin on the gate line that IBIAS sets through MR."""
+    return VDD - settle(table, sizing, ibias=ibias).iin
+
+
+CLAMP_STEPS = 40
+
+
+def overload_clamp(table: DeviceTable, sizing: Sizing) -> tuple[float, float]:
+    """Node A and the clamp's current with the output held at VDD.
+
+    X follows the output to VDD, so M3 has lost its forward bias and the clamp, from X, carries what IB2 draws
+    beyond M3. The junctions of M1 into the A well are left out, so the clamp's share is an upper bound.
+    """
+    s = sizing
+    clamp, amplifier, unit = s.parts["MC"].device, s.parts["M3"].device, s.parts["IB2"].device
+    count = s.parts["IB2"].units
+    low, high = 0.2, VDD - 0.05
+    a = s.a
+    for _ in range(3):
+        load = switched_sink(table, unit, s.sink_gate, a, count)[0]
+        nodes = [low + (high - low) * k / CLAMP_STEPS for k in range(CLAMP_STEPS + 1)]
+        feeds = table.points([(clamp, Bias(VDD, VDD, v, 0)) for v in nodes])
+        pulls = table.points([(amplifier, Bias(v, s.vg, VDD, VDD)) for v in nodes])
+        gaps = [f.ids + p.ids - load for f, p in zip(feeds, pulls)]
+        k = next((k for k in range(CLAMP_STEPS) if gaps[k] >= 0 >= gaps[k + 1]), None)
+        if k is None:
+            raise SizingError(f"no node A between {low:.2f} V and {high:.2f} V balances IB2 with Vout at VDD")
+        share = gaps[k] / (gaps[k] - gaps[k + 1])
+        a = nodes[k] + share * (nodes[k + 1] - nodes[k])
+    current = table.points([(clamp, Bias(VDD, VDD, a, 0))])[0].ids
+    return a, current
 
 
 def design_biases(sizing: Sizing) -> dict[str, Bias]:
@@ -669,12 +715,17 @@ def analyse(sizing: Sizing, tables: dict[str, DeviceTable], voltages: dict[str, 
     line = gate_line(s, typical, points)
     result = Analysis(s, points, hand.a3, hand.rout, gain, mismatch_terms(s, points), wells, caps["ff_hot"],
                       settling_terms(s, line, points), powerdown_terms(s, hot, voltages), settled, impedance, line,
-                      off_leakage(hot))
+                      off_leakage(hot), input_forward_bias(typical, s, LOW_BIAS), overload_clamp(typical, s))
 
     # budget lines
     lines = result.lines
     lines.append(Line("output drop, VSD2 + VDsat1", (VDD - s.x) + m1.vdss, 0.30, "V"))
     lines.append(Line("input drop", VDD - s.iin, 0.25, "V"))
+    lines.append(Line(f"input drop at IBIAS {LOW_BIAS * 1e6:g} uA", result.low_bias_forward, 0.40, "V",
+                      note="forward bias of the IIN well"))
+    clamped, clamp_current = result.clamp
+    lines.append(Line("forward bias of the A well, Vout at VDD", VDD - clamped, 0.40, "V",
+                      note=f"the clamp carries {clamp_current * 1e9:.0f} nA"))
     lines.append(Line("gain of M3, A3", hand.a3, 1.0, "", upper=False, note="the loop needs a gain above one"))
     lines.append(Line("hand Rout", hand.rout / 1e6, ROUT_TARGET / 1e6, "MOhm", upper=False))
     lines.append(Line("hand Rout with A3 = 0", hand.held / 1e6, ROUT_ROW / 1e6, "MOhm", upper=False,

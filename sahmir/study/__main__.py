@@ -36,6 +36,10 @@ def main(argv=None) -> int:
         locked = corners()
         rows = {**limits(), "regulation": own_limit("regulation", "dc_out")}
         results = Results(shown, digest, {}, locked, rows, own_limit("transfer", "transfer"))
+        results.rows = {name: own_limit(name, bench) for name, bench in (
+            ("gain_error_bias", "dc_out"), ("well_current_bias", "dc_out"), ("iin_well_powerdown", "enable"),
+            ("overload_well_na", "overload"), ("recovery_ns", "overload"))}
+        results.rows["settling"] = limits(bench="enable")["settle_ns"]
 
         # the folder holds only this study's runs
         if root.exists():

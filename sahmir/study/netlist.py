@@ -174,3 +174,135 @@ def shrink_m3(text: str) -> str:
 
 def narrow_m3(text: str) -> str:
     return resize(text, "M3", NARROW_PMOS)
+
+
+def remove(text: str, name: str) -> str:
+    """The netlist without any unit of NAME."""
+    lines = text.splitlines(keepends=True)
+    dropped = {index for statement in unit_statements(text, name)
+               for index in range(statement.first, statement.last + 1)}
+    return "".join(line for index, line in enumerate(lines) if index not in dropped)
+
+
+def connect(text: str, name: str, terminal: int, net: str) -> str:
+    """The netlist with one terminal of every unit of NAME on NET, 1 the drain, 2 the gate, 3 the source, 4 the bulk."""
+    for statement in unit_statements(text, name):
+        statement = device_statement(text, statement.name)
+        words = list(statement.words)
+        words[terminal] = net
+        text = rewrite(text, statement, words)
+    return text
+
+
+def device_statement(text: str, instance: str) -> Statement:
+    body, _ = cell_body(text.splitlines(keepends=True))
+    return next(statement for statement in body if statement.name.upper() == instance.upper())
+
+
+def add(text: str, lines: list[str]) -> str:
+    """The netlist with device lines added before the .ends of the cell, refused where a name is taken."""
+    body, ends = cell_body(text.splitlines(keepends=True))
+    taken = {statement.name.upper() for statement in body}
+    for line in lines:
+        name = line.split()[0].upper()
+        if name in taken:
+            raise NetlistError(f"{CELL} already has a device {name}")
+        taken.add(name)
+    existing = text.splitlines(keepends=True)
+    return "".join(existing[:ends] + [line + "\n" for line in lines] + existing[ends:])
+
+
+def series(label: str, drain: str, gate: str, source: str, bulk: str, model: str, width: str, length: str,
+           count: int) -> list[str]:
+    """Lines of COUNT equal devices in series from SOURCE up to DRAIN."""
+    nets = [source, *(f"{label}_N{k}" for k in range(1, count)), drain]
+    return [f"X{label}_{k + 1} {nets[k + 1]} {gate} {nets[k]} {bulk} {model} w={width} l={length} ng=1"
+            for k in range(count)]
+
+
+def parallel(label: str, drain: str, gate: str, source: str, bulk: str, model: str, width: str, length: str,
+             count: int) -> list[str]:
+    return [f"X{label}_{k} {drain} {gate} {source} {bulk} {model} w={width} l={length} ng=1"
+            for k in range(1, count + 1)]
+
+
+PMOS = "sg13_lv_pmos"
+NMOS = "sg13_lv_nmos"
+SINK = ("0.3u", "10u")
+COPY_NET = "COPY"
+
+
+def copy_of_m5(drain: str, gate: str, width: str) -> list[str]:
+    """Five series units of M5's length and about its finger width, so that the copy sees M5's narrow-width effects
+    and carries a few percent of its current."""
+    return series("COPY", drain, gate, "VDD", "IIN", PMOS, width, "4u", 5)
+
+
+def replica_on_copy(text: str) -> str:
+    """MR fed through SR by two units on a diode that takes a copy of M5, the sinks IB1 and IB2 left on IBIAS."""
+    text = resize(remove(text, "IR"), "MR", {"w": "0.66u"})
+    return add(text, [*copy_of_m5(COPY_NET, GATE_LINE, "2.37u"),
+                      *parallel("COPY_DIODE", COPY_NET, COPY_NET, "VSS", "VSS", NMOS, *SINK, 2),
+                      *parallel("IR", "SR", COPY_NET, "VSS", "VSS", NMOS, *SINK, 2)])
+
+
+def all_on_copy(text: str) -> str:
+    """As replica_on_copy, with IB1 and IB2 also on the copy's diode and MK the size of MR."""
+    text = connect(connect(replica_on_copy(text), "IB1", 2, COPY_NET), "IB2", 2, COPY_NET)
+    return resize(text, "MK", {"w": "0.66u"})
+
+
+def copy_into_bias_diode(text: str) -> str:
+    """A copy of M5 added to the current of the bias diode, which grows by two units to keep its unit current."""
+    return add(text, [*copy_of_m5("IBIAS", GATE_LINE, "2.37u"),
+                      *parallel("MD_COPY", "IBIAS", "IBIAS", "VSS", "VSS", NMOS, *SINK, 2)])
+
+
+SPLIT_LINE = "VGA"
+
+
+def split_gate_line(text: str) -> str:
+    """M1, M3, M4 and M6 on a gate line VGA that MR sets from IBIAS, M2 and M5 on VG, which a replica on a copy of
+    M5 sets, with its own switch, pull-up, fast path and a floor from IBIAS, and tied to VGA while D is low."""
+    for name in ("M1", "M3", "M4", "M6", "MK"):
+        text = connect(text, name, 2, SPLIT_LINE)
+    text = connect(connect(text, "MU", 1, SPLIT_LINE), "MF1", 1, SPLIT_LINE)
+    switch = stack(text, "SR", "IR")[-1][0]
+    text = rewrite(text, device_statement(text, switch),
+                   [SPLIT_LINE if k == 1 else word for k, word in enumerate(device_statement(text, switch).words)])
+    text = remove(remove(text, "MR"), "IR")
+    return add(text, [
+        *series("MR", SPLIT_LINE, SPLIT_LINE, "VDD", "VDD", PMOS, "1.41u", "4u", 2),
+        *parallel("IR", "SR", "IBIAS", "VSS", "VSS", NMOS, *SINK, 2),
+        *copy_of_m5(COPY_NET, GATE_LINE, "1.19u"),
+        *parallel("COPY_DIODE", COPY_NET, COPY_NET, "VSS", "VSS", NMOS, *SINK, 1),
+        *parallel("IRM", "SRM", COPY_NET, "VSS", "VSS", NMOS, *SINK, 1),
+        *series("FLOOR", "SRM", "IBIAS", "VSS", "VSS", NMOS, *SINK, 4),
+        *series("SRM", GATE_LINE, "EN", "SRM", "VSS", NMOS, "0.5u", "0.13u", 2),
+        f"XMRM {GATE_LINE} {GATE_LINE} VDD VDD {PMOS} w=0.44u l=4u ng=1",
+        f"XMUM {GATE_LINE} EN VDD VDD {PMOS} w=1u l=1u ng=1",
+        f"XMF1M {GATE_LINE} EN FM VSS {NMOS} w=1u l=0.13u ng=1",
+        f"XMF2M VSS D FM VDD {PMOS} w=2u l=0.5u ng=1",
+        f"XTIE {GATE_LINE} D {SPLIT_LINE} VDD {PMOS} w=1u l=0.5u ng=1",
+    ])
+
+
+def drop_clamp(text: str) -> str:
+    return remove(text, "MC")
+
+
+def clamp_from_vdd(text: str) -> str:
+    return connect(text, "MC", 1, "VDD")
+
+
+def clamp_on_x(text: str) -> str:
+    """The clamp from VDD with its gate on X instead of the output, at twice the width and half the length."""
+    return resize(connect(clamp_from_vdd(text), "MC", 2, "X"), "MC", {"w": "1u", "l": "0.5u"})
+
+
+def wide_clamp(text: str) -> str:
+    return resize(text, "MC", {"w": "1u", "l": "0.5u"})
+
+
+def long_clamp(text: str) -> str:
+    return resize(text, "MC", {"w": "0.3u", "l": "2u"})

@@ -18,7 +18,9 @@ from .netlist import CELL, device, stack, units
 
 PROJECT = Path(__file__).resolve().parents[2]
 BENCH = PROJECT / "benches" / "dc_out.py"
+OVERLOAD = PROJECT / "benches" / "overload.py"
 TRANSFER = PROJECT / "benches" / "transfer.sp"
+ENABLE = PROJECT / "benches" / "enable.sp"
 LIMITS = PROJECT / "signoff" / "bdrc.limits.toml"
 OWN = PROJECT / "signoff" / "bdrc.toml"
 # above the limit of the bench's own ngspice run, so that a hung simulation is named by the bench
@@ -27,7 +29,9 @@ VDD = 1.2
 SEED = 1
 FIGURES = ("drop_v", "rout_mohm", "gain_error_pct", "ratio_error_pct", "well_na", "bias_ua", "regulation",
            "rout_ac_mohm")
-BENCHES = ("dc_out", "op", "transfer", "transfer_op")
+BENCHES = ("dc_out", "op", "transfer", "transfer_op", "enable", "overload")
+OVERLOAD_FIGURES = ("well_na", "recovery_ns")
+ENABLE_FIGURES = ("settle_ns", "iin_well_max_v")
 
 # input currents of the transfer_op run, in uA
 POINTS = (2, 7, 10, 11, 20)
@@ -153,8 +157,8 @@ def header(corner: Corner, seed: int = SEED, vdd: float = VDD, mismatch: bool = 
 
 @dataclass(frozen=True)
 class Job:
-    """One run of a netlist variant: the dc_out bench, the operating point at 0.6 V, the transfer bench, or the
-    operating points at the input currents of POINTS."""
+    """One run of a netlist variant: the dc_out bench, the operating point at 0.6 V, the transfer bench, the
+    operating points at the input currents of POINTS, the enable bench or the overload bench."""
 
     name: str
     bench: str
@@ -162,6 +166,8 @@ class Job:
     corner: Corner
     seed: int = SEED
     mismatch: bool = False
+    ibias: float | None = None
+    may_fail: bool = False
 
     def __post_init__(self):
         if self.bench not in BENCHES:
@@ -170,7 +176,23 @@ class Job:
             raise StudyError(f"job name {self.name!r} cannot name a folder")
 
 
+REFUSED = "refused"
+NEGATIVE = "negative_conductance"
+
+
 def perform(job: Job, root: Path) -> dict[str, float]:
+    """The figures of one run, or only REFUSED and whether the output conductance came out negative where the job
+    may fail and its bench refused the run."""
+    try:
+        return run(job, root)
+    except StudyError as error:
+        if not job.may_fail:
+            raise
+        negative = re.search(r"output conductance -\S+ S is not a finite positive value", str(error)) is not None
+        return {REFUSED: 1.0, NEGATIVE: float(negative)}
+
+
+def run(job: Job, root: Path) -> dict[str, float]:
     folder = root / job.name
     folder.mkdir(parents=True, exist_ok=True)
     header_path = folder / "header.spice"
@@ -179,8 +201,12 @@ def perform(job: Job, root: Path) -> dict[str, float]:
     netlist_path.write_text(job.netlist)
     if job.bench == "dc_out":
         return dc_out(job, folder, header_path, netlist_path)
+    if job.bench == "overload":
+        return command(job, folder, header_path, netlist_path, OVERLOAD, OVERLOAD_FIGURES)
     if job.bench == "transfer":
         return transfer(folder, header_path, netlist_path)
+    if job.bench == "enable":
+        return enable(folder, header_path, netlist_path)
     if job.bench == "transfer_op":
         return transfer_points(job, folder, header_path, netlist_path)
     return operating_point(job, folder, header_path, netlist_path)
@@ -188,14 +214,23 @@ def perform(job: Job, root: Path) -> dict[str, float]:
 
 def dc_out(job: Job, folder: Path, header_path: Path, netlist_path: Path,
            limit: float = BENCH_TIME_LIMIT) -> dict[str, float]:
+    return command(job, folder, header_path, netlist_path, BENCH, FIGURES, limit)
+
+
+def command(job: Job, folder: Path, header_path: Path, netlist_path: Path, script: Path, names: tuple[str, ...],
+            limit: float = BENCH_TIME_LIMIT) -> dict[str, float]:
+    """The figures of a command bench, run as the sign-off runs it."""
     variables = {**os.environ, "OMP_NUM_THREADS": "1",
                  "SIGNOFF_HEADER": str(header_path), "SIGNOFF_NETLIST": str(netlist_path),
                  "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": f"{VDD:g}", "SIGNOFF_CORNER": job.corner.name,
                  "SIGNOFF_PROCESS": job.corner.process, "SIGNOFF_TEMP": f"{job.corner.temp:g}",
                  "SIGNOFF_SEED": str(job.seed)}
+    if job.ibias is not None:
+        variables["SIGNOFF_IBIAS"] = f"{job.ibias:g}"
+    bench_name = script.stem
 
     # the bench starts ngspice, so both run in a session of their own and end together at the limit
-    with subprocess.Popen([sys.executable, str(BENCH)], cwd=PROJECT, env=variables, stdout=subprocess.PIPE,
+    with subprocess.Popen([sys.executable, str(script)], cwd=PROJECT, env=variables, stdout=subprocess.PIPE,
                           stderr=subprocess.PIPE, text=True, start_new_session=True) as bench:
         try:
             stdout, stderr = bench.communicate(timeout=limit)
@@ -203,26 +238,27 @@ def dc_out(job: Job, folder: Path, header_path: Path, netlist_path: Path,
             os.killpg(bench.pid, signal.SIGKILL)
             stdout, stderr = bench.communicate()
             (folder / "command.log").write_text(stdout + stderr)
-            raise StudyError(f"dc_out ran past its limit of {limit:g} s in {folder}") from None
+            raise StudyError(f"{bench_name} ran past its limit of {limit:g} s in {folder}") from None
         except BaseException:
             # an interrupt at the terminal does not reach that session, so it ends here too
             os.killpg(bench.pid, signal.SIGKILL)
             raise
     (folder / "command.log").write_text(stdout + stderr)
     if bench.returncode != 0:
-        raise StudyError(f"dc_out exited with {bench.returncode} in {folder}: {ngspice.last_line(stderr)}")
-    return bench_figures(stdout, folder)
+        raise StudyError(f"{bench_name} exited with {bench.returncode} in {folder}: {ngspice.last_line(stderr)}")
+    return bench_figures(stdout, folder, names, bench_name)
 
 
-def bench_figures(text: str, folder: Path) -> dict[str, float]:
-    """Every figure that the bench printed, each line read as 'name = number', all six present."""
+def bench_figures(text: str, folder: Path, names: tuple[str, ...] = FIGURES,
+                  bench: str = "dc_out") -> dict[str, float]:
+    """Every figure that the bench printed, each line read as 'name = number', all of them present."""
     for line in text.splitlines():
         if line.strip() and not FIGURE.match(line.strip()):
-            raise StudyError(f"dc_out printed an unreadable line in {folder}: {line!r}")
+            raise StudyError(f"{bench} printed an unreadable line in {folder}: {line!r}")
     try:
-        return ngspice.values(text, list(FIGURES))
+        return ngspice.values(text, list(names))
     except ngspice.SimulationError as error:
-        raise StudyError(f"dc_out in {folder}: {error}") from None
+        raise StudyError(f"{bench} in {folder}: {error}") from None
 
 
 def bench_module():
@@ -310,17 +346,22 @@ print {probes}
             **{node: nodes[f"v(xdut.{node})"] for node in NODES}}
 
 
-def transfer_deck(bench: str, header_path: Path, netlist_path: Path) -> str:
+def bench_deck(bench: str, header_path: Path, netlist_path: Path) -> str:
     """The bench deck with the header and the netlist included after its title line, as the sign-off runs it."""
     title, newline, body = bench.partition("\n")
     if not newline or not title.strip():
-        raise StudyError("the transfer bench has no title line")
+        raise StudyError("the bench has no title line")
     return f"{title}\n.include {header_path}\n.include {netlist_path}\n{body}"
 
 
 def transfer(folder: Path, header_path: Path, netlist_path: Path) -> dict[str, float]:
-    deck = transfer_deck(TRANSFER.read_text(), header_path, netlist_path)
+    deck = bench_deck(TRANSFER.read_text(), header_path, netlist_path)
     return ngspice.values(ngspice.run(deck, folder, "transfer"), ["transfer_error_pct"])
+
+
+def enable(folder: Path, header_path: Path, netlist_path: Path) -> dict[str, float]:
+    deck = bench_deck(ENABLE.read_text(), header_path, netlist_path)
+    return ngspice.values(ngspice.run(deck, folder, "enable"), list(ENABLE_FIGURES))
 
 
 def point_names(current: int, devices: dict[str, str]) -> dict[str, str]:

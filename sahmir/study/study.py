@@ -6,7 +6,8 @@ from ..sizing import bdrc as sizing
 from ..sizing.bdrc import Targets
 from ..sizing.devices import DeviceTable
 from ..sizing.devices import corners as sizing_corners
-from .netlist import gates_at, narrow_m3, shrink_m3, strap_gates
+from .netlist import (all_on_copy, clamp_from_vdd, clamp_on_x, copy_into_bias_diode, drop_clamp, gates_at, long_clamp,
+                      narrow_m3, replica_on_copy, shrink_m3, split_gate_line, strap_gates, wide_clamp)
 from .runs import PROJECT, Corner, Job, Limit, StudyError, perform
 
 WORKERS = 4
@@ -44,6 +45,25 @@ ATTEMPTS = (
     Attempt(DESIGN, "the design as built", Targets()),
 )
 
+# the ways tried to make the mirror hold over the bias range, each an edit of the built netlist
+BIAS_ATTEMPTS = (
+    ("replica_on_copy", "MR on a copy of M5", replica_on_copy),
+    ("all_on_copy", "MR, IB1 and IB2 on a copy of M5", all_on_copy),
+    ("copy_into_bias_diode", "a copy of M5 into the bias diode", copy_into_bias_diode),
+    ("split_gate_line", "M2 and M5 on a gate line of their own", split_gate_line),
+)
+
+# the clamp as built beside those tried on the way to it
+CLAMP_CASES = (
+    ("no_clamp", "without the clamp", drop_clamp),
+    ("clamp_from_vdd", "clamp drain on VDD", clamp_from_vdd),
+    ("clamp_on_x", "clamp from VDD, gate on X, W 1 um, L 0.5 um", clamp_on_x),
+    ("wide_clamp", "clamp W 1 um, L 0.5 um", wide_clamp),
+    ("long_clamp", "clamp W 0.3 um, L 2 um", long_clamp),
+)
+
+BIAS_LEVELS = (0.8e-6, 1.2e-6)
+
 # the gate levels whose transfer the study runs beside the design and the first sizing
 TRANSFER_LEVELS = (0.55, 0.60, 0.65, 0.70)
 
@@ -71,6 +91,7 @@ def variants(text: str, attempts: dict[str, str] | None = None) -> dict[str, Var
               for level in LEVELS]
     found.append(Variant("m3_smallest", "M3 at W 0.15 um, L 0.13 um, one finger", shrink_m3(text)))
     found.append(Variant("m3_narrow", "M3 at W 0.15 um, L 10 um, one finger", narrow_m3(text)))
+    found += [Variant(name, title, edit(text)) for name, title, edit in (*BIAS_ATTEMPTS, *CLAMP_CASES)]
     titles = {attempt.name: attempt.title for attempt in ATTEMPTS}
     for name, netlist in (attempts or {}).items():
         if name == DESIGN:
@@ -81,9 +102,10 @@ def variants(text: str, attempts: dict[str, str] | None = None) -> dict[str, Var
     return {variant.name: variant for variant in found}
 
 
-def job_name(variant: str, corner: str, bench: str, seed: int | None = None) -> str:
+def job_name(variant: str, corner: str, bench: str, seed: int | None = None, ibias: float | None = None) -> str:
     sample = f"_seed_{seed:03d}" if seed is not None else ""
-    return f"{variant}_{corner}{sample}_{bench}"
+    bias = f"_ibias_{round(ibias * 1e9)}na" if ibias is not None else ""
+    return f"{variant}_{corner}{sample}_{bench}{bias}"
 
 
 def plan(cases: dict[str, Variant], locked: dict[str, Corner]) -> list[Job]:
@@ -93,9 +115,11 @@ def plan(cases: dict[str, Variant], locked: dict[str, Corner]) -> list[Job]:
     if missing:
         raise StudyError(f"the study has no netlist of {', '.join(missing)}")
 
-    # every case at tt
+    # every case at tt, where a fixed gate level may leave the clamp on at 0.6 V and the bench refuse the run
+    levels = {level_name(level) for level in LEVELS}
     for case in cases.values():
-        jobs += [Job(job_name(case.name, "tt", bench), bench, case.netlist, tt) for bench in ("dc_out", "op")]
+        jobs += [Job(job_name(case.name, "tt", bench), bench, case.netlist, tt,
+                     may_fail=bench == "dc_out" and case.name in levels) for bench in ("dc_out", "op")]
 
     # the design, the shrunk M3 and the attempts at the locked corners
     spread = [DESIGN, "m3_smallest", "m3_narrow", *(attempt.name for attempt in ATTEMPTS if attempt.name != DESIGN)]
@@ -127,6 +151,26 @@ def plan(cases: dict[str, Variant], locked: dict[str, Corner]) -> list[Job]:
     for corner in locked.values():
         if corner.name != "tt":
             jobs.append(Job(job_name(DESIGN, corner.name, "transfer"), "transfer", cases[DESIGN].netlist, corner))
+
+    # bias range, enable and overload of the design and of each attempt at it
+    for name in (DESIGN, *(attempt[0] for attempt in BIAS_ATTEMPTS)):
+        netlist = cases[name].netlist
+        for corner in locked.values():
+            jobs += [Job(job_name(name, corner.name, "dc_out", ibias=ibias), "dc_out", netlist, corner, ibias=ibias)
+                     for ibias in BIAS_LEVELS]
+            jobs += [Job(job_name(name, corner.name, bench), bench, netlist, corner) for bench in ("enable", "overload")]
+            if name == DESIGN:
+                continue
+            jobs.append(Job(job_name(name, corner.name, "transfer"), "transfer", netlist, corner))
+            if corner.name != "tt":
+                jobs.append(Job(job_name(name, corner.name, "dc_out"), "dc_out", netlist, corner))
+
+    # the clamps
+    for name, _, _ in CLAMP_CASES:
+        for corner in locked.values():
+            jobs.append(Job(job_name(name, corner.name, "overload"), "overload", cases[name].netlist, corner))
+            if corner.name != "tt":
+                jobs.append(Job(job_name(name, corner.name, "dc_out"), "dc_out", cases[name].netlist, corner))
 
     # each run keeps a folder of its own
     names = [job.name for job in jobs]
@@ -191,9 +235,11 @@ class Results:
     attempts: tuple[Attempt, ...] = ATTEMPTS
     figures: dict[str, dict[str, float]] = field(default_factory=dict)
     analysis: sizing.Analysis | None = None
+    rows: dict[str, Limit] = field(default_factory=dict)
 
-    def get(self, variant: str, corner: str, bench: str, seed: int | None = None) -> dict[str, float]:
-        name = job_name(variant, corner, bench, seed)
+    def get(self, variant: str, corner: str, bench: str, seed: int | None = None,
+            ibias: float | None = None) -> dict[str, float]:
+        name = job_name(variant, corner, bench, seed, ibias)
         if name not in self.figures:
             raise StudyError(f"the study has no result of run {name}")
         return self.figures[name]

@@ -1,4 +1,4 @@
-* a small bdrc for the study's netlist edits, with a continuation line, sink units and a second cell
+* a small bdrc for the study's netlist edits, with a continuation line, sink units, a switch stack and a second cell
 .subckt bdrc VDD VSS IIN IOUT IBIAS EN
 XMR VG VG VDD VDD sg13_lv_pmos w=1.43u l=4u ng=1
 XM5 Y VG VDD IIN sg13_lv_pmos w=9.84u l=4u ng=2
@@ -13,6 +13,15 @@ XIB2_2 S2 IBIAS VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1
 XS2 A EN S2 VSS sg13_lv_nmos w=2u l=2u ng=1
 XMU VG EN VDD VDD sg13_lv_pmos w=1u l=2u ng=1
 XSH IIN EN VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1
+XIR_1 SR IBIAS VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1
+XIR_2 SR IBIAS VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1
+XSR_1 XSR_n1 EN SR VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XSR_2 VG EN XSR_n1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIB1_1 S1 IBIAS VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1
+XIB1_2 S1 IBIAS VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1
+XMK D VG VDD VDD sg13_lv_pmos w=1.43u l=4u ng=1
+XMF1 VG EN F VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMC X IOUT A VSS sg13_lv_nmos w=0.5u l=1u ng=1
 .ends bdrc
 
 .subckt other VDD VG A X

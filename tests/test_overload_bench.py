@@ -1,0 +1,175 @@
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+from cases.bdrc_bench import PROJECT, diode_current, environment, pmos_parameters, standin_text
+from sahmir import measure
+
+sys.path.insert(0, str(PROJECT / "benches"))
+import overload  # noqa: E402
+
+BENCH = PROJECT / "benches" / "overload.py"
+STEP = overload.STEP_AT
+STOP = overload.STOP
+TAU = 100e-9
+
+# Iout follows VDD - Vout through a 100 ns RC, so it is zero with the output at VDD and reaches 10 uA after the step
+RECOVERING = """et TS VSS VDD IOUT 1
+rt TS T 1meg
+ct T VSS 100f
+bout VDD IOUT i = 10u * v(T) / 0.6"""
+
+
+def recovering_standin(forward: float) -> str:
+    text = standin_text(forward)
+    line = next(line for line in text.splitlines() if line.startswith("bout "))
+    return text.replace(line, RECOVERING)
+
+
+def run_overload(folder, netlist, temp=27, **extra):
+    variables = {**os.environ, "OMP_NUM_THREADS": "1", **environment(folder, netlist, temp), **extra}
+    result = subprocess.run([sys.executable, str(BENCH)], cwd=PROJECT, env=variables, capture_output=True,
+                            text=True, timeout=600)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result, figures
+
+
+@pytest.fixture(scope="module")
+def standin_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("overload")
+    netlist = folder / "standin.spice"
+    netlist.write_text(recovering_standin(0.8))
+    temp = pmos_parameters()["trj"]
+    return run_overload(folder, netlist, temp), temp
+
+
+def test_recovery_of_the_stand_in_by_hand(standin_run):
+    # the 1 ns edge starts the RC half a nanosecond late on average, and 1% of the final value is left after
+    # tau ln 100
+    (result, figures), _ = standin_run
+    assert result.returncode == 0, result.stderr
+    expected = (TAU * math.log(100) + overload.EDGE / 2) * 1e9
+    assert figures["recovery_ns"] == pytest.approx(expected, rel=0.01)
+
+
+def test_overload_well_current_follows_the_diode_equation(standin_run):
+    (result, figures), temp = standin_run
+    assert result.returncode == 0, result.stderr
+    assert figures["well_na"] == pytest.approx(diode_current(2e-6, 0.8, temp) * 1e9, rel=0.05)
+
+
+def line(points):
+    return [t for t, _ in points], [i for _, i in points]
+
+
+def test_a_band_left_twice_gives_the_last_exit():
+    times, currents = line([(0, 0), (100e-9, 0), (200e-9, 10e-6), (300e-9, 10.5e-6), (400e-9, 10e-6),
+                            (500e-9, 10e-6), (600e-9, 10.3e-6), (700e-9, 10e-6), (2.1e-6, 10e-6)])
+    # the second excursion of 3% crosses the 1% band two thirds of the way back down
+    assert measure.recovery(times, currents, 100e-9, 2.1e-6) == pytest.approx(600e-9 + 200e-9 / 3 - 100e-9)
+
+
+@pytest.mark.parametrize("first, second", [(10.5e-6, 10.2e-6), (10.2e-6, 10.5e-6)])
+def test_the_later_exit_wins_whichever_excursion_is_larger(first, second):
+    times, currents = line([(0, 0), (100e-9, 0), (200e-9, first), (300e-9, 10e-6), (400e-9, second),
+                            (500e-9, 10e-6), (2.1e-6, 10e-6)])
+    excess = second / 10e-6 - 1
+    share = (excess - 0.01) / excess
+    assert measure.recovery(times, currents, 100e-9, 2.1e-6) == pytest.approx(400e-9 + share * 100e-9 - 100e-9)
+
+
+@pytest.mark.parametrize("peak, inside", [(10.099e-6, True), (10.101e-6, False)])
+def test_a_point_just_either_side_of_the_band(peak, inside):
+    times, currents = line([(0, 0), (100e-9, 0), (110e-9, 10e-6), (800e-9, peak), (900e-9, 10e-6),
+                            (2.1e-6, 10e-6)])
+    found = measure.recovery(times, currents, 100e-9, 2.1e-6)
+    if inside:
+        assert found == pytest.approx(9.9e-9)
+    else:
+        assert 700e-9 < found < 800e-9
+
+
+def test_a_run_that_stops_short_of_its_end_fails():
+    times, currents = line([(0, 0), (100e-9, 0), (200e-9, 10e-6), (1e-6, 10e-6)])
+    with pytest.raises(measure.MeasureError, match="before its stop time"):
+        measure.recovery(times, currents, 100e-9, 2.1e-6)
+
+
+def test_a_current_still_moving_at_the_end_fails():
+    times, currents = line([(0, 0), (100e-9, 0), (1.9e-6, 9e-6), (2.1e-6, 10e-6)])
+    with pytest.raises(measure.MeasureError, match="too close to the end"):
+        measure.recovery(times, currents, 100e-9, 2.1e-6)
+
+
+def test_a_current_that_never_leaves_its_band_fails():
+    times, currents = line([(0, 10e-6), (100e-9, 10e-6), (2.1e-6, 10e-6)])
+    with pytest.raises(measure.MeasureError, match="never leaves"):
+        measure.recovery(times, currents, 100e-9, 2.1e-6)
+
+
+def test_a_last_exit_before_the_step_fails():
+    times, currents = line([(0, 0), (50e-9, 10e-6), (100e-9, 10e-6), (2.1e-6, 10e-6)])
+    with pytest.raises(measure.MeasureError, match="before the step"):
+        measure.recovery(times, currents, 100e-9, 2.1e-6)
+
+
+@pytest.mark.parametrize("times, currents, message", [
+    ([0, 1e-6], [0, 1e-5], "2 times"),
+    ([0, 1e-6, 2e-6], [0, 1e-5], "3 times and 2 values"),
+    ([0, 2e-6, 1e-6], [0, 1e-5, 1e-5], "do not rise"),
+    ([0, 1e-6, 2.1e-6], [0, math.nan, 1e-5], "not finite"),
+])
+def test_a_garbled_waveform_fails(times, currents, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.recovery(times, currents, 100e-9, 2.1e-6)
+
+
+@pytest.mark.parametrize("text, message", [("0 1e-5\n1e-9\n", "1 columns, not 2"), ("0 1e-5\n1e-9 x\n", "not two numbers")])
+def test_a_garbled_waveform_file_fails(tmp_path, text, message):
+    path = tmp_path / "recovery.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError, match=message):
+        overload.read_sweep(path)
+
+
+def test_a_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        overload.read_sweep(tmp_path / "recovery.txt")
+
+
+def test_missing_environment_exits_two():
+    variables = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(BENCH)], cwd=PROJECT, env=variables, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 2
+    assert "SIGNOFF_HEADER" in result.stderr
+
+
+def test_a_broken_netlist_exits_one(tmp_path):
+    text = recovering_standin(0.8).replace("sg13_lv_pmos w=2u", "nosuchmodel w=2u")
+    (tmp_path / "broken.spice").write_text(text)
+    result, figures = run_overload(tmp_path, tmp_path / "broken.spice")
+    assert result.returncode == 1
+    assert figures == {}
+
+
+@pytest.mark.parametrize("ibias, message", [("0.8u", "not a number"), ("-8e-07", "not a positive current")])
+def test_a_garbled_bias_current_exits_one(tmp_path, ibias, message):
+    (tmp_path / "standin.spice").write_text(recovering_standin(0.8))
+    result, figures = run_overload(tmp_path, tmp_path / "standin.spice", SIGNOFF_IBIAS=ibias)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert figures == {}
+
+
+def test_the_deck_holds_the_output_at_vdd_before_the_step():
+    text = overload.deck(PROJECT / "header.spice", PROJECT / "cell.spice", {"XW": "A"}, 1.2, 8e-7)
+    assert "vout iout 0 pwl(0 1.2 1e-07 1.2 1.01e-07 0.6)" in text
+    assert "ibias vbias_supply ibias 8e-07" in text
+    assert text.index("\nop\n") < text.index("\ntran ")
