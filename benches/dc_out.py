@@ -116,33 +116,39 @@ def figures(text: str, volts: list[float], currents: list[float], devices: dict[
     }
 
 
-def run_environment() -> tuple[Path, Path, Path, float]:
-    """Corner header, netlist, run folder and supply that the sign-off hands to a command bench."""
-    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
-            float(os.environ["SIGNOFF_VDD"]))
-
-
-def main() -> int:
+def command(bench: str, measured) -> int:
+    """Run a command bench as the sign-off calls it, MEASURED taking header, netlist, folder, supply and IBIAS."""
     try:
-        header, netlist, folder, vdd = run_environment()
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
-        print(f"dc_out: the run lacks {error}", file=sys.stderr)
+        print(f"{bench}: the run lacks {error}", file=sys.stderr)
         return 2
     try:
         ibias = measure.bias_current(os.environ.get("SIGNOFF_IBIAS"), IBIAS)
-        text = netlist.read_text()
-        devices = measure.signal_well_devices(text, CELL, SIGNAL_WELLS)
-        copy = folder / "held.spice"
-        copy.write_text(held_copy(text))
-        text = ngspice.run(deck(header, copy, devices, ibias), folder, "dc_out")
-        volts, currents = read_sweep(folder / "sweep.txt")
-        results = figures(text, volts, currents, devices, vdd)
+        results = measured(header, netlist, folder, vdd, ibias)
     except (OSError, ngspice.SimulationError, measure.MeasureError) as error:
-        print(f"dc_out: {error}", file=sys.stderr)
+        print(f"{bench}: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def measured(header: Path, netlist: Path, folder: Path, vdd: float, ibias: float) -> dict[str, float]:
+    text = netlist.read_text()
+    devices = measure.signal_well_devices(text, CELL, SIGNAL_WELLS)
+    copy = folder / "held.spice"
+    copy.write_text(held_copy(text))
+    text = ngspice.run(deck(header, copy, devices, ibias), folder, "dc_out")
+    volts, currents = read_sweep(folder / "sweep.txt")
+    return figures(text, volts, currents, devices, vdd)
+
+
+def main() -> int:
+    return command("dc_out", measured)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sahmir import measure, ngspice  # noqa: E402
 from sahmir.sizing.bdrc import SIGNAL_WELLS  # noqa: E402
 
-from dc_out import CELL, IBIAS, read_sweep, run_environment, wiring  # noqa: E402
+from dc_out import CELL, IBIAS, command, read_sweep, wiring  # noqa: E402
 
 VOUT = 0.6
 STEP_AT = 100e-9
@@ -53,27 +52,18 @@ def figures(text: str, times: list[float], currents: list[float], devices: dict[
     }
 
 
+def measured(header: Path, netlist: Path, folder: Path, vdd: float, ibias: float) -> dict[str, float]:
+    if not vdd > VOUT:
+        raise measure.MeasureError(f"VDD {vdd!r} is not a supply above the output's {VOUT} V")
+    text = netlist.read_text()
+    devices = measure.signal_well_devices(text, CELL, SIGNAL_WELLS)
+    text = ngspice.run(deck(header, netlist, devices, vdd, ibias), folder, "overload")
+    times, currents = read_sweep(folder / "recovery.txt")
+    return figures(text, times, currents, devices)
+
+
 def main() -> int:
-    try:
-        header, netlist, folder, vdd = run_environment()
-    except (KeyError, ValueError) as error:
-        print(f"overload: the run lacks {error}", file=sys.stderr)
-        return 2
-    try:
-        if not vdd > VOUT:
-            raise measure.MeasureError(f"VDD {vdd!r} is not a supply above the output's {VOUT} V")
-        ibias = measure.bias_current(os.environ.get("SIGNOFF_IBIAS"), IBIAS)
-        text = netlist.read_text()
-        devices = measure.signal_well_devices(text, CELL, SIGNAL_WELLS)
-        text = ngspice.run(deck(header, netlist, devices, vdd, ibias), folder, "overload")
-        times, currents = read_sweep(folder / "recovery.txt")
-        results = figures(text, times, currents, devices)
-    except (OSError, ngspice.SimulationError, measure.MeasureError) as error:
-        print(f"overload: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return command("overload", measured)
 
 
 if __name__ == "__main__":
