@@ -18,7 +18,6 @@ VOUT = 0.6
 HOLD = "cbench_hold"
 
 
-
 def wiring(ibias: float = IBIAS, output: str = f"dc {VOUT} ac 1") -> str:
     return f"""* supplies
 vdd vdd 0 {{vdd}}

@@ -115,8 +115,11 @@ def recovery(times: list[float], currents: list[float], start: float, stop: floa
     if not outside:
         raise MeasureError("Iout never leaves its band, so the run shows no step")
     k = outside[-1]
-    share = (deviation[k] - band) / (deviation[k] - deviation[k + 1])
-    leaves = times[k] + share * (times[k + 1] - times[k])
+
+    # a point past the stop time is not judged, so the band is left towards Iout at stop
+    after, beyond = (times[k + 1], deviation[k + 1]) if times[k + 1] <= stop else (stop, 0.0)
+    share = (deviation[k] - band) / (deviation[k] - beyond)
+    leaves = times[k] + share * (after - times[k])
     if leaves < start:
         raise MeasureError(f"Iout last leaves its band at {leaves:g} s, before the step at {start:g} s")
     if stop - leaves < SETTLED_SHARE * (stop - start):

@@ -173,3 +173,18 @@ def test_the_deck_holds_the_output_at_vdd_before_the_step():
     assert "vout iout 0 pwl(0 1.2 1e-07 1.2 1.01e-07 0.6)" in text
     assert "ibias vbias_supply ibias 8e-07" in text
     assert text.index("\nop\n") < text.index("\ntran ")
+
+
+def test_a_point_past_the_stop_time_is_not_judged():
+    # the run goes on past its stop time and leaves the band there, which must not move the exit
+    times, currents = line([(0, 0), (100e-9, 0), (300e-9, 10.2e-6), (500e-9, 10e-6), (2.1e-6, 10e-6),
+                            (2.2e-6, 12e-6)])
+    assert measure.recovery(times, currents, 100e-9, 2.1e-6) == pytest.approx(300e-9 + 100e-9 - 100e-9)
+
+
+def test_a_last_point_outside_the_band_before_the_stop_time_is_not_settled():
+    # the last point before the stop time is 10% off and the next one lies past it, so the band is left just
+    # before the stop time, towards the value there
+    times, currents = line([(0, 0), (100e-9, 0), (2.09e-6, 11e-6), (2.2e-6, 10e-6)])
+    with pytest.raises(measure.MeasureError, match="too close to the end"):
+        measure.recovery(times, currents, 100e-9, 2.1e-6)

@@ -449,3 +449,13 @@ def test_only_the_dc_out_runs_of_the_gate_levels_may_fail():
     netlists = {attempt.name: NETLIST for attempt in ATTEMPTS}
     jobs = plan(variants(NETLIST, netlists), LOCKED)
     assert {job.name for job in jobs if job.may_fail} == {f"{level_name(level)}_tt_dc_out" for level in LEVELS}
+
+
+def test_the_bias_levels_are_those_of_the_configuration(tmp_path):
+    assert runs.own_levels("gain_error_bias", "ibias") == (0.8e-6, 1.2e-6)
+    config = tmp_path / "bdrc.toml"
+    for at, message in (("", "no positive values"), ("at = {ibias = []}", "no positive values"),
+                        ("at = {ibias = [0.8e-6, -1e-6]}", "no positive values"), ("at = {temp = [27]}", "of ibias")):
+        config.write_text(f"[[spec]]\nname = \"gain_error_bias\"\nfigure = \"dc_out.gain_error_pct\"\nmax = 3\n{at}\n")
+        with pytest.raises(StudyError, match=message):
+            runs.own_levels("gain_error_bias", "ibias", config)

@@ -392,12 +392,14 @@ def overload_clamp(table: DeviceTable, sizing: Sizing) -> tuple[float, float]:
     clamp, amplifier, unit = s.parts["MC"].device, s.parts["M3"].device, s.parts["IB2"].device
     count = s.parts["IB2"].units
     low, high = 0.2, VDD - 0.05
+    nodes = [low + (high - low) * k / CLAMP_STEPS for k in range(CLAMP_STEPS + 1)]
+    feeds = table.points([(clamp, Bias(VDD, VDD, v, 0)) for v in nodes])
+    pulls = table.points([(amplifier, Bias(v, s.vg, VDD, VDD)) for v in nodes])
+
+    # only the sink's current moves with A, through the drain of its switch
     a = s.a
     for _ in range(3):
         load = switched_sink(table, unit, s.sink_gate, a, count)[0]
-        nodes = [low + (high - low) * k / CLAMP_STEPS for k in range(CLAMP_STEPS + 1)]
-        feeds = table.points([(clamp, Bias(VDD, VDD, v, 0)) for v in nodes])
-        pulls = table.points([(amplifier, Bias(v, s.vg, VDD, VDD)) for v in nodes])
         gaps = [f.ids + p.ids - load for f, p in zip(feeds, pulls)]
         k = next((k for k in range(CLAMP_STEPS) if gaps[k] >= 0 >= gaps[k + 1]), None)
         if k is None:

@@ -124,11 +124,25 @@ def limits(path: Path = LIMITS, bench: str = "dc_out") -> dict[str, Limit]:
     return found
 
 
-def own_limit(name: str, bench: str, path: Path = OWN) -> Limit:
-    """The project's own row of that name, which must judge a figure of the bench."""
+def own_row(name: str, path: Path = OWN) -> dict:
     found = [entry for entry in locked_table(path).get("spec", []) if entry.get("name") == name]
     if len(found) != 1:
         raise StudyError(f"{path} has {len(found)} rows named {name}, not one")
+    return found[0]
+
+
+def own_levels(name: str, parameter: str, path: Path = OWN) -> tuple[float, ...]:
+    """The values of a parameter at which the project's own row of that name is held, as its at table gives them."""
+    levels = own_row(name, path).get("at", {}).get(parameter)
+    if not isinstance(levels, list) or not levels or not all(
+            isinstance(level, (int, float)) and not isinstance(level, bool) and level > 0 for level in levels):
+        raise StudyError(f"row {name} of {path} holds no positive values of {parameter}: {levels!r}")
+    return tuple(float(level) for level in levels)
+
+
+def own_limit(name: str, bench: str, path: Path = OWN) -> Limit:
+    """The project's own row of that name, which must judge a figure of the bench."""
+    found = [own_row(name, path)]
     owner = str(found[0].get("figure", "")).partition(".")[0]
     if owner != bench:
         raise StudyError(f"row {name} of {path} judges a figure of {owner or 'no bench'}, not of {bench}")

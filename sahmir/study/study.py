@@ -8,7 +8,7 @@ from ..sizing.devices import DeviceTable
 from ..sizing.devices import corners as sizing_corners
 from .netlist import (all_on_copy, clamp_from_vdd, clamp_on_x, copy_into_bias_diode, drop_clamp, gates_at, long_clamp,
                       narrow_m3, replica_on_copy, shrink_m3, split_gate_line, strap_gates, wide_clamp)
-from .runs import PROJECT, Corner, Job, Limit, StudyError, perform
+from .runs import PROJECT, Corner, Job, Limit, StudyError, own_levels, perform
 
 WORKERS = 4
 LEVELS = tuple(round(0.05 * step, 2) for step in range(15))
@@ -62,7 +62,8 @@ CLAMP_CASES = (
     ("long_clamp", "clamp W 0.3 um, L 2 um", long_clamp),
 )
 
-BIAS_LEVELS = (0.8e-6, 1.2e-6)
+# the ends of the bias range, as the rows of the configuration hold them
+BIAS_LEVELS = own_levels("gain_error_bias", "ibias")
 
 # the gate levels whose transfer the study runs beside the design and the first sizing
 TRANSFER_LEVELS = (0.55, 0.60, 0.65, 0.70)
