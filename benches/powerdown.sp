@@ -14,6 +14,10 @@ vout iout 0 0.6
 * device under test
 xdut vdd vss iin iout ibias en bdrc
 
+* the extracted netlist's floating wells need more Newton steps than the default, without which ngspice
+* falls back to a transient operating point that leaves microamperes of charging current in VDD
+.options itl1=2000
+
 .control
 op
 let ipd_na = -i(vdd) * 1e9

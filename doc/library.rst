@@ -142,9 +142,10 @@ strips of the first unit and the drains are the odd strips of the last.
 
 Metal2 tracks over the channel are spread evenly across the finger width. They
 must lie at least 600 nm apart and from the edges of the channel, so a finger
-that is too narrow for the tracks a primitive needs is refused. ``MatchedPair``
-and ``Transistor.cell`` put all their tracks over the channel, while
-``CommonCentroid`` puts only the series joins there.
+that is too narrow for the tracks a primitive puts over it is refused.
+``MatchedPair`` and ``Transistor.cell`` put all their tracks over the channel,
+and ``FlankedDevice`` puts them there when they fit. ``CommonCentroid`` puts
+only the series joins there, and ``LoneDevices`` puts nothing there.
 
 ``Transistor.cell(name)`` draws the device alone, with ports ``D``, ``G``,
 ``S`` and ``B``. Source and drain are Metal2 straps over the channel, the gate
@@ -236,12 +237,16 @@ bulk.
      - a dummy at each end of the row
      - true unless given
 
-``MatchedPair`` and ``CommonCentroid`` are both a ``DeviceGroup``, which holds
-the fields ``device`` to ``bulk``, checks the names and nets, gives the ports
-in the order drains, gate, source and bulk, writes a unit's netlist lines, ties
-the dummies at the ends of a row to the ring, and makes the cell of the
-primitive alone. A name may not repeat, each drain is a distinct net, no net is
-empty, and the source is none of the drains.
+``MatchedPair``, ``FlankedDevice`` and ``CommonCentroid`` are each a
+``DeviceGroup``, which holds the fields ``device`` to ``bulk``, checks the names
+and nets, gives the ports in the order drains, gate, source and bulk, writes a
+unit's netlist lines, ties the dummies at the ends of a row to the ring, and
+makes the cell of the primitive alone. A name may not repeat, each drain is a
+distinct net, no net is empty, and the source is none of the drains. Every
+dummy before the first device of a row is tied to the left side of the ring and
+every dummy after the last device to the right side, and a row with a dummy
+between two devices is refused, since nothing there reaches the ring.
+``MatchedPair`` and ``FlankedDevice`` share their drawing, a ``DeviceRow``.
 
 A pattern is common-centroid when the mean position of the ``A`` units equals
 that of the ``B`` units. ``ABBA`` and ``ABBAABBA`` pass, and ``AABB`` is
@@ -269,6 +274,52 @@ unit's count (``XA_1``, ``XB_1``, ``XB_2``, ``XA_2``), and ``Xdummy_left`` and
 ``Xdummy_right`` for the dummies. Device names hold no underscore, so no two
 instance names can be equal. Parallel units are always repeated lines. No
 netlist of the project uses ``m=``, because ngspice can drop it silently.
+
+FlankedDevice
+-------------
+
+``FlankedDevice`` draws one device between two dummies of its own size, as the
+row ``DAD``, inside one ring of its bulk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - field
+     - meaning
+     - limits
+   * - ``device``
+     - the ``Transistor`` of the device and of each dummy
+     - series joins fit over its channel
+   * - ``names``
+     - the device name
+     - exactly one, a letter followed by letters and digits
+   * - ``drains``
+     - its drain net
+     - one net, different from the source
+   * - ``gate``, ``source``, ``bulk``
+     - its other nets
+     - not empty
+   * - ``pattern``
+     - the active units of the row
+     - ``A`` only, which is also the default
+   * - ``dummies``
+     - a dummy at each end of the row
+     - true unless given
+
+The row is drawn as a ``MatchedPair`` row is, with a source track, a drain
+track and the series tracks of the device. When the finger is wide enough for
+them all, 1800 nm for a device without series units, they lie over the channel
+and ``over_channel`` is true. A narrower finger has them under the row instead:
+the source track 450 nm below the bottom of Activ and the drain track 600 nm
+below that. Each source and drain strip of the device then runs down on Metal1
+to the track of its net and lands on it with a Via1, and the ring is widened
+downward to hold the tracks. Series joins must lie over the channel, so a
+device of series units whose finger is too narrow for all its tracks is
+refused.
+
+The netlist has three lines, ``Xdummy_left``, the device's unit named after the
+device and ``_1`` (``XM_1``), and ``Xdummy_right``.
 
 CommonCentroid
 --------------
@@ -302,26 +353,41 @@ dummies on every side and one guard ring of the bulk around it all.
      - at least 1, 2 unless given
    * - ``rows``
      - rows of the pattern
-     - at least 1, dividing the total number of units, 2 unless given
+     - at least 1, 2 unless given, and dividing the total number of units when
+       the pattern is made
    * - ``pattern``
-     - the rows from top to bottom in the device letters, made from ``units``
-       and ``rows`` unless given
-     - each letter as often as its count, every centroid at the centre
+     - the rows from top to bottom in the device letters, with ``.`` for a
+       dummy, made from ``units`` and ``rows`` unless given
+     - each letter as often as its count, every centroid at the centre, a dot
+       only at the ends of a row
    * - ``dummies``
      - a ring of dummies around the pattern
      - true unless given
+   * - ``track_pitch``
+     - distance between neighbouring tracks of a channel, in nm
+     - at least 600 nm, on the grid, 600 nm unless given
+   * - ``short_tracks``
+     - each drain track runs to one side of the array only
+     - false unless given
 
 A pattern that is given is refused when its rows differ in length, when it
 holds a letter of no device or a device too few or too many times, and when any
-device's mean row or mean column is off the centre. The pattern made by the
-primitive is point-symmetric about the centre. Pairs of units are dealt to the
-devices in turn over the first half of the places in row order. Each row of
-that half is rotated by half the number of devices more than the row above it,
-and the other half is the mirror image through the centre. A device with an odd count takes the
-centre place, so an array of an odd number of rows and of columns can hold one
-such device and any other array none. Any other count is refused as one that
-cannot be placed symmetrically. Four devices of four units in four rows give a
-Latin square, in which each device appears once in every row and every column.
+device's mean row or mean column is off the centre. It may hold dots before the
+first device and after the last device of a row, dummies that are netlisted and
+tied as those of the dummy ring are, and its rows count their dots in their
+length and in the centre. A row with a dot between two devices, or with no
+device at all, is refused. A given pattern need not put the same number of
+units in each row, and ``rows`` need not divide their total.
+
+The pattern made by the primitive is point-symmetric about the centre. Pairs of
+units are dealt to the devices in turn over the first half of the places in row
+order. Each row of that half is rotated by half the number of devices more than
+the row above it, and the other half is the mirror image through the centre. A
+device with an odd count takes the centre place, so an array of an odd number
+of rows and of columns can hold one such device and any other array none. Any
+other count is refused as one that cannot be placed symmetrically. Four devices
+of four units in four rows give a Latin square, in which each device appears
+once in every row and every column.
 
 .. code-block:: text
 
@@ -333,32 +399,115 @@ Latin square, in which each device appears once in every row and every column.
 The ``grid`` property adds the dummy ring to the pattern, a dot for each dummy.
 Units sit on a regular pitch, 400 nm apart in Activ. Every row that holds active
 units has a routing channel under it with one 300 nm Metal2 track per device
-net, the source nearest the row and then each drain in device order, 600 nm
-apart. Each source and drain strip of an active unit runs down on Metal1 to the
-track of its net and lands on it with a Via1. The gate straps of the active
-units in a row are joined on Metal1, and a Metal2 gate track over that strap
-takes a Via1 at every gate. A row without active units has no channel. Every
-track runs the whole width of the array, over the dummies at the ends of the
-rows.
+net, the source nearest the row and then each drain in device order,
+``track_pitch`` apart, and the rows are spaced to hold their channels. Each
+source and drain strip of an active unit runs down on Metal1 to the track of
+its net and lands on it with a Via1. The gate straps of the active units in a
+row are joined on Metal1, and a Metal2 gate track over that strap takes a Via1
+at every gate. A row without active units has no channel. Unless
+``short_tracks`` is set, every track runs the whole width of the array, over the
+dummies at the ends of the rows.
+
+With ``short_tracks``, each drain track of a row runs from one end of the
+channel only as far as the farthest strip of its net in that row, and a row
+without a unit of the net has no track for it. The end is the same in every
+row, the one that gives the net less track over all rows, and the left one when
+both give the same. The source and gate tracks still run the whole width.
 
 The tracks of all rows are joined by Metal3 columns, one for each net on each
-side of the array, placed over the outermost column of units. The columns of
-the right side are in the mirror order of the left. Each column has a Via2 at
-every track of its net. The pins are the left-hand columns on Metal3 and the
-guard ring on Metal1.
+side of the array, placed over the outermost column of units, 600 nm apart
+whatever the track pitch. The columns of the right side are in the mirror order
+of the left. Each column has a Via2 at every track of its net that reaches it,
+so a short drain has the column of its own side only. A net's pin is its
+left-hand column on Metal3, or its right-hand column when its tracks reach only
+the right, and the bulk's pin is the guard ring on Metal1. The other column of
+a net whose tracks reach both sides is drawn on Metal3 too and listed in the
+``taps`` of the drawn group.
 
-Each dummy has its strips run up on Metal1 to its gate strap. The strap of a
-dummy at a row end continues to the ring, and a row of dummies is strapped from
-one side of the ring to the other. Gate, source, drain and bulk of every dummy
+Each dummy has its strips run up on Metal1 to its gate strap. The straps of the
+dummies at the ends of a row continue to the side of the ring beside them, and
+a row of dummies is strapped from one side of the ring to the other. Gate,
+source, drain and bulk of every dummy
 are thus tied to the bulk. A PMOS array gets one pSD over all its units and one
 NWell from the ntap ring, and an NMOS array a ptap ring. Either ring lies 700 nm
 clear of the units.
 
 The netlist has one line per unit, row by row from the top and left to right
 within a row. Active units are named after the device and their count
-(``XA_1``, ``XB_1``), and dummies after their row and column in the grid
-(``Xdummy_0_3``). The second underscore keeps a dummy's name apart from any
-device's.
+(``XA_1``, ``XB_1``), and dummies, the dots of the pattern among them, after
+their row and column in the grid (``Xdummy_0_3``). The second underscore keeps
+a dummy's name apart from any device's.
+
+LoneDevices
+-----------
+
+``LoneDevices`` draws devices of different sizes side by side in one row,
+without dummies, each with its own Metal2 tracks under its Activ. Each device is
+a ``Lone``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - ``Lone`` field
+     - meaning
+     - limits
+   * - ``name``
+     - the device name
+     - a letter followed by letters and digits
+   * - ``device``
+     - its ``Transistor``
+     - one finger in each unit when it has series units
+   * - ``drain``, ``gate``, ``source``, ``bulk``
+     - its nets
+     - not empty
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - field
+     - meaning
+     - limits
+   * - ``devices``
+     - the ``Lone`` devices, left to right
+     - at least one, distinct names, one kind and one bulk
+   * - ``ring``
+     - a guard ring of the common bulk around the row
+     - true unless given
+   * - ``gap``
+     - nm from the right edge of one device's drawing to the next device's
+       Activ
+     - 1000 nm unless given
+
+``draw(canvas, x, y)`` puts the first device's Activ at ``x`` and the bottom of
+every Activ at ``y``, and returns the pins, the extent and the ring, ``None``
+without one. A device's drawing includes its gate heads and its tracks. The gap
+is not checked: one off the grid fails when the row is drawn, and a negative
+one draws the devices over each other.
+
+Series units sit 600 nm apart, and each unit's last drain strip is joined to
+the next unit's first source strip on Metal1, by a line of the Metal1 minimum
+width along the bottom of the strips, since a join as tall as the strips would
+run beside the gate strap closer than the wide-line spacing. One Metal1 gate
+strap runs over every unit of a device, with a Via1 at each gate, and the gate
+pin is a Metal2 line through those vias. The source track lies 450 nm under the
+bottom of Activ and the drain track 600 nm under that, each 300 nm wide on
+Metal2 and spanning the device's strips. Each source strip of the first unit and
+each drain strip of the last runs down on Metal1 to its track and lands on it
+with a Via1. No Metal2 crosses a channel, so a finger of any width that the
+model takes is drawn.
+
+A PMOS row gets one pSD over all its units. With ``ring``, the row lies 700 nm
+inside a guard ring of the bulk, ntap for PMOS and ptap for NMOS, whose Metal1
+is the bulk's pin. Without it nothing ties the bulk and no NWell is drawn, so a
+PMOS row has no well unless its block draws one.
+
+Each device has its own pins, so a net of two devices has a pin on each. The
+ports are the drain, gate and source of each device in row order, each net
+once, and then the bulk. The netlist has one line per series unit, named as
+``Transistor`` names them after the device (``XMA``, or ``XMC_1`` and
+``XMC_2``). ``LoneDevices.cell(name)`` draws the row alone.
 
 Wiring
 ------
@@ -385,8 +534,56 @@ edges must lie on the grid, and an empty span is refused.
 reaches past the outermost by a reach, lengthened on both ends where needed to
 meet the metal's minimum area.
 
+Router
+------
+
+``sahmir.primitives.router`` joins the terminals of each net on a grid of
+600 nm pitch, in 300 nm wires, Metal2 along the rows and Metal3 along the
+columns, with a Via2 where a route changes metal.
+
+``Terminal(net, layer, box)`` is a piece of metal that its net must reach. The
+net is a name that is not empty, the layer is ``Metal2`` or ``Metal3``, and the
+box is a ``Box`` that is not empty and lies on the grid. Any other terminal is
+refused.
+
+``route(canvas, terminals, area, order=None)`` routes every net inside
+``area`` and returns each net's shapes as pairs of a layer and a box. A net
+with one terminal gets none. The rows and the columns are offset so that the
+centre lines of the most Metal2 terminals lie on rows and those of the most
+Metal3 terminals on columns, the smallest offset on a tie, and an area that
+holds no line for a wire is refused.
+
+Every Metal2 and Metal3 shape already on the canvas, in its top cell or in the
+cells below, is an obstacle unless it touches a terminal, in which case it
+belongs to the terminal's net. A shape that touches terminals of two nets is
+refused. A wire keeps the larger of ``Mn_b`` and ``Mn_e`` from the metal of
+other nets and ``Mn_f`` from wide metal, and a new Via2 keeps ``Vn_b`` from the
+cuts already drawn.
+
+Nets of two terminals or more are routed one at a time, those named in
+``order`` first and the others by the half-perimeter of their terminals'
+bounding box, longest first. An order that names a net twice or a net without
+terminals is refused. Each net grows from its first terminal, each time to the
+terminal not yet joined that lies nearest to what is joined already, by an A*
+search over both metals in which a step of one pitch costs 1 and a via 2. A
+routed net is an obstacle to every net after it, and nothing is ripped up. When
+a net cannot be joined, ``route`` raises ``ValueError`` naming the net and the
+terminals that cannot be reached, or the terminal that has no free grid point
+inside the area, and draws nothing. Otherwise it draws every route on the
+canvas.
+
+A wire or via that stops short of its own net's metal is run on into it, so
+that no gap under the spacing stays open. A via on a terminal whose metal alone
+is under the minimum area gets a stub long enough to meet it.
+
 Views
 -----
+
+Primitives draw into a ``Canvas``, a ``klayout.db`` layout with one top cell,
+which refuses a box off the grid. ``Canvas.child(name)`` gives a canvas on a new
+cell of the same layout, which shares the parent's layer indexes and PCell
+variants. The parent places it as an instance with ``Canvas.place``, and until
+then nothing drawn in the child is in the parent's cell.
 
 A finished cell holds its name, ports, netlist lines, drawing and pins, and
 writes all three views into the build folder.
@@ -574,10 +771,10 @@ Layout check
 ------------
 
 ``python -m sahmir.checks GDS ...`` confirms from each layout alone that every
-array is enclosed by a closed guard ring of the right tap kind and has its
-dummies. It reads nothing that the generator records about what it drew. ``make
-check-layout`` builds the views and runs it on every GDS in ``build/gds``, and
-CI runs that target.
+device is enclosed by a closed guard ring of the right tap kind and that every
+array has its dummies. It reads nothing that the generator records about what
+it drew. ``make check-layout`` builds the views and runs it on every GDS in
+``build/gds``, and CI runs that target.
 
 The check flattens the top cell and extracts its nets with ``klayout.db``, from
 diffusion, poly and contacts up to Metal5, naming them by the pin labels. Each
@@ -587,8 +784,17 @@ Activ that no poly crosses is a tap, a ptap under pSD and an ntap inside NWell
 without pSD. A tap is a closed ring when its Activ has a hole, and it surrounds
 what lies inside its bounding box.
 
-The gates are grouped into arrays by the innermost tap that surrounds them, and
-each array is judged as follows.
+Each gate belongs to the innermost tap that surrounds it, and to the unit of
+the Activ piece that holds it. Two gates of equal channel length and width, of
+one kind and in one innermost ring, are neighbours when they lie in one row and
+the gap between their units is narrower than the narrower unit, so that no
+other unit would fit between them, or when they overlap in x. Neighbours and
+their neighbours form one group. A group is an array when it holds a dummy or
+when two of its units join the same diffusion nets, one device split into units
+in parallel. Any other group is a lone device: a unit of several fingers, a
+stack of units in series, or gates of a size that no neighbour shares. Lone
+devices of one size side by side make one group. A lone device is judged by
+the first three rules below, and an array by all of them.
 
 .. list-table::
    :header-rows: 1
@@ -596,14 +802,13 @@ each array is judged as follows.
 
    * - rule
      - failure printed
-   * - some tap surrounds the array
+   * - some tap surrounds the group
      - ``no guard ring around it``
-   * - every tap that surrounds the array holds all its gates in a hole
+   * - every tap that surrounds the group holds all its gates in a hole
      - ``open guard ring: the ptap ring on VSS``
    * - the innermost ring is an ntap ring for PMOS gates and a ptap ring for
-       NMOS gates, and holds only one kind
-     - ``wrong tap kind: the innermost ring is ptap``, or ``pmos and nmos
-       inside one ring``
+       NMOS gates
+     - ``wrong tap kind: the innermost ring is ptap``
    * - the first and last gate of every row that holds an active gate are
        dummies
      - ``row end without a dummy: left of row 2``
@@ -613,18 +818,19 @@ each array is judged as follows.
 
 Rows are the gates whose channels share their bottom and top edges, numbered
 from the top. A single row needs its end dummies only. The check prints one line
-per array with its gate counts, its rings from the innermost out and its
-verdict, and a last line with the totals. A file that is missing, cannot be
-read or has other than one top cell fails with its reason, and so does a
+per array or lone device, with the lower left corner of its gates, its gate
+counts, the ring that holds it and the rings around that one from the inside
+out, and its verdict, and a last line with the totals. A file that is missing,
+cannot be read or has other than one top cell fails with its reason, and so does a
 layout with nothing to judge, one without shapes on Activ or GatPoly or in
 which no GatPoly crosses Activ. The command exits with 1 when any layout
 fails.
 
 .. code-block:: text
 
-   centroid: nmos array of 6 rows, 36 gates (16 active, 20 dummy), ptap ring on VSS closed: pass
-   pair: pmos row, 12 gates (8 active, 4 dummy), ntap ring on W closed, ptap ring on VSS closed: pass
-   layout check PASS: 2 layouts, 2 arrays, 0 failing
+   centroid: nmos array of 6 rows at (1.470, 1.310) um, 36 gates (16 active, 20 dummy), in the ptap ring on VSS (closed): pass
+   pair: pmos row at (3.110, 2.950) um, 12 gates (8 active, 4 dummy), in the ntap ring on W (closed), within the ptap ring on VSS (closed): pass
+   layout check PASS: 2 layouts, 2 arrays, 0 lone devices, 0 failing
 
 Two faults in ``signoff/primitives.toml`` hold the check to its task. Each is
 a patch under ``tests/faults`` that signoff plants in a copy of the project,
@@ -644,10 +850,14 @@ after which ``make check-layout`` must fail with the phrase given.
      - every ptap ``GuardRing`` has a gap of one grid step in its right side
      - ``open guard ring``
 
-Every gate inside one innermost ring is taken as one array. Two arrays side by
-side in one ring are read as one, so the inner end of either is not judged, and
-a lone device beside an array is reported as a missing dummy. Both cases stand
-as expected failures in the unit tests.
+Gates of one size that overlap in x are neighbours however far apart they lie,
+so two arrays of one size one above the other in one ring are read as one
+array whose sides lack dummies, and so is a lone device of that size below an
+array in its ring. The first case stands as an expected failure in the unit
+tests. An array without a dummy whose units are not in parallel, such as a
+pair of one unit each, reads as a lone device, and dummies of another size
+than the units beside them form a group of their own, which leaves the row
+ends of those units unjudged.
 
 Simulation and sizing
 ---------------------

@@ -132,12 +132,17 @@ def signal_well_devices(netlist: str, cell: str, wells: tuple[str, ...]) -> dict
     found = {}
     for words in pmos_lines(netlist, cell):
         for well in wells:
-            if words[4].lower() == well.lower():
+            if on_net(words[4], well):
                 found[words[0]] = well
     missing = [well for well in wells if well not in found.values()]
     if missing:
         raise MeasureError(f"no PMOS of {cell} has its bulk on {', '.join(missing)}")
     return found
+
+
+def on_net(node: str, net: str) -> bool:
+    """Whether a node is the net or, in an extracted netlist with wire resistance, one of its pieces NET__."""
+    return node.lower() == net.lower() or node.lower().startswith(f"{net.lower()}__")
 
 
 def pmos_lines(netlist: str, cell: str) -> list[list[str]]:
@@ -219,7 +224,7 @@ def held_node(netlist: str, cell: str, port: str) -> str:
     ports = [word.lower() for word in body[0].split()[2:]]
     if port.lower() not in ports:
         raise MeasureError(f"{cell} has no port {port}")
-    bulks = {words[4] for words in pmos_lines(netlist, cell) if port.lower() in (words[1].lower(), words[3].lower())}
+    bulks = {words[4] for words in pmos_lines(netlist, cell) if on_net(words[1], port) or on_net(words[3], port)}
     if len(bulks) != 1:
         found = ", ".join(sorted(bulks)) or "none"
         raise MeasureError(f"the PMOS of {cell} on {port} have bulks {found}, not one")

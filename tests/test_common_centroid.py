@@ -6,8 +6,11 @@ import pytest
 
 from sahmir import kit
 from sahmir.checks import check
-from sahmir.primitives import CommonCentroid, Transistor
+from sahmir.geometry import Box
+from sahmir.primitives import CommonCentroid, GuardRing, Transistor
 from sahmir.primitives.common_centroid import DUMMY, centroid, centroid_pattern
+from sahmir.primitives.group import DeviceGroup
+from sahmir.views import Canvas
 
 NMOS = Transistor("lv_nmos", w=2_000, l=4_000)
 
@@ -184,3 +187,157 @@ def test_pins_are_on_metal3_and_the_ring(pmos_cell):
 def test_grid_marks_dummies_with_a_dot():
     assert DUMMY == "."
     assert all(set(row) == {DUMMY} for row in (array().grid[0], array().grid[-1]))
+
+
+def pair_array(pattern, device=Transistor("lv_nmos", w=1_000, l=500), **changes):
+    counts = tuple("".join(pattern).count(letter) for letter in "AB")
+    return array(device, names=("A", "B"), units=counts, rows=len(pattern), pattern=pattern, **changes)
+
+
+def pins_by_net(drawn):
+    return {pin.net: pin for pin in drawn.pins}
+
+
+def drawn_array(group):
+    canvas = Canvas("array")
+    return canvas, group.draw(canvas)
+
+
+def cut_count(canvas, box):
+    return (canvas.region("Via2.drawing") & db.Region(db.Box(box.left, box.bottom, box.right, box.top))).count()
+
+
+@pytest.mark.parametrize("pattern", [(".AB.", "BAAB", ".BA."), (".AB", "BA."), ("..ABBA", "BAAB..")])
+def test_dummies_at_row_ends_are_accepted(pattern):
+    assert pair_array(pattern).pattern == pattern
+
+
+@pytest.mark.parametrize("pattern, message", [
+    (("A.BBA", "BA.AB"), "pattern row 'A.BBA' has a dummy between devices"),
+    (("ABBA", "...."), r"pattern row '\.\.\.\.' has a dummy between devices or no device"),
+    (("AB,A", "BAAB"), r"pattern holds ,, not only the letters AB and \. for a dummy"),
+])
+def test_misplaced_dummies_are_refused(pattern, message):
+    with pytest.raises(ValueError, match=message):
+        pair_array(pattern)
+
+
+def test_explicit_pattern_need_not_fill_equal_rows():
+    pattern = (".AB.", "BAAB", ".BA.")
+    assert pair_array(pattern).pattern == pattern
+    with pytest.raises(ValueError, match="8 units do not fill 3 equal rows"):
+        array(names=("A", "B"), units=(4, 4), rows=3)
+
+
+def test_pattern_dummies_are_netlisted_on_the_bulk():
+    lines = pair_array((".AB.", "BAAB", ".BA."), dummies=False).spice_lines()
+    dummies = [line.split() for line in lines if line.startswith("Xdummy")]
+    assert [fields[0] for fields in dummies] == ["Xdummy_0_0", "Xdummy_0_3", "Xdummy_2_0", "Xdummy_2_3"]
+    assert all(fields[1:5] == ["VSS"] * 4 for fields in dummies)
+    assert len(lines) == 12
+
+
+@pytest.mark.parametrize("pitch, accepted", [(595, False), (600, True), (602, False), (605, True), (1800, True)])
+def test_track_pitch_limits(pitch, accepted):
+    if accepted:
+        assert array(track_pitch=pitch).track_pitch == pitch
+    else:
+        with pytest.raises(ValueError, match=f"track pitch {pitch} nm is under 600 nm or off the 5 nm grid"):
+            array(track_pitch=pitch)
+
+
+@pytest.mark.parametrize("pitch", [600.0, True, "600"])
+def test_track_pitch_that_is_no_integer_is_refused(pitch):
+    with pytest.raises(TypeError, match="is not an integer of nanometres"):
+        array(track_pitch=pitch)
+
+
+@pytest.mark.parametrize("pitch", [600, 1800])
+def test_tracks_are_drawn_at_the_pitch(pitch):
+    _, drawn = drawn_array(pair_array(("ABBA",), track_pitch=pitch))
+    pins = pins_by_net(drawn)
+    heights = [pins[net].box.center[1] for net in ("S", "DA", "DB")]
+    assert heights[0] - heights[1] == pitch
+    assert heights[1] - heights[2] == pitch
+
+
+@pytest.mark.parametrize("pattern, left, right", [("ABBBAAB", "DA", "DB"), ("BAABBBA", "DB", "DA")])
+def test_short_drain_tracks_run_to_the_nearer_side(pattern, left, right):
+    canvas, drawn = drawn_array(pair_array((pattern,), short_tracks=True))
+    pins = pins_by_net(drawn)
+    middle = drawn.extent.center[0]
+    assert pins[left].box.center[0] < middle < pins[right].box.center[0]
+    assert {tap.net for tap in drawn.taps} == {"G", "S"}
+    for tap in drawn.taps:
+        assert tap.box.center[0] > middle > pins[tap.net].box.center[0]
+
+    # each drain track stops at the farthest unit of its net, short of the other side's columns
+    tracks = canvas.region("Metal2.drawing")
+    for net, near_left in ((left, True), (right, False)):
+        y = pins[net].box.center[1]
+        (track,) = [p.bbox() for p in tracks.each() if p.bbox().bottom < y < p.bbox().top
+                    and p.bbox().width() > 2_000]
+        if near_left:
+            assert track.left < pins[net].box.left
+            assert track.right < min(tap.box.left for tap in drawn.taps)
+        else:
+            assert track.right > pins[net].box.right
+            assert track.left > max(pins[other].box.right for other in ("G", "S"))
+
+
+def test_full_tracks_reach_both_sides():
+    _, drawn = drawn_array(pair_array(("ABBBAAB",)))
+    pins = pins_by_net(drawn)
+    middle = drawn.extent.center[0]
+    assert {tap.net for tap in drawn.taps} == {"G", "S", "DA", "DB"}
+    for tap in drawn.taps:
+        assert pins[tap.net].box.center[0] < middle < tap.box.center[0]
+
+
+@pytest.mark.parametrize("short_tracks, cuts", [(False, 3), (True, 2)])
+def test_short_tracks_skip_a_row_without_the_net(short_tracks, cuts):
+    canvas, drawn = drawn_array(pair_array(("AA", "BB", "AA"), short_tracks=short_tracks))
+    assert cut_count(canvas, pins_by_net(drawn)["DA"].box) == cuts
+    assert cut_count(canvas, pins_by_net(drawn)["S"].box) == 3
+
+
+def test_pattern_dummies_pass_the_layout_check(tmp_path):
+    cell = pair_array((".AB.", "BAAB", ".BA."), short_tracks=True).cell("dotted")
+    cell.write(tmp_path)
+    (found,) = check(tmp_path / "gds" / "dotted.gds")
+    assert found.problems == []
+    assert sum(gate.dummy for gate in found.gates) == 4 + 18
+    assert [(ring.kind, ring.net) for ring in found.rings] == [("ptap", "VSS")]
+
+
+class StandIn:
+    def __init__(self):
+        self.ties = []
+
+    def tie(self, canvas, left=None, right=None):
+        self.ties.append((left, right))
+
+
+RING = GuardRing("ptap", "VSS", Box(0, 0, 10_000, 2_000))
+
+
+@pytest.mark.parametrize("row, ties", [
+    ("DAAD", [(0, None), None, None, (None, 10_000)]),
+    ("DDAD", [(0, None), (0, None), None, (None, 10_000)]),
+    ("DADD", [(0, None), None, (None, 10_000), (None, 10_000)]),
+    ("AA", [None, None]),
+    ("AD", [None, (None, 10_000)]),
+])
+def test_row_end_dummies_are_tied_to_the_nearer_ring_side(row, ties):
+    units = tuple(StandIn() for _ in row)
+    DeviceGroup.tie_row_ends(Canvas("row"), [letter == "D" for letter in row], units, RING)
+    assert [unit.ties[0] if unit.ties else None for unit in units] == ties
+    assert all(len(unit.ties) <= 1 for unit in units)
+
+
+@pytest.mark.parametrize("row", ["DADAD", "ADA"])
+def test_dummy_between_devices_is_refused(row):
+    units = tuple(StandIn() for _ in row)
+    with pytest.raises(ValueError, match="a dummy sits between devices of a row"):
+        DeviceGroup.tie_row_ends(Canvas("row"), [letter == "D" for letter in row], units, RING)
+    assert not any(unit.ties for unit in units)

@@ -1,8 +1,9 @@
 import pytest
 
+from sahmir.checks import check
 from sahmir.geometry import Box
-from sahmir.primitives import MatchedPair, Transistor
-from sahmir.primitives.transistor import TRACK_PITCH_MIN
+from sahmir.primitives import FlankedDevice, MatchedPair, Transistor
+from sahmir.primitives.transistor import FIRST_TRACK, TRACK_PITCH_MIN
 from sahmir.views import Canvas
 
 PORTS = {"DA", "DB", "G", "S", "W"}
@@ -116,3 +117,68 @@ def test_implant_covers_only_the_pair_on_a_shared_canvas():
     assert len(implant) == 1
     assert implant[0].right < far.left
     assert drawn.extent.contains(implant[0])
+
+
+def flanked(device=None, **changes):
+    device = device or Transistor("lv_nmos", w=2_000, l=500)
+    fields = {"names": ("M",), "drains": ("D",), "gate": "G", "source": "S", "bulk": "VSS", **changes}
+    return FlankedDevice(device, **fields)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"names": ("A", "B"), "drains": ("DA", "DB")}, r"names \('A', 'B'\) are not one device name"),
+    ({"names": ()}, r"names \(\) are not one device name"),
+    ({"names": ("M_1",)}, "device name 'M_1' is not a letter"),
+    ({"drains": ("D", "E")}, "not 1 distinct nets"),
+    ({"source": "D"}, "source 'D' is also a drain"),
+    ({"bulk": ""}, "a net of the devices is empty"),
+    ({"pattern": "AA"}, "pattern 'AA' is not the one unit A"),
+])
+def test_flanked_refused(changes, message):
+    with pytest.raises(ValueError, match=message):
+        flanked(**changes)
+
+
+def test_flanked_row_has_a_dummy_each_end():
+    device = flanked()
+    assert device.row == "DAD"
+    assert [line.split()[0] for line in device.spice_lines()] == ["Xdummy_left", "XM_1", "Xdummy_right"]
+    assert device.spice_lines()[1].split()[1:5] == ["D", "G", "S", "VSS"]
+    assert device.ports == ("D", "G", "S", "VSS")
+
+
+@pytest.mark.parametrize("width, over", [(1_795, False), (1_800, True)])
+def test_tracks_go_under_the_row_when_the_finger_is_too_narrow(width, over):
+    device = flanked(Transistor("lv_nmos", w=width, l=500))
+    assert device.over_channel is over
+    drawn = device.draw(Canvas("flanked"))
+    activ = drawn.units[1].activ
+    tracks = {pin.net: pin.box for pin in drawn.pins if pin.net in ("S", "D")}
+    if over:
+        assert all(activ.bottom < box.bottom and box.top < activ.top for box in tracks.values())
+        assert tracks["S"].top < tracks["D"].bottom
+    else:
+        assert all(box.top < activ.bottom for box in tracks.values())
+        assert tracks["D"].top < tracks["S"].bottom
+        assert tracks["S"].center[1] == activ.bottom - FIRST_TRACK
+        assert drawn.ring.inner.bottom < tracks["D"].bottom
+
+
+@pytest.mark.parametrize("width, accepted", [(2_395, False), (2_400, True)])
+def test_series_joins_still_need_the_channel(width, accepted):
+    device = Transistor("lv_nmos", w=width, l=500, series=2)
+    if accepted:
+        assert flanked(device).over_channel
+    else:
+        with pytest.raises(ValueError, match="too narrow for 3 Metal2 tracks over the channel"):
+            flanked(device)
+
+
+@pytest.mark.parametrize("width", [1_795, 1_800])
+def test_flanked_pmos_passes_the_layout_check(tmp_path, width):
+    cell = flanked(Transistor("lv_pmos", w=width, l=500), bulk="W").cell("flanked")
+    cell.write(tmp_path)
+    (found,) = check(tmp_path / "gds" / "flanked.gds")
+    assert found.problems == []
+    assert [gate.dummy for gate in found.gates] == [True, False, True]
+    assert [(ring.kind, ring.net) for ring in found.rings] == [("ntap", "W")]

@@ -119,6 +119,15 @@ def test_signal_wells_are_found_by_bulk():
     assert found == {"XM2": "IIN", "XM5": "IIN", "XM1": "A", "XM4": "B", "XM3": "X", "XM6": "Y"}
 
 
+def test_signal_wells_read_the_pieces_of_an_extracted_net():
+    text = (".subckt bdrc VDD IIN\n"
+            "X1 VDD__label0xt3 vg__a_3078t13 x__w_526t4 IIN__label2xt1 sg13_lv_pmos w=2.52u l=4u\n"
+            "X7 IOUT__label3xt1 vg__a_3078t21 x__w_526t2 a__w_4016t1 sg13_lv_pmos w=4.06u l=0.25u\n"
+            "X9 IIN__label2xt2 vg__a_3078t12 y__w_13646t0 ab__w_1t0 sg13_lv_pmos w=4.68u l=0.25u\n"
+            ".ends bdrc\n")
+    assert measure.signal_well_devices(text, "bdrc", ("IIN", "A")) == {"X1": "IIN", "X7": "A"}
+
+
 def test_signal_wells_read_a_continued_line():
     found = measure.signal_well_devices(NETLIST, "bdrc", ("IIN",))
     assert "XM2" in found
@@ -189,6 +198,15 @@ def test_regulation_refuses_a_missing_or_garbled_conductance(closed, held):
 
 def test_held_node_is_the_bulk_of_the_cascode():
     assert measure.held_node(NETLIST, "bdrc", "IOUT") == "a"
+
+
+def test_held_node_reads_the_pieces_of_an_extracted_net():
+    text = (".subckt bdrc VDD IOUT\n"
+            "X23 IOUT__label3xt0 vg__a_1t1 x__w_526t1 a__w_4016t1 sg13_lv_pmos w=4.06u l=0.25u\n"
+            "X98 x__w_526t2 vg__a_1t2 IOUT__label3xt0 a__w_4016t1 sg13_lv_pmos w=4.06u l=0.25u\n"
+            "X7 IOUTX vg__a_1t2 x__w_526t2 b__w_1t1 sg13_lv_pmos w=4.06u l=0.25u\n"
+            ".ends bdrc\n")
+    assert measure.held_node(text, "bdrc", "IOUT") == "a__w_4016t1"
 
 
 @pytest.mark.parametrize("edit, message", [

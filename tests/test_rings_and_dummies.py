@@ -1,6 +1,7 @@
 import pytest
 
-from cases.rings_and_dummies import CASES, EMPTY, MISSED, UNREADABLE, poly_beside_activ, shifted
+from cases.rings_and_dummies import (CASES, EMPTY, GROUPS, MISSED, UNREADABLE, nested_arrays_case, poly_beside_activ,
+                                     shifted)
 from sahmir import cells, kit
 from sahmir.checks import LayoutCheckError, check
 from sahmir.checks.__main__ import main
@@ -12,11 +13,40 @@ def test_case(name, tmp_path):
     build, phrases = CASES[name]
     arrays = check(build(tmp_path / f"{name}.gds"))
     assert len(arrays) == 1
+    assert not arrays[0].lone
     problems = "; ".join(arrays[0].problems)
     if not phrases:
         assert problems == ""
     for phrase in phrases:
         assert phrase in problems
+
+
+@pytest.mark.parametrize("name", sorted(GROUPS))
+def test_groups(name, tmp_path):
+    build, expected = GROUPS[name]
+    groups = check(build(tmp_path / f"{name}.gds"))
+    assert [group.lone for group in groups] == [lone for lone, _ in expected]
+    for group, (_, phrases) in zip(groups, expected):
+        problems = "; ".join(group.problems)
+        if not phrases:
+            assert problems == ""
+        for phrase in phrases:
+            assert phrase in problems
+
+
+def test_nested_rings_hold_the_array_and_the_lone_device(tmp_path, capsys):
+    path = nested_arrays_case([" AAD"])(tmp_path / "nested.gds")
+    array, lone = check(path)
+    assert [(ring.kind, ring.net) for ring in array.rings] == [("ptap", "B"), ("ptap", "VSS")]
+    assert [(ring.kind, ring.net) for ring in lone.rings] == [("ptap", "VSS")]
+
+    assert main([str(path)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == [
+        "case: nmos row at (2.000, 0.000) um, 3 gates (2 active, 1 dummy), in the ptap ring on B (closed), "
+        "within the ptap ring on VSS (closed): fail: row end without a dummy: left",
+        "case: lone nmos device at (8.900, 0.000) um, 1 gates, in the ptap ring on VSS (closed): pass",
+        "layout check FAIL: 1 layouts, 1 arrays, 1 lone devices, 1 failing"]
 
 
 @pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(reason=MISSED[name][2], strict=True))
@@ -59,7 +89,7 @@ def test_command_fails_without_a_transistor(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     number, datatype = kit.layer("Activ.drawing")
     assert lines[-2] == f"{empty}: fail: no transistor: no shape on Activ.drawing ({number}/{datatype})"
-    assert lines[-1] == "layout check FAIL: 2 layouts, 1 arrays, 1 failing"
+    assert lines[-1] == "layout check FAIL: 2 layouts, 1 arrays, 0 lone devices, 1 failing"
 
 
 def test_missing_file(tmp_path):
@@ -74,15 +104,16 @@ def test_command_fails_on_any_failing_layout(tmp_path, capsys):
     assert main([str(good), str(bad)]) == 1
     assert main([str(good), str(tmp_path / "absent.gds")]) == 1
     lines = capsys.readouterr().out.splitlines()
-    assert lines[-1] == "layout check FAIL: 2 layouts, 1 arrays, 1 failing"
+    assert lines[-1] == "layout check FAIL: 2 layouts, 1 arrays, 0 lone devices, 1 failing"
 
 
 def test_command_prints_one_line_per_array(tmp_path, capsys):
     path = CASES["row_both_dummies"][0](tmp_path / "good.gds")
     main([str(path)])
     lines = capsys.readouterr().out.splitlines()
-    assert lines == ["case: nmos row, 4 gates (2 active, 2 dummy), ptap ring on an unlabelled net closed: pass",
-                     "layout check PASS: 1 layouts, 1 arrays, 0 failing"]
+    assert lines == ["case: nmos row at (0.400, 0.000) um, 4 gates (2 active, 2 dummy), in the ptap ring on an "
+                     "unlabelled net (closed): pass",
+                     "layout check PASS: 1 layouts, 1 arrays, 0 lone devices, 0 failing"]
 
 
 @pytest.fixture(scope="module")

@@ -2,7 +2,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..sizing.bdrc import PORTS, Sizing, schematic
-from ..views.cell import Schematic
+from ..views.cell import Cell, Schematic
+from . import floorplan
 
 NETS = frozenset(PORTS) | {"VG", "X", "Y", "A", "B", "SR", "S1", "S2", "D", "F"}
 
@@ -24,11 +25,16 @@ class Bdrc:
     def schematic(self, name: str = "bdrc") -> Schematic:
         return schematic(self.sizing, name)
 
+    def cell(self, name: str = "bdrc") -> Cell:
+        """The layout and the netlist that it is compared with."""
+        drawn = self.schematic(name)
+        return floorplan.draw(self.sizing, name, drawn.ports, drawn.lines)
 
-def bdrc(build: Path) -> Schematic:
+
+def bdrc(build: Path) -> Cell:
     """The mirror sized from single-device runs at tt, whose folders go under build/sizing/bdrc."""
     from ..sizing import DeviceTable, corners
     from ..sizing.bdrc import size
 
     table = DeviceTable(corners()["tt"], build / "sizing" / "bdrc")
-    return Bdrc(size(table)).schematic()
+    return Bdrc(size(table)).cell()

@@ -20,6 +20,12 @@ class Gate:
     box: db.Box
     kind: str
     dummy: bool
+    unit: db.Box
+    sides: frozenset[int]
+
+    @property
+    def size(self) -> tuple[str, int, int]:
+        return self.kind, self.box.width(), self.box.height()
 
 
 @dataclass(frozen=True)
@@ -46,6 +52,8 @@ class Array:
     cell: str
     gates: list[Gate]
     rings: list[Ring]
+    origin: tuple[float, float]
+    lone: bool = False
     problems: list[str] = field(default_factory=list)
 
     @property
@@ -61,15 +69,21 @@ class Array:
         return [sorted(row, key=lambda g: g.box.left) for _, row in sorted(rows.items(), key=lambda i: -i[0][0])]
 
     def line(self) -> str:
-        kinds = "/".join(sorted({g.kind for g in self.gates}))
-        dummies = sum(g.dummy for g in self.gates)
-        rows = len(self.rows)
-        shape = f"{kinds} row" if rows == 1 else f"{kinds} array of {rows} rows"
-        rings = ", ".join(f"{r.kind} ring on {r.net} {'closed' if r.closed_around(self.boxes) else 'open'}"
-                          for r in self.rings) or "no guard ring"
+        kind = self.gates[0].kind
+        count = len(self.gates)
+        at = "at ({:.3f}, {:.3f}) um".format(*self.origin)
+        if self.lone:
+            shape = f"lone {kind} device {at}, {count} gates"
+        else:
+            rows = len(self.rows)
+            dummies = sum(g.dummy for g in self.gates)
+            name = f"{kind} row" if rows == 1 else f"{kind} array of {rows} rows"
+            shape = f"{name} {at}, {count} gates ({count - dummies} active, {dummies} dummy)"
+        rings = [f"the {r.kind} ring on {r.net} ({'closed' if r.closed_around(self.boxes) else 'open'})"
+                 for r in self.rings]
+        place = ("in " + ", within ".join(rings)) if rings else "in no guard ring"
         verdict = "pass" if not self.problems else "fail: " + "; ".join(self.problems)
-        return (f"{self.cell}: {shape}, {len(self.gates)} gates ({len(self.gates) - dummies} active, "
-                f"{dummies} dummy), {rings}: {verdict}")
+        return f"{self.cell}: {shape}, {place}: {verdict}"
 
 
 def read_layout(path: Path) -> tuple[db.Layout, db.Cell]:
@@ -128,10 +142,11 @@ class Extraction:
         # are taken from copies
         self.shapes = {name: db.Region([polygon.dup() for polygon in region.each()]) for name, region in
                        (("diffusion", self.diffusion), ("taps", self.taps), ("implant", self.implant),
-                        ("well", self.well), ("channels", channels))}
+                        ("well", self.well), ("channels", channels), ("units", activ.interacting(self.poly)))}
         self.channels = [polygon.dup() for polygon in self.shapes["channels"].merged().each()]
         if not self.channels:
             raise LayoutCheckError("no transistor: no GatPoly.drawing crosses Activ.drawing")
+        self.units = [polygon.dup() for polygon in self.shapes["units"].merged().each()]
 
     def index(self, name: str):
         return self.layout.find_layer(*kit.layer(name))
@@ -165,7 +180,9 @@ class Extraction:
             pieces = self.shapes["diffusion"].interacting(db.Region(channel)).merged()
             nets = {self.net(self.diffusion, inside(piece)).cluster_id for piece in pieces.each()}
             dummy = pieces.count() >= 1 and nets == {gate}
-            gates.append(Gate(box, kind, dummy))
+            point = inside(channel)
+            unit = next(piece.bbox() for piece in self.units if piece.inside(point))
+            gates.append(Gate(box, kind, dummy, unit, frozenset(nets)))
         return gates
 
     def rings(self) -> list[Ring]:
@@ -189,27 +206,68 @@ def inside(polygon: db.Polygon) -> db.Point:
     raise LayoutCheckError(f"polygon {polygon} is empty")
 
 
-def arrays(cell: str, gates: list[Gate], rings: list[Ring]) -> list[Array]:
-    """Gates grouped by the innermost ring whose outline surrounds them."""
-    groups: dict[int, list[Gate]] = {}
+def arrays(cell: str, gates: list[Gate], rings: list[Ring], dbu: float) -> list[Array]:
+    """Gates of one size inside one innermost ring, joined where they are neighbours.
+
+    A group is an array when it holds a dummy or when two of its units are in parallel, one device split into
+    units. Any other group is a lone device, such as a switch of two units in series."""
+    holders = []
     for gate in gates:
         around = [index for index, ring in enumerate(rings) if ring.surrounds(gate.box)]
-        key = min(around, key=lambda index: rings[index].area) if around else -1
-        groups.setdefault(key, []).append(gate)
+        holders.append(min(around, key=lambda index: rings[index].area) if around else None)
+
+    # union of neighbouring pairs
+    parents = list(range(len(gates)))
+
+    def root(index: int) -> int:
+        while parents[index] != index:
+            parents[index] = parents[parents[index]]
+            index = parents[index]
+        return index
+
+    for first in range(len(gates)):
+        for second in range(first + 1, len(gates)):
+            if holders[first] == holders[second] and neighbours(gates[first], gates[second]):
+                parents[root(first)] = root(second)
+
+    groups: dict[int, list[Gate]] = {}
+    for index, gate in enumerate(gates):
+        groups.setdefault(root(index), []).append(gate)
 
     result = []
-    for key, members in sorted(groups.items()):
+    for members in groups.values():
         span = members[0].box
         for gate in members[1:]:
             span = span + gate.box
         around = sorted((ring for ring in rings if ring.surrounds(span)), key=lambda ring: ring.area)
-        result.append(Array(cell, members, around))
-    return result
+        lone = not any(gate.dummy for gate in members) and not parallel(members)
+        result.append(Array(cell, members, around, (span.left * dbu, span.bottom * dbu), lone))
+    return sorted(result, key=lambda array: array.origin)
+
+
+def neighbours(first: Gate, second: Gate) -> bool:
+    """Gates of one size in one row whose units leave no room for another unit between them, or in one column."""
+    if first.size != second.size:
+        return False
+    if (first.box.bottom, first.box.top) != (second.box.bottom, second.box.top):
+        return overlap(first.box, second.box)
+
+    # fingers of one unit share its Activ, so their gap is negative
+    gap = max(first.unit.left, second.unit.left) - min(first.unit.right, second.unit.right)
+    return gap < min(first.unit.width(), second.unit.width())
+
+
+def parallel(gates: list[Gate]) -> bool:
+    """Whether two units join the same diffusion nets."""
+    nets: dict[db.Box, set[int]] = {}
+    for gate in gates:
+        nets.setdefault(gate.unit, set()).update(gate.sides)
+    found = [frozenset(sides) for sides in nets.values()]
+    return len(found) != len(set(found))
 
 
 def judge(array: Array):
     gates = array.boxes
-    kinds = {gate.kind for gate in array.gates}
     if not array.rings:
         array.problems.append("no guard ring around it")
     else:
@@ -217,10 +275,10 @@ def judge(array: Array):
             if not ring.closed_around(gates):
                 array.problems.append(f"{OPEN_RING}: the {ring.kind} ring on {ring.net}")
         innermost = array.rings[0].kind
-        if len(kinds) > 1:
-            array.problems.append("pmos and nmos inside one ring")
-        elif innermost != {"pmos": "ntap", "nmos": "ptap"}[kinds.pop()]:
+        if innermost != {"pmos": "ntap", "nmos": "ptap"}[array.gates[0].kind]:
             array.problems.append(f"wrong tap kind: the innermost ring is {innermost}")
+    if array.lone:
+        return
 
     rows = array.rows
     for number, row in enumerate(rows, start=1):
@@ -256,7 +314,7 @@ def overlap(first: db.Box, second: db.Box) -> bool:
 def check(path: Path) -> list[Array]:
     layout, top = read_layout(path)
     extraction = Extraction(layout, top)
-    result = arrays(top.name, extraction.gates(), extraction.rings())
+    result = arrays(top.name, extraction.gates(), extraction.rings(), layout.dbu)
     for array in result:
         judge(array)
     return result

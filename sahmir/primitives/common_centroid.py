@@ -8,11 +8,10 @@ from ..views.gds import Canvas, Pin
 from .guard_ring import GuardRing
 from .group import DeviceGroup, DrawnGroup
 from .matched_pair import UNIT_GAP
-from .transistor import RING_CLEARANCE, TRACK_PITCH_MIN, gate_row, tracks
+from .transistor import FIRST_TRACK, RING_CLEARANCE, TRACK_PITCH_MIN, gate_row, tracks
 from .wiring import STRAP_WIDTH, Strap, ViaStack
 
 DUMMY = "."
-FIRST_TRACK = 450
 
 
 @dataclass(frozen=True)
@@ -21,6 +20,8 @@ class CommonCentroid(DeviceGroup):
     rows: int = 2
     pattern: tuple[str, ...] = ()
     dummies: bool = True
+    track_pitch: int = TRACK_PITCH_MIN
+    short_tracks: bool = False
 
     def __post_init__(self):
         self.check_nets()
@@ -33,7 +34,7 @@ class CommonCentroid(DeviceGroup):
                 raise TypeError(f"{value!r} is not an integer count")
         if self.rows < 1 or min(counts) < 1:
             raise ValueError(f"rows {self.rows} and units {counts} must be at least 1")
-        if sum(counts) % self.rows:
+        if sum(counts) % self.rows and not self.pattern:
             raise ValueError(f"{sum(counts)} units do not fill {self.rows} equal rows")
 
         if self.pattern:
@@ -46,6 +47,11 @@ class CommonCentroid(DeviceGroup):
         joins = self.device.series_track_count
         if joins:
             tracks(self.device.finger_width, joins)
+        if not isinstance(self.track_pitch, int) or isinstance(self.track_pitch, bool):
+            raise TypeError(f"track pitch {self.track_pitch!r} is not an integer of nanometres")
+        if self.track_pitch < TRACK_PITCH_MIN or self.track_pitch % GRID:
+            raise ValueError(f"track pitch {self.track_pitch} nm is under {TRACK_PITCH_MIN} nm or off the "
+                             f"{GRID} nm grid")
 
     @property
     def counts(self) -> tuple[int, ...]:
@@ -61,9 +67,15 @@ class CommonCentroid(DeviceGroup):
             raise ValueError(f"pattern has {len(pattern)} rows, not {self.rows}")
         if len({len(row) for row in pattern}) != 1:
             raise ValueError(f"pattern rows {pattern!r} differ in length")
-        stray = set("".join(pattern)) - set(letters)
+        stray = set("".join(pattern)) - set(letters) - {DUMMY}
         if stray:
-            raise ValueError(f"pattern holds {''.join(sorted(stray))}, not only the letters {letters}")
+            raise ValueError(f"pattern holds {''.join(sorted(stray))}, not only the letters {letters} and "
+                             f"{DUMMY} for a dummy")
+        for row in pattern:
+            inner = row.strip(DUMMY)
+            if DUMMY in inner or not inner:
+                raise ValueError(f"pattern row {row!r} has a dummy between devices or no device; a dummy in the "
+                                 f"pattern must sit at a row end, where it can be tied to the ring")
         for letter, count in zip(letters, self.counts):
             found = "".join(pattern).count(letter)
             if found != count:
@@ -106,7 +118,7 @@ class CommonCentroid(DeviceGroup):
         joins = device.series_track_count
         series_tracks = tuple(tracks(device.finger_width, joins)) if joins else ()
         active = [any(letter != DUMMY for letter in row) for row in grid]
-        bottoms = self._row_bottoms(grid, active, height, len(nets))
+        bottoms = self._row_bottoms(grid, active, height, len(nets), self.track_pitch)
 
         units = []
         for row, bottom in zip(grid, bottoms):
@@ -127,24 +139,53 @@ class CommonCentroid(DeviceGroup):
         reach = ViaStack("Metal2", "Metal3").reach
         track_low, track_high = min(left) - reach, max(right) + reach
 
-        # channel tracks under each row with active units, and the gate track over its strap
-        track_rows = {net: [] for net in order}
+        # strips that each channel track serves, row by row
+        served = []
         for row, bottom, placed, has_active in zip(grid, bottoms, units, active):
             if not has_active:
+                served.append(None)
                 continue
-            for index, net in enumerate(nets):
-                y = bottom - FIRST_TRACK - index * TRACK_PITCH_MIN
-                Strap("Metal2", True, y, track_low, track_high).draw(canvas)
-                track_rows[net].append(y)
+            strips = {net: [] for net in nets}
             for letter, unit in zip(row, placed):
                 if letter == DUMMY:
                     continue
                 drain = 1 + ascii_uppercase.index(letter)
-                for strips, index in ((unit.sources, 0), (unit.drains, drain)):
-                    y = bottom - FIRST_TRACK - index * TRACK_PITCH_MIN
-                    for strip in strips:
+                for found, index in ((unit.sources, 0), (unit.drains, drain)):
+                    y = bottom - FIRST_TRACK - index * self.track_pitch
+                    for strip in found:
                         canvas.box("Metal1.drawing", Box(strip.left, y, strip.right, strip.bottom))
                         ViaStack("Metal1", "Metal2").draw(canvas, strip.center[0], y, landing=True)
+                    strips[nets[index]] += [strip.center[0] for strip in found]
+            served.append(strips)
+
+        # the side of the array whose column each drain track runs to, the nearer over all rows when tracks are
+        # short, and both sides otherwise
+        sides = {net: (True, True) for net in order}
+        if self.short_tracks:
+            for net in self.drains:
+                rows = [strips[net] for strips in served if strips and strips[net]]
+                left_run = sum(max(xs) - track_low for xs in rows)
+                right_run = sum(track_high - min(xs) for xs in rows)
+                sides[net] = (left_run <= right_run, left_run > right_run)
+
+        # channel tracks under each row with active units, and the gate track over its strap
+        track_rows = {net: ([], []) for net in order}
+        for row, bottom, placed, strips in zip(grid, bottoms, units, served):
+            if strips is None:
+                continue
+            for index, net in enumerate(nets):
+                y = bottom - FIRST_TRACK - index * self.track_pitch
+                low, high = track_low, track_high
+                if self.short_tracks and net in self.drains:
+                    if not strips[net]:
+                        continue
+                    on_left, on_right = sides[net]
+                    low = low if on_left else min(strips[net]) - reach
+                    high = high if on_right else max(strips[net]) + reach
+                Strap.through("Metal2", True, y, [low + reach, high - reach], reach).draw(canvas)
+                for side, used in enumerate(sides[net]):
+                    if used:
+                        track_rows[net][side].append(y)
 
             gates = [unit for letter, unit in zip(row, placed) if letter != DUMMY]
             strap = bounding(unit.gate_strap for unit in gates)
@@ -154,20 +195,26 @@ class CommonCentroid(DeviceGroup):
                 for pad in unit.gate_pads:
                     ViaStack("Metal1", "Metal2").draw(canvas, pad.center[0], y)
             Strap("Metal2", True, y, track_low, track_high).draw(canvas)
-            track_rows[self.gate].append(y)
+            for side in (0, 1):
+                track_rows[self.gate][side].append(y)
 
+        # the pin on the first side that a net's tracks reach, and the other side's column as a tap
         pins = []
+        taps = []
         column_reach = ViaStack("Metal2", "Metal3").reach
-        for net in order:
+        for net in dict.fromkeys(order):
+            found = []
             for side, x in enumerate(columns[net]):
-                places = track_rows[net]
+                places = track_rows[net][side]
+                if not places:
+                    continue
                 for y in places:
                     ViaStack("Metal2", "Metal3").draw(canvas, x, y)
-                column = Strap.through("Metal3", False, x, places, column_reach)
-                if side == 0:
-                    pins.append(Pin(net, "Metal3", column.box))
-                else:
-                    column.draw(canvas)
+                found.append(Pin(net, "Metal3", Strap.through("Metal3", False, x, places, column_reach).box))
+            pins.append(found[0])
+            for tap in found[1:]:
+                canvas.box("Metal3.drawing", tap.box)
+                taps.append(tap)
 
         extent = bounding(unit.extent for placed in units for unit in placed)
         ring = GuardRing(device.tap, self.bulk, extent.enlarged(RING_CLEARANCE))
@@ -182,15 +229,15 @@ class CommonCentroid(DeviceGroup):
             self.tie_row_ends(canvas, [letter == DUMMY for letter in row], placed, ring)
 
         pins.append(ring.draw(canvas))
-        return DrawnGroup(tuple(units), ring, tuple(pins), ring.extent)
+        return DrawnGroup(tuple(units), ring, tuple(pins), ring.extent, tuple(taps))
 
     @staticmethod
-    def _row_bottoms(grid, active, height: int, track_count: int) -> list[int]:
+    def _row_bottoms(grid, active, height: int, track_count: int, pitch: int) -> list[int]:
         """The bottom of Activ in each row, top row first, the bottom row at zero."""
         row = gate_row()
         gate_top = max(row.pad_top, (row.strap_bottom + row.strap_top) // 2 + STRAP_WIDTH // 2)
-        space = TRACK_PITCH_MIN - STRAP_WIDTH
-        channel = FIRST_TRACK + (track_count - 1) * TRACK_PITCH_MIN + STRAP_WIDTH // 2
+        space = pitch - STRAP_WIDTH
+        channel = FIRST_TRACK + (track_count - 1) * pitch + STRAP_WIDTH // 2
 
         # a row without tracks only keeps its gate endcaps clear of the gate heads below
         endcap = rule("Gat_c") + rule("Gat_b")

@@ -14,6 +14,7 @@ class DrawnGroup:
     ring: GuardRing
     pins: tuple[Pin, ...]
     extent: Box
+    taps: tuple[Pin, ...] = ()
 
 
 @dataclass(frozen=True)
@@ -53,13 +54,14 @@ class DeviceGroup:
     @staticmethod
     def tie_row_ends(canvas: Canvas, dummies: list[bool], placed: tuple, ring: GuardRing):
         """The dummies at the two ends of a row, each tied to the side of the ring beside it."""
-        for index, (dummy, unit) in enumerate(zip(dummies, placed)):
-            if not dummy:
-                continue
-            if index == 0:
-                unit.tie(canvas, left=ring.inner.left)
-            else:
-                unit.tie(canvas, right=ring.inner.right)
+        leading = next((index for index, dummy in enumerate(dummies) if not dummy), len(dummies))
+        trailing = next((index for index, dummy in enumerate(reversed(dummies)) if not dummy), len(dummies))
+        if any(dummies[leading:len(dummies) - trailing]):
+            raise ValueError("a dummy sits between devices of a row, where nothing ties it to the ring")
+        for unit in placed[:leading]:
+            unit.tie(canvas, left=ring.inner.left)
+        for unit in placed[len(placed) - trailing:]:
+            unit.tie(canvas, right=ring.inner.right)
 
     @property
     def ports(self) -> tuple[str, ...]:

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .cdl import cdl_text
 from .gds import Canvas, Pin
 from .lef import lef_text
 from .spice import subcircuit_text
@@ -21,9 +22,16 @@ class Schematic:
     def spice(self) -> str:
         return subcircuit_text(self.name, self.ports, self.lines, GENERATOR)
 
+    def cdl(self) -> str:
+        return cdl_text(self.name, self.ports, self.lines, GENERATOR)
+
     def write(self, build: Path):
-        (build / "spice").mkdir(parents=True, exist_ok=True)
+        # a line that the CDL view refuses stops the build before any view is written
+        cdl = self.cdl()
+        for folder in ("spice", "cdl"):
+            (build / folder).mkdir(parents=True, exist_ok=True)
         (build / "spice" / f"{self.name}.spice").write_text(self.spice())
+        (build / "cdl" / f"{self.name}.cdl").write_text(cdl)
 
 
 @dataclass

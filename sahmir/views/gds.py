@@ -22,6 +22,15 @@ class Canvas:
         self._indexes: dict[str, int] = {}
         self._variants: dict[tuple, int] = {}
 
+    def child(self, name: str) -> "Canvas":
+        """A canvas on a new cell of the same layout, which the parent places as an instance."""
+        other = Canvas.__new__(Canvas)
+        other.layout = self.layout
+        other.cell = self.layout.create_cell(name)
+        other._indexes = self._indexes
+        other._variants = self._variants
+        return other
+
     def index(self, layer: str) -> int:
         if layer not in self._indexes:
             number, datatype = kit.layer(layer)

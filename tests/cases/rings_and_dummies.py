@@ -21,25 +21,32 @@ class Drawing:
         index = self.layout.layer(*kit.layer(layer))
         self.cell.shapes(index).insert(db.Box(left, bottom, right, top))
 
+    def label(self, layer: str, text: str, x: int, y: int):
+        index = self.layout.layer(*kit.layer(layer))
+        self.cell.shapes(index).insert(db.Text(text, x, y))
+
     def write(self, path: Path) -> Path:
         self.layout.write(str(path))
         return path
 
 
-def unit(drawing: Drawing, x: int, y: int, dummy: bool, pmos: bool = False):
-    """A one-finger device with its lower left Activ corner at (x, y), a dummy with gate, source and drain shorted."""
-    drawing.box("Activ.drawing", x, y, x + UNIT, y + UNIT)
-    drawing.box("GatPoly.drawing", x + 400, y - 200, x + 600, y + UNIT + 150)
-    drawing.box("GatPoly.drawing", x + 350, y + UNIT + 150, x + 650, y + UNIT + 450)
-    for left, bottom in ((x + 100, y + 420), (x + 740, y + 420), (x + 420, y + UNIT + 220)):
+def unit(drawing: Drawing, x: int, y: int, dummy: bool, pmos: bool = False, width: int = UNIT, length: int = 200):
+    """A one-finger device with its lower left Activ corner at (x, y), a dummy with gate, source and drain shorted.
+
+    A wider unit keeps its gate where it is and moves its drain to its right end, and a longer gate grows to the
+    right."""
+    drawing.box("Activ.drawing", x, y, x + width, y + UNIT)
+    drawing.box("GatPoly.drawing", x + 400, y - 200, x + 400 + length, y + UNIT + 150)
+    drawing.box("GatPoly.drawing", x + 350, y + UNIT + 150, x + 450 + length, y + UNIT + 450)
+    for left, bottom in ((x + 100, y + 420), (x + width - 260, y + 420), (x + 420, y + UNIT + 220)):
         drawing.box("Cont.drawing", left, bottom, left + 160, bottom + 160)
     if pmos:
-        drawing.box("pSD.drawing", x - 100, y - 100, x + UNIT + 100, y + UNIT + 100)
+        drawing.box("pSD.drawing", x - 100, y - 100, x + width + 100, y + UNIT + 100)
     if dummy:
-        drawing.box("Metal1.drawing", x + 50, y + 370, x + 950, y + UNIT + 430)
+        drawing.box("Metal1.drawing", x + 50, y + 370, x + width - 50, y + UNIT + 430)
     else:
         drawing.box("Metal1.drawing", x + 50, y + 370, x + 310, y + 630)
-        drawing.box("Metal1.drawing", x + 690, y + 370, x + 950, y + 630)
+        drawing.box("Metal1.drawing", x + width - 310, y + 370, x + width - 50, y + 630)
         drawing.box("Metal1.drawing", x + 370, y + UNIT + 170, x + 630, y + UNIT + 430)
 
 
@@ -57,7 +64,7 @@ def grid(drawing: Drawing, rows: list[str], pmos: bool = False) -> db.Box:
     return extent
 
 
-def ring(drawing: Drawing, inner: db.Box, kind: str = "ptap", gap: int | None = None):
+def ring(drawing: Drawing, inner: db.Box, kind: str = "ptap", gap: int | None = None, net: str | None = None):
     """A tap ring around inner, its right side cut by a gap of the given size, or split in two abutting halves at 0."""
     left, bottom, right, top = inner.left, inner.bottom, inner.right, inner.top
     width = RING_WIDTH
@@ -78,6 +85,8 @@ def ring(drawing: Drawing, inner: db.Box, kind: str = "ptap", gap: int | None = 
     if kind == "ntap":
         drawing.box("NWell.drawing", left - width - 300, bottom - width - 300, right + width + 300, top + width + 300)
     drawing.box("Cont.drawing", left, bottom - 280, left + 160, bottom - 120)
+    if net is not None:
+        drawing.label("Metal1.text", net, left, bottom - width // 2)
 
 
 def row_case(rows: list[str], gap: int | None = None, with_ring: bool = True, pmos: bool = False,
@@ -99,6 +108,58 @@ def nested_case(inner_kind: str, outer_kind: str, inner_gap: int | None = None, 
         inner = extent.enlarged(CLEARANCE, CLEARANCE)
         ring(drawing, inner, kind=inner_kind, gap=inner_gap)
         ring(drawing, inner.enlarged(RING_WIDTH + 1500, RING_WIDTH + 1500), kind=outer_kind, gap=outer_gap)
+        return drawing.write(path)
+    return build
+
+
+def units_case(places: list[tuple[int, str, int]]):
+    """One row of units, each at its x with its Activ width: D a dummy, A an active unit, L one with a longer gate."""
+    def build(path: Path) -> Path:
+        drawing = Drawing()
+        extent = db.Box()
+        for x, letter, width in places:
+            unit(drawing, x, 0, dummy=letter == "D", width=width, length=400 if letter == "L" else 200)
+            extent += db.Box(x, -200, x + width, UNIT + 450)
+        ring(drawing, extent.enlarged(CLEARANCE, CLEARANCE))
+        return drawing.write(path)
+    return build
+
+
+def wired_case(count: int, series: bool):
+    """A row of active units without dummies, joined in series drain to source, or in parallel on two rails."""
+    def build(path: Path) -> Path:
+        drawing = Drawing()
+        extent = grid(drawing, ["A" * count])
+        last = (count - 1) * PITCH
+        for x in range(0, last + 1, PITCH):
+            if series and x < last:
+                drawing.box("Metal1.drawing", x + 690, 370, x + PITCH + 310, 630)
+            if not series:
+                drawing.box("Metal1.drawing", x + 100, -700, x + 260, 400)
+                drawing.box("Via1.drawing", x + 760, 440, x + 880, 560)
+        if not series:
+            drawing.box("Metal1.drawing", 0, -700, last + 360, -500)
+            drawing.box("Metal2.drawing", 700, 420, last + 940, 580)
+        ring(drawing, (extent + db.Box(0, -700, last + UNIT, 0)).enlarged(CLEARANCE, CLEARANCE))
+        return drawing.write(path)
+    return build
+
+
+def nested_arrays_case(rows: list[str], below: bool = False):
+    """An NMOS array in its ptap ring on B, and to its right or below it a lone NMOS unit, both inside a ptap ring
+    on VSS."""
+    def build(path: Path) -> Path:
+        drawing = Drawing()
+        extent = grid(drawing, rows)
+        inner = extent.enlarged(CLEARANCE, CLEARANCE)
+        ring(drawing, inner, net="B")
+        if below:
+            x, y = PITCH, inner.bottom - RING_WIDTH - 1500 - UNIT - 450
+        else:
+            x, y = inner.right + RING_WIDTH + 1500, 0
+        unit(drawing, x, y, dummy=False)
+        outer = (inner + db.Box(x, y - 200, x + UNIT, y + UNIT + 450)).enlarged(RING_WIDTH + 1500, RING_WIDTH + 1500)
+        ring(drawing, outer, net="VSS")
         return drawing.write(path)
     return build
 
@@ -191,15 +252,53 @@ CASES = {
     "inner_closed_outer_open": (nested_case("ntap", "ptap", outer_gap=5), ["open guard ring: the ptap ring"]),
 }
 
+# name: builder, and for each group from the left, whether it is lone and the phrases the check must print
+GROUPS = {
+    "two_rows_in_one_ring_left_end_open": (
+        row_case(["DAA  DAAD"]), [(False, ["row end without a dummy: right"]), (False, [])]),
+    "two_rows_in_one_ring_right_end_open": (
+        row_case(["DAAD  AAD"]), [(False, []), (False, ["row end without a dummy: left"])]),
+    "two_rows_one_empty_place_apart": (
+        row_case(["DAA DAAD"]), [(False, ["row end without a dummy: right"]), (False, [])]),
+    "lone_device_beside_an_array": (row_case(["DAAD", "    ", "     A"]), [(False, []), (True, [])]),
+    "lone_device_beside_an_array_without_right_dummy": (
+        row_case(["DAA ", "    ", "     A"]), [(False, ["row end without a dummy: right"]), (True, [])]),
+    "lone_device_one_unit_away": (
+        units_case([(0, "D", UNIT), (PITCH, "A", UNIT), (2 * PITCH, "A", UNIT), (3 * PITCH, "D", UNIT),
+                    (3 * PITCH + 2 * UNIT, "A", UNIT)]), [(False, []), (True, [])]),
+    "lone_device_one_step_short_of_a_unit_away": (
+        units_case([(0, "D", UNIT), (PITCH, "A", UNIT), (2 * PITCH, "A", UNIT), (3 * PITCH, "D", UNIT),
+                    (3 * PITCH + 2 * UNIT - 5, "A", UNIT)]), [(False, ["row end without a dummy: right"])]),
+    "longer_gate_one_pitch_beside_an_array": (
+        units_case([(0, "D", UNIT), (PITCH, "A", UNIT), (2 * PITCH, "A", UNIT), (3 * PITCH, "D", UNIT),
+                    (4 * PITCH, "L", 1400)]), [(False, []), (True, [])]),
+    "wide_lone_device_right_of_an_array": (
+        units_case([(0, "D", UNIT), (PITCH, "A", UNIT), (2 * PITCH, "A", UNIT), (3 * PITCH, "D", UNIT),
+                    (3 * PITCH + UNIT + 1500, "A", 3 * UNIT)]), [(False, []), (True, [])]),
+    "wide_lone_device_left_of_an_array": (
+        units_case([(0, "A", 3 * UNIT), (3 * UNIT + 1500, "D", UNIT), (3 * UNIT + 1500 + PITCH, "A", UNIT),
+                    (3 * UNIT + 1500 + 2 * PITCH, "A", UNIT), (3 * UNIT + 1500 + 3 * PITCH, "D", UNIT)]),
+        [(True, []), (False, [])]),
+    "lone_pmos_in_ntap_ring": (row_case(["A"], pmos=True, kind="ntap"), [(True, [])]),
+    "lone_pmos_in_ptap_ring": (row_case(["A"], pmos=True, kind="ptap"),
+                               [(True, ["wrong tap kind: the innermost ring is ptap"])]),
+    "lone_device_in_an_open_ring": (row_case(["A"], gap=5), [(True, ["open guard ring"])]),
+    "series_units_without_dummies": (wired_case(2, series=True), [(True, [])]),
+    "parallel_units_without_dummies": (
+        wired_case(4, series=False),
+        [(False, ["row end without a dummy: left", "row end without a dummy: right"])]),
+    "nested_array_and_lone_device": (nested_arrays_case(["DAAD"]), [(False, []), (True, [])]),
+    "nested_array_and_lone_device_below": (nested_arrays_case(["DAAD"], below=True), [(False, []), (True, [])]),
+    "nested_array_without_left_dummy": (
+        nested_arrays_case([" AAD"]), [(False, ["row end without a dummy: left"]), (True, [])]),
+}
+
 # name: builder, the phrases the check should print and does not, and why
 MISSED = {
-    "two_rows_in_one_ring_inner_end_open": (
-        row_case(["DAA  DAAD"]), ["row end without a dummy"],
-        "rows at one height inside one ring are read as one row, so the open inner end of the left row is not seen"),
-    "lone_device_beside_an_array": (
-        row_case(["DAAD", "    ", "     A"]), [],
-        "every gate inside the innermost ring counts as one array, so a lone switch beside an array is "
-        "reported as a row end and an array side without a dummy"),
+    "two_rows_stacked_in_one_ring": (
+        row_case(["DAAD", "    ", "    ", "DAAD"]), [],
+        "gates of one size that overlap in x are joined at any distance, so two rows one above the other in one "
+        "ring are read as one array whose sides lack dummies"),
 }
 
 # name: builder, and a phrase of the error that must stop the check
