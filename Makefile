@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD ?= build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views sizing check-layout klayout-lvs signoff test study clean
+.PHONY: all views sizing check-layout check-original klayout-lvs signoff test study clean
 
 all: views
 
@@ -19,6 +19,9 @@ sizing: $(BUILD)/installed
 
 check-layout: views
 	$(PYTHON) -m sahmir.checks $(BUILD)/gds/*.gds
+
+check-original: views
+	$(PYTHON) -m sahmir.checks.original $(BUILD)/gds/*.gds
 
 klayout-lvs: views
 	$(PYTHON) -m sahmir.checks.klayout_lvs --build $(BUILD)

@@ -1,0 +1,203 @@
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import kit
+from ..kit import KitError
+
+LAYERS = ("Activ.drawing", "GatPoly.drawing", "Metal1.drawing")
+ORIENTATIONS = {"R0": db.Trans.R0, "R90": db.Trans.R90, "R180": db.Trans.R180, "R270": db.Trans.R270,
+                "M0": db.Trans.M0, "M45": db.Trans.M45, "M90": db.Trans.M90, "M135": db.Trans.M135}
+LIBRARIES = "libs.ref/*/gds/*.gds"
+
+
+class OriginalCheckError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Shapes:
+    """Merged Activ, GatPoly and Metal1 of one cell, moved so that their common bounding box starts at the origin."""
+    regions: tuple[db.Region, ...]
+    box: db.Box
+    dbu: float
+
+    def turned(self, orientation: db.Trans) -> "Shapes":
+        box = self.box.transformed(orientation)
+        move = db.Trans(db.Vector(-box.left, -box.bottom)) * orientation
+        return Shapes(tuple(region.transformed(move) for region in self.regions), self.box.transformed(move),
+                      self.dbu)
+
+    def in_unit(self, unit: float) -> "Shapes":
+        if self.dbu == unit:
+            return self
+        scale = db.ICplxTrans(self.dbu / unit)
+        return Shapes(tuple(region.transformed(scale) for region in self.regions), self.box.transformed(scale), unit)
+
+    def equals(self, other: "Shapes") -> bool:
+        return self.box == other.box and all((mine ^ theirs).is_empty()
+                                             for mine, theirs in zip(self.regions, other.regions))
+
+
+def layer_indexes(layout: db.Layout) -> list[int | None]:
+    return [layout.find_layer(*kit.layer(name)) for name in LAYERS]
+
+
+def shapes(layout: db.Layout, cell: db.Cell) -> Shapes | None:
+    """The cell's flattened shapes, or None if it holds none of the three layers."""
+    regions = []
+    for index in layer_indexes(layout):
+        if index is None:
+            regions.append(db.Region())
+        else:
+            regions.append(db.Region(db.RecursiveShapeIterator(layout, cell, index)).merged())
+    box = db.Box()
+    for region in regions:
+        box += region.bbox()
+    if box.empty():
+        return None
+    move = db.Trans(db.Vector(-box.left, -box.bottom))
+    return Shapes(tuple(region.transformed(move) for region in regions), box.transformed(move), layout.dbu)
+
+
+@dataclass
+class KitCell:
+    library: str
+    layout: db.Layout
+    index: int
+    width: int
+    height: int
+    drawn: Shapes | None = None
+
+    @property
+    def name(self) -> str:
+        return f"{self.library}/{self.layout.cell(self.index).name}"
+
+    def size(self, unit: float) -> tuple[int, int]:
+        scale = self.layout.dbu / unit
+        return round(self.width * scale), round(self.height * scale)
+
+    def shapes(self) -> Shapes:
+        # a kit cell is flattened only once its size matches a layout, as the io and SRAM libraries are large
+        if self.drawn is None:
+            self.drawn = shapes(self.layout, self.layout.cell(self.index))
+        return self.drawn
+
+
+class KitCells:
+    """Every cell of the kit's GDS libraries that holds Activ, GatPoly or Metal1, read once."""
+
+    def __init__(self):
+        root = kit.kit_root()
+        paths = sorted(root.glob(LIBRARIES))
+        if not paths:
+            raise KitError(f"no kit library: {root / LIBRARIES} matches no file")
+        self.libraries = len(paths)
+        self.cells: list[KitCell] = []
+        for path in paths:
+            layout = db.Layout()
+            try:
+                layout.read(str(path))
+            except RuntimeError as error:
+                raise KitError(f"kit library {path} is unreadable: {error}") from None
+            indexes = [index for index in layer_indexes(layout) if index is not None]
+            for cell in layout.each_cell():
+                box = db.Box()
+                for index in indexes:
+                    box += cell.bbox(index)
+                if not box.empty():
+                    self.cells.append(KitCell(path.stem, layout, cell.cell_index(), box.width(), box.height()))
+        if not self.cells:
+            raise KitError(f"no cell of the {self.libraries} kit libraries holds {', '.join(LAYERS)}")
+
+
+@dataclass(frozen=True)
+class Verdict:
+    path: Path
+    cells: int
+    libraries: int
+    candidates: int
+    equal: str | None = None
+
+    def line(self) -> str:
+        if self.equal:
+            return f"{self.path}: equals kit cell {self.equal}: fail"
+        return f"{self.path}: original against {self.cells} kit cells of {self.libraries} libraries"
+
+
+def read_layout(path: Path) -> tuple[db.Layout, db.Cell]:
+    if not path.is_file():
+        raise OriginalCheckError("no such GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise OriginalCheckError(f"unreadable GDS: {error}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise OriginalCheckError(f"{len(tops)} top cells, not one")
+    return layout, tops[0]
+
+
+def check(path: Path, kit_cells: KitCells) -> Verdict:
+    layout, top = read_layout(path)
+    ours = shapes(layout, top)
+    if ours is None:
+        names = ", ".join(f"{name} ({'/'.join(map(str, kit.layer(name)))})" for name in LAYERS)
+        raise OriginalCheckError(f"nothing to compare: no shape on {names}")
+
+    candidates = 0
+    for reference in kit_cells.cells:
+        # both are compared in the finer of their two units, so that no rounding hides a difference
+        unit = min(layout.dbu, reference.layout.dbu)
+        mine = ours.in_unit(unit)
+        size = (mine.box.width(), mine.box.height())
+        if size != reference.size(unit) and size[::-1] != reference.size(unit):
+            continue
+        candidates += 1
+        theirs = reference.shapes().in_unit(unit)
+        for name, orientation in ORIENTATIONS.items():
+            if theirs.turned(orientation).equals(mine):
+                return Verdict(path, len(kit_cells.cells), kit_cells.libraries, candidates,
+                               f"{reference.name} turned {name}")
+    return Verdict(path, len(kit_cells.cells), kit_cells.libraries, candidates)
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m sahmir.checks.original",
+                                     description="no layout equals a kit cell in Activ, GatPoly and Metal1, "
+                                                 "however it is moved or turned")
+    parser.add_argument("layouts", nargs="+", type=Path, metavar="GDS")
+    arguments = parser.parse_args(argv)
+
+    try:
+        kit_cells = KitCells()
+    except KitError as error:
+        print(f"original FAIL: {error}")
+        return 1
+
+    failures = 0
+    for path in arguments.layouts:
+        try:
+            verdict = check(path, kit_cells)
+        except (OriginalCheckError, KitError) as error:
+            print(f"{path}: fail: {error}")
+            failures += 1
+            continue
+        print(verdict.line())
+        failures += verdict.equal is not None
+
+    count = len(arguments.layouts)
+    if failures:
+        print(f"original FAIL: {failures} of {count} layouts failing")
+        return 1
+    print(f"original PASS: {count} layouts against {len(kit_cells.cells)} kit cells of {kit_cells.libraries} "
+          f"libraries")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
