@@ -45,7 +45,9 @@ def deck(header: Path, netlist: Path, devices: dict[str, str], ibias: float = IB
 .include {netlist}
 
 {wiring(ibias)}
-.options reltol=1e-6
+* a shunt of 1e15 ohm on every node keeps the near-floating pieces of an extracted netlist from stalling gmin
+* stepping before the AC runs, and moves Iout and the output conductance by a few parts per million
+.options reltol=1e-6 rshunt=1e15
 .control
 * sweep
 dc vout 0 1.2 5m

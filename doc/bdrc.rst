@@ -3,8 +3,12 @@ Bulk-driven regulated cascode mirror
 
 ``bdrc`` is a PMOS current mirror for 10 uA on a 1.2 V supply. Its output
 cascode is regulated through its bulk, so the output holds a high impedance
-down to about 0.3 V below VDD. This datasheet covers the block at schematic
-level. It has no layout yet.
+down to about 0.3 V below VDD. This datasheet covers the block as laid out,
+from the library's primitives and its grid router, and signed off on the
+netlist extracted from that layout. Its figures are from
+``signoff run signoff/bdrc.toml`` on the extracted netlist, except where a
+section names the schematic, the study or the hand analysis of
+``make sizing``.
 
 Circuit
 -------
@@ -122,9 +126,9 @@ Ports
      - high for normal operation, low for power-down
 
 EN is a 1.2 V CMOS input with no hysteresis. Its timing is below, from
-``signoff run signoff/bdrc.toml`` on the schematic at the seven corners of the
-locked table, with Iin = 10 uA drawn through the whole run and a load of
-200 fF in parallel with 60 kOhm.
+``signoff run signoff/bdrc.toml`` on the extracted netlist at the seven
+corners of the locked table, with Iin = 10 uA drawn through the whole run and a
+load of 200 fF in parallel with 60 kOhm.
 
 .. list-table::
    :header-rows: 1
@@ -135,16 +139,16 @@ locked table, with Iin = 10 uA drawn through the whole run and a load of
      - worst
      - worst corner
    * - EN rising through VDD/2 to Iout within 1% for good
-     - 184 ns
-     - 304 ns
+     - 215 ns
+     - 349 ns
      - ss_cold
    * - highest forward bias of the IIN well over power-down and enable
-     - 0.303 V
-     - 0.365 V
+     - 0.281 V
+     - 0.340 V
      - ss_hot
    * - current from VDD with EN low, IIN and IBIAS at zero
-     - 0.13 nA
-     - 6.88 nA
+     - 0.126 nA
+     - 6.80 nA
      - ff_hot
 
 Devices
@@ -261,6 +265,170 @@ sits at A at Vout = 0.6 V.
      - 1
      - clamp from X to A, gate on IOUT
 
+Layout
+------
+
+``python3 -m sahmir.build bdrc``, which ``make`` runs, draws the block whole
+and writes four views: the schematic netlist, the layout
+``build/gds/bdrc.gds``, the LEF and a CDL view. The netlist, the LEF and the
+CDL view are committed as ``netlist/bdrc.spice``, ``lef/bdrc.lef`` and
+``netlist/bdrc.cdl``, and sign-off holds each equal to the built one. The
+layout is ``sahmir/blocks/floorplan.py``. Its ``draw`` places the groups of
+devices, ties every ring, routes every net with the grid router
+``sahmir/primitives/router.py`` and pins the ports.
+
+The groups lie in four rows, listed from the top. Each row's middle group
+sits on the block's centre line. Groups in a row are 3 um apart, and rows 4 um
+apart. The extents below include each group's ring and well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 18 22 26
+
+   * - row
+     - devices
+     - primitive
+     - ring
+     - extent (um)
+   * - 1
+     - M1
+     - ``FlankedDevice``
+     - ntap on A
+     - 10.05 by 7.40
+   * - 1
+     - M2 and M5
+     - ``CommonCentroid``
+     - ntap on IIN
+     - 40.12 by 19.42
+   * - 1
+     - M4
+     - ``FlankedDevice``
+     - ntap on B
+     - 13.83 by 8.02
+   * - 2
+     - M3
+     - ``FlankedDevice``
+     - ntap on X
+     - 35.52 by 6.64
+   * - 2
+     - MR, MK, MU, MF2 and MS
+     - ``LoneDevices``
+     - ntap on VDD
+     - 24.08 by 8.36
+   * - 2
+     - M6
+     - ``FlankedDevice``
+     - ntap on Y
+     - 35.52 by 6.64
+   * - 3
+     - MD, IR, IB1, IB2 and ID
+     - ``CommonCentroid``
+     - ptap on VSS
+     - 101.52 by 39.94
+   * - 4
+     - SR, S1, S2, MF1 and MC
+     - ``LoneDevices``
+     - none, inside the block's ring
+     - 41.15 by 2.68
+
+Each cascode and each amplifier is a ``FlankedDevice``, the device with a
+dummy of its own size at each end. M1 and M4 sit 3 um either side of the M2
+and M5 array, and M3 and M6 either side of the VDD well, each pair with its
+inner edges mirrored about the centre line. M2 and M5 are drawn as two units
+each, half the sized device, 5.04 um by 4 um in two fingers, in the pattern
+``AB`` over ``BA`` inside a full ring of dummies, 4 by 4 units. The VDD well
+holds MR, MK, MU, MF2 and MS side by side without dummies. The switch stacks
+SR, S1 and S2, MF1 and the clamp MC lie 8 um apart along the bottom, without a
+ring of their own.
+
+The NMOS bias array holds the sink units of 0.3 um by 10 um in the pattern
+below, from the top, with A for MD, B for IR, C for IB1, D for IB2 and E for
+ID, inside a full ring of dummies. The dots are dummies at the ends of the
+middle row.
+
+.. code-block:: text
+
+   CDABABD
+   .CDECC.
+   DBABACD
+
+ID, of one unit, takes the centre. IB1 and IB2 have five units each, and three
+of each lie off the places that a point-symmetric pattern would give them, so
+that every centroid lands on the centre. The drain tracks of the array run
+1.8 um apart, and each runs only from the Metal3 column of one side to the
+farthest unit of its net (``short_tracks``). At the least pitch, with every
+track across the whole array, each sink drain coupled about 50 fF into its
+neighbours, and the extracted settling at sf read 978 ns. The wider pitch
+alone gave 849 ns, and the short tracks with it 205 ns, against 179 ns on the
+schematic (sign-off runs of each layout). Most of it was the coupling onto
+node D of the detector, whose sink is one unit of 0.25 uA.
+
+Every PMOS group has a well of its own, tied by its own ntap ring to the node
+that the group's bulk is on, so the signal wells A, B, X, Y and IIN are apart
+from each other and from VDD. The bias array has its own ptap ring on VSS.
+The whole block lies inside a ptap ring on VSS, 2 um clear of the groups,
+which is the ring of the switches' row.
+
+Metal1 carries the device straps and the rings, Metal2 runs horizontally and
+Metal3 vertically. Each ring is tied by a Metal2 strap along its top side on
+Via1 cuts, and the router lands the ring's net there. The router joins every
+net on its 600 nm grid, and a pin whose centre line lies off the grid reaches
+it by a short stub on the other metal with a Via2
+(``floorplan.grid_access``).
+
+The ports are six Metal3 pins, 0.6 um by 2 um, in one row 6 um apart, 2 um
+above the block's ring at its top edge, from y = 89.23 um to 91.23 um. The
+positions are those of ``lef/bdrc.lef``, whose origin is the lower left
+corner of the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - port
+     - layer
+     - left edge, x (um)
+     - LEF use
+   * - ``VDD``
+     - Metal3
+     - 37.89
+     - ``POWER``
+   * - ``VSS``
+     - Metal3
+     - 43.89
+     - ``GROUND``
+   * - ``IIN``
+     - Metal3
+     - 49.89
+     - ``SIGNAL``
+   * - ``IOUT``
+     - Metal3
+     - 55.89
+     - ``SIGNAL``
+   * - ``IBIAS``
+     - Metal3
+     - 61.89
+     - ``SIGNAL``
+   * - ``EN``
+     - Metal3
+     - 67.89
+     - ``SIGNAL``
+
+All other metal, on Metal1 to Metal3, is ``OBS`` in the LEF. The block is
+106.38 um by 91.23 um, 9705 um2, and misses the stretch row's 2000 um2. The
+bias array alone spans 101.52 um, with its 10 um units, its dummy ring and its
+wide track pitch. The gate-area estimate of ``make sizing`` was 1784 um2.
+
+The layout check of rings and dummies, ``make check-layout``
+(``python3 -m sahmir.checks``), passes on ``bdrc`` with 6 arrays, the two
+``CommonCentroid`` arrays and the four ``FlankedDevice`` rows, and 9 lone
+groups, each named with the ring that holds it. The nets A, B, X and Y carry
+no label in the layout, so the check names their rings as ntap rings on an
+unlabelled net. The kit's KLayout LVS, ``make klayout-lvs``, matches the
+layout against its CDL view. The CDL view writes every MOS device as an M
+card and leaves out every device whose drain, gate and source share one net,
+since the kit's LVS reads no X card and drops such devices from the layout.
+
 Output impedance and regulation
 -------------------------------
 
@@ -277,89 +445,94 @@ Without them the expression is the reference document's.
 The project's own row ``regulation`` holds Rout with the loop closed over Rout
 with A held for small signals to at least 3 at every corner, since a regulated
 cascode whose loop fades at one corner is a plain cascode there. The dc_out
-bench reads both at Vout = 0.6 V. The table below gives them from
-``signoff run signoff/bdrc.toml`` on the schematic, and the hand figures from
-``make sizing``.
+bench reads both at Vout = 0.6 V. The table below gives the regulation and
+the rout row, the chord of Rout from 0.3 V to 0.6 V, from
+``signoff run signoff/bdrc.toml`` on the extracted netlist, and the hand
+figures at 0.6 V from ``make sizing``.
 
 .. list-table::
    :header-rows: 1
    :widths: 16 16 16 16 18 18
 
    * - corner
-     - Rout, AC (MOhm)
+     - rout row (MOhm)
      - regulation
      - hand Rout (MOhm)
      - hand Rout, A held (MOhm)
      - hand regulation
    * - tt
-     - 45.5
-     - 4.77
+     - 60.8
+     - 4.65
      - 47.0
      - 9.64
      - 4.87
    * - ss_hot
-     - 25.3
-     - 3.73
+     - 32.5
+     - 3.70
      - 30.5
      - 7.21
      - 4.23
    * - ff_cold
-     - 40.2
-     - 3.22
+     - 54.6
+     - 3.17
      -
      -
      -
    * - ss_cold
-     - 47.2
-     - 4.41
+     - 62.1
+     - 4.30
      -
      -
      -
    * - ff_hot
-     - 23.7
-     - 3.14
+     - 31.7
+     - 3.10
      - 30.2
      - 7.53
      - 4.00
    * - sf
-     - 58.3
-     - 5.87
+     - 77.6
+     - 5.69
      -
      -
      -
    * - fs
-     - 35.8
-     - 3.78
+     - 49.4
+     - 3.71
      -
      -
      -
 
-The hand figures run high at 125 C, where the junctions of the A and X wells
-are taken at their operating-point conductance only, and they leave out the
-clamp MC, through which the output's signal reaches A. The study's section
-"Sizing attempts" records how this sizing was reached from the first one,
-whose regulation fell to 1.25 at ff_hot. Its attempt 3, with the X and Y wells
-at 0.25 V, also meets every row and matches better, while the design keeps
-more margin on the regulation row at ff_hot and less well current at 125 C.
+The regulation at ff_hot is 3.10 on the extracted netlist against 3.14 on the
+schematic, 3% above the row. The hand figures run high at 125 C against the
+AC Rout of the schematic at 0.6 V, 25.3 MOhm at ss_hot and 23.7 MOhm at
+ff_hot, since the junctions of the A and X wells are taken at their
+operating-point conductance only, and they leave out the clamp MC, through
+which the output's signal reaches A. The study's section "Sizing attempts"
+records how this sizing was reached from the first one, whose regulation fell
+to 1.25 at ff_hot. Its attempt 3, with the X and Y wells at 0.25 V, also meets
+every row and matches better, while the design keeps more margin on the
+regulation row at ff_hot and less well current at 125 C.
 
 Transfer range
 --------------
 
 The project's own stretch row ``transfer`` holds the gain error at most 3%
 for Iin from 7 uA to 11 uA, the range of Fig. 8 of the reference document
-scaled to 10 uA. The block misses it at every corner, with 19.4% at tt and
-21.4% at ff_hot at worst (``signoff run signoff/bdrc.toml``).
+scaled to 10 uA. The block misses it at every corner, with 19.5% at tt and
+21.4% at ff_hot at worst (``signoff run signoff/bdrc.toml`` on the extracted
+netlist).
 
 The input cascode M4 needs a drop across it, and that drop is the forward
 bias of the IIN well less that of the Y well, which M6 holds near the 0.24 V
 of the design. The forward bias that M5 needs falls with Iin. In the study's
-section "Transfer range" it is 0.151 V at 7 uA at tt, so M4 has no drop left,
-B falls until its well conducts, 130 nA there, and Y leaves X. The mirror then
-gives 19.4% too much at 7 uA. A lower gate overdrive raises the forward bias
-that M5 needs and moves the low end down, at the cost of forward bias and
-well current at the high end, as the study's gate levels show. Against the
-first sizing, whose M4 was twice as wide, the study gives 19.4% against 14.5%
-at tt. The row stands in ``signoff/pending``.
+section "Transfer range", on the schematic, it is 0.151 V at 7 uA at tt, so
+M4 has no drop left, B falls until its well conducts, 130 nA there, and Y
+leaves X. The mirror then gives 19.4% too much at 7 uA. A lower gate overdrive
+raises the forward bias that M5 needs and moves the low end down, at the cost
+of forward bias and well current at the high end, as the study's gate levels
+show. Against the first sizing, whose M4 was twice as wide, the study gives
+19.4% against 14.5% at tt. The row stands in ``signoff/pending``.
 
 Bias range
 ----------
@@ -367,8 +540,8 @@ Bias range
 The table holds at IBIAS = 1 uA. IBIAS from an untrimmed reference lies
 anywhere from 0.8 uA to 1.2 uA, and there the block misses the project's own
 rows gain_error_bias and well_current_bias, as the table below gives from
-``signoff run signoff/bdrc.toml``, which runs dc_out and dc_in at both ends at
-every corner.
+``signoff run signoff/bdrc.toml`` on the extracted netlist, which runs dc_out
+and dc_in at both ends at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -380,26 +553,27 @@ every corner.
      - IBIAS = 1.2 uA
    * - gain error
      - at most 3%
-     - 2.20% at ss_hot
-     - 8.03% at ff_hot
+     - 2.31% at ss_hot
+     - 8.06% at ff_hot
    * - well current
      - at most 100 nA
-     - 146 nA at ss_hot
-     - 109 nA at ff_hot
+     - 156 nA at ss_hot
+     - 110 nA at ff_hot
    * - input drop (stretch)
      - at most 0.40 V
-     - 0.431 V at ss_hot
-     - 0.245 V at ss_hot
+     - 0.432 V at ss_hot
+     - 0.247 V at ss_hot
 
 MR sets VG from IBIAS, so IBIAS at 1.2 uA lowers VG. M5 then carries Iin with
 less forward bias on the IIN well while M6 carries IB1 with less on Y, until
 M5 has too little drop to stay saturated and Iout runs high. IBIAS at 0.8 uA
-raises VG, and the IIN well needs 0.431 V of forward bias at ss_hot, where it
+raises VG, and the IIN well needs 0.432 V of forward bias at ss_hot, where it
 conducts. The hand design point of ``make sizing`` gives 0.391 V of forward
-bias at 0.8 uA at tt, and dc_in gives 0.394 V. The study's section "Bias
-range" records four attempts to make VG follow the input current. The one
-that puts M2 and M5 on a gate line of their own meets both rows and the
-transfer row, but misses settling, iin_well_powerdown, regulation and
+bias at 0.8 uA at tt, and dc_in on the extracted netlist 0.395 V. The study's
+section "Bias range" records four attempts to make VG follow the input
+current. The one that puts M2 and M5 on a gate line of their own meets both
+rows and the transfer row on the schematic, but misses settling,
+iin_well_powerdown, regulation and
 overload_well_na, so none of them is built. Both rows and the stretch row
 stand in ``signoff/pending``.
 
@@ -410,33 +584,33 @@ A load may hold the output above its compliance, up to VDD. X then follows
 the output, M3 loses its forward bias and no longer carries IB2, and the clamp
 MC takes over from the junctions of M1. The overload bench holds Vout at VDD
 and then steps it to 0.6 V in 1 ns. With the clamp, the current into the
-signal wells at VDD is at most 86.8 nA (ss_hot), and Iout is back inside 1%
-of its final value at most 226 ns after the step (tt), from
-``signoff run signoff/bdrc.toml``. Without it the A well
-takes 344 nA to 426 nA (the fault ``drop_clamp``). The hand analysis of
+signal wells at VDD is at most 87.6 nA (ss_hot), and Iout is back inside 1%
+of its final value at most 318 ns after the step (fs), from
+``signoff run signoff/bdrc.toml`` on the extracted netlist. Without it the A
+well takes 345 nA to 428 nA (the fault ``drop_clamp``). The hand analysis of
 ``make sizing`` puts A 0.385 V below X at tt with 396 nA in MC.
 
 The clamp turns on near the top of the compliance range, so the output drop
 rises from 0.307 V at ss_hot to 0.370 V at ff_cold, and the signal on the
 output reaches A through MC, so the regulation at ff_hot falls from 3.34 to
 3.14, against the case without the clamp in the study's section "Overload
-clamp". A clamp with its drain on VDD instead of X keeps more output drop, but
-wherever A sits within a threshold of the output inside compliance it feeds
-the output's signal back and the output conductance turns negative, as with
-the gates of M1 to M6 at a fixed 0.70 V. The study's section "Overload clamp"
-sets the clamp as built against none, one from VDD, one from VDD with its
-gate on X, a wider and shorter one and a longer one.
+clamp", on the schematic. The extracted netlist reads 0.373 V at ff_cold and
+3.10 at ff_hot. A clamp with its drain on VDD instead of X keeps more output
+drop, but wherever A sits within a threshold of the output inside compliance
+it feeds the output's signal back and the output conductance turns negative,
+as with the gates of M1 to M6 at a fixed 0.70 V. The study's section
+"Overload clamp" sets the clamp as built against none, one from VDD, one from
+VDD with its gate on X, a wider and shorter one and a longer one.
 
 Results
 -------
 
-The rows below are from ``signoff run signoff/bdrc.toml`` on the schematic
-netlist, at all seven corners of the locked table. Mismatch is three sigma of
-30 fixed-seed samples at tt. iin_well_powerdown, regulation,
+The rows below are from ``signoff run signoff/bdrc.toml`` run whole on the
+extracted netlist, at all seven corners of the locked table. Mismatch is
+three sigma of 30 fixed-seed samples at tt. iin_well_powerdown, regulation,
 gain_error_bias, well_current_bias, overload_well_na and recovery_ns are the
-project's own rows, and transfer and input_drop_bias its own stretch rows. No row can be signed off
-until the layout exists, so every row stands in ``signoff/pending`` with the
-figure below.
+project's own rows, and transfer and input_drop_bias its own stretch rows.
+Each row that the block misses stands in ``signoff/pending`` with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -450,119 +624,152 @@ figure below.
      - state
    * - output_drop
      - at most 0.40 V
-     - 0.325 V
-     - 0.370 V
+     - 0.328 V
+     - 0.373 V
      - ff_cold
-     - met on the schematic
+     - met
    * - rout
      - at least 2 MOhm
-     - 62.4 MOhm
-     - 32.1 MOhm
+     - 60.8 MOhm
+     - 31.7 MOhm
      - ff_hot
-     - met on the schematic
+     - met
    * - gain_error
      - at most 3%
-     - 0.030%
-     - 0.302%
+     - 0.042%
+     - 0.315%
      - ss_hot
-     - met on the schematic
+     - met
    * - mismatch
      - at most 3%
-     - 2.39%
-     - 2.39%
+     - 2.00%
+     - 2.00%
      - tt
-     - met on the schematic
+     - met
    * - settling
      - at most 500 ns
-     - 184 ns
-     - 304 ns
+     - 215 ns
+     - 349 ns
      - ss_cold
-     - met on the schematic
+     - met
    * - powerdown
      - at most 10 nA
-     - 0.131 nA
-     - 6.88 nA
+     - 0.126 nA
+     - 6.80 nA
      - ff_hot
-     - met on the schematic
+     - met
    * - well_current
      - at most 100 nA
-     - 0.055 nA
-     - 25.5 nA
+     - 0.059 nA
+     - 26.2 nA
      - ff_hot
-     - met on the schematic
+     - met
    * - iin_well_powerdown
      - at most 0.40 V
-     - 0.303 V
-     - 0.365 V
+     - 0.281 V
+     - 0.340 V
      - ss_hot
-     - met on the schematic
+     - met
    * - regulation
      - at least 3
-     - 4.77
-     - 3.14
+     - 4.65
+     - 3.10
      - ff_hot
-     - met on the schematic
+     - met
    * - gain_error_bias
      - at most 3%
-     - 6.46% at 1.2 uA
-     - 8.03%
+     - 6.48% at 1.2 uA
+     - 8.06%
      - ff_hot, 1.2 uA
-     - missed on the schematic
+     - missed, pending
    * - well_current_bias
      - at most 100 nA
-     - 65.3 nA at 1.2 uA
-     - 146 nA
+     - 66.0 nA at 1.2 uA
+     - 156 nA
      - ss_hot, 0.8 uA
-     - missed on the schematic
+     - missed, pending
    * - overload_well_na
      - at most 100 nA
-     - 0.102 nA
-     - 86.8 nA
+     - 0.107 nA
+     - 87.6 nA
      - ss_hot
-     - met on the schematic
+     - met
    * - recovery_ns
      - at most 500 ns
-     - 226 ns
-     - 226 ns
-     - tt
-     - met on the schematic
+     - 304 ns
+     - 318 ns
+     - fs
+     - met
    * - input_drop (stretch)
      - at most 0.40 V
-     - 0.277 V
-     - 0.314 V
+     - 0.278 V
+     - 0.316 V
      - ss_hot
-     - met on the schematic
+     - met
    * - bias_current (stretch)
      - at most 4 uA
      - 3.83 uA
      - 3.88 uA
      - ff_hot
-     - met on the schematic
+     - met
    * - transfer (stretch)
      - at most 3%
-     - 19.4%
+     - 19.5%
      - 21.4%
      - ff_hot
-     - missed on the schematic
+     - missed, pending
    * - input_drop_bias (stretch)
      - at most 0.40 V
-     - 0.394 V at 0.8 uA
-     - 0.431 V
+     - 0.395 V at 0.8 uA
+     - 0.432 V
      - ss_hot, 0.8 uA
-     - missed on the schematic
+     - missed, pending
    * - area (stretch)
      - at most 2000 um2
-     -
-     -
-     -
-     - no layout
+     - 9705 um2
+     - 9705 um2
+     - the bounding box
+     - missed, pending
 
-The study of the block, "Study of the bulk-driven mirror", runs the crossings
-of process and temperature that the locked table leaves out, the case with
-the gates at VSS, a sweep of the gate level, the sizing attempts, the shrunk
-M3, the transfer range, the attempts at the bias range, the clamps and 300
-mismatch samples. ``make study`` regenerates
-it.
+The same run checks the layout and its views. It took 3 min 02 s on the eight
+cores of the machine that ran it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - check
+     - state
+     - figure
+   * - rebuilt
+     - pass
+     - ``netlist/bdrc.spice``, ``netlist/bdrc.cdl`` and ``lef/bdrc.lef``
+       equal the built views
+   * - lef
+     - pass
+     - 6 pins, 106.38 by 91.23 um, no metal outside a pin or ``OBS``
+   * - lock
+     - pass
+     - no locked file missing or changed
+   * - lvs
+     - pass
+     - 38 devices and 6 ports match
+   * - pex
+     - pass
+     - 398.7 fF and 1302 resistors of wiring, parasitics ``rc``
+   * - drc
+     - pass
+     - no violation; the density rules run only on cells that ask for them
+       and ``bdrc`` does not, and the antenna rules are not run
+   * - faults
+     - five of six caught
+     - section "Faults"
+
+The study of the block, "Study of the bulk-driven mirror", runs the schematic
+outside CI in the crossings of process and temperature that the locked table
+leaves out, the case with the gates at VSS, a sweep of the gate level, the
+sizing attempts, the shrunk M3, the transfer range, the attempts at the bias
+range, the clamps and 300 mismatch samples. ``make study`` regenerates it.
 
 Benches
 -------
@@ -576,15 +783,18 @@ found as well, and sums the magnitudes of their ``ibe``. It then runs AC at
 1 Hz with the loop closed and again with node A held. Node A is the bulk of
 the PMOS devices on IOUT, and the bench's copy of the netlist holds it with a
 capacitor to VDD inside the cell, 1e-30 F for the first run and 1 F for the
-second, which leaves every DC value as it was. It prints ``drop_v``,
-``rout_mohm``, ``gain_error_pct``, ``ratio_error_pct``, ``well_na``,
-``bias_ua``, ``rout_ac_mohm`` and ``regulation``, and exits with 1 when a run
-fails or a figure cannot be computed and with 2 when the sign-off environment
-is missing. ``dc_in`` is a plain deck that prints ``drop_v``, VDD less V(IIN)
-at 10 uA. Both take IBIAS from the run, dc_out from ``SIGNOFF_IBIAS`` and
-dc_in from the parameter ``ibias``, which the sign-off gives after the deck's
-own value of 1 uA. Without it both run at 1 uA, and dc_out refuses a value
-that is not a positive number.
+second, which leaves every DC value as it was. The extracted netlist with wire
+resistance names the pieces of a net after the net, two underscores and a
+suffix, such as ``a__w_4016t1``, and the bench reads each piece as its net
+(``sahmir.measure.on_net``) when it finds the signal wells and node A. It
+prints ``drop_v``, ``rout_mohm``, ``gain_error_pct``, ``ratio_error_pct``,
+``well_na``, ``bias_ua``, ``rout_ac_mohm`` and ``regulation``, and exits with
+1 when a run fails or a figure cannot be computed and with 2 when the sign-off
+environment is missing. ``dc_in`` is a plain deck that prints ``drop_v``,
+VDD less V(IIN) at 10 uA. Both take IBIAS from the run, dc_out from
+``SIGNOFF_IBIAS`` and dc_in from the parameter ``ibias``, which the sign-off
+gives after the deck's own value of 1 uA. Without it both run at 1 uA, and
+dc_out refuses a value that is not a positive number.
 
 ``overload`` is a command bench, ``benches/overload.py``, with the wiring of
 dc_out. Vout holds VDD for 100 ns and falls to 0.6 V in 1 ns, and the run ends
@@ -608,7 +818,10 @@ Iin = 10 uA throughout. It reads the final Iout at 3 us and prints
 band, and ``iin_well_max_v``, the highest VDD less V(IIN) over the run. It
 integrates with gear, because the trapezoidal rule rang in the load
 capacitor's current. ``powerdown`` holds EN at 0 V, Iin and IBIAS at zero and
-Vout at 0.6 V, and prints ``ipd_na``, the current that VDD delivers. In every
+Vout at 0.6 V, and prints ``ipd_na``, the current that VDD delivers. It sets
+``.options itl1=2000``, since without it ngspice on the extracted netlist at
+ss_cold fell back to a transient operating point that left -3882 nA in VDD,
+and with it the operating point converges there and reads 0.0197 nA. In every
 bench Iin, IBIAS and the load are ideal elements of the bench, and IBIAS has
 its own supply node so that it is not counted in the block's supply current.
 
@@ -619,19 +832,41 @@ Faults
 smallest legal lv PMOS, 0.15 um by 0.13 um. Every whole run plants it three
 times. As ``shrink_m3_regulation`` it is caught by the regulation row, which
 reads 1.01 at ff_hot, and as ``shrink_m3_gain_error`` by the gain_error row,
-which reads 17.7% at ff_cold. As ``shrink_m3`` it runs against the rout row,
-which it cannot fail without a weaker design. The smallest M3 leaves Rout at
-2.80 MOhm at ff_cold in the study's section "Smallest M3", because the bare
+which reads 17.8% at ff_cold. As ``shrink_m3`` it runs against the rout row,
+which it cannot fail without a weaker design. Under the patch the extracted
+netlist keeps Rout at 2.79 MOhm at ff_cold, as the smallest M3 left the
+schematic at 2.80 MOhm in the study's section "Smallest M3", because the bare
 cascode ro1 ro2 (gm1 + gmb1) already gives 9.64 MOhm by hand at tt with A held
 (``make sizing``). The same section runs an M3 of 0.15 um by 10 um, whose
 weak drive lets A fall to 0.224 V at tt, where the clamp MC conducts at
-Vout = 0.6 V and takes Rout to 0.406 MOhm at ff_cold. That is the clamp's
-doing and not the fault's, and ``bdrc:faults:shrink_m3`` stands in
-``signoff/pending`` with the figures.
+Vout = 0.6 V and takes Rout to 0.406 MOhm at ff_cold on the schematic. That
+is the clamp's doing and not the fault's, and ``bdrc:faults:shrink_m3`` stands
+in ``signoff/pending`` with the figures.
 
 ``tests/faults/drop_clamp.patch`` is a deliberate test bug that leaves the
-clamp MC out of the sizing. The overload_well_na row catches it, with 426 nA
+clamp MC out of the sizing. The overload_well_na row catches it, with 428 nA
 at ff_hot.
+
+Two faults hold the layout check to the block's own layout. Each
+``[[fault]]`` entry rebuilds the block in the patched copy and runs
+``python3 -m sahmir.checks build/gds/bdrc.gds``, which must fail with the
+phrase given. Both are caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - fault
+     - deliberate test bug
+     - phrase printed
+   * - ``drop_mirror_dummy``
+     - ``tests/faults/drop_mirror_dummy.patch`` takes out the dummy at the
+       left end of the lower active row of the M2 and M5 array
+     - ``row end without a dummy``
+   * - ``open_bias_ring``
+     - ``tests/faults/open_bias_ring.patch`` cuts the ptap ring of the bias
+       array by one grid step in its right side
+     - ``open guard ring``
 
 Budgets
 -------
@@ -745,20 +980,23 @@ are the lines of ``make sizing`` for the device table above.
      - met
 
 The two drop budgets are the architecture's hand budgets and are tighter than
-the rows. The schematic meets both rows at every corner. The hot corners are
-solved with the same devices at their own models, so the well lines are taken
-at the forward bias that the wells have there. The mismatch line misses the
-true 2.4% that the architecture sizes for by 0.016%, while 30 samples give
-2.39% against the row's 3%. The sink term, 0.72% of one sigma, is the largest,
+the rows. The extracted netlist meets both rows at every corner, with 0.373 V
+at ff_cold and 0.316 V at ss_hot at worst. The hot corners are solved with the
+same devices at their own models, so the well lines are taken at the forward
+bias that the wells have there. The mismatch line misses the true 2.4% that
+the architecture sizes for by 0.016%, while 30 samples of the extracted
+netlist give 2.00% against the row's 3%. The sink term, 0.72% of one sigma, is
+the largest,
 because M2 works at the edge of saturation and its Early voltage is low. The
 settling time constants are the gate line slewed by MF2, the A and B wells,
 each its capacitance over the amplifier's gmb times the cascode's share
-gmb / (gm + gmb + gds), the IIN well over gmb5 and the load. The schematic
-takes 304 ns at ss_cold, more than the 250 ns that the architecture allots,
-which a pending row holds. The power-down lines count what leaves the nets
-that power-down holds at VDD (VDD, VG and IIN) through channels, junctions
-and gate oxide, at the node voltages of a schematic run with EN low at
-ff_hot.
+gmb / (gm + gmb + gds), the IIN well over gmb5 and the load. The extracted
+netlist takes 349 ns at ss_cold, more than the 250 ns that the architecture
+allots, which a pending row holds. The power-down lines count what leaves the
+nets that power-down holds at VDD (VDD, VG and IIN) through channels,
+junctions and gate oxide, at the node voltages of a schematic run with EN low
+at ff_hot. The area estimate counts gate area only, and the drawn block is
+9705 um2 (section "Layout").
 
 Checks of the hand analysis
 ---------------------------
@@ -817,15 +1055,24 @@ PSP's ``ibe``.
 Gaps
 ----
 
-The block has no layout, so DRC, LVS, extraction, the LEF and the area row
-have nothing to judge. The junctions between the signal wells and the
-substrate are in neither PSP nor the netlist, and neither is the vertical PNP
-from the PMOS sources through the wells to the substrate. The study run at
-ss_hot with the well junctions added waits for the extracted netlist. M2 and
-M5 work at the edge of saturation, so their Early voltage is far below the
+The block misses the stretch row for area, with 9705 um2 against 2000 um2
+(section "Layout"). The junctions between the signal wells and the substrate
+are in neither PSP nor the extracted netlist, since Magic extracts no well
+diode, and neither is the vertical PNP from the PMOS sources through the wells
+to the substrate. The study run at ss_hot with the well junctions added is not
+run yet. The regulation row has 3% of margin at ff_hot, 3.10 against 3. M2
+and M5 work at the edge of saturation, so their Early voltage is far below the
 10 V that the architecture assumed, and the sink mismatch reaches Iout through
 it. The hand design point equalises B and A at tt only, and at the hot corners
-B sits up to 92 mV above A (``make sizing``). The block misses the bias
-range rows (section "Bias range"). The enable bench takes the final Iout at 3 us and sets no
-floor under it, so a mirror that never turned on would show a short settling
-time, which the gain_error row would catch.
+B sits up to 92 mV above A (``make sizing``). The block misses the bias range
+rows (section "Bias range"). The enable bench takes the final Iout at 3 us and
+sets no floor under it, so a mirror that never turned on would show a short
+settling time, which the gain_error row would catch.
+
+The layout check reads two arrays of one size stacked in one ring as one
+array, which its unit tests hold as a strict expected failure. The block has
+no such pair, since each of its arrays has a ring of its own. The router rips
+nothing up, so a changed floorplan can fail to route, and ``draw`` then stops
+with the net that it cannot join. The project's scripts for LU.b and the
+wide-metal spacing rules are not written yet, so neither rule is measured on
+the block, and sign-off runs no density or antenna rules on it.

@@ -957,12 +957,17 @@ error, naming the cell and the error, and exit status 1.
 Not yet built
 -------------
 
-The following parts of "Sahmir architecture" are not in the library yet.
+The layout of ``bdrc`` is built now. ``sahmir.blocks.floorplan`` composes the
+primitives into the whole mirror and routes it with the router above, and the
+datasheet "Bulk-driven regulated cascode mirror" describes it in its section
+Layout. The following parts of "Sahmir architecture" are not in the library
+yet.
 
 - ``MatchedPair`` draws one well shared by both devices, and separate wells for
   each device are still to come.
-- ``MatchedPair`` and ``Transistor.cell`` route over the channel, so they refuse
-  a finger too narrow for their Metal2 tracks.
-- The layout of ``bdrc`` and the whole of ``gdrc``, which will compose the
-  primitives into the two current mirrors.
+- ``Transistor.cell`` and ``MatchedPair`` put their Metal2 tracks over the
+  channel, so they refuse a finger too narrow for them, and so does a
+  ``FlankedDevice`` of series units, whose joins must lie over the channel. A
+  ``FlankedDevice`` of one unit routes a narrower finger under the row.
+- The whole of ``gdrc``, the gate-driven reference mirror.
 - The project's own scripts for LU.b and the wide-metal spacing rules.

@@ -7,6 +7,7 @@ import klayout.db as db
 
 from .. import kit
 from ..kit import KitError
+from . import gds
 
 LAYERS = ("Activ.drawing", "GatPoly.drawing", "Metal1.drawing")
 ORIENTATIONS = {"R0": db.Trans.R0, "R90": db.Trans.R90, "R180": db.Trans.R180, "R270": db.Trans.R270,
@@ -129,17 +130,10 @@ class Verdict:
 
 
 def read_layout(path: Path) -> tuple[db.Layout, db.Cell]:
-    if not path.is_file():
-        raise OriginalCheckError("no such GDS file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise OriginalCheckError(f"unreadable GDS: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise OriginalCheckError(f"{len(tops)} top cells, not one")
-    return layout, tops[0]
+        return gds.read_layout(path)
+    except gds.UnreadableLayout as error:
+        raise OriginalCheckError(f"{error}") from None
 
 
 def check(path: Path, kit_cells: KitCells) -> Verdict:

@@ -4,6 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import kit
+from . import gds
 
 CONDUCTORS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 ROW_END = "row end without a dummy"
@@ -87,17 +88,10 @@ class Array:
 
 
 def read_layout(path: Path) -> tuple[db.Layout, db.Cell]:
-    if not path.is_file():
-        raise LayoutCheckError(f"{path}: no such GDS file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LayoutCheckError(f"{path}: unreadable GDS: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise LayoutCheckError(f"{path}: {len(tops)} top cells, not one")
-    return layout, tops[0]
+        return gds.read_layout(path)
+    except gds.UnreadableLayout as error:
+        raise LayoutCheckError(f"{path}: {error}") from None
 
 
 class Extraction:
