@@ -45,9 +45,7 @@ def deck(header: Path, netlist: Path, devices: dict[str, str], ibias: float = IB
 .include {netlist}
 
 {wiring(ibias)}
-* a shunt of 1e15 ohm on every node keeps the near-floating pieces of an extracted netlist from stalling gmin
-* stepping before the AC runs, and moves Iout and the output conductance by a few parts per million
-.options reltol=1e-6 rshunt=1e15
+.options reltol=1e-6
 .control
 * sweep
 dc vout 0 1.2 5m

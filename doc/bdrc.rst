@@ -783,7 +783,11 @@ found as well, and sums the magnitudes of their ``ibe``. It then runs AC at
 1 Hz with the loop closed and again with node A held. Node A is the bulk of
 the PMOS devices on IOUT, and the bench's copy of the netlist holds it with a
 capacitor to VDD inside the cell, 1e-30 F for the first run and 1 F for the
-second, which leaves every DC value as it was. The extracted netlist with wire
+second, which leaves every DC value as it was. On the extracted netlist some
+operating points, 2 of the 30 mismatch samples in one run of ``.ci/run``, need
+ngspice's true gmin stepping after its dynamic gmin stepping gives up. The
+bench takes such a point, and voids a run only when source stepping fails too
+or ngspice falls back to a transient operating point. The extracted netlist with wire
 resistance names the pieces of a net after the net, two underscores and a
 suffix, such as ``a__w_4016t1``, and the bench reads each piece as its net
 (``sahmir.measure.on_net``) when it finds the signal wells and node A. It

@@ -9,9 +9,11 @@ from .kit import kit_root
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 TIME_LIMIT = 600.0
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+# a failed gmin step is followed by the next homotopy, and only the last one failing, or the transient operating
+# point that ngspice falls back to and that leaves capacitors charging, voids a run
 FAILURES = re.compile(r"(?im)^.*\b(error|fatal|aborted|simulation interrupted|"
-                      r"doanalyses: timestep too small|singular matrix|gmin stepping failed|"
-                      r"source stepping failed|no such vector|not available|unknown model|could not find)\b.*$")
+                      r"doanalyses: timestep too small|singular matrix|source stepping failed|transient op|"
+                      r"no such vector|not available|unknown model|could not find)\b.*$")
 
 
 class SimulationError(RuntimeError):

@@ -74,3 +74,14 @@ def test_a_hung_deck_ends_at_its_limit(tmp_path):
 def test_a_deck_within_the_limit_runs(tmp_path):
     text = ngspice.run(DIVIDER, tmp_path, limit=3)
     assert ngspice.values(text, ["v(mid)"])["v(mid)"] == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("text, failed", [
+    ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n",
+     False),
+    ("Warning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n", False),
+    ("Warning: True gmin stepping failed\nWarning: source stepping failed\n", True),
+    ("Note: Transient op started\nNote: Transient op finished successfully\n", True),
+])
+def test_only_the_last_homotopy_failing_or_the_transient_fallback_voids_a_run(text, failed):
+    assert bool(ngspice.FAILURES.search(text)) == failed
