@@ -38,6 +38,9 @@ let deviation = abs(iout_a - final_a) / abs(final_a)
 meas tran settle_at when deviation=0.01 cross=last td=enable_at > /dev/null
 let settle_ns = (settle_at - enable_at) * 1e9
 
+* the transient for the datasheet's plot, time and Iout, into the run's own folder
+wrdata enable.txt iout_a
+
 * IIN well forward bias
 let iin_well_max_v = vecmax(v(vdd) - v(iin))
 print settle_ns iin_well_max_v

@@ -24,6 +24,10 @@ dc iin 2u 20u 0.05u
 let iin_a = "i-sweep"
 let ratio_error = abs(i(vout) / iin_a - 1)
 
+* the sweep for the datasheet's plot, Iin and Iout in amperes, into the run's own folder
+let iout_a = i(vout)
+wrdata transfer.txt iout_a
+
 * meas prints its result as name = value, which the sign-off would judge as a figure, so each meas writes to /dev/null
 
 * window ends

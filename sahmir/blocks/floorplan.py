@@ -281,3 +281,16 @@ def draw(sizing: Sizing, name: str, ports: tuple[str, ...], lines: list[str]) ->
     area = Box(area.left, area.bottom - (area.bottom - PITCH // 2) % PITCH, area.right, area.top)
     route(canvas, grid_access(canvas, terminals) + [Terminal(pin.net, pin.layer, pin.box) for pin in pins], area)
     return finish(canvas, ports, lines, pins, {"VDD": "POWER", "VSS": "GROUND"})
+
+
+def wells(sizing: Sizing) -> dict[str, tuple[int, int]]:
+    """Area in nm2 and perimeter in nm of the drawn n-well of every net that has one."""
+    found = {}
+    for part in floorplan(Canvas("wells"), sizing):
+        for ring in part.rings:
+            if ring.kind != "ntap":
+                continue
+            well = ring.well
+            area, perimeter = found.get(ring.net, (0, 0))
+            found[ring.net] = (area + well.width * well.height, perimeter + 2 * (well.width + well.height))
+    return found
