@@ -258,3 +258,18 @@ def test_missing_part_fails(missing):
     parts = {name: part for name, part in PARTS.items() if name != missing}
     with pytest.raises(KeyError, match=missing):
         groups(sizing(parts))
+
+
+def test_wells_give_every_ntap_net_its_drawn_well():
+    from sahmir.blocks.floorplan import floorplan, wells
+
+    found = wells(sizing())
+    assert set(found) == {"A", "B", "X", "Y", "IIN", "VDD"}
+    canvas = Canvas("block")
+    for part in floorplan(canvas, sizing()):
+        for ring in part.rings:
+            if ring.kind == "ntap":
+                area, perimeter = found[ring.net]
+                assert area == ring.well.width * ring.well.height
+                assert perimeter == 2 * (ring.well.width + ring.well.height)
+    assert found["IIN"][0] > found["A"][0]
