@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD ?= build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all views sizing check-layout check-original klayout-lvs signoff test study clean
+.PHONY: all views sizing check-layout check-original klayout-lvs signoff test study plots clean
 
 all: views
 
@@ -32,6 +32,9 @@ signoff: views
 study: $(BUILD)/installed
 	$(PYTHON) -m sahmir.build --build $(BUILD) bdrc
 	$(PYTHON) -m sahmir.study --build $(BUILD)
+
+plots: $(BUILD)/installed
+	$(PYTHON) -m sahmir.plots --build $(BUILD) --output doc/plots
 
 test:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
