@@ -1,24 +1,35 @@
+import math
 import re
+import sys
 from pathlib import Path
 
 import pytest
 
 from cases import study_bench
 from cases.bdrc_bench import header as bench_header
+from cases.enable_bench import powerdown
 from cases.hung_runs import HUNG, running_in
 from cases.transfer_bench import cell, linear
+from sahmir import ngspice
 from sahmir.kit import models_dir
 from sahmir.ngspice import SimulationError
 from sahmir.study import runs
 from sahmir.study.netlist import (LEVEL_NET, LEVEL_SOURCE, NetlistError, add, all_on_copy, clamp_from_vdd,
                                   clamp_on_x, copy_into_bias_diode, drop_clamp, gates_at, long_clamp, narrow_m3,
-                                  remove, replica_on_copy, shrink_m3, split_gate_line, stack, strap_gates)
-from sahmir.study.runs import (POINTS, Corner, Job, StudyError, bench_deck, bench_figures, header, limits, own_limit,
-                               read_loop, read_points, transfer_op_deck, vector)
-from sahmir.study.study import (ATTEMPTS, BIAS_ATTEMPTS, CI_SAMPLES, CLAMP_CASES, DESIGN, LEVELS, SAMPLES,
-                                check_design, job_name, level_name, plan, transfer_cases, variants)
+                                  remove, replica_on_copy, shrink_m3, split_gate_line, stack, strap_gates,
+                                  well_junctions, well_node)
+from sahmir.study.runs import (POINTS, Corner, Job, Limit, StudyError, bench_deck, bench_figures, extract, header,
+                               limits, own_limit, read_loop, read_points, transfer_op_deck, vector)
+from sahmir.study.study import (ATTEMPTS, BIAS_ATTEMPTS, CI_SAMPLES, CLAMP_CASES, CROSSINGS, DESIGN, EXTRACTED,
+                                JUNCTIONS, LEVELS, SAMPLES, Results, check_design, extracted_cases, job_name,
+                                level_name, plan, transfer_cases, variants, write_samples)
 
 NETLIST = (Path(__file__).parent / "cases" / "study_bdrc.spice").read_text()
+EXTRACTED_NETLIST = (Path(__file__).parent / "cases" / "study_extracted.spice").read_text()
+
+# area in nm2 and perimeter in nm of the drawn wells, those of the design for A, X, IIN and VDD
+DRAWN_WELLS = {"A": (74_370_000, 34_900), "X": (235_852_800, 84_320), "IIN": (779_130_400, 119_080),
+               "VDD": (201_308_800, 64_880)}
 GATED = {"XM1", "XM2", "XM3", "XM4", "XM5", "XM6"}
 
 
@@ -301,8 +312,8 @@ def test_the_transfer_op_deck_steps_the_input():
     assert "let ibe_xm1_20u = @n.xdut.xm1.nsg13_lv_pmos[ibe]" in lines
 
 
-def test_a_job_takes_only_the_four_benches():
-    for bench in ("dc_out", "op", "transfer", "transfer_op"):
+def test_a_job_takes_only_the_benches_of_the_study():
+    for bench in ("dc_out", "op", "transfer", "transfer_op", "enable", "overload", "powerdown"):
         Job(f"built_tt_{bench}", bench, NETLIST, Corner("tt", "tt", 27))
     with pytest.raises(StudyError, match="unknown bench 'tran'"):
         Job("built_tt_tran", "tran", NETLIST, Corner("tt", "tt", 27))
@@ -312,9 +323,15 @@ LOCKED = {"tt": Corner("tt", "tt", 27), "ss_hot": Corner("ss_hot", "ss", 125, "w
           "ff_cold": Corner("ff_cold", "ff", -40, "bcs", "bcs")}
 
 
+def every_case(netlists=None):
+    """The cases of the study, with every attempt on the small netlist unless told otherwise, and the extracted
+    ones."""
+    netlists = {attempt.name: NETLIST for attempt in ATTEMPTS} if netlists is None else netlists
+    return {**variants(NETLIST, netlists), **extracted_cases(EXTRACTED_NETLIST, DRAWN_WELLS)}
+
+
 def test_the_plan_runs_every_attempt_and_the_transfer_cases():
-    netlists = {attempt.name: NETLIST for attempt in ATTEMPTS}
-    jobs = {job.name: job for job in plan(variants(NETLIST, netlists), LOCKED)}
+    jobs = {job.name: job for job in plan(every_case(), LOCKED)}
     others = [attempt.name for attempt in ATTEMPTS if attempt.name != DESIGN]
     assert len(others) == 4
     for name in others:
@@ -326,7 +343,8 @@ def test_the_plan_runs_every_attempt_and_the_transfer_cases():
         assert {f"{name}_tt_transfer", f"{name}_tt_transfer_op"} <= jobs.keys()
     assert {job for job in jobs if job.endswith("_transfer")} == (
         {f"{name}_tt_transfer" for name in transfer_cases()} | {f"{DESIGN}_{corner}_transfer" for corner in LOCKED}
-        | {f"{name}_{corner}_transfer" for name, _, _ in BIAS_ATTEMPTS for corner in LOCKED})
+        | {f"{name}_{corner}_transfer" for name, _, _ in BIAS_ATTEMPTS for corner in LOCKED}
+        | {f"{EXTRACTED}_{corner}_transfer" for corner in LOCKED})
     assert jobs["attempt_2_ss_hot_dc_out"].corner == LOCKED["ss_hot"]
     assert jobs["attempt_2_tt_seed_030_dc_out"].mismatch
 
@@ -334,7 +352,7 @@ def test_the_plan_runs_every_attempt_and_the_transfer_cases():
 def test_the_plan_refuses_a_missing_attempt():
     netlists = {attempt.name: NETLIST for attempt in ATTEMPTS[1:]}
     with pytest.raises(StudyError, match="no netlist of first_sizing"):
-        plan(variants(NETLIST, netlists), LOCKED)
+        plan(every_case(netlists), LOCKED)
     with pytest.raises(StudyError, match="not an attempt"):
         variants(NETLIST, {"attempt_9": NETLIST})
 
@@ -411,8 +429,7 @@ def test_an_added_device_may_not_take_a_name():
 
 
 def test_the_plan_runs_the_bias_range_and_the_clamps():
-    netlists = {attempt.name: NETLIST for attempt in ATTEMPTS}
-    jobs = {job.name: job for job in plan(variants(NETLIST, netlists), LOCKED)}
+    jobs = {job.name: job for job in plan(every_case(), LOCKED)}
     for name in (DESIGN, *(attempt[0] for attempt in BIAS_ATTEMPTS)):
         for corner in LOCKED:
             assert {f"{name}_{corner}_dc_out_ibias_800na", f"{name}_{corner}_dc_out_ibias_1200na",
@@ -445,10 +462,11 @@ def test_a_job_that_may_fail_records_the_refusal(tmp_path, monkeypatch, message,
         runs.perform(Job("built_tt_dc_out", "dc_out", NETLIST, Corner("tt", "tt", 27)), tmp_path)
 
 
-def test_only_the_dc_out_runs_of_the_gate_levels_may_fail():
-    netlists = {attempt.name: NETLIST for attempt in ATTEMPTS}
-    jobs = plan(variants(NETLIST, netlists), LOCKED)
-    assert {job.name for job in jobs if job.may_fail} == {f"{level_name(level)}_tt_dc_out" for level in LEVELS}
+def test_only_the_gate_levels_and_the_extracted_samples_may_fail():
+    jobs = plan(every_case(), LOCKED)
+    assert {job.name for job in jobs if job.may_fail} == (
+        {f"{level_name(level)}_tt_dc_out" for level in LEVELS}
+        | {job_name(EXTRACTED, "tt", "dc_out", seed) for seed in range(1, SAMPLES + 1)})
 
 
 def test_the_bias_levels_are_those_of_the_configuration(tmp_path):
@@ -459,3 +477,247 @@ def test_the_bias_levels_are_those_of_the_configuration(tmp_path):
         config.write_text(f"[[spec]]\nname = \"gain_error_bias\"\nfigure = \"dc_out.gain_error_pct\"\nmax = 3\n{at}\n")
         with pytest.raises(StudyError, match=message):
             runs.own_levels("gain_error_bias", "ibias", config)
+
+
+def test_the_plan_holds_the_extracted_runs():
+    jobs = {job.name: job for job in plan(every_case(), LOCKED)}
+    extracted = {name: job for name, job in jobs.items() if name.startswith((f"{EXTRACTED}_", f"{JUNCTIONS}_"))}
+    assert len(extracted) == SAMPLES + len(CROSSINGS) + len(LOCKED) + 6
+
+    # the samples take the seeds of the schematic's
+    samples = [job for name, job in extracted.items() if name.startswith(f"{EXTRACTED}_tt_seed_")]
+    schematic = [job for name, job in jobs.items() if name.startswith(f"{DESIGN}_tt_seed_")]
+    assert sorted(job.seed for job in samples) == sorted(job.seed for job in schematic) == list(range(1, SAMPLES + 1))
+    for job in samples:
+        assert (job.bench, job.corner, job.netlist) == ("dc_out", LOCKED["tt"], EXTRACTED_NETLIST)
+        assert job.mismatch and job.may_fail
+
+    for corner in CROSSINGS:
+        job = jobs[f"{EXTRACTED}_{corner.name}_dc_out"]
+        assert (job.bench, job.corner, job.mismatch, job.may_fail) == ("dc_out", corner, False, False)
+    for name, corner in LOCKED.items():
+        assert jobs[f"{EXTRACTED}_{name}_transfer"].corner == corner
+
+    # the junction runs at ss_hot, on the netlist and on its copy with a diode per well
+    for case in (EXTRACTED, JUNCTIONS):
+        for bench in ("enable", "dc_out", "powerdown"):
+            job = jobs[f"{case}_ss_hot_{bench}"]
+            assert (job.bench, job.corner, job.may_fail) == (bench, LOCKED["ss_hot"], False)
+    assert jobs[f"{EXTRACTED}_ss_hot_powerdown"].netlist == EXTRACTED_NETLIST
+    assert jobs[f"{JUNCTIONS}_ss_hot_powerdown"].netlist.count(" ddnwpsub ") == len(DRAWN_WELLS)
+
+
+def test_the_plan_refuses_a_missing_extracted_case_or_junction_corner():
+    cases = every_case()
+    del cases[JUNCTIONS]
+    with pytest.raises(StudyError, match="no netlist of junctions"):
+        plan(cases, LOCKED)
+    with pytest.raises(StudyError, match="no corner ss_hot for the well junctions"):
+        plan(every_case(), {name: corner for name, corner in LOCKED.items() if name != "ss_hot"})
+
+
+def junction_lines(text):
+    return [line.split() for line in text.splitlines() if line.startswith("XWELL_")]
+
+
+def test_the_junctions_add_one_line_per_well_in_metres():
+    edited = well_junctions(EXTRACTED_NETLIST, DRAWN_WELLS)
+    added = junction_lines(edited)
+    assert [words[0] for words in added] == ["XWELL_A", "XWELL_X", "XWELL_IIN", "XWELL_VDD"]
+    assert "\n".join(line for line in edited.splitlines() if not line.startswith("XWELL_")) + "\n" == EXTRACTED_NETLIST
+    assert edited.splitlines()[-1] == ".ends bdrc"
+
+    # the A well by hand: 74,370,000 nm2 is 74.37 um2 or 7.437e-11 m2, and 34,900 nm is 3.49e-5 m
+    assert "XWELL_A a__w_4016_14284t1 VSS ddnwpsub ab=7.437e-11 pb=3.49e-05" in edited.splitlines()
+    nodes = {"A": "a__w_4016_14284t1", "X": "x__w_526_10782t5", "IIN": "IIN__label2xt0", "VDD": "VDD"}
+    for (net, (area, perimeter)), words in zip(DRAWN_WELLS.items(), added):
+        assert words[1:4] == [nodes[net], "VSS", "ddnwpsub"]
+        assert float(words[4].removeprefix("ab=")) == pytest.approx(area * 1e-18, rel=1e-5)
+        assert float(words[5].removeprefix("pb=")) == pytest.approx(perimeter * 1e-9, rel=1e-5)
+
+
+def swapped(text, first, second):
+    """The netlist with the lines of two devices in each other's place."""
+    lines = text.splitlines(keepends=True)
+    one = next(k for k, line in enumerate(lines) if line.startswith(f"{first} "))
+    two = next(k for k, line in enumerate(lines) if line.startswith(f"{second} "))
+    lines[one], lines[two] = lines[two], lines[one]
+    return "".join(lines)
+
+
+@pytest.mark.parametrize("text", [EXTRACTED_NETLIST, swapped(EXTRACTED_NETLIST, "X4", "X6")])
+def test_the_well_node_is_the_bulk_that_most_pmos_share_in_both_orders(text):
+    assert well_node(text, "X") == "x__w_526_10782t5"
+
+
+def test_the_well_node_of_two_bulks_each_once_is_the_first_by_name():
+    once = "".join(line for line in EXTRACTED_NETLIST.splitlines(keepends=True) if not line.startswith("X6 "))
+    assert well_node(once, "X") == well_node(swapped(once, "X4", "X5"), "X") == "x__w_526_10782t5"
+    later = once.replace("x__w_526_10782t5", "x__w_526_10782t99")
+    assert well_node(later, "X") == "x__w_526_10782t9"
+
+
+def test_a_well_without_a_node_or_a_size_is_refused():
+    with pytest.raises(NetlistError, match="no node of the well B"):
+        well_junctions(EXTRACTED_NETLIST, {**DRAWN_WELLS, "B": (110_916_600, 43_700)})
+
+    # a nmos bulk or another net's piece is not a node of the well
+    with pytest.raises(NetlistError, match="no node of the well XS2"):
+        well_node(EXTRACTED_NETLIST, "XS2")
+    for size in ((0, 34_900), (74_370_000, 0), (-1, 34_900)):
+        with pytest.raises(NetlistError, match="the well A has area"):
+            well_junctions(EXTRACTED_NETLIST, {"A": size})
+    assert len(junction_lines(well_junctions(EXTRACTED_NETLIST, {"A": (1, 1)}))) == 1
+    with pytest.raises(NetlistError, match="no well is given"):
+        well_junctions(EXTRACTED_NETLIST, {})
+    with pytest.raises(NetlistError, match="no subcircuit bdrc"):
+        well_junctions(EXTRACTED_NETLIST.replace("bdrc", "other"), DRAWN_WELLS)
+
+
+def test_every_corner_header_loads_the_well_diode():
+    library = (models_dir() / "cornerDIO.lib").read_text()
+    for process, section in runs.DIODES.items():
+        assert f".lib {models_dir() / 'cornerDIO.lib'} {section}" in header(Corner("c", process, 27)).splitlines()
+        body = re.search(rf"(?ims)^\s*\.lib\s+{section}\s*$(.*?)^\s*\.endl", library)
+        assert body is not None and '.include "diodes.lib"' in body.group(1)
+    assert re.search(r"(?im)^\.subckt ddnwpsub nwell bn\s*$", (models_dir() / "diodes.lib").read_text())
+
+
+@pytest.fixture(scope="module")
+def design_wells(tmp_path_factory):
+    from sahmir.blocks.floorplan import wells
+    from sahmir.sizing import DeviceTable, corners
+    from sahmir.sizing.bdrc import size
+
+    return wells(size(DeviceTable(corners()["tt"], tmp_path_factory.mktemp("sizing"))))
+
+
+def test_the_well_junction_has_the_architectures_capacitance(tmp_path, design_wells):
+    area, perimeter = design_wells["A"]
+    words = junction_lines(well_junctions(EXTRACTED_NETLIST, {"A": (area, perimeter)}))[0]
+    header_path = tmp_path / "header.spice"
+    header_path.write_text(header(Corner("tt", "tt", 27)))
+    deck = f"""well junction at zero bias
+.include {header_path}
+vwell well 0 dc 0 ac 1
+{words[0]} well 0 {' '.join(words[3:])}
+.control
+ac lin 1 1meg 1meg
+let c_ff = imag(-i(vwell)) / (2 * pi * 1e6) * 1e15
+print c_ff
+.endc
+.end
+"""
+    measured = ngspice.values(ngspice.run(deck, tmp_path, "junction"), ["c_ff"])["c_ff"]
+
+    # 0.07 fF/um2 and 0.47 fF/um by hand; the kit adds a corner term of 389.8 aF/um over a fixed 14.4 um to each
+    # instance, 5.6 fF, which puts the run about a quarter above the hand value for the A well
+    hand = 0.07 * area * 1e-6 + 0.47 * perimeter * 1e-3
+    assert measured == pytest.approx(hand, rel=0.3)
+
+
+def test_the_powerdown_run_reads_the_bench_on_a_standin(tmp_path):
+    # 1.2 V across 1.2 GOhm is 1 nA and 0.6 V across 200 MOhm to IOUT is 3 nA, as in the bench's own test
+    netlist = tmp_path / "bdrc.spice"
+    netlist.write_text(powerdown("1.2g", "200meg"))
+    assert runs.powerdown(tmp_path / "run", bench_header(tmp_path), netlist) == {"ipd_na": pytest.approx(4.0)}
+    netlist.write_text(powerdown("1.2g", "200meg").replace(".subckt bdrc", ".subckt other"))
+    with pytest.raises(SimulationError):
+        runs.powerdown(tmp_path / "missing", bench_header(tmp_path), netlist)
+
+
+def build_with_layout(tmp_path):
+    """A build folder with a layout, and a configuration that names it."""
+    build = tmp_path / "build"
+    (build / "gds").mkdir(parents=True)
+    (build / "gds" / "bdrc.gds").write_bytes(b"")
+    config = tmp_path / "bdrc.toml"
+    config.write_text(f'[[cell]]\nname = "bdrc"\nlayout = "{build / "gds" / "bdrc.gds"}"\n')
+    return build, config
+
+
+def tool(tmp_path, script):
+    """A stand-in for signoff on PATH alone."""
+    folder = tmp_path / "bin"
+    folder.mkdir(exist_ok=True)
+    path = folder / "signoff"
+    path.write_text(f"#!/bin/sh\n{script}\n")
+    path.chmod(0o755)
+    return str(folder)
+
+
+def test_the_extraction_writes_where_the_study_asks(tmp_path, monkeypatch):
+    build, config = build_with_layout(tmp_path)
+    monkeypatch.setenv("PATH", tool(tmp_path, 'echo "$@" > "$5/arguments"; echo ".subckt bdrc" > "$5/bdrc.spice"'))
+    found = extract(build, tmp_path / "extracted", config)
+    assert found == tmp_path / "extracted" / "bdrc.spice"
+    assert (tmp_path / "extracted" / "arguments").read_text().split() == [
+        "extract", str(config), "bdrc", "--to", str(tmp_path / "extracted"), "--out",
+        str(tmp_path / "extracted" / "log")]
+
+
+@pytest.mark.parametrize("script, message", [
+    ('echo "FAIL  bdrc: the layout has no top cell"; exit 1', "signoff extract exited with 1: FAIL  bdrc: the layout"),
+    ("exit 0", "signoff extract wrote no"),
+    (f"exec {sys.executable} -c 'import time; time.sleep(30)'", "signoff extract ran past its limit of 1 s"),
+])
+def test_a_failed_extraction_is_refused_in_one_line(tmp_path, monkeypatch, script, message):
+    build, config = build_with_layout(tmp_path)
+    monkeypatch.setenv("PATH", tool(tmp_path, script))
+
+    # a netlist left from an earlier extraction is no result of this one
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "bdrc.spice").write_text(".subckt bdrc\n")
+    with pytest.raises(StudyError, match=re.escape(message)) as error:
+        extract(build, tmp_path / "extracted", config, limit=1)
+    assert "\n" not in str(error.value)
+
+
+def test_the_extraction_needs_signoff_and_this_builds_layout(tmp_path, monkeypatch):
+    build, config = build_with_layout(tmp_path)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(StudyError, match="signoff is not on PATH"):
+        extract(build, tmp_path / "extracted", config)
+    (build / "gds" / "bdrc.gds").unlink()
+    with pytest.raises(StudyError, match="bdrc.gds is missing, so build it first"):
+        extract(build, tmp_path / "extracted", config)
+    with pytest.raises(StudyError, match="not the layout of this build"):
+        extract(tmp_path / "other", tmp_path / "extracted", config)
+    config.write_text('[[cell]]\nname = "other"\nlayout = "x.gds"\n')
+    with pytest.raises(StudyError, match="names no one layout of cell bdrc"):
+        extract(build, tmp_path / "extracted", config)
+
+
+def sampled(values):
+    """A study whose extracted samples give the ratio errors by seed, None for a run that failed."""
+    figures = {job_name(EXTRACTED, "tt", "dc_out", seed): {"ratio_error_pct": 0.5} for seed in range(1, SAMPLES + 1)}
+    for seed, value in values.items():
+        figures[job_name(EXTRACTED, "tt", "dc_out", seed)] = (
+            {runs.REFUSED: 1.0, runs.NEGATIVE: 0.0} if value is None else {"ratio_error_pct": value})
+    return Results(Path("bdrc.spice"), "0" * 12, {}, LOCKED, {}, Limit("transfer", "transfer_error_pct", "%", 3.0),
+                   figures=figures)
+
+
+def test_the_samples_file_leaves_a_failed_sample_out(tmp_path):
+    path = tmp_path / "extracted_samples.csv"
+    assert write_samples(sampled({2: None, 3: -1.25, SAMPLES: 2.5}), path) == SAMPLES - 1
+    lines = path.read_text().splitlines()
+    assert lines[:3] == ["seed,ratio_error_pct", "1,0.5", "3,-1.25"]
+    assert lines[-1] == f"{SAMPLES},2.5"
+    assert len(lines) == SAMPLES
+    assert not any(line.startswith("2,") for line in lines)
+
+
+@pytest.mark.parametrize("value, message", [(math.nan, "sample 4 of the extracted netlist has no ratio error"),
+                                            (math.inf, "sample 4 of the extracted netlist has no ratio error")])
+def test_a_garbled_sample_fails_the_file(tmp_path, value, message):
+    with pytest.raises(StudyError, match=message):
+        write_samples(sampled({4: value}), tmp_path / "samples.csv")
+    results = sampled({})
+    del results.figures[job_name(EXTRACTED, "tt", "dc_out", 7)]
+    with pytest.raises(StudyError, match="no result of run extracted_tt_seed_007_dc_out"):
+        write_samples(results, tmp_path / "samples.csv")
+    results = sampled({})
+    results.figures[job_name(EXTRACTED, "tt", "dc_out", 9)] = {"rout_mohm": 5.0}
+    with pytest.raises(StudyError, match="sample 9 of the extracted netlist has no ratio error"):
+        write_samples(results, tmp_path / "samples.csv")

@@ -5,11 +5,13 @@ from types import SimpleNamespace
 import pytest
 
 from sahmir.sizing.bdrc import SIGNAL_WELLS, Impedance, Targets
-from sahmir.study.report import (attempts, bias_range, crossings, overload_clamp, smallest_m3, sweep, table,
-                                 transfer_range, worst)
+from sahmir.study.report import (attempts, bias_range, crossings, extracted_crossings, extracted_junctions,
+                                 extracted_mismatch, extracted_netlist, extracted_transfer, overload_clamp, smallest_m3,
+                                 sweep, table, transfer_range, worst)
 from sahmir.study.runs import NEGATIVE, POINTS, REFUSED, VDD, Corner, Limit, StudyError
-from sahmir.study.study import (BIAS_ATTEMPTS, BIAS_LEVELS, CI_SAMPLES, CLAMP_CASES, CROSSINGS, DESIGN, LEVELS,
-                                TRANSFER_LEVELS, Attempt, Results, Variant, job_name, level_name, transfer_cases)
+from sahmir.study.study import (BIAS_ATTEMPTS, BIAS_LEVELS, CI_SAMPLES, CLAMP_CASES, CROSSINGS, DESIGN, EXTRACTED,
+                                JUNCTIONS, LEVELS, SAMPLES, TRANSFER_LEVELS, Attempt, Results, Variant, job_name,
+                                level_name, transfer_cases)
 
 DROP = Limit("output_drop", "drop_v", "V", upper=0.4)
 ROUT = Limit("rout", "rout_mohm", "MOhm", lower=2.0)
@@ -515,3 +517,198 @@ def test_a_refused_gate_level_is_said_and_not_counted(negative, words):
 def test_the_node_a_of_the_narrow_m3_is_set_against_the_design():
     text = summary(smallest({"tt": (40.0, 3.0), "ss_hot": (30.0, 4.0)}))
     assert "At tt node A sits at 0.250 V with this M3, against 0.600 V as built" in text
+
+
+EXTRACTED_TEXT = (Path(__file__).parent / "cases" / "study_extracted.spice").read_text()
+DRAWN_WELLS = {"A": (74_370_000, 34_900), "X": (235_852_800, 84_320), "VDD": (201_308_800, 64_880)}
+JUNCTION_ROWS = {"settling": Limit("settling", "settle_ns", "ns", upper=500),
+                 "powerdown": Limit("powerdown", "ipd_na", "nA", upper=10)}
+JUNCTION_FIGURES = {"enable": {"settle_ns": 240.0, "iin_well_max_v": 0.34}, "dc_out": dc(regulation=3.7, well_na=26.0),
+                    "powerdown": {"ipd_na": 4.0}}
+
+
+def alternating(three_sigma: float, count: int = SAMPLES) -> list[float]:
+    """Samples about a zero mean whose sample deviation is a third of the given value."""
+    step = three_sigma / 3 * ((count - 1) / count) ** 0.5
+    return [step if seed % 2 else -step for seed in range(1, count + 1)]
+
+
+def extracted(samples: dict[int, float | None] | None = None, three_sigma: float = 2.0,
+              crossing: dict[str, dict[str, float]] | None = None, transfer: dict[str, float] | None = None,
+              junctions: dict[str, dict[str, float]] | None = None) -> Results:
+    """A study of the extracted netlist whose samples spread to the given three sigma, some given by seed and None
+    for a run that failed, its crossings meeting every row unless told otherwise, its transfer error at each corner,
+    and its junction runs at ss_hot changed as given."""
+    figures = {}
+    for seed, value in enumerate(alternating(1.8), 1):
+        figures[job_name(DESIGN, "tt", "dc_out", seed)] = dc(ratio_error_pct=value)
+    for seed, value in enumerate(alternating(three_sigma), 1):
+        figures[job_name(EXTRACTED, "tt", "dc_out", seed)] = dc(ratio_error_pct=value)
+    for seed, value in (samples or {}).items():
+        figures[job_name(EXTRACTED, "tt", "dc_out", seed)] = (
+            {REFUSED: 1.0, NEGATIVE: 0.0} if value is None else dc(ratio_error_pct=value))
+    for corner in CROSSINGS:
+        figures[job_name(EXTRACTED, corner.name, "dc_out")] = dc(**(crossing or {}).get(corner.name, {}))
+    for corner in CORNERS:
+        figures[job_name(DESIGN, corner, "transfer")] = {"transfer_error_pct": 19.0}
+        figures[job_name(EXTRACTED, corner, "transfer")] = {"transfer_error_pct": (transfer or {}).get(corner, 20.0)}
+    for case in (EXTRACTED, JUNCTIONS):
+        for bench, values in JUNCTION_FIGURES.items():
+            run = job_name(case, "ss_hot", bench)
+            figures[run] = {**values, **(junctions or {}).get(run, {})}
+    results = study(figures, [DESIGN])
+    results.cases[EXTRACTED] = Variant(EXTRACTED, "extracted", EXTRACTED_TEXT)
+    results.extracted = Path("build/study/extracted/bdrc.spice")
+    results.extracted_digest = "abcdef012345"
+    results.wells = dict(DRAWN_WELLS)
+    results.rows = {**OWN_ROWS, **JUNCTION_ROWS}
+    return results
+
+
+def extracted_sections(results: Results) -> list[str]:
+    return [*extracted_netlist(results), *extracted_mismatch(results), *extracted_crossings(results),
+            *extracted_transfer(results), *extracted_junctions(results)]
+
+
+def test_the_extracted_sections_render_with_fake_figures():
+    parts = extracted_sections(extracted())
+    headings = [part.splitlines()[0] for part in parts if len(part.splitlines()) > 1 and
+                set(part.splitlines()[1]) <= {"-", "~"}]
+    assert headings == ["Extracted netlist", "Mismatch on the extracted netlist",
+                        "Corner crossings on the extracted netlist", "Transfer on the extracted netlist",
+                        "Well junctions"]
+    text = " ".join(flat(parts))
+    assert ("``build/study/extracted/bdrc.spice`` (sha256 ``abcdef012345``), which this study run extracts from the "
+            "built layout with ``signoff extract signoff/bdrc.toml bdrc``") in text
+    assert text.count("sha256 ``abcdef012345``") == 4
+    assert f"All {SAMPLES} runs ran." in text
+    assert "Three sigma is 2.000% on the extracted netlist against 1.800% on the schematic." in text
+    assert "Each of them meets both limits." in text
+    assert "Every row of the bench is met at every crossing." in text
+
+
+def mismatch_rows(results: Results) -> dict[str, str]:
+    section = extracted_mismatch(results)
+    return {line.split("  ")[0]: line for line in section[4].splitlines()[3:-1]}
+
+
+@pytest.mark.parametrize("three_sigma, row, architecture", [
+    (2.399, "met", "met"), (2.401, "met", "unmet"), (2.999, "met", "unmet"), (3.001, "unmet", "unmet")])
+def test_the_ends_of_three_sigma_just_either_side_of_both_limits(three_sigma, row, architecture):
+    rows = mismatch_rows(extracted(three_sigma=three_sigma))
+    for end in ("Mean - 3 sigma", "Mean + 3 sigma"):
+        assert re.search(rf" {row} +{architecture}$", rows[end])
+    assert re.search(r" met +met$", rows["Mean"])
+
+
+@pytest.mark.parametrize("samples, seed, value", [({5: -2.9, 6: 2.5}, 5, "-2.900"), ({5: 2.5, 6: -2.9}, 6, "-2.900"),
+                                                  ({5: 2.5, 6: 2.9}, 6, "2.900")])
+def test_the_worst_extracted_sample_in_both_orders(samples, seed, value):
+    results = extracted(samples)
+    rows = mismatch_rows(results)
+    line = rows[f"The worst sample, seed {seed}"]
+    assert re.match(rf"The worst sample, seed {seed} +{re.escape(value)} +met +unmet$", line)
+    text = " ".join(flat(extracted_mismatch(results)))
+    assert f"The worst sample, seed {seed}, misses the architecture's three sigma." in text
+
+
+def test_a_failed_sample_is_named_and_left_out():
+    results = extracted({7: None, 9: None})
+    text = " ".join(flat(extracted_mismatch(results)))
+    assert f"2 of the {SAMPLES} runs failed, seeds 7 and 9, and are left out of the figures and of the file." in text
+    table_rows = extracted_mismatch(results)[2].splitlines()
+    assert re.match(rf"extracted +{SAMPLES - 2} ", table_rows[4])
+    assert f"1 of the {SAMPLES} runs failed, seed 7, and is left out" in " ".join(
+        flat(extracted_mismatch(extracted({7: None}))))
+
+
+def test_mismatch_with_fewer_than_two_samples_run_is_refused():
+    with pytest.raises(StudyError, match="1 samples give no deviation"):
+        extracted_mismatch(extracted({seed: None for seed in range(2, SAMPLES + 1)}))
+
+
+@pytest.mark.parametrize("first, second, corner", [(4.0, 6.0, "sf_cold"), (6.0, 4.0, "sf_hot")])
+def test_the_least_rout_over_the_extracted_crossings_in_both_orders(first, second, corner):
+    results = extracted(crossing={"sf_cold": {"rout_mohm": first, "drop_v": 0.3},
+                                  "sf_hot": {"rout_mohm": second, "drop_v": 0.35}})
+    text = " ".join(flat(extracted_crossings(results)))
+    assert f"rout 4 MOhm at {corner}" in text
+    assert "output_drop 0.350 V at sf_hot" in text
+
+
+def test_an_extracted_crossing_just_past_a_limit_is_missed():
+    results = extracted(crossing={"fs_hot": {"regulation": 2.999}, "fs_cold": {"regulation": 3.0}})
+    section = extracted_crossings(results)
+    rows = rows_of(section, "crossing")
+    assert re.search(r" 3 unmet +dc_out, extracted, fs 125 C", rows["fs_hot"])
+    assert re.search(r" 3 met +dc_out, extracted, fs -40 C", rows["fs_cold"])
+    assert " ".join(flat(section)).count("The crossings miss regulation at fs_hot.") == 1
+
+
+@pytest.mark.parametrize("transfer, least, greatest", [({"tt": 2.999, "ss_hot": 3.001}, "tt", "ss_hot"),
+                                                      ({"tt": 3.001, "ss_hot": 2.999}, "ss_hot", "tt")])
+def test_the_extracted_transfer_at_the_corners_in_both_orders(transfer, least, greatest):
+    section = extracted_transfer(extracted(transfer=transfer))
+    rows = rows_of(section, "schematic")
+    assert re.search(r" 3 +met +19 +transfer, extracted", rows[least])
+    assert re.search(r" 3 +unmet +19 +transfer, extracted", rows[greatest])
+    assert (f"The row is met at 1 of 2 corners; the error is least at {least} with 3% and greatest at {greatest} "
+            "with 3%.") in " ".join(flat(section))
+
+
+def junction_rows(results: Results) -> dict[str, str]:
+    return rows_of(extracted_junctions(results), "without")
+
+
+def test_the_junctions_give_each_figure_with_and_without_and_the_change():
+    changed = {job_name(JUNCTIONS, "ss_hot", "enable"): {"settle_ns": 500.1},
+               job_name(JUNCTIONS, "ss_hot", "dc_out"): {"regulation": 3.0, "well_na": 25.0},
+               job_name(JUNCTIONS, "ss_hot", "powerdown"): {"ipd_na": 5.0}}
+    results = extracted(junctions=changed)
+    rows = junction_rows(results)
+    assert re.search(r"^settle_ns +settling +at most 500 ns +240 +met +500 +unmet +\+260 \(\+108%\) +enable, ",
+                     rows["settle_ns"])
+    assert re.search(r" 3.7 +met +3 +met +-0.7 \(-18.9%\) +dc_out, ", rows["regulation"])
+    assert re.search(r" 26 +met +25 +met +-1 \(-3.85%\) ", rows["well_na"])
+    assert re.search(r" 4 +met +5 +met +\+1 \(\+25%\) +powerdown, extracted and extracted with the well junctions, "
+                     r"ss 125 C, wcs passives$", rows["ipd_na"])
+    text = " ".join(flat(extracted_junctions(results)))
+    assert "The junctions take settle_ns from 240 ns to 500 ns, regulation from 3.7 to 3" in text
+    assert "The extracted netlist misses settling with them." in text
+
+
+def test_the_junction_wells_in_metres_and_at_the_architectures_capacitance():
+    rows = rows_of(extracted_junctions(extracted()), "node")
+
+    # 0.07 fF/um2 times 74.37 um2 and 0.47 fF/um times 34.9 um are 5.21 fF and 16.4 fF
+    assert rows["A"].split() == ["A", "a__w_4016_14284t1", "74.4", "34.9", "7.437e-11", "3.49e-05", "21.6"]
+    assert rows["VDD"].split()[1] == "VDD"
+
+
+def test_an_extracted_section_without_its_input_is_refused():
+    results = extracted()
+    results.extracted = None
+    with pytest.raises(StudyError, match="no extracted netlist"):
+        extracted_netlist(results)
+    for run in (job_name(EXTRACTED, "tt", "dc_out", 150), job_name(EXTRACTED, "fs_cold", "dc_out"),
+                job_name(EXTRACTED, "ss_hot", "transfer"), job_name(JUNCTIONS, "ss_hot", "powerdown")):
+        results = extracted()
+        del results.figures[run]
+        with pytest.raises(StudyError, match=f"no result of run {run}"):
+            extracted_sections(results)
+    results = extracted()
+    results.figures[job_name(EXTRACTED, "tt", "dc_out", 3)] = {"rout_mohm": 5.0}
+    with pytest.raises(StudyError, match="sample 3 of the extracted netlist has no ratio_error_pct"):
+        extracted_mismatch(results)
+    results = extracted()
+    results.wells = {}
+    with pytest.raises(StudyError, match="no wells for the junctions"):
+        extracted_junctions(results)
+    results = extracted()
+    results.wells["B"] = (110_916_600, 43_700)
+    with pytest.raises(StudyError, match="no node of the well B"):
+        extracted_junctions(results)
+    results = extracted()
+    del results.rows["powerdown"]
+    with pytest.raises(StudyError, match="no row on powerdown.ipd_na"):
+        extracted_junctions(results)

@@ -7,11 +7,17 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from ..blocks.floorplan import wells
 from ..sizing import bdrc as sizing
 from .netlist import NetlistError
 from .report import report
-from .runs import StudyError, corners, limits, own_limit
-from .study import ATTEMPTS, DESIGN, REPORT, WORKERS, Results, check_design, plan, run_jobs, size_attempts, variants
+from .runs import StudyError, corners, extract, limits, own_limit
+from .study import (ATTEMPTS, DESIGN, REPORT, SAMPLES_FILE, WORKERS, Results, check_design, extracted_cases, plan,
+                    run_jobs, size_attempts, variants, write_samples)
+
+
+def digest_of(text: str) -> str:
+    return hashlib.sha256(text.encode()).hexdigest()[:12]
 
 
 def main(argv=None) -> int:
@@ -32,7 +38,7 @@ def main(argv=None) -> int:
             raise StudyError(f"{shown} is missing, so build it first with "
                              f"python3 -m sahmir.build --build {arguments.build} bdrc")
         text = netlist.read_text()
-        digest = hashlib.sha256(text.encode()).hexdigest()[:12]
+        digest = digest_of(text)
         locked = corners()
         rows = {**limits(), "regulation": own_limit("regulation", "dc_out")}
         results = Results(shown, digest, {}, locked, rows, own_limit("transfer", "transfer"))
@@ -40,11 +46,17 @@ def main(argv=None) -> int:
             ("gain_error_bias", "dc_out"), ("well_current_bias", "dc_out"), ("iin_well_powerdown", "enable"),
             ("overload_well_na", "overload"), ("recovery_ns", "overload"))}
         results.rows["settling"] = limits(bench="enable")["settle_ns"]
+        results.rows["powerdown"] = limits(bench="powerdown")["ipd_na"]
 
         # the folder holds only this study's runs
         if root.exists():
             shutil.rmtree(root)
         root.mkdir(parents=True)
+        extracted = extract(arguments.build, root / "extracted")
+        extracted_text = extracted.read_text()
+        results.extracted = arguments.build / "study" / "extracted" / extracted.name
+        results.extracted_digest = digest_of(extracted_text)
+        print(f"study: extracted {results.extracted}, sha256 {results.extracted_digest}", flush=True)
         workers = min(arguments.workers, os.cpu_count() or 1)
         design = next(attempt for attempt in ATTEMPTS if attempt.name == DESIGN)
         with ProcessPoolExecutor(max_workers=workers) as pool:
@@ -52,15 +64,19 @@ def main(argv=None) -> int:
                 print(f"study: {len(ATTEMPTS)} sizings and the sizing analysis on {workers} workers in {root}",
                       flush=True)
                 analysis = pool.submit(sizing.run, root / "sizing", design.targets)
-                netlists = size_attempts(pool, root)
+                sized = size_attempts(pool, root)
+                netlists = {name: sizing.schematic(attempt).spice() for name, attempt in sized.items()}
                 check_design(text, netlists[DESIGN], shown)
-                results.cases = variants(text, netlists)
+                results.wells = wells(sized[DESIGN])
+                results.cases = {**variants(text, netlists), **extracted_cases(extracted_text, results.wells)}
                 jobs = plan(results.cases, locked)
                 print(f"study: {len(jobs)} runs", flush=True)
                 results.figures, results.analysis = run_jobs(pool, jobs, root, analysis)
             except BaseException:
                 pool.shutdown(cancel_futures=True)
                 raise
+        written = write_samples(results, root / SAMPLES_FILE)
+        print(f"study: wrote {written} extracted samples to {root / SAMPLES_FILE}", flush=True)
         text = report(results)
     except (StudyError, NetlistError) as error:
         print(f"study: {error}", file=sys.stderr)

@@ -1,5 +1,8 @@
 import re
+from collections import Counter
 from dataclasses import dataclass
+
+from ..measure import on_net
 
 CELL = "bdrc"
 GATE_LINE = "VG"
@@ -306,3 +309,43 @@ def wide_clamp(text: str) -> str:
 
 def long_clamp(text: str) -> str:
     return resize(text, "MC", {"w": "0.3u", "l": "2u"})
+
+
+# the kit's n-well to substrate junction, from diodes.lib, which every diode section of cornerDIO.lib includes
+WELL_DIODE = "ddnwpsub"
+SUBSTRATE = "VSS"
+
+
+def ports(text: str) -> list[str]:
+    for statement in statements(text.splitlines(keepends=True)):
+        if statement.name.lower() == ".subckt" and len(statement.words) > 1 and statement.words[1].lower() == CELL:
+            return list(statement.words[2:])
+    raise NetlistError(f"the netlist has no subcircuit {CELL}")
+
+
+def well_node(text: str, net: str) -> str:
+    """The node of NET that most PMOS bulks of the cell sit on, or the port of that name where no bulk is on it."""
+    body, _ = cell_body(text.splitlines(keepends=True))
+    bulks = Counter(statement.words[4] for statement in body
+                    if statement.name[:1].upper() == "X" and len(statement.words) >= 6
+                    and statement.words[5].lower() == PMOS and on_net(statement.words[4], net))
+    if bulks:
+        return min(bulks, key=lambda node: (-bulks[node], node))
+    port = [name for name in ports(text) if name.upper() == net.upper()]
+    if port:
+        return port[0]
+    raise NetlistError(f"{CELL} has no node of the well {net}, neither a PMOS bulk nor a port")
+
+
+def well_junctions(text: str, wells: dict[str, tuple[int, int]]) -> str:
+    """The netlist with one junction from each well to the substrate, the area in nm2 and perimeter in nm of each
+    well given by net."""
+    lines = []
+    for net, (area, perimeter) in wells.items():
+        if area <= 0 or perimeter <= 0:
+            raise NetlistError(f"the well {net} has area {area} nm2 and perimeter {perimeter} nm")
+        lines.append(f"XWELL_{net.upper()} {well_node(text, net)} {SUBSTRATE} {WELL_DIODE} "
+                     f"ab={area * 1e-18:.6g} pb={perimeter * 1e-9:.6g}")
+    if not lines:
+        raise NetlistError("no well is given for the junctions")
+    return add(text, lines)

@@ -2,6 +2,7 @@ import importlib.util
 import math
 import os
 import re
+import shutil
 import signal
 import subprocess
 import sys
@@ -21,17 +22,20 @@ BENCH = PROJECT / "benches" / "dc_out.py"
 OVERLOAD = PROJECT / "benches" / "overload.py"
 TRANSFER = PROJECT / "benches" / "transfer.sp"
 ENABLE = PROJECT / "benches" / "enable.sp"
+POWERDOWN = PROJECT / "benches" / "powerdown.sp"
 LIMITS = PROJECT / "signoff" / "bdrc.limits.toml"
 OWN = PROJECT / "signoff" / "bdrc.toml"
 # above the limit of the bench's own ngspice run, so that a hung simulation is named by the bench
 BENCH_TIME_LIMIT = ngspice.TIME_LIMIT + 300
+EXTRACT_TIME_LIMIT = 300.0
 VDD = 1.2
 SEED = 1
 FIGURES = ("drop_v", "rout_mohm", "gain_error_pct", "ratio_error_pct", "well_na", "bias_ua", "regulation",
            "rout_ac_mohm")
-BENCHES = ("dc_out", "op", "transfer", "transfer_op", "enable", "overload")
+BENCHES = ("dc_out", "op", "transfer", "transfer_op", "enable", "overload", "powerdown")
 OVERLOAD_FIGURES = ("well_na", "recovery_ns")
 ENABLE_FIGURES = ("settle_ns", "iin_well_max_v")
+POWERDOWN_FIGURES = ("ipd_na",)
 
 # input currents of the transfer_op run, in uA
 POINTS = (2, 7, 10, 11, 20)
@@ -172,7 +176,8 @@ def header(corner: Corner, seed: int = SEED, vdd: float = VDD, mismatch: bool = 
 @dataclass(frozen=True)
 class Job:
     """One run of a netlist variant: the dc_out bench, the operating point at 0.6 V, the transfer bench, the
-    operating points at the input currents of POINTS, the enable bench or the overload bench."""
+    operating points at the input currents of POINTS, the enable bench, the overload bench or the power-down
+    bench."""
 
     name: str
     bench: str
@@ -221,6 +226,8 @@ def run(job: Job, root: Path) -> dict[str, float]:
         return transfer(folder, header_path, netlist_path)
     if job.bench == "enable":
         return enable(folder, header_path, netlist_path)
+    if job.bench == "powerdown":
+        return powerdown(folder, header_path, netlist_path)
     if job.bench == "transfer_op":
         return transfer_points(job, folder, header_path, netlist_path)
     return operating_point(job, folder, header_path, netlist_path)
@@ -373,9 +380,18 @@ def transfer(folder: Path, header_path: Path, netlist_path: Path) -> dict[str, f
     return ngspice.values(ngspice.run(deck, folder, "transfer"), ["transfer_error_pct"])
 
 
+def deck_figures(bench: Path, folder: Path, header_path: Path, netlist_path: Path,
+                 names: tuple[str, ...]) -> dict[str, float]:
+    deck = bench_deck(bench.read_text(), header_path, netlist_path)
+    return ngspice.values(ngspice.run(deck, folder, bench.stem), list(names))
+
+
 def enable(folder: Path, header_path: Path, netlist_path: Path) -> dict[str, float]:
-    deck = bench_deck(ENABLE.read_text(), header_path, netlist_path)
-    return ngspice.values(ngspice.run(deck, folder, "enable"), list(ENABLE_FIGURES))
+    return deck_figures(ENABLE, folder, header_path, netlist_path, ENABLE_FIGURES)
+
+
+def powerdown(folder: Path, header_path: Path, netlist_path: Path) -> dict[str, float]:
+    return deck_figures(POWERDOWN, folder, header_path, netlist_path, POWERDOWN_FIGURES)
 
 
 def point_names(current: int, devices: dict[str, str]) -> dict[str, str]:
@@ -433,3 +449,48 @@ def transfer_points(job: Job, folder: Path, header_path: Path, netlist_path: Pat
     gate = device(job.netlist, "M5").words[2]
     text = ngspice.run(transfer_op_deck(header_path, netlist_path, gate, devices), folder, "transfer_op")
     return read_points(text, devices)
+
+
+def layout(config: Path = OWN) -> Path:
+    """The layout that the configuration names for the cell."""
+    found = [entry for entry in locked_table(config).get("cell", []) if entry.get("name") == CELL]
+    if len(found) != 1 or not isinstance(found[0].get("layout"), str):
+        raise StudyError(f"{config} names no one layout of cell {CELL}")
+    return PROJECT / found[0]["layout"]
+
+
+def extract(build: Path, folder: Path, config: Path = OWN, limit: float = EXTRACT_TIME_LIMIT) -> Path:
+    """The netlist that the sign-off extracts from the built layout into FOLDER, which also keeps its log."""
+    built = build.resolve() / "gds" / f"{CELL}.gds"
+    named = layout(config)
+    if named.resolve() != built:
+        raise StudyError(f"{config.name} extracts {named}, not the layout of this build, {built}")
+    if not built.is_file():
+        raise StudyError(f"{built} is missing, so build it first with python3 -m sahmir.build --build {build} {CELL}")
+    tool = shutil.which("signoff")
+    if tool is None:
+        raise StudyError("signoff is not on PATH, so the layout cannot be extracted")
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{CELL}.spice"
+    netlist.unlink(missing_ok=True)
+
+    # the sign-off empties its log folder and writes the netlist where --to says, both kept apart from other runs
+    command_line = [tool, "extract", str(config), CELL, "--to", str(folder), "--out", str(folder / "log")]
+    with subprocess.Popen(command_line, cwd=PROJECT, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, start_new_session=True) as tool_run:
+        try:
+            printed, _ = tool_run.communicate(timeout=limit)
+        except subprocess.TimeoutExpired:
+            os.killpg(tool_run.pid, signal.SIGKILL)
+            printed, _ = tool_run.communicate()
+            (folder / "extract.log").write_text(printed)
+            raise StudyError(f"signoff extract ran past its limit of {limit:g} s") from None
+        except BaseException:
+            os.killpg(tool_run.pid, signal.SIGKILL)
+            raise
+    (folder / "extract.log").write_text(printed)
+    if tool_run.returncode != 0:
+        raise StudyError(f"signoff extract exited with {tool_run.returncode}: {ngspice.last_line(printed)}")
+    if not netlist.is_file():
+        raise StudyError(f"signoff extract wrote no {netlist}")
+    return netlist

@@ -1,14 +1,15 @@
+import math
 from concurrent.futures import FIRST_EXCEPTION, Future, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..sizing import bdrc as sizing
-from ..sizing.bdrc import Targets
+from ..sizing.bdrc import Sizing, Targets
 from ..sizing.devices import DeviceTable
 from ..sizing.devices import corners as sizing_corners
 from .netlist import (all_on_copy, clamp_from_vdd, clamp_on_x, copy_into_bias_diode, drop_clamp, gates_at, long_clamp,
-                      narrow_m3, replica_on_copy, shrink_m3, split_gate_line, strap_gates, wide_clamp)
-from .runs import PROJECT, Corner, Job, Limit, StudyError, own_levels, perform
+                      narrow_m3, replica_on_copy, shrink_m3, split_gate_line, strap_gates, well_junctions, wide_clamp)
+from .runs import PROJECT, REFUSED, Corner, Job, Limit, StudyError, own_levels, perform
 
 WORKERS = 4
 LEVELS = tuple(round(0.05 * step, 2) for step in range(15))
@@ -27,6 +28,13 @@ CROSSINGS = (
 )
 
 DESIGN = "built"
+
+# the extracted netlist, and a copy of it with the junctions from the wells to the substrate
+EXTRACTED = "extracted"
+JUNCTIONS = "junctions"
+JUNCTION_CORNER = "ss_hot"
+JUNCTION_BENCHES = ("enable", "dc_out", "powerdown")
+SAMPLES_FILE = "extracted_samples.csv"
 
 
 @dataclass(frozen=True)
@@ -103,6 +111,13 @@ def variants(text: str, attempts: dict[str, str] | None = None) -> dict[str, Var
     return {variant.name: variant for variant in found}
 
 
+def extracted_cases(text: str, wells: dict[str, tuple[int, int]]) -> dict[str, Variant]:
+    """The extracted netlist and its copy with a junction from each well, of the area and perimeter given in nm2 and
+    nm by net, to the substrate."""
+    return {EXTRACTED: Variant(EXTRACTED, "extracted", text),
+            JUNCTIONS: Variant(JUNCTIONS, "extracted with the well junctions", well_junctions(text, wells))}
+
+
 def job_name(variant: str, corner: str, bench: str, seed: int | None = None, ibias: float | None = None) -> str:
     sample = f"_seed_{seed:03d}" if seed is not None else ""
     bias = f"_ibias_{round(ibias * 1e9)}na" if ibias is not None else ""
@@ -119,6 +134,8 @@ def plan(cases: dict[str, Variant], locked: dict[str, Corner]) -> list[Job]:
     # every case at tt, where a fixed gate level may leave the clamp on at 0.6 V and the bench refuse the run
     levels = {level_name(level) for level in LEVELS}
     for case in cases.values():
+        if case.name in (EXTRACTED, JUNCTIONS):
+            continue
         jobs += [Job(job_name(case.name, "tt", bench), bench, case.netlist, tt,
                      may_fail=bench == "dc_out" and case.name in levels) for bench in ("dc_out", "op")]
 
@@ -173,6 +190,24 @@ def plan(cases: dict[str, Variant], locked: dict[str, Corner]) -> list[Job]:
             if corner.name != "tt":
                 jobs.append(Job(job_name(name, corner.name, "dc_out"), "dc_out", cases[name].netlist, corner))
 
+    # the extracted netlist, whose samples may fail to converge and are then counted apart
+    missing = [name for name in (EXTRACTED, JUNCTIONS) if name not in cases]
+    if missing:
+        raise StudyError(f"the study has no netlist of {', '.join(missing)}")
+    if JUNCTION_CORNER not in locked:
+        raise StudyError(f"the locked table has no corner {JUNCTION_CORNER} for the well junctions")
+    extracted = cases[EXTRACTED].netlist
+    for seed in range(1, SAMPLES + 1):
+        jobs.append(Job(job_name(EXTRACTED, "tt", "dc_out", seed), "dc_out", extracted, tt, seed, mismatch=True,
+                        may_fail=True))
+    for corner in CROSSINGS:
+        jobs.append(Job(job_name(EXTRACTED, corner.name, "dc_out"), "dc_out", extracted, corner))
+    for corner in locked.values():
+        jobs.append(Job(job_name(EXTRACTED, corner.name, "transfer"), "transfer", extracted, corner))
+    hot = locked[JUNCTION_CORNER]
+    for name in (EXTRACTED, JUNCTIONS):
+        jobs += [Job(job_name(name, hot.name, bench), bench, cases[name].netlist, hot) for bench in JUNCTION_BENCHES]
+
     # each run keeps a folder of its own
     names = [job.name for job in jobs]
     repeated = sorted({name for name in names if names.count(name) > 1})
@@ -181,14 +216,14 @@ def plan(cases: dict[str, Variant], locked: dict[str, Corner]) -> list[Job]:
     return jobs
 
 
-def size_attempt(attempt: Attempt, root: Path) -> str:
-    """The netlist that the sizing gives for the attempt's targets, written into a folder of its own."""
+def size_attempt(attempt: Attempt, root: Path) -> Sizing:
+    """The sizing of the attempt's targets, its netlist written into a folder of its own."""
     folder = root / job_name(attempt.name, "tt", "sizing")
     folder.mkdir(parents=True, exist_ok=True)
     table = DeviceTable(sizing_corners()["tt"], folder)
-    text = sizing.schematic(sizing.size(table, attempt.targets)).spice()
-    (folder / "bdrc.spice").write_text(text)
-    return text
+    sized = sizing.size(table, attempt.targets)
+    (folder / "bdrc.spice").write_text(sizing.schematic(sized).spice())
+    return sized
 
 
 def check_design(built: str, sized: str, shown: Path) -> None:
@@ -211,7 +246,7 @@ def collect(futures: dict[Future, str]) -> None:
             raise StudyError(f"{futures[future]} failed: {error}")
 
 
-def size_attempts(pool: ProcessPoolExecutor, root: Path) -> dict[str, str]:
+def size_attempts(pool: ProcessPoolExecutor, root: Path) -> dict[str, Sizing]:
     futures = {attempt.name: pool.submit(size_attempt, attempt, root) for attempt in ATTEMPTS}
     collect({future: f"the sizing of {name}" for name, future in futures.items()})
     return {name: future.result() for name, future in futures.items()}
@@ -237,6 +272,9 @@ class Results:
     figures: dict[str, dict[str, float]] = field(default_factory=dict)
     analysis: sizing.Analysis | None = None
     rows: dict[str, Limit] = field(default_factory=dict)
+    extracted: Path | None = None
+    extracted_digest: str = ""
+    wells: dict[str, tuple[int, int]] = field(default_factory=dict)
 
     def get(self, variant: str, corner: str, bench: str, seed: int | None = None,
             ibias: float | None = None) -> dict[str, float]:
@@ -244,3 +282,19 @@ class Results:
         if name not in self.figures:
             raise StudyError(f"the study has no result of run {name}")
         return self.figures[name]
+
+
+def write_samples(results: Results, path: Path) -> int:
+    """The ratio error of every extracted mismatch sample by seed, a run that failed left out, and the count
+    written."""
+    lines = ["seed,ratio_error_pct"]
+    for seed in range(1, SAMPLES + 1):
+        found = results.get(EXTRACTED, "tt", "dc_out", seed)
+        if REFUSED in found:
+            continue
+        value = found.get("ratio_error_pct", math.nan)
+        if not math.isfinite(value):
+            raise StudyError(f"sample {seed} of the extracted netlist has no ratio error: {found!r}")
+        lines.append(f"{seed},{value:.6g}")
+    path.write_text("\n".join(lines) + "\n")
+    return len(lines) - 1
