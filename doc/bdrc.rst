@@ -3,12 +3,387 @@ Bulk-driven regulated cascode mirror
 
 ``bdrc`` is a PMOS current mirror for 10 uA on a 1.2 V supply. Its output
 cascode is regulated through its bulk, so the output holds a high impedance
-down to about 0.3 V below VDD. This datasheet covers the block as laid out,
-from the library's primitives and its grid router, and signed off on the
-netlist extracted from that layout. Its figures are from
-``signoff run signoff/bdrc.toml`` on the extracted netlist, except where a
-section names the schematic, the study or the hand analysis of
+down to about 0.3 V below VDD. It has a power-down input and a clamp that
+keeps its wells safe when a load holds the output at VDD. This datasheet
+covers the block as laid out, from the library's primitives and its grid
+router, and signed off on the netlist extracted from that layout. Its figures
+are from ``signoff run signoff/bdrc.toml`` on the extracted netlist, except
+where a section names the schematic, the study or the hand analysis of
 ``make sizing``.
+
+Conditions
+----------
+
+Every figure is taken at the conditions below unless its row or section
+gives others. The sources of Iin and IBIAS and the load are ideal elements of the
+benches, and IBIAS has a supply node of its own, so the block's supply
+current is its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - condition
+     - value
+   * - supply
+     - VDD = 1.2 V at every corner, VSS = 0 V
+   * - input current
+     - Iin = 10 uA, drawn out of IIN by a sink; the transfer bench sweeps it
+       from 2 uA to 20 uA
+   * - bias current
+     - IBIAS = 1 uA into IBIAS; the bias rows take 0.8 uA and 1.2 uA
+   * - enable
+     - EN at VDD; the powerdown bench holds it at 0 V with Iin and IBIAS at
+       zero, and the enable bench steps it from 0 V to VDD at 100 ns in 1 ns
+   * - output voltage
+     - Vout = 0.6 V from a voltage source; dc_out sweeps it from 0 V to 1.2 V
+       in 5 mV steps, and the overload bench holds it at 1.2 V and steps it
+       to 0.6 V in 1 ns
+   * - load
+     - 200 fF in parallel with 60 kOhm to VSS in the enable bench
+   * - mismatch
+     - 30 fixed-seed samples of the kit's mismatch models at tt, seed N for
+       sample N
+
+The seven corners are those of the locked table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - corner
+     - process
+     - temperature
+     - passives
+     - VDD
+   * - tt
+     - tt
+     - 27 C
+     - typical
+     - 1.2 V
+   * - ss_hot
+     - ss
+     - 125 C
+     - wcs
+     - 1.2 V
+   * - ff_cold
+     - ff
+     - -40 C
+     - bcs
+     - 1.2 V
+   * - ss_cold
+     - ss
+     - -40 C
+     - bcs
+     - 1.2 V
+   * - ff_hot
+     - ff
+     - 125 C
+     - wcs
+     - 1.2 V
+   * - sf
+     - sf
+     - 27 C
+     - typical
+     - 1.2 V
+   * - fs
+     - fs
+     - 27 C
+     - typical
+     - 1.2 V
+
+Electrical characteristics
+--------------------------
+
+Every figure below is from one whole run of ``signoff run signoff/bdrc.toml``
+at all seven corners, on the netlist that it extracted from the layout,
+``build/signoff/bdrc/netlists/bdrc.spice`` with sha256 prefix
+``45da2dad602b``. The extraction renumbers the nodes at every run, so this
+digest changes from run to run while the layout does not. The run took
+4 min 03 s of wall time on eight cores while other work ran, and an earlier
+whole run of the same layout took 3 min 02 s on the quiet machine. It ended
+SIGNOFF OPEN: lef, lock, rebuilt, lvs,
+pex and drc passed, 12 of the 14 items of spec passed, and 5 of the 6 faults
+were caught (section "Sign-off run").
+
+The worst figure is the one nearest its limit, and the best the one farthest
+from it, each with its corner. The margin is the distance from the worst
+figure to the limit in the row's unit, and for regulation also as a share of
+the limit. The rows regulation, iin_well_powerdown, overload_well_na,
+recovery_ns, gain_error_bias and well_current_bias are the project's own, and
+transfer and input_drop_bias its own stretch rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 20 16 18 12
+
+   * - row
+     - limit
+     - worst (corner)
+     - typical, tt
+     - best (corner)
+     - margin
+   * - output_drop
+     - at most 0.40 V
+     - 0.373 V (ff_cold)
+     - 0.328 V
+     - 0.297 V (ss_cold)
+     - 27 mV
+   * - rout
+     - at least 2 MOhm
+     - 31.7 MOhm (ff_hot)
+     - 60.8 MOhm
+     - 77.6 MOhm (sf)
+     - 29.7 MOhm
+   * - gain_error
+     - at most 3%
+     - 0.315% (ss_hot)
+     - 0.042%
+     - 0.023% (fs)
+     - 2.68%
+   * - mismatch
+     - at most 3%
+     - 2.00% (tt, mean + 3 sigma)
+     -
+     - -1.95% (tt, mean - 3 sigma)
+     - 1.00%
+   * - settling
+     - at most 500 ns
+     - 349 ns (ss_cold)
+     - 215 ns
+     - 159 ns (ff_cold)
+     - 151 ns
+   * - powerdown
+     - at most 10 nA
+     - 6.80 nA (ff_hot)
+     - 0.126 nA
+     - 0.020 nA (ss_cold)
+     - 3.20 nA
+   * - well_current
+     - at most 100 nA
+     - 26.2 nA (ff_hot)
+     - 0.059 nA
+     - 0.0001 nA (ss_cold)
+     - 73.8 nA
+   * - regulation
+     - at least 3
+     - 3.10 (ff_hot)
+     - 4.65
+     - 5.69 (sf)
+     - 0.097, 3%
+   * - iin_well_powerdown
+     - at most 0.40 V
+     - 0.340 V (ss_hot)
+     - 0.281 V
+     - 0.251 V (ff_cold)
+     - 60 mV
+   * - overload_well_na
+     - at most 100 nA
+     - 87.6 nA (ss_hot)
+     - 0.107 nA
+     - 0.0003 nA (ss_cold)
+     - 12.4 nA
+   * - recovery_ns
+     - at most 500 ns
+     - 318 ns (fs)
+     - 304 ns
+     - 51.8 ns (ss_hot)
+     - 182 ns
+   * - gain_error_bias
+     - at most 3%
+     - 8.06% (ff_hot, 1.2 uA)
+     - 0.386% at 0.8 uA, 6.48% at 1.2 uA
+     - 0.300% (ss_cold, 0.8 uA)
+     - missed
+   * - well_current_bias
+     - at most 100 nA
+     - 156 nA (ss_hot, 0.8 uA)
+     - 0.094 nA at 0.8 uA, 66.0 nA at 1.2 uA
+     - 0.0001 nA (ss_cold, 0.8 uA)
+     - missed
+   * - input_drop (stretch)
+     - at most 0.40 V
+     - 0.316 V (ss_hot)
+     - 0.278 V
+     - 0.251 V (ff_cold)
+     - 84 mV
+   * - bias_current (stretch)
+     - at most 4 uA
+     - 3.88 uA (ff_hot)
+     - 3.83 uA
+     - 3.77 uA (ss_cold)
+     - 0.12 uA
+   * - area (stretch)
+     - at most 2000 um2
+     - 9705 um2 (bounding box)
+     -
+     -
+     - missed
+   * - transfer (stretch)
+     - at most 3%
+     - 21.4% (ff_hot)
+     - 19.5%
+     - 17.4% (ss_cold)
+     - missed
+   * - input_drop_bias (stretch)
+     - at most 0.40 V
+     - 0.432 V (ss_hot, 0.8 uA)
+     - 0.395 V at 0.8 uA, 0.213 V at 1.2 uA
+     - 0.189 V (ff_cold, 1.2 uA)
+     - missed
+
+The mismatch row runs at tt only and judges both ends of three sigma about
+the mean of its 30 samples, the upper end in the worst column and the lower
+in the best. The study's section "Mismatch on the extracted netlist" runs 300
+samples of the netlist that ``make study`` extracts itself (sha256 prefix
+``8388666fb9cd`` in that run): three sigma is 1.893% about a mean of
+-0.015%, and the worst sample -1.762% (seed 77), inside the row's 3% and the
+true 2.4% that "Sahmir architecture" sizes for.
+
+The same study run takes the dc_out bench through the crossings of process
+and temperature that the locked table leaves out, each with typical
+passives, in its section "Corner crossings on the extracted netlist". Every
+row is met there, the nearest to failing being the output drop of 0.373 V at
+ff -40 C, Rout of 30.1 MOhm at fs 125 C, the gain error of 0.315% at ss
+125 C, the well current of 26 nA at ss 125 C, and the bias current of
+3.86 uA and the regulation of 3.09 at fs 125 C.
+
+Typical performance
+-------------------
+
+``make plots`` (``python3 -m sahmir.plots``) draws the figures below into
+``doc/plots`` from the spec folder of the whole run of section "Electrical
+characteristics" and from the samples of the study's section "Mismatch on
+the extracted netlist". Each image carries a caption that names the run that
+made it and the digest of the netlist or the samples that it was drawn
+from.
+
+.. figure:: plots/iout_vout.svg
+   :alt: Iout against Vout at the seven corners
+
+   Iout against Vout at the seven corners, the dc_out sweeps of the whole
+   run of ``signoff run signoff/bdrc.toml``.
+
+.. figure:: plots/rout_vout.svg
+   :alt: local Rout against Vout at the seven corners, with the rout limit
+
+   Local Rout against Vout inside compliance at the seven corners, from the
+   dc_out sweeps of the whole run of ``signoff run signoff/bdrc.toml``.
+
+The local Rout is the inverse slope of a least-squares line through nine
+points of the sweep, 40 mV. It stays above 23 MOhm over the chord from
+0.3 V to 0.6 V that the rout row takes, falls below 2 MOhm from 0.74 V
+(ff_cold) to 0.83 V (ss_cold) upwards, and reaches 0.36 MOhm (ss_hot) to
+0.72 MOhm (ff_cold) at the last point inside compliance, as finding 18 of
+"Design review record" expected. The row is not changed.
+
+.. figure:: plots/iout_iin.svg
+   :alt: Iout against Iin at the seven corners, with Iout = Iin
+
+   Iout against Iin at Vout = 0.6 V at the seven corners, the transfer sweeps
+   of the whole run of ``signoff run signoff/bdrc.toml``.
+
+.. figure:: plots/enable.svg
+   :alt: Iout against time after EN rises, at the seven corners
+
+   Iout after EN rises at 100 ns at the seven corners, the enable transients
+   of the whole run of ``signoff run signoff/bdrc.toml``.
+
+At the EN edge Iout dips below zero, to between -4.5 uA (ff_cold) and
+-7.7 uA (ss_hot), before it rises to its final value.
+
+.. figure:: plots/ratio_error.svg
+   :alt: histogram of the ratio error of 300 mismatch samples
+
+   Ratio error of the 300 mismatch samples of the extracted netlist at tt,
+   from the run of ``make study`` whose extracted netlist has sha256 prefix
+   ``8388666fb9cd``.
+
+Gaps
+----
+
+The junctions between the signal wells and the substrate are in neither PSP
+nor the extracted netlist, since Magic extracts no well diode. The study's
+section "Well junctions" adds the kit's n-well to substrate diode
+``ddnwpsub``, one per well with the drawn area and perimeter of the wells A,
+B, X, Y, IIN and VDD, to a copy of the netlist that ``make study`` extracts
+(sha256 prefix ``8388666fb9cd``), and runs it at ss_hot against the same
+netlist without them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 20 18 18 20
+
+   * - figure
+     - row
+     - without
+     - with
+     - state
+   * - settle_ns
+     - settling
+     - 236 ns
+     - 248 ns (+5.2%)
+     - met
+   * - regulation
+     - regulation
+     - 3.70
+     - 3.70
+     - met
+   * - ipd_na
+     - powerdown
+     - 1.34 nA
+     - 3.73 nA
+     - met
+   * - well_na
+     - well_current
+     - 26.0 nA
+     - 26.1 nA
+     - met
+
+The dc_out bench counts in well_na only the bulk currents of the PMOS
+devices in the signal wells, so the current of the added junctions appears
+in the powerdown figure, which reads the whole current from VDD, and not in
+well_na. The study's unit test
+``test_the_well_junction_has_the_architectures_capacitance`` holds the diode
+against a hand calculation: at tt and zero bias its AC capacitance for the A
+well is 27.3 fF, against 21.6 fF from the 0.07 fF/um2 and 0.47 fF/um of
+"Sahmir architecture".
+
+The vertical PNP from the PMOS sources through the IIN well to the substrate
+is not modelled. The row iin_well_powerdown holds the forward bias of that
+well to 0.40 V over power-down and enable, and reads 0.340 V at worst
+(ss_hot).
+
+The block misses the rows gain_error_bias and well_current_bias at the ends
+of the bias range (section "Bias range"). Both are recorded as out of reach
+in their rows of ``signoff/bdrc.toml``, each naming the four attempt records
+of the study's section "Bias range": "Bias range attempt: MR on a copy of
+M5", "Bias range attempt: MR, IB1 and IB2 on a copy of M5", "Bias range
+attempt: A copy of M5 into the bias diode" and "Bias range attempt: M2 and M5
+on a gate line of their own". The fault ``shrink_m3`` is not caught by the
+rout row, out of reach as "Sahmir architecture", section "Build, sign-off and
+CI", expects (section "Faults"). The block misses the stretch rows area,
+with 9705 um2 against 2000 um2 (section "Layout"), transfer (section
+"Transfer range") and input_drop_bias.
+
+The rout row takes the chord from 0.3 V to 0.6 V, so the local Rout near the
+compliance edge, down to 0.36 MOhm, is in no row (section "Typical
+performance"). The regulation row has 3% of margin at ff_hot, 3.10 against
+3. M2 and M5 work at the edge of saturation, so their Early voltage is far
+below the 10 V that the architecture assumed, and the sink mismatch reaches
+Iout through it. The hand design point equalises B and A at tt only, and at
+the hot corners B sits up to 92 mV above A (``make sizing``). The enable
+bench takes the final Iout at 3 us and sets no floor under it, so a mirror
+that never turned on would show a short settling time, which the gain_error
+row would catch.
+
+The layout check reads two arrays of one size stacked in one ring as one
+array, which its unit tests hold as a strict expected failure. The block has
+no such pair, since each of its arrays has a ring of its own. The router rips
+nothing up, so a changed floorplan can fail to route, and ``draw`` then stops
+with the net that it cannot join. The project's scripts for LU.b and the
+wide-metal spacing rules are not written yet, so neither rule is measured on
+the block, and sign-off runs no density or antenna rules on it.
 
 Circuit
 -------
@@ -125,31 +500,10 @@ Ports
      - input
      - high for normal operation, low for power-down
 
-EN is a 1.2 V CMOS input with no hysteresis. Its timing is below, from
-``signoff run signoff/bdrc.toml`` on the extracted netlist at the seven
-corners of the locked table, with Iin = 10 uA drawn through the whole run and a
-load of 200 fF in parallel with 60 kOhm.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 50 16 16 18
-
-   * - quantity
-     - tt
-     - worst
-     - worst corner
-   * - EN rising through VDD/2 to Iout within 1% for good
-     - 215 ns
-     - 349 ns
-     - ss_cold
-   * - highest forward bias of the IIN well over power-down and enable
-     - 0.281 V
-     - 0.340 V
-     - ss_hot
-   * - current from VDD with EN low, IIN and IBIAS at zero
-     - 0.126 nA
-     - 6.80 nA
-     - ff_hot
+EN is a 1.2 V CMOS input with no hysteresis. Its timing and the power-down
+current are the rows settling, iin_well_powerdown and powerdown of section
+"Electrical characteristics", and the enable transients are plotted in
+section "Typical performance".
 
 Devices
 -------
@@ -532,7 +886,10 @@ leaves X. The mirror then gives 19.4% too much at 7 uA. A lower gate overdrive
 raises the forward bias that M5 needs and moves the low end down, at the cost
 of forward bias and well current at the high end, as the study's gate levels
 show. Against the first sizing, whose M4 was twice as wide, the study gives
-19.4% against 14.5% at tt. The row stands in ``signoff/pending``.
+19.4% against 14.5% at tt. On the netlist that ``make study`` extracts, the
+study's section "Transfer on the extracted netlist" gives 17.4% at ss_cold to
+21.4% at ff_hot, as on the schematic. The row stands in
+``signoff/pending``.
 
 Bias range
 ----------
@@ -574,8 +931,9 @@ section "Bias range" records four attempts to make VG follow the input
 current. The one that puts M2 and M5 on a gate line of their own meets both
 rows and the transfer row on the schematic, but misses settling,
 iin_well_powerdown, regulation and
-overload_well_na, so none of them is built. Both rows and the stretch row
-stand in ``signoff/pending``.
+overload_well_na, so none of them is built. Both rows are recorded as out of
+reach in ``signoff/bdrc.toml`` with a record of each attempt (section
+"Gaps"), and both and the stretch row stand in ``signoff/pending``.
 
 Overload
 --------
@@ -602,137 +960,11 @@ as with the gates of M1 to M6 at a fixed 0.70 V. The study's section
 "Overload clamp" sets the clamp as built against none, one from VDD, one from
 VDD with its gate on X, a wider and shorter one and a longer one.
 
-Results
--------
+Sign-off run
+------------
 
-The rows below are from ``signoff run signoff/bdrc.toml`` run whole on the
-extracted netlist, at all seven corners of the locked table. Mismatch is
-three sigma of 30 fixed-seed samples at tt. iin_well_powerdown, regulation,
-gain_error_bias, well_current_bias, overload_well_na and recovery_ns are the
-project's own rows, and transfer and input_drop_bias its own stretch rows.
-Each row that the block misses stands in ``signoff/pending`` with its figure.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 16 12 12 14 22
-
-   * - row
-     - limit
-     - tt
-     - worst
-     - worst corner
-     - state
-   * - output_drop
-     - at most 0.40 V
-     - 0.328 V
-     - 0.373 V
-     - ff_cold
-     - met
-   * - rout
-     - at least 2 MOhm
-     - 60.8 MOhm
-     - 31.7 MOhm
-     - ff_hot
-     - met
-   * - gain_error
-     - at most 3%
-     - 0.042%
-     - 0.315%
-     - ss_hot
-     - met
-   * - mismatch
-     - at most 3%
-     - 2.00%
-     - 2.00%
-     - tt
-     - met
-   * - settling
-     - at most 500 ns
-     - 215 ns
-     - 349 ns
-     - ss_cold
-     - met
-   * - powerdown
-     - at most 10 nA
-     - 0.126 nA
-     - 6.80 nA
-     - ff_hot
-     - met
-   * - well_current
-     - at most 100 nA
-     - 0.059 nA
-     - 26.2 nA
-     - ff_hot
-     - met
-   * - iin_well_powerdown
-     - at most 0.40 V
-     - 0.281 V
-     - 0.340 V
-     - ss_hot
-     - met
-   * - regulation
-     - at least 3
-     - 4.65
-     - 3.10
-     - ff_hot
-     - met
-   * - gain_error_bias
-     - at most 3%
-     - 6.48% at 1.2 uA
-     - 8.06%
-     - ff_hot, 1.2 uA
-     - missed, pending
-   * - well_current_bias
-     - at most 100 nA
-     - 66.0 nA at 1.2 uA
-     - 156 nA
-     - ss_hot, 0.8 uA
-     - missed, pending
-   * - overload_well_na
-     - at most 100 nA
-     - 0.107 nA
-     - 87.6 nA
-     - ss_hot
-     - met
-   * - recovery_ns
-     - at most 500 ns
-     - 304 ns
-     - 318 ns
-     - fs
-     - met
-   * - input_drop (stretch)
-     - at most 0.40 V
-     - 0.278 V
-     - 0.316 V
-     - ss_hot
-     - met
-   * - bias_current (stretch)
-     - at most 4 uA
-     - 3.83 uA
-     - 3.88 uA
-     - ff_hot
-     - met
-   * - transfer (stretch)
-     - at most 3%
-     - 19.5%
-     - 21.4%
-     - ff_hot
-     - missed, pending
-   * - input_drop_bias (stretch)
-     - at most 0.40 V
-     - 0.395 V at 0.8 uA
-     - 0.432 V
-     - ss_hot, 0.8 uA
-     - missed, pending
-   * - area (stretch)
-     - at most 2000 um2
-     - 9705 um2
-     - 9705 um2
-     - the bounding box
-     - missed, pending
-
-The same run checks the layout and its views. It took 3 min 02 s on the eight
-cores of the machine that ran it.
+The whole run of section "Electrical characteristics" also checks the layout
+and its views.
 
 .. list-table::
    :header-rows: 1
@@ -761,15 +993,22 @@ cores of the machine that ran it.
      - pass
      - no violation; the density rules run only on cells that ask for them
        and ``bdrc`` does not, and the antenna rules are not run
+   * - spec
+     - open
+     - 12 of 14 items pass, gain_error_bias and well_current_bias out of
+       reach; section "Electrical characteristics"
    * - faults
      - five of six caught
      - section "Faults"
 
-The study of the block, "Study of the bulk-driven mirror", runs the schematic
-outside CI in the crossings of process and temperature that the locked table
-leaves out, the case with the gates at VSS, a sweep of the gate level, the
-sizing attempts, the shrunk M3, the transfer range, the attempts at the bias
-range, the clamps and 300 mismatch samples. ``make study`` regenerates it.
+The study runs the schematic outside CI in the crossings of process and
+temperature that the locked table leaves out, the case with the gates at VSS,
+a sweep of the gate level, the sizing attempts, the shrunk M3, the transfer
+range, the attempts at the bias range, the clamps and 300 mismatch samples.
+It also extracts the layout itself and runs that netlist for 300 mismatch
+samples, the crossings, the transfer at every corner and the well junctions
+at ss_hot. ``make study`` regenerates it, and its last run took 8 min 53 s
+of wall time for 1126 runs on four workers.
 
 Benches
 -------
@@ -989,14 +1228,16 @@ at ff_cold and 0.316 V at ss_hot at worst. The hot corners are solved with the
 same devices at their own models, so the well lines are taken at the forward
 bias that the wells have there. The mismatch line misses the true 2.4% that
 the architecture sizes for by 0.016%, while 30 samples of the extracted
-netlist give 2.00% against the row's 3%. The sink term, 0.72% of one sigma, is
+netlist give 2.00% against the row's 3%, and the study's 300 samples of the
+extracted netlist 1.893%. The sink term, 0.72% of one sigma, is
 the largest,
 because M2 works at the edge of saturation and its Early voltage is low. The
 settling time constants are the gate line slewed by MF2, the A and B wells,
 each its capacitance over the amplifier's gmb times the cascode's share
 gmb / (gm + gmb + gds), the IIN well over gmb5 and the load. The extracted
 netlist takes 349 ns at ss_cold, more than the 250 ns that the architecture
-allots, which a pending row holds. The power-down lines count what leaves the
+allots, which a pending row holds, and the well junctions add 5.2% at
+ss_hot (section "Gaps"). The power-down lines count what leaves the
 nets that power-down holds at VDD (VDD, VG and IIN) through channels,
 junctions and gate oxide, at the node voltages of a schematic run with EN low
 at ff_hot. The area estimate counts gate area only, and the drawn block is
@@ -1055,28 +1296,3 @@ The chord Rout is compared with the AC conductance integrated from 0.3 V to
 The diode equation takes the ideal term of the kit's JUNCAP2 parameters, which
 holds at high forward bias only, so the sizing takes every well current from
 PSP's ``ibe``.
-
-Gaps
-----
-
-The block misses the stretch row for area, with 9705 um2 against 2000 um2
-(section "Layout"). The junctions between the signal wells and the substrate
-are in neither PSP nor the extracted netlist, since Magic extracts no well
-diode, and neither is the vertical PNP from the PMOS sources through the wells
-to the substrate. The study run at ss_hot with the well junctions added is not
-run yet. The regulation row has 3% of margin at ff_hot, 3.10 against 3. M2
-and M5 work at the edge of saturation, so their Early voltage is far below the
-10 V that the architecture assumed, and the sink mismatch reaches Iout through
-it. The hand design point equalises B and A at tt only, and at the hot corners
-B sits up to 92 mV above A (``make sizing``). The block misses the bias range
-rows (section "Bias range"). The enable bench takes the final Iout at 3 us and
-sets no floor under it, so a mirror that never turned on would show a short
-settling time, which the gain_error row would catch.
-
-The layout check reads two arrays of one size stacked in one ring as one
-array, which its unit tests hold as a strict expected failure. The block has
-no such pair, since each of its arrays has a ring of its own. The router rips
-nothing up, so a changed floorplan can fail to route, and ``draw`` then stops
-with the net that it cannot join. The project's scripts for LU.b and the
-wide-metal spacing rules are not written yet, so neither rule is measured on
-the block, and sign-off runs no density or antenna rules on it.
