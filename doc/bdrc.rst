@@ -1025,8 +1025,11 @@ capacitor to VDD inside the cell, 1e-30 F for the first run and 1 F for the
 second, which leaves every DC value as it was. On the extracted netlist some
 operating points, 2 of the 30 mismatch samples in one run of ``.ci/run``, need
 ngspice's true gmin stepping after its dynamic gmin stepping gives up. The
-bench takes such a point, and voids a run only when source stepping fails too
-or ngspice falls back to a transient operating point. The extracted netlist with wire
+bench takes such a point when the true gmin stepping completes. Any other
+failed stepping, or a fall back to a transient operating point, voids the run.
+For sample 11 of that run, an ngspice run of the same deck with a shunt of
+1e15 ohm on every node, whose dynamic gmin stepping completed, gave the same
+Iout and output conductances within one part per million. The extracted netlist with wire
 resistance names the pieces of a net after the net, two underscores and a
 suffix, such as ``a__w_4016t1``, and the bench reads each piece as its net
 (``sahmir.measure.on_net``) when it finds the signal wells and node A. It

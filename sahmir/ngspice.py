@@ -9,11 +9,26 @@ from .kit import kit_root
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 TIME_LIMIT = 600.0
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
-# a failed gmin step is followed by the next homotopy, and only the last one failing, or the transient operating
-# point that ngspice falls back to and that leaves capacitors charging, voids a run
+# a dynamic gmin stepping that gives up hands over to true gmin stepping, and a run whose true gmin stepping then
+# completes has converged; any other failed stepping, or the transient operating point that ngspice falls back to
+# and that leaves capacitors charging, voids the run
 FAILURES = re.compile(r"(?im)^.*\b(error|fatal|aborted|simulation interrupted|"
-                      r"doanalyses: timestep too small|singular matrix|source stepping failed|transient op|"
-                      r"no such vector|not available|unknown model|could not find)\b.*$")
+                      r"doanalyses: timestep too small|singular matrix|(?<!dynamic )gmin stepping failed|"
+                      r"source stepping failed|transient op|no such vector|not available|unknown model|"
+                      r"could not find)\b.*$")
+HANDED_OVER = re.compile(r"(?im)^.*\bdynamic gmin stepping failed\b.*$")
+TRUE_GMIN_DONE = re.compile(r"(?im)^.*\btrue gmin stepping completed\b.*$")
+
+
+def failure(text: str) -> str | None:
+    """The first line of a run's output that voids it, or None."""
+    found = FAILURES.search(text)
+    if found:
+        return found.group(0).strip()
+    handed = HANDED_OVER.findall(text)
+    if len(handed) > len(TRUE_GMIN_DONE.findall(text)):
+        return handed[0].strip()
+    return None
 
 
 class SimulationError(RuntimeError):
@@ -54,9 +69,9 @@ def run(deck: str, folder: Path, name: str = "run", limit: float = TIME_LIMIT) -
     (folder / f"{name}.log").write_text(text)
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited with {done.returncode} on {folder / name}.sp: {last_line(text)}")
-    failure = FAILURES.search(text)
-    if failure:
-        raise SimulationError(f"ngspice reported {failure.group(0).strip()!r} on {folder / name}.sp")
+    voiding = failure(text)
+    if voiding:
+        raise SimulationError(f"ngspice reported {voiding!r} on {folder / name}.sp")
     return text
 
 

@@ -79,9 +79,14 @@ def test_a_deck_within_the_limit_runs(tmp_path):
 @pytest.mark.parametrize("text, failed", [
     ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n",
      False),
-    ("Warning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n", False),
+    ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+     "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n", True),
+    ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nNote: Source stepping completed\n",
+     True),
+    ("Warning: spice3 gmin stepping failed\n", True),
     ("Warning: True gmin stepping failed\nWarning: source stepping failed\n", True),
     ("Note: Transient op started\nNote: Transient op finished successfully\n", True),
+    ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", False),
 ])
-def test_only_the_last_homotopy_failing_or_the_transient_fallback_voids_a_run(text, failed):
-    assert bool(ngspice.FAILURES.search(text)) == failed
+def test_only_a_dynamic_gmin_stepping_that_true_gmin_stepping_completes_is_taken(text, failed):
+    assert (ngspice.failure(text) is not None) == failed

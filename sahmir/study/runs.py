@@ -238,6 +238,26 @@ def dc_out(job: Job, folder: Path, header_path: Path, netlist_path: Path,
     return command(job, folder, header_path, netlist_path, BENCH, FIGURES, limit)
 
 
+def in_session(command_line: list[str], log: Path, limit: float, late: str,
+               variables: dict[str, str] | None = None) -> tuple[str, str, int]:
+    """Output and exit status of a command run in a session of its own, which ends with all it started at the limit."""
+    with subprocess.Popen(command_line, cwd=PROJECT, env=variables, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                          stderr=subprocess.PIPE, text=True, start_new_session=True) as running:
+        try:
+            stdout, stderr = running.communicate(timeout=limit)
+        except subprocess.TimeoutExpired:
+            os.killpg(running.pid, signal.SIGKILL)
+            stdout, stderr = running.communicate()
+            log.write_text(stdout + stderr)
+            raise StudyError(late) from None
+        except BaseException:
+            # an interrupt at the terminal does not reach that session, so it ends here too
+            os.killpg(running.pid, signal.SIGKILL)
+            raise
+    log.write_text(stdout + stderr)
+    return stdout, stderr, running.returncode
+
+
 def command(job: Job, folder: Path, header_path: Path, netlist_path: Path, script: Path, names: tuple[str, ...],
             limit: float = BENCH_TIME_LIMIT) -> dict[str, float]:
     """The figures of a command bench, run as the sign-off runs it."""
@@ -250,23 +270,10 @@ def command(job: Job, folder: Path, header_path: Path, netlist_path: Path, scrip
         variables["SIGNOFF_IBIAS"] = f"{job.ibias:g}"
     bench_name = script.stem
 
-    # the bench starts ngspice, so both run in a session of their own and end together at the limit
-    with subprocess.Popen([sys.executable, str(script)], cwd=PROJECT, env=variables, stdout=subprocess.PIPE,
-                          stderr=subprocess.PIPE, text=True, start_new_session=True) as bench:
-        try:
-            stdout, stderr = bench.communicate(timeout=limit)
-        except subprocess.TimeoutExpired:
-            os.killpg(bench.pid, signal.SIGKILL)
-            stdout, stderr = bench.communicate()
-            (folder / "command.log").write_text(stdout + stderr)
-            raise StudyError(f"{bench_name} ran past its limit of {limit:g} s in {folder}") from None
-        except BaseException:
-            # an interrupt at the terminal does not reach that session, so it ends here too
-            os.killpg(bench.pid, signal.SIGKILL)
-            raise
-    (folder / "command.log").write_text(stdout + stderr)
-    if bench.returncode != 0:
-        raise StudyError(f"{bench_name} exited with {bench.returncode} in {folder}: {ngspice.last_line(stderr)}")
+    stdout, stderr, status = in_session([sys.executable, str(script)], folder / "command.log", limit,
+                                        f"{bench_name} ran past its limit of {limit:g} s in {folder}", variables)
+    if status != 0:
+        raise StudyError(f"{bench_name} exited with {status} in {folder}: {ngspice.last_line(stderr)}")
     return bench_figures(stdout, folder, names, bench_name)
 
 
@@ -476,21 +483,10 @@ def extract(build: Path, folder: Path, config: Path = OWN, limit: float = EXTRAC
 
     # the sign-off empties its log folder and writes the netlist where --to says, both kept apart from other runs
     command_line = [tool, "extract", str(config), CELL, "--to", str(folder), "--out", str(folder / "log")]
-    with subprocess.Popen(command_line, cwd=PROJECT, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True, start_new_session=True) as tool_run:
-        try:
-            printed, _ = tool_run.communicate(timeout=limit)
-        except subprocess.TimeoutExpired:
-            os.killpg(tool_run.pid, signal.SIGKILL)
-            printed, _ = tool_run.communicate()
-            (folder / "extract.log").write_text(printed)
-            raise StudyError(f"signoff extract ran past its limit of {limit:g} s") from None
-        except BaseException:
-            os.killpg(tool_run.pid, signal.SIGKILL)
-            raise
-    (folder / "extract.log").write_text(printed)
-    if tool_run.returncode != 0:
-        raise StudyError(f"signoff extract exited with {tool_run.returncode}: {ngspice.last_line(printed)}")
+    stdout, stderr, status = in_session(command_line, folder / "extract.log", limit,
+                                        f"signoff extract ran past its limit of {limit:g} s")
+    if status != 0:
+        raise StudyError(f"signoff extract exited with {status}: {ngspice.last_line(stdout + stderr)}")
     if not netlist.is_file():
         raise StudyError(f"signoff extract wrote no {netlist}")
     return netlist
