@@ -14,6 +14,10 @@ IIN = 10e-6
 IBIAS = 1e-6
 VOUT = 0.6
 
+# on the extracted netlist the operating point and the sweep converge up to 8.3e-6 of Iout apart, and a second
+# solution of the loop would put them much further apart
+SAME_POINT = 1e-4
+
 # a farad at 1 Hz holds node A for small signals and leaves every DC value as it was
 HOLD = "cbench_hold"
 
@@ -101,6 +105,7 @@ def figures(text: str, volts: list[float], currents: list[float], devices: dict[
              *(measure.vector_name(name) for name in devices)]
     found = ngspice.values(text, names)
     iout = found["iout_a"]
+    measure.agrees_with_sweep(iout, volts, currents, VOUT, SAME_POINT)
     wells = {name: found[measure.vector_name(name)] for name in devices}
     closed, held = found["conductance_closed"], found["conductance_held"]
     return {

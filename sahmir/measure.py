@@ -6,6 +6,9 @@ FLAT_HIGH = 0.6
 DROP_FRACTION = 0.99
 BAND = 0.01
 
+# the sweep prints its voltages to ten digits
+SAME_VOLTAGE = 1e-9
+
 # the band must hold over this share of the time after the step, so that the final value is a settled one
 SETTLED_SHARE = 0.2
 
@@ -35,6 +38,20 @@ def at(volts: list[float], currents: list[float], where: float) -> float:
             share = (where - volts[k]) / (volts[k + 1] - volts[k])
             return currents[k] + share * (currents[k + 1] - currents[k])
     raise MeasureError(f"the sweep does not reach {where} V")
+
+
+def agrees_with_sweep(value: float, volts: list[float], currents: list[float], where: float, bound: float) -> None:
+    """Refuse an operating point whose Iout differs from the sweep's Iout at the same voltage by more than bound of it."""
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        raise MeasureError(f"the operating point gives Iout {value!r}")
+    swept = [i for v, i in zip(volts, currents) if abs(v - where) <= SAME_VOLTAGE]
+    if len(swept) != 1:
+        raise MeasureError(f"the sweep has {len(swept)} points at {where:g} V, not one")
+    if not math.isfinite(swept[0]) or swept[0] == 0:
+        raise MeasureError(f"the sweep gives Iout {swept[0]!r} at {where:g} V")
+    if abs(value - swept[0]) > bound * abs(swept[0]):
+        raise MeasureError(f"the operating point gives Iout {value:.10g} A and the sweep {swept[0]:.10g} A at "
+                           f"{where:g} V, apart by more than {bound:g} of the sweep's value")
 
 
 def output_drop(vout: list[float], iout: list[float], vdd: float) -> float:

@@ -9,26 +9,43 @@ from .kit import kit_root
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 TIME_LIMIT = 600.0
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
-# a dynamic gmin stepping that gives up hands over to true gmin stepping, and a run whose true gmin stepping then
-# completes has converged; any other failed stepping, or the transient operating point that ngspice falls back to
-# and that leaves capacitors charging, voids the run
 FAILURES = re.compile(r"(?im)^.*\b(error|fatal|aborted|simulation interrupted|"
-                      r"doanalyses: timestep too small|singular matrix|(?<!dynamic )gmin stepping failed|"
-                      r"source stepping failed|transient op|no such vector|not available|unknown model|"
-                      r"could not find)\b.*$")
-HANDED_OVER = re.compile(r"(?im)^.*\bdynamic gmin stepping failed\b.*$")
-TRUE_GMIN_DONE = re.compile(r"(?im)^.*\btrue gmin stepping completed\b.*$")
+                      r"doanalyses: timestep too small|singular matrix|transient op|no such vector|not available|"
+                      r"unknown model|could not find)\b.*$")
+
+# ngspice tries its steppings in this order within one operating point and stops at the first that completes
+STEPPING = re.compile(r"(?im)^.*?\b(?P<kind>dynamic gmin|spice3 gmin|true gmin|gmin|source) stepping"
+                      r"(?:\s+(?P<outcome>completed|failed))?\b.*$")
+RANK = {"dynamic gmin": 0, "spice3 gmin": 0, "gmin": 0, "true gmin": 1, "source": 2}
+
+
+def unanswered_stepping(text: str) -> str | None:
+    """The last failed stepping of the first operating point that no later stepping completes, or None."""
+    failed: tuple[int, str] | None = None
+    for match in STEPPING.finditer(text):
+        rank = RANK[match.group("kind").lower()]
+
+        # a stepping that does not come later in the order belongs to the next operating point
+        if failed and rank <= failed[0]:
+            return failed[1]
+        outcome = (match.group("outcome") or "").lower()
+        if outcome == "failed":
+            failed = (rank, match.group(0).strip())
+        elif outcome == "completed":
+            failed = None
+    return failed[1] if failed else None
 
 
 def failure(text: str) -> str | None:
-    """The first line of a run's output that voids it, or None."""
+    """The first line of a run's output that voids it, or None.
+
+    A point that converged through any completed stepping is valid. An error, a transient operating point, which
+    leaves capacitors charging, and a stepping that is the last of its point and failed each void the run.
+    """
     found = FAILURES.search(text)
     if found:
         return found.group(0).strip()
-    handed = HANDED_OVER.findall(text)
-    if len(handed) > len(TRUE_GMIN_DONE.findall(text)):
-        return handed[0].strip()
-    return None
+    return unanswered_stepping(text)
 
 
 class SimulationError(RuntimeError):

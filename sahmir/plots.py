@@ -12,7 +12,7 @@ from xml.sax.saxutils import escape, quoteattr
 
 import numpy as np
 
-from . import measure
+from . import measure, provenance
 
 PROJECT = Path(__file__).resolve().parents[1]
 LIMITS = PROJECT / "signoff" / "bdrc.limits.toml"
@@ -466,15 +466,33 @@ class Runs:
     samples: np.ndarray
     netlist: str
     samples_digest: str
+    run_date: str
+    run_commit: str
+    study: str
 
     @property
     def provenance(self) -> str:
-        return f"From {RUN} on the extracted netlist bdrc.spice, sha256 {self.netlist}."
+        return (f"From {RUN} of {self.run_date} at commit {self.run_commit}, on its extracted netlist bdrc.spice, "
+                f"sha256 {self.netlist}, a digest that changes with every extraction.")
 
 
-def gather(build: Path, limits: Path = LIMITS) -> Runs:
+def study_stamp(path: Path) -> str:
+    """The date and commit of the make study run that a stamp file of the study names."""
+    text = read_text(path)
+    found = dict(line.split(" ", 1) for line in text.splitlines() if " " in line)
+    if set(found) != {"commit", "date"} or len(text.splitlines()) != 2:
+        raise PlotError(f"{path} does not hold one commit line and one date line")
+    return f"the make study run of {found['date']} at commit {found['commit']}"
+
+
+def gather(build: Path, limits: Path = LIMITS, project: Path = PROJECT) -> Runs:
     corners, rows = locked_table(limits)
     root = build / "signoff" / "bdrc"
+    try:
+        run_date = provenance.date(root / "report.json")
+        run_commit = provenance.run_commit(project, root / "report.json")
+    except provenance.ProvenanceError as error:
+        raise PlotError(str(error)) from None
     spec = root / "spec"
     values = read_values(spec / "values.csv")
     listed = {bench: at_corners(values, row, corners) for bench, row in BENCH_ROWS.items()}
@@ -504,7 +522,8 @@ def gather(build: Path, limits: Path = LIMITS) -> Runs:
 
     samples_path = build / "study" / "extracted_samples.csv"
     return Runs(corners, rows, sweeps, drops, transfers, enables, read_samples(samples_path),
-                digest(root / "netlists" / "bdrc.spice"), digest(samples_path))
+                digest(root / "netlists" / "bdrc.spice"), digest(samples_path), run_date, run_commit,
+                study_stamp(build / "study" / provenance.STUDY_STAMP))
 
 
 def median_step(values: np.ndarray) -> float:
@@ -616,8 +635,8 @@ def mismatch_plot(runs: Runs) -> Plot:
         "ratio_error",
         Axis("Iout/Iin - 1 (%)", *span(reach)),
         Axis("samples", 0, span([0, 1.1 * max(counts)])[1]),
-        f"Ratio error Iout/Iin - 1 of the {len(samples)} mismatch samples that make study ran on the extracted netlist "
-        f"at tt (extracted_samples.csv, {len(samples)} rows, sha256 {runs.samples_digest}), in bins of {width:g} %. "
+        f"Ratio error Iout/Iin - 1 of the {len(samples)} mismatch samples that {runs.study} ran on its extracted "
+        f"netlist at tt (extracted_samples.csv, {len(samples)} rows, sha256 {runs.samples_digest}), in bins of {width:g} %. "
         f"Mean {mean:.3f} %, sigma {sigma:.3f} % (n - 1), mean - 3 sigma {mean - 3 * sigma:.3f} % and "
         f"mean + 3 sigma {mean + 3 * sigma:.3f} % (dotted lines). The dashed lines at -{limit:g} % and +{limit:g} % "
         f"are the mismatch row's limit of {limit:g} %.",
@@ -629,9 +648,9 @@ def mismatch_plot(runs: Runs) -> Plot:
     )
 
 
-def plots(build: Path, limits: Path = LIMITS) -> dict[str, str]:
+def plots(build: Path, limits: Path = LIMITS, project: Path = PROJECT) -> dict[str, str]:
     """Every plot's SVG text by file name, all drawn before any is written."""
-    runs = gather(build, limits)
+    runs = gather(build, limits, project)
     drawn = [output_plot(runs), rout_plot(runs), transfer_plot(runs), enable_plot(runs), mismatch_plot(runs)]
     return {f"{plot.name}.svg": render(plot) for plot in drawn}
 
@@ -640,9 +659,10 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m sahmir.plots")
     parser.add_argument("--build", type=Path, default=Path("build"))
     parser.add_argument("--output", type=Path, default=Path("doc") / "plots")
+    parser.add_argument("--project", type=Path, default=PROJECT)
     arguments = parser.parse_args(argv)
     try:
-        drawn = plots(arguments.build)
+        drawn = plots(arguments.build, project=arguments.project)
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -109,7 +109,7 @@ def test_the_held_copy_adds_one_capacitor_inside_the_cell():
     assert [line for line in copy.splitlines() if line not in text.splitlines()] == ["* top", f"{dc_out.HOLD} AH VDD 1e-30"]
 
 
-FOUND = "iout_a = 1.01e-05\nsupply_a = 1.4e-05\nconductance_closed = 2e-08\nconductance_held = 8e-08\n"
+FOUND = "iout_a = 9.999938558e-06\nsupply_a = 1.4e-05\nconductance_closed = 2e-08\nconductance_held = 8e-08\n"
 
 
 def test_figures_read_both_conductances():
@@ -129,6 +129,14 @@ def test_figures_refuse_a_missing_or_garbled_small_signal_result(text, error, me
     volts = [0.005 * k for k in range(241)]
     currents = [10e-6 * (1 - math.exp(-(1.2 - v) / 0.05)) for v in volts]
     with pytest.raises(error, match=message):
+        dc_out.figures(text + "@n.xdut.xw.nsg13_lv_pmos[ibe] = 1e-12\n", volts, currents, {"XW": "A"}, 1.2)
+
+
+def test_figures_refuse_an_operating_point_that_is_not_the_sweep_at_0_6_v():
+    volts = [0.005 * k for k in range(241)]
+    currents = [10e-6 * (1 - math.exp(-(1.2 - v) / 0.05)) for v in volts]
+    text = FOUND.replace("iout_a = 9.999938558e-06", "iout_a = 1.01e-05")
+    with pytest.raises(measure.MeasureError, match="1.01e-05 A and the sweep 9.99993"):
         dc_out.figures(text + "@n.xdut.xw.nsg13_lv_pmos[ibe] = 1e-12\n", volts, currents, {"XW": "A"}, 1.2)
 
 

@@ -240,3 +240,30 @@ def test_bias_current_takes_the_run_value_or_the_nominal_one(text, expected):
 def test_bias_current_refuses_a_garbled_value(text, message):
     with pytest.raises(measure.MeasureError, match=message):
         measure.bias_current(text, 1e-6)
+
+
+AROUND = ([0.595, 0.6, 0.605], [10.01e-6, 10e-6, 9.99e-6])
+
+
+@pytest.mark.parametrize("share", [0.99e-4, -0.99e-4])
+def test_an_operating_point_just_inside_the_bound_agrees_with_the_sweep(share):
+    measure.agrees_with_sweep(10e-6 * (1 + share), *AROUND, 0.6, 1e-4)
+
+
+@pytest.mark.parametrize("share", [1.01e-4, -1.01e-4])
+def test_an_operating_point_just_outside_the_bound_is_refused_with_both_values(share):
+    value = 10e-6 * (1 + share)
+    with pytest.raises(measure.MeasureError, match=f"Iout {value:.10g} A and the sweep 1e-05 A at 0.6 V"):
+        measure.agrees_with_sweep(value, *AROUND, 0.6, 1e-4)
+
+
+@pytest.mark.parametrize("value, volts, currents, message", [
+    (10e-6, [0.595, 0.605], [10.01e-6, 9.99e-6], "0 points at 0.6 V"),
+    (10e-6, [0.6, 0.6 + 1e-10], [10e-6, 10e-6], "2 points at 0.6 V"),
+    (float("nan"), *AROUND, "operating point gives Iout nan"),
+    (10e-6, [0.595, 0.6, 0.605], [10.01e-6, float("nan"), 9.99e-6], "sweep gives Iout nan"),
+    (0.0, [0.595, 0.6, 0.605], [0.0, 0.0, 0.0], "sweep gives Iout 0.0"),
+])
+def test_agreement_refuses_a_sweep_without_the_point_or_a_garbled_value(value, volts, currents, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.agrees_with_sweep(value, volts, currents, 0.6, 1e-4)

@@ -6,8 +6,8 @@ import xml.etree.ElementTree as ElementTree
 import numpy as np
 import pytest
 
-from cases.plots_build import ROUT, SAMPLES, SWEEP, VALUES, enable, write_build
-from sahmir import plots
+from cases.plots_build import ROUT, SAMPLES, SWEEP, VALUES, enable, project_of, write_build
+from sahmir import plots, provenance
 from sahmir.plots import Axis, Bars, Marker, Plot, PlotError, Series
 
 SVG = "{http://www.w3.org/2000/svg}"
@@ -198,7 +198,7 @@ def test_a_rising_current_in_compliance_fails(build):
     # 5 nA more at 0.2 V turns the slope positive in the windows that hold it two to four points above their
     # centre, against the line's 0.1 nA a step, so the lowest such centre is 0.18 V
     folder, _ = build
-    runs = plots.gather(folder)
+    runs = plots.gather(folder, project=project_of(folder))
     _, currents = runs.sweeps["ss_hot"]
     currents[40] += 5e-9
     with pytest.raises(PlotError, match="not positive at Vout = 0.18 V"):
@@ -229,7 +229,7 @@ def test_equal_samples_fail():
 
 def test_the_mismatch_plot_marks_three_sigma(build):
     folder, _ = build
-    plot = plots.mismatch_plot(plots.gather(folder))
+    plot = plots.mismatch_plot(plots.gather(folder, project=project_of(folder)))
     samples = plots.read_samples(SAMPLES)
     sigma = np.std(samples, ddof=1)
     lines = sorted(marker.x for marker in plot.markers)
@@ -240,7 +240,7 @@ def test_the_mismatch_plot_marks_three_sigma(build):
 
 def test_a_mismatch_row_of_another_statistic_fails(build):
     folder, _ = build
-    runs = plots.gather(folder)
+    runs = plots.gather(folder, project=project_of(folder))
     runs.rows["mismatch"] = {**runs.rows["mismatch"], "statistic": "sigma"}
     with pytest.raises(PlotError, match="three sigma"):
         plots.mismatch_plot(runs)
@@ -340,30 +340,35 @@ def test_bars_and_markers_are_drawn():
 def test_the_script_writes_every_plot(build, tmp_path):
     folder, corners = build
     output = tmp_path / "plots"
-    assert plots.main(["--build", str(folder), "--output", str(output)]) == 0
+    assert plots.main(["--build", str(folder), "--output", str(output), "--project", str(project_of(folder))]) == 0
     assert sorted(path.name for path in output.iterdir()) == sorted(NAMES)
     netlist = hashlib.sha256((folder / "signoff/bdrc/netlists/bdrc.spice").read_bytes()).hexdigest()[:12]
+    commit = (folder / "commit").read_text()
+    date = provenance.date(folder / "signoff/bdrc/report.json")
     for name in NAMES:
         document = (output / name).read_text()
         assert len(document.encode()) < 60_000
         words = " ".join(texts(document))
         if name == "ratio_error.svg":
-            assert "make study" in words and netlist not in words
+            assert "the make study run of 2026-01-01 00:00 UTC at commit 0123456789ab" in words
+            assert netlist not in words
         else:
-            assert f"signoff run signoff/bdrc.toml on the extracted netlist bdrc.spice, sha256 {netlist}" in words
+            assert (f"signoff run signoff/bdrc.toml of {date} at commit {commit}, on its extracted netlist "
+                    f"bdrc.spice, sha256 {netlist}, a digest that changes with every extraction.") in words
             assert set(corners) <= set(texts(document))
 
 
 def test_the_rout_plot_reads_the_synthetic_line(build):
     folder, _ = build
-    plot = plots.rout_plot(plots.gather(folder))
+    plot = plots.rout_plot(plots.gather(folder, project=project_of(folder)))
     tt = next(series for series in plot.series if series.name == "tt")
     assert tt.ys[tt.xs <= 0.3] == pytest.approx(ROUT / 1e6, rel=1e-3)
     assert plot.markers[0].y == 2
 
 
 def run_script(folder, output):
-    return subprocess.run([sys.executable, "-m", "sahmir.plots", "--build", str(folder), "--output", str(output)],
+    return subprocess.run([sys.executable, "-m", "sahmir.plots", "--build", str(folder), "--output", str(output),
+                           "--project", str(project_of(folder))],
                           cwd=plots.PROJECT, capture_output=True, text=True, timeout=120)
 
 
@@ -418,3 +423,27 @@ def test_an_enable_run_that_misses_the_edge_fails(build, tmp_path):
     (folder / "signoff/bdrc/spec/enable/sf/enable.txt").write_text(
         "".join(f" {t:.10e}  {i:.10e} \n" for t, i in zip(times[late], currents[late])))
     fails(folder, tmp_path / "plots", "not across EN at 100 ns")
+
+
+# provenance
+
+def test_a_run_without_its_report_fails(build):
+    folder, _ = build
+    (folder / "signoff/bdrc/report.json").unlink()
+    with pytest.raises(PlotError, match="report.json is missing"):
+        plots.gather(folder, project=project_of(folder))
+
+
+def test_a_run_of_another_netlist_fails(build):
+    folder, _ = build
+    (project_of(folder) / "netlist" / "bdrc.spice").write_text("* changed since the run\n")
+    with pytest.raises(PlotError, match="differ from commit"):
+        plots.gather(folder, project=project_of(folder))
+
+
+@pytest.mark.parametrize("text", ["commit 0123456789ab\n", "commit 0123456789ab\ndate\n", "date 2026\nwhen now\n"])
+def test_a_garbled_study_stamp_fails(build, text):
+    folder, _ = build
+    (folder / "study" / "run.txt").write_text(text)
+    with pytest.raises(PlotError, match="one commit line and one date line"):
+        plots.gather(folder, project=project_of(folder))

@@ -6,8 +6,8 @@ import pytest
 
 from sahmir.sizing.bdrc import SIGNAL_WELLS, Impedance, Targets
 from sahmir.study.report import (attempts, bias_range, crossings, extracted_crossings, extracted_junctions,
-                                 extracted_mismatch, extracted_netlist, extracted_transfer, overload_clamp, smallest_m3,
-                                 sweep, table, transfer_range, worst)
+                                 extracted_mismatch, extracted_netlist, extracted_transfer, introduction, overload_clamp,
+                                 smallest_m3, sweep, table, transfer_range, worst)
 from sahmir.study.runs import NEGATIVE, POINTS, REFUSED, VDD, Corner, Limit, StudyError
 from sahmir.study.study import (BIAS_ATTEMPTS, BIAS_LEVELS, CI_SAMPLES, CLAMP_CASES, CROSSINGS, DESIGN, EXTRACTED,
                                 JUNCTIONS, LEVELS, SAMPLES, TRANSFER_LEVELS, Attempt, Results, Variant, job_name,
@@ -36,7 +36,8 @@ def study(figures: dict[str, dict[str, float]], names: list[str], analysis=None,
           attempted: tuple[Attempt, ...] = (FIRST, BUILT)) -> Results:
     titles = {DESIGN: "as built", FIRST.name: FIRST.title}
     cases = {name: Variant(name, titles.get(name, name.replace("_", " ")), "") for name in names}
-    return Results(Path("bdrc.spice"), "0" * 12, cases, CORNERS, LIMITS, TRANSFER, attempted, figures, analysis)
+    return Results(Path("bdrc.spice"), "0" * 12, cases, CORNERS, LIMITS, TRANSFER, attempted, figures, analysis,
+                   commit="0123456789ab", date="2026-01-01 00:00 UTC")
 
 
 def hand(held: dict[str, float]):
@@ -712,3 +713,17 @@ def test_an_extracted_section_without_its_input_is_refused():
     del results.rows["powerdown"]
     with pytest.raises(StudyError, match="no row on powerdown.ipd_na"):
         extracted_junctions(results)
+
+
+def test_the_introduction_names_the_commit_and_start_of_the_run():
+    text = " ".join(" ".join(introduction(study({}, []))).split())
+    assert "started at 2026-01-01 00:00 UTC at commit 0123456789ab" in text
+    assert "changes with every extraction" in text
+
+
+@pytest.mark.parametrize("commit, date", [("", "2026-01-01 00:00 UTC"), ("0123456789ab", "")])
+def test_a_run_without_its_commit_or_start_is_refused(commit, date):
+    results = study({}, [])
+    results.commit, results.date = commit, date
+    with pytest.raises(StudyError, match="no commit or start time"):
+        introduction(results)

@@ -7,6 +7,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from .. import provenance
 from ..blocks.floorplan import wells
 from ..sizing import bdrc as sizing
 from .netlist import NetlistError
@@ -14,6 +15,9 @@ from .report import report
 from .runs import StudyError, corners, extract, limits, own_limit
 from .study import (ATTEMPTS, DESIGN, REPORT, SAMPLES_FILE, WORKERS, Results, check_design, extracted_cases, plan,
                     run_jobs, size_attempts, variants, write_samples)
+
+
+PROJECT = Path(__file__).resolve().parents[2]
 
 
 def digest_of(text: str) -> str:
@@ -37,11 +41,13 @@ def main(argv=None) -> int:
         if not netlist.is_file():
             raise StudyError(f"{shown} is missing, so build it first with "
                              f"python3 -m sahmir.build --build {arguments.build} bdrc")
+        commit = provenance.commit(PROJECT)
         text = netlist.read_text()
         digest = digest_of(text)
         locked = corners()
         rows = {**limits(), "regulation": own_limit("regulation", "dc_out")}
         results = Results(shown, digest, {}, locked, rows, own_limit("transfer", "transfer"))
+        results.commit, results.date = commit, provenance.now()
         results.rows = {name: own_limit(name, bench) for name, bench in (
             ("gain_error_bias", "dc_out"), ("well_current_bias", "dc_out"), ("iin_well_powerdown", "enable"),
             ("overload_well_na", "overload"), ("recovery_ns", "overload"))}
@@ -76,9 +82,10 @@ def main(argv=None) -> int:
                 pool.shutdown(cancel_futures=True)
                 raise
         written = write_samples(results, root / SAMPLES_FILE)
+        (root / provenance.STUDY_STAMP).write_text(f"commit {results.commit}\ndate {results.date}\n")
         print(f"study: wrote {written} extracted samples to {root / SAMPLES_FILE}", flush=True)
         text = report(results)
-    except (StudyError, NetlistError) as error:
+    except (StudyError, NetlistError, provenance.ProvenanceError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
     arguments.output.write_text(text)

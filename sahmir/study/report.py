@@ -114,6 +114,8 @@ def paragraph(*sentences: str) -> str:
 
 
 def introduction(results: Results) -> list[str]:
+    if not results.commit or not results.date:
+        raise StudyError("the study run has no commit or start time to name")
     tt = results.locked["tt"]
     points = listed([f"{current}" for current in POINTS])
     return [
@@ -128,6 +130,8 @@ def introduction(results: Results) -> list[str]:
             "made by the study, so no switch for it enters the block or its sizing,",
             "except the sizing attempts, whose netlists the sizing code writes from their own targets.",
             "The sections under Extracted netlist run the netlist that the sign-off extracts from the layout.",
+            f"This run of ``make study`` started at {results.date} at commit {results.commit}, and it names each",
+            "netlist by its digest, which changes with every extraction.",
         ),
         paragraph(
             "Each figure comes from one of four runs of a case at a corner.",

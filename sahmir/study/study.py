@@ -275,6 +275,8 @@ class Results:
     extracted: Path | None = None
     extracted_digest: str = ""
     wells: dict[str, tuple[int, int]] = field(default_factory=dict)
+    commit: str = ""
+    date: str = ""
 
     def get(self, variant: str, corner: str, bench: str, seed: int | None = None,
             ibias: float | None = None) -> dict[str, float]:

@@ -3,6 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
+from cases import git_project
+
 from sahmir import measure
 from sahmir.plots import locked_table
 
@@ -56,4 +58,13 @@ def write_build(build: Path) -> dict[str, float]:
     netlist.write_text("* extracted stand-in\n.subckt bdrc VDD VSS IIN IOUT IBIAS EN\n.ends bdrc\n")
     (build / "study").mkdir()
     shutil.copy(SAMPLES, build / "study" / "extracted_samples.csv")
+    (build / "study" / "run.txt").write_text("commit 0123456789ab\ndate 2026-01-01 00:00 UTC\n")
+    commit = git_project.project(project_of(build))
+    git_project.report(build / "signoff" / "bdrc" / "report.json")
+    (build / "commit").write_text(commit)
     return corners
+
+
+def project_of(build: Path) -> Path:
+    """The git project beside a build folder that write_build made, whose commit the run's inputs match."""
+    return build.parent / "project"

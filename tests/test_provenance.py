@@ -1,0 +1,81 @@
+import os
+import re
+
+import pytest
+
+from cases.git_project import NETLIST, git, project, report
+from sahmir import provenance
+from sahmir.provenance import ProvenanceError
+
+
+def test_a_clean_tree_names_its_commit(tmp_path):
+    head = project(tmp_path)
+    assert provenance.commit(tmp_path) == head
+
+
+def test_a_changed_source_is_refused(tmp_path):
+    project(tmp_path)
+    (tmp_path / "netlist" / "bdrc.spice").write_text(NETLIST + "* edited\n")
+    with pytest.raises(ProvenanceError, match="1 tracked sources differ .* netlist/bdrc.spice"):
+        provenance.commit(tmp_path)
+
+
+def test_an_untracked_file_does_not_count(tmp_path):
+    head = project(tmp_path)
+    (tmp_path / "netlist" / "other.spice").write_text("* untracked\n")
+    assert provenance.commit(tmp_path) == head
+
+
+def test_a_folder_outside_git_is_refused(tmp_path):
+    with pytest.raises(ProvenanceError, match="rev-parse"):
+        provenance.commit(tmp_path)
+
+
+def test_a_run_of_the_committed_inputs_names_the_commit(tmp_path):
+    head = project(tmp_path)
+    assert provenance.run_commit(tmp_path, report(tmp_path / "report.json")) == head
+
+
+def test_a_run_of_other_inputs_is_refused(tmp_path):
+    head = project(tmp_path)
+    path = report(tmp_path / "report.json", NETLIST + "* an older netlist\n")
+    with pytest.raises(ProvenanceError, match=f"netlist/bdrc.spice with sha256 .* commit {head}"):
+        provenance.run_commit(tmp_path, path)
+
+
+def test_a_later_commit_does_not_own_an_earlier_run(tmp_path):
+    project(tmp_path)
+    path = report(tmp_path / "report.json")
+    (tmp_path / "netlist" / "bdrc.spice").write_text(NETLIST + "* next design\n")
+    git(tmp_path, "commit", "-q", "-am", "next design")
+    with pytest.raises(ProvenanceError, match="holds sha256"):
+        provenance.run_commit(tmp_path, path)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    ("{", "no list of inputs"),
+    ('{"verdict": "OPEN"}', "no list of inputs"),
+    ('{"inputs": {}}', "lists no inputs"),
+    ('{"inputs": []}', "lists no inputs"),
+])
+def test_a_missing_or_garbled_report_is_refused(tmp_path, text, message):
+    project(tmp_path)
+    path = tmp_path / "report.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ProvenanceError, match=message):
+        provenance.run_commit(tmp_path, path)
+
+
+def test_the_date_is_the_time_the_file_was_written(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text("{}")
+    os.utime(path, (1798761600, 1798761600))
+    assert provenance.date(path) == "2027-01-01 00:00 UTC"
+    assert re.fullmatch(r"\d{4}-\d\d-\d\d \d\d:\d\d UTC", provenance.now())
+
+
+def test_the_date_of_a_missing_file_is_refused(tmp_path):
+    with pytest.raises(ProvenanceError, match="missing"):
+        provenance.date(tmp_path / "report.json")
