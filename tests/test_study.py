@@ -20,7 +20,7 @@ from sahmir.study.netlist import (LEVEL_NET, LEVEL_SOURCE, NetlistError, add, al
                                   well_junctions, well_node)
 from sahmir.study.runs import (POINTS, Corner, Job, Limit, StudyError, bench_deck, bench_figures, extract, header,
                                limits, own_limit, read_loop, read_points, transfer_op_deck, vector)
-from sahmir.study.study import (ATTEMPTS, BIAS_ATTEMPTS, CI_SAMPLES, CLAMP_CASES, CROSSINGS, DESIGN, EXTRACTED,
+from sahmir.study.study import (ATTEMPTS, BIAS_ATTEMPTS, BIAS_LEVELS, CI_SAMPLES, CLAMP_CASES, CROSSINGS, DESIGN, EXTRACTED,
                                 JUNCTIONS, LEVELS, SAMPLES, Results, check_design, extracted_cases, job_name,
                                 level_name, plan, transfer_cases, variants, write_samples)
 
@@ -462,11 +462,14 @@ def test_a_job_that_may_fail_records_the_refusal(tmp_path, monkeypatch, message,
         runs.perform(Job("built_tt_dc_out", "dc_out", NETLIST, Corner("tt", "tt", 27)), tmp_path)
 
 
-def test_only_the_gate_levels_and_the_extracted_samples_may_fail():
+def test_only_the_gate_levels_the_bias_attempts_and_the_extracted_samples_may_fail():
     jobs = plan(every_case(), LOCKED)
+    attempts = {job_name(name, corner, "dc_out", ibias=ibias) for name, _, _ in BIAS_ATTEMPTS for corner in LOCKED
+                for ibias in (None, *BIAS_LEVELS)}
     assert {job.name for job in jobs if job.may_fail} == (
-        {f"{level_name(level)}_tt_dc_out" for level in LEVELS}
+        {f"{level_name(level)}_tt_dc_out" for level in LEVELS} | attempts
         | {job_name(EXTRACTED, "tt", "dc_out", seed) for seed in range(1, SAMPLES + 1)})
+    assert not any(job.may_fail for job in jobs if job.name.startswith(f"{DESIGN}_"))
 
 
 def test_the_bias_levels_are_those_of_the_configuration(tmp_path):

@@ -465,6 +465,23 @@ def test_a_negative_gain_error_counts_by_its_magnitude():
     assert "As built misses gain_error_bias at 1.2 uA." in " ".join(flat(bias_range(results)))
 
 
+def test_a_refused_run_of_an_attempt_is_a_miss_shown_with_its_corner():
+    run = job_name("replica_on_copy", "ss_hot", "dc_out", ibias=0.8e-6)
+    results = interface(BIAS_CASES)
+    results.figures[run] = {REFUSED: 1.0, NEGATIVE: 0.0}
+    words = " ".join(" ".join(flat(bias_range(results))).split())
+    assert "Replica on copy misses gain_error_bias at 0.8 uA and well_current_bias at 0.8 uA." in words
+    line = " ".join(bias_line(results, "gain_error_bias at 0.8 uA"))
+    assert "refused at ss_hot" in line
+
+
+def test_a_run_refused_at_every_corner_reads_refused():
+    results = interface(BIAS_CASES)
+    for corner in CORNERS:
+        results.figures[job_name("all_on_copy", corner, "dc_out", ibias=1.2e-6)] = {REFUSED: 1.0, NEGATIVE: 0.0}
+    assert "refused at tt and ss_hot" in " ".join(bias_line(results, "gain_error_bias at 1.2 uA"))
+
+
 def test_the_bias_range_refuses_a_missing_run():
     results = interface(BIAS_CASES)
     del results.figures[job_name("all_on_copy", "tt", "enable")]

@@ -774,15 +774,23 @@ ATTEMPT_TEXT = {
 
 
 def at_every_corner(results: Results, case: str, bench: str, figure: str,
-                    ibias: float | None = None) -> dict[str, float]:
-    return {corner: results.get(case, corner, bench, ibias=ibias)[figure] for corner in results.locked}
+                    ibias: float | None = None) -> dict[str, float | None]:
+    """The figure at every corner, None where the bench refused a run that was allowed to fail."""
+    found: dict[str, float | None] = {}
+    for corner in results.locked:
+        figures = results.get(case, corner, bench, ibias=ibias)
+        found[corner] = None if REFUSED in figures else figures[figure]
+    return found
 
 
-def worst_text(limit: Limit, values: dict[str, float], magnitude: bool = False) -> tuple[str, bool]:
-    if magnitude:
-        values = {corner: abs(value) for corner, value in values.items()}
-    corner, value = worst(limit, values)
-    return f"{value:.4g} ({corner})", all(limit.met(v) for v in values.values())
+def worst_text(limit: Limit, values: dict[str, float | None], magnitude: bool = False) -> tuple[str, bool]:
+    refused = [corner for corner, value in values.items() if value is None]
+    measured = {corner: abs(value) if magnitude else value for corner, value in values.items() if value is not None}
+    if not measured:
+        return f"refused at {listed(refused)}", False
+    corner, value = worst(limit, measured)
+    text = f"{value:.4g} ({corner})" + (f", refused at {listed(refused)}" if refused else "")
+    return text, not refused and all(limit.met(v) for v in measured.values())
 
 
 def case_checks(results: Results, case: str) -> list[tuple[str, str, bool]]:
@@ -835,7 +843,10 @@ def bias_range(results: Results) -> list[str]:
         table(["row", *(results.cases[case].title for case in cases)], rows),
         paragraph(*misses),
         paragraph("Each figure comes from the run named by the bench, the case and the corner, such as",
-                  "``split_gate_line_ss_hot_dc_out_ibias_800na`` for the dc_out bench at IBIAS = 0.8 uA."),
+                  "``split_gate_line_ss_hot_dc_out_ibias_800na`` for the dc_out bench at IBIAS = 0.8 uA.",
+                  "An attempt's gate line may hold a second state, and where the dc_out bench found its operating",
+                  "point and its sweep in different states, or a run did not converge, the bench refused the run.",
+                  "The table shows such corners as refused, each a miss, and the run's log gives the reason."),
     ]
 
 

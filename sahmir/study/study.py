@@ -131,13 +131,14 @@ def plan(cases: dict[str, Variant], locked: dict[str, Corner]) -> list[Job]:
     if missing:
         raise StudyError(f"the study has no netlist of {', '.join(missing)}")
 
-    # every case at tt, where a fixed gate level may leave the clamp on at 0.6 V and the bench refuse the run
-    levels = {level_name(level) for level in LEVELS}
+    # every case at tt, where a fixed gate level may leave the clamp on at 0.6 V, or a gate line that follows the
+    # input hold a second state, and the bench refuse the run
+    refusable = {level_name(level) for level in LEVELS} | {attempt[0] for attempt in BIAS_ATTEMPTS}
     for case in cases.values():
         if case.name in (EXTRACTED, JUNCTIONS):
             continue
         jobs += [Job(job_name(case.name, "tt", bench), bench, case.netlist, tt,
-                     may_fail=bench == "dc_out" and case.name in levels) for bench in ("dc_out", "op")]
+                     may_fail=bench == "dc_out" and case.name in refusable) for bench in ("dc_out", "op")]
 
     # the design, the shrunk M3 and the attempts at the locked corners
     spread = [DESIGN, "m3_smallest", "m3_narrow", *(attempt.name for attempt in ATTEMPTS if attempt.name != DESIGN)]
@@ -170,18 +171,20 @@ def plan(cases: dict[str, Variant], locked: dict[str, Corner]) -> list[Job]:
         if corner.name != "tt":
             jobs.append(Job(job_name(DESIGN, corner.name, "transfer"), "transfer", cases[DESIGN].netlist, corner))
 
-    # bias range, enable and overload of the design and of each attempt at it
+    # bias range, enable and overload of the design and of each attempt at it, whose gate line that follows the
+    # input may hold a second state that the dc_out bench refuses
     for name in (DESIGN, *(attempt[0] for attempt in BIAS_ATTEMPTS)):
         netlist = cases[name].netlist
+        attempt = name != DESIGN
         for corner in locked.values():
-            jobs += [Job(job_name(name, corner.name, "dc_out", ibias=ibias), "dc_out", netlist, corner, ibias=ibias)
-                     for ibias in BIAS_LEVELS]
+            jobs += [Job(job_name(name, corner.name, "dc_out", ibias=ibias), "dc_out", netlist, corner, ibias=ibias,
+                         may_fail=attempt) for ibias in BIAS_LEVELS]
             jobs += [Job(job_name(name, corner.name, bench), bench, netlist, corner) for bench in ("enable", "overload")]
-            if name == DESIGN:
+            if not attempt:
                 continue
             jobs.append(Job(job_name(name, corner.name, "transfer"), "transfer", netlist, corner))
             if corner.name != "tt":
-                jobs.append(Job(job_name(name, corner.name, "dc_out"), "dc_out", netlist, corner))
+                jobs.append(Job(job_name(name, corner.name, "dc_out"), "dc_out", netlist, corner, may_fail=True))
 
     # the clamps
     for name, _, _ in CLAMP_CASES:
