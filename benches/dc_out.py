@@ -14,8 +14,8 @@ IIN = 10e-6
 IBIAS = 1e-6
 VOUT = 0.6
 
-# on the extracted netlist the operating point and the sweep converge up to 8.3e-6 of Iout apart, and a second
-# solution of the loop would put them much further apart
+# the operating point and the sweep of one circuit converge within a few parts per million of each other, while a
+# second state of the loop lies far outside this bound
 SAME_POINT = 1e-4
 
 # a farad at 1 Hz holds node A for small signals and leaves every DC value as it was

@@ -96,15 +96,17 @@ Electrical characteristics
 --------------------------
 
 Every figure below is from one whole run of ``signoff run signoff/bdrc.toml``
-at all seven corners, on the netlist that it extracted from the layout,
-``build/signoff/bdrc/netlists/bdrc.spice`` with sha256 prefix
-``45da2dad602b``. The extraction renumbers the nodes at every run, so this
-digest changes from run to run while the layout does not. The run took
-4 min 03 s of wall time on eight cores while other work ran, and an earlier
-whole run of the same layout took 3 min 02 s on the quiet machine. It ended
-SIGNOFF OPEN: lef, lock, rebuilt, lvs,
-pex and drc passed, 12 of the 14 items of spec passed, and 5 of the 6 faults
-were caught (section "Sign-off run").
+at all seven corners, made from 21:08 to 21:19 UTC on 2026-12-25 in a fresh
+clone of commit ``3f54023756fb`` with an empty HOME. It ran on the netlist that
+it extracted from the layout, ``build/signoff/bdrc/netlists/bdrc.spice``, whose
+sha256 prefix was ``5c110baa61f8`` in that run. Magic names the pieces of a net
+differently at every extraction, so the digest changes from run to run while
+the layout does not, and the run is named by its date and commit instead. The
+run took 11 min 17 s of wall time on eight cores, which it shared with two more
+whole runs and ten runs of dc_out (section "Benches"), and an earlier whole
+run of the same layout took 3 min 02 s on the quiet machine. It ended SIGNOFF
+OPEN: lef, lock, rebuilt, lvs, pex and drc passed, 12 of the 14 items of spec
+passed, and 5 of the 6 faults were caught (section "Sign-off run").
 
 The worst figure is the one nearest its limit, and the best the one farthest
 from it, each with its corner. The margin is the distance from the worst
@@ -235,10 +237,11 @@ transfer and input_drop_bias its own stretch rows.
 The mismatch row runs at tt only and judges both ends of three sigma about
 the mean of its 30 samples, the upper end in the worst column and the lower
 in the best. The study's section "Mismatch on the extracted netlist" runs 300
-samples of the netlist that ``make study`` extracts itself (sha256 prefix
-``8388666fb9cd`` in that run): three sigma is 1.893% about a mean of
--0.015%, and the worst sample -1.762% (seed 77), inside the row's 3% and the
-true 2.4% that "Sahmir architecture" sizes for.
+samples of the netlist that ``make study`` extracts itself. In its run that
+started at 21:21 UTC on 2026-12-25 at commit ``42882f77ec5c``, whose extracted
+netlist had the sha256 prefix ``35f481190ba9``, three sigma is 1.893% about a
+mean of -0.015%, and the worst sample -1.762% (seed 77), inside the row's 3%
+and the true 2.4% that "Sahmir architecture" sizes for.
 
 The same study run takes the dc_out bench through the crossings of process
 and temperature that the locked table leaves out, each with typical
@@ -255,8 +258,10 @@ Typical performance
 ``doc/plots`` from the spec folder of the whole run of section "Electrical
 characteristics" and from the samples of the study's section "Mismatch on
 the extracted netlist". Each image carries a caption that names the run that
-made it and the digest of the netlist or the samples that it was drawn
-from.
+made it by its date and commit, and the digest of the netlist or the samples
+that it was drawn from. ``make plots`` takes the commit at HEAD and refuses to
+draw while a tracked source differs from it, or while a file that the run read
+is not that commit's file.
 
 .. figure:: plots/iout_vout.svg
    :alt: Iout against Vout at the seven corners
@@ -296,8 +301,8 @@ At the EN edge Iout dips below zero, to between -4.5 uA (ff_cold) and
    :alt: histogram of the ratio error of 300 mismatch samples
 
    Ratio error of the 300 mismatch samples of the extracted netlist at tt,
-   from the run of ``make study`` whose extracted netlist has sha256 prefix
-   ``8388666fb9cd``.
+   from the run of ``make study`` that started at 21:21 UTC on 2026-12-25 at
+   commit ``42882f77ec5c``.
 
 Gaps
 ----
@@ -306,9 +311,9 @@ The junctions between the signal wells and the substrate are in neither PSP
 nor the extracted netlist, since Magic extracts no well diode. The study's
 section "Well junctions" adds the kit's n-well to substrate diode
 ``ddnwpsub``, one per well with the drawn area and perimeter of the wells A,
-B, X, Y, IIN and VDD, to a copy of the netlist that ``make study`` extracts
-(sha256 prefix ``8388666fb9cd``), and runs it at ss_hot against the same
-netlist without them.
+B, X, Y, IIN and VDD, to a copy of the netlist that ``make study`` extracts,
+and runs it at ss_hot against the same netlist without them, in the study run
+of section "Electrical characteristics".
 
 .. list-table::
    :header-rows: 1
@@ -1007,7 +1012,7 @@ a sweep of the gate level, the sizing attempts, the shrunk M3, the transfer
 range, the attempts at the bias range, the clamps and 300 mismatch samples.
 It also extracts the layout itself and runs that netlist for 300 mismatch
 samples, the crossings, the transfer at every corner and the well junctions
-at ss_hot. ``make study`` regenerates it, and its last run took 8 min 53 s
+at ss_hot. ``make study`` regenerates it, and its last run took 9 min 22 s
 of wall time for 1126 runs on four workers.
 
 Benches
@@ -1022,14 +1027,7 @@ found as well, and sums the magnitudes of their ``ibe``. It then runs AC at
 1 Hz with the loop closed and again with node A held. Node A is the bulk of
 the PMOS devices on IOUT, and the bench's copy of the netlist holds it with a
 capacitor to VDD inside the cell, 1e-30 F for the first run and 1 F for the
-second, which leaves every DC value as it was. On the extracted netlist some
-operating points, 2 of the 30 mismatch samples in one run of ``.ci/run``, need
-ngspice's true gmin stepping after its dynamic gmin stepping gives up. The
-bench takes such a point when the true gmin stepping completes. Any other
-failed stepping, or a fall back to a transient operating point, voids the run.
-For sample 11 of that run, an ngspice run of the same deck with a shunt of
-1e15 ohm on every node, whose dynamic gmin stepping completed, gave the same
-Iout and output conductances within one part per million. The extracted netlist with wire
+second, which leaves every DC value as it was. The extracted netlist with wire
 resistance names the pieces of a net after the net, two underscores and a
 suffix, such as ``a__w_4016t1``, and the bench reads each piece as its net
 (``sahmir.measure.on_net``) when it finds the signal wells and node A. It
@@ -1041,6 +1039,69 @@ VDD less V(IIN) at 10 uA. Both take IBIAS from the run, dc_out from
 ``SIGNOFF_IBIAS`` and dc_in from the parameter ``ibias``, which the sign-off
 gives after the deck's own value of 1 uA. Without it both run at 1 uA, and
 dc_out refuses a value that is not a positive number.
+
+Where Newton iteration from zero fails, ngspice tries dynamic gmin stepping,
+then true gmin stepping, then source stepping, and stops at the first that
+completes. Magic names the pieces of a net differently at every extraction,
+so the same circuit reaches ngspice with its nodes in another order, and a
+sample that converges at once on one extraction needs true gmin or source
+stepping on another. The command benches run ngspice through
+``sahmir.ngspice``, which takes a point that any completed stepping reached.
+It voids a run on a line that reports an error, on a transient operating
+point, whose capacitors may still be charging, on a stepping that failed with
+no later stepping of the same point completing, and on a value that is
+missing or not a number. dc_out then compares its operating point with its
+own sweep at 0.6 V and exits with 1, printing both currents, when they differ
+by more than 1e-4 of the swept value, so that a second operating point cannot
+pass unseen. The test deck ``tests/cases/source_stepping.sp`` converges only
+through source stepping, and gives the same node voltages within 1e-4 as
+ngspice finds from a ``.nodeset`` at that solution.
+
+Ten runs of ``signoff sim signoff/bdrc.toml dc_out --samples 30``, each on a
+fresh extraction of one build of commit ``3f54023756fb`` (six distinct
+netlist digests), and three whole runs of ``signoff run signoff/bdrc.toml``,
+each in a fresh clone of that commit with an empty HOME, were made on
+2026-12-25 from 21:08 to 21:20 UTC. None of their runs was void.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - ten dc_out runs
+     - three whole runs
+   * - runs of dc_out (7 corners, 30 samples at tt, 14 bias points)
+     - 510
+     - 153
+   * - void runs
+     - 0
+     - 0
+   * - points that needed true gmin stepping
+     - 5, in 3 of the runs
+     - 2, in 2 of the runs
+   * - points that needed source stepping
+     - 4, in 4 of the runs
+     - 2, in 2 of the runs
+   * - largest difference of the operating point from the sweep at 0.6 V
+     - 8.3e-6 of Iout (sample 21)
+     - 3.5e-6 of Iout (sample 16)
+   * - verdict
+     -
+     - SIGNOFF OPEN in all three, the same items open
+   * - widest spread of a figure, largest less smallest over its largest
+     - 1.3e-5, gain_error at fs (0.0230090% to 0.0230093%)
+     - 7.1e-4, powerdown at ss_cold (0.019672 nA to 0.019686 nA)
+   * - next widest
+     - 6.4e-6, rout at sf (77.6365 MOhm to 77.6370 MOhm)
+     - 4.8e-5, settling at ss_cold (349.393 ns to 349.410 ns)
+   * - mismatch, three sigma about the mean at tt
+     - -1.946% and 2.003% in every run
+     - -1.946% and 2.003% in every run
+
+Every other figure of the 72 that each dc_out run gives and of the 136 that
+each whole run gives spreads less. The counts of stepping come from the log
+of each dc_out run, and the spreads from the ``spec/values.csv`` that each run
+leaves.
 
 ``overload`` is a command bench, ``benches/overload.py``, with the wiring of
 dc_out. Vout holds VDD for 100 ns and falls to 0.6 V in 1 ns, and the run ends
