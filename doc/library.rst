@@ -865,10 +865,23 @@ Simulation and sizing
 ``sahmir.ngspice`` runs one deck in batch mode in a folder of its own. It
 writes a ``.spiceinit`` there that sets one thread and loads the kit's OSDI
 compact models, and raises ``SimulationError`` when ngspice exits with an error
-or prints an error, a convergence failure or a missing vector, or when a run
-does not end within ``TIME_LIMIT``, 600 s, which only a hung run reaches. ``values(text,
-names)`` reads printed ``name = number`` lines, and refuses a name that is
-missing, printed twice or not a finite number.
+or prints an error, a transient operating point or a missing vector, or when a
+run does not end within ``TIME_LIMIT``, 600 s, which only a hung run reaches.
+An operating point that converged through any of ngspice's steppings is
+valid, and ``failure(text)`` voids a run only where a stepping failed and no
+later stepping of the same point completed. ngspice tries dynamic gmin, true
+gmin and source stepping in that order for each point, so a stepping that
+comes no later in that order starts the next point. ``values(text, names)``
+reads printed ``name = number`` lines, and refuses a name that is missing,
+printed twice or not a finite number.
+
+``sahmir.provenance`` names the run behind a published figure. ``commit``
+gives the commit at HEAD and refuses it while a tracked source of the
+project differs from it. ``run_commit`` also refuses it unless every tracked
+file that a sign-off report lists among its inputs is that commit's file, and
+``date`` gives the time a report was written. ``make plots`` captions each
+plot with the date and commit of its run, and ``make study`` names its own in
+its report and in ``build/study/run.txt`` beside its samples.
 
 ``sahmir.sizing.DeviceTable`` runs operating points of single ``lv_pmos`` and
 ``lv_nmos`` devices at a corner of the locked table. ``points`` takes a list
