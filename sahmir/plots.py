@@ -478,11 +478,11 @@ class Runs:
 
 def study_stamp(path: Path) -> str:
     """The date and commit of the make study run that a stamp file of the study names."""
-    text = read_text(path)
-    found = dict(line.split(" ", 1) for line in text.splitlines() if " " in line)
-    if set(found) != {"commit", "date"} or len(text.splitlines()) != 2:
-        raise PlotError(f"{path} does not hold one commit line and one date line")
-    return f"the make study run of {found['date']} at commit {found['commit']}"
+    try:
+        commit, started = provenance.read_stamp(path)
+    except provenance.ProvenanceError as error:
+        raise PlotError(str(error)) from None
+    return f"the make study run of {started} at commit {commit}"
 
 
 def gather(build: Path, limits: Path = LIMITS, project: Path = PROJECT) -> Runs:

@@ -67,3 +67,24 @@ def date(path: Path) -> str:
 
 def now() -> str:
     return datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+
+
+def write_stamp(folder: Path, commit: str, started: str) -> Path:
+    """The stamp of a study run beside its samples."""
+    path = folder / STUDY_STAMP
+    path.write_text(f"commit {commit}\ndate {started}\n")
+    return path
+
+
+def read_stamp(path: Path) -> tuple[str, str]:
+    """The commit and start of the study run that wrote a stamp."""
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ProvenanceError(f"{path} is missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ProvenanceError(f"{path} is unreadable: {error}") from None
+    found = dict(line.split(" ", 1) for line in text.splitlines() if " " in line)
+    if set(found) != {"commit", "date"} or len(text.splitlines()) != 2:
+        raise ProvenanceError(f"{path} does not hold one commit line and one date line")
+    return found["commit"], found["date"]

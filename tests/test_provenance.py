@@ -79,3 +79,13 @@ def test_the_date_is_the_time_the_file_was_written(tmp_path):
 def test_the_date_of_a_missing_file_is_refused(tmp_path):
     with pytest.raises(ProvenanceError, match="missing"):
         provenance.date(tmp_path / "report.json")
+
+
+def test_a_study_stamp_reads_back(tmp_path):
+    provenance.write_stamp(tmp_path, "0123456789ab", "2026-01-01 00:00 UTC")
+    assert provenance.read_stamp(tmp_path / provenance.STUDY_STAMP) == ("0123456789ab", "2026-01-01 00:00 UTC")
+
+
+def test_a_missing_study_stamp_is_refused(tmp_path):
+    with pytest.raises(ProvenanceError, match="missing"):
+        provenance.read_stamp(tmp_path / provenance.STUDY_STAMP)

@@ -12,12 +12,9 @@ from ..blocks.floorplan import wells
 from ..sizing import bdrc as sizing
 from .netlist import NetlistError
 from .report import report
-from .runs import StudyError, corners, extract, limits, own_limit
+from .runs import PROJECT, StudyError, corners, extract, limits, own_limit
 from .study import (ATTEMPTS, DESIGN, REPORT, SAMPLES_FILE, WORKERS, Results, check_design, extracted_cases, plan,
                     run_jobs, size_attempts, variants, write_samples)
-
-
-PROJECT = Path(__file__).resolve().parents[2]
 
 
 def digest_of(text: str) -> str:
@@ -82,7 +79,7 @@ def main(argv=None) -> int:
                 pool.shutdown(cancel_futures=True)
                 raise
         written = write_samples(results, root / SAMPLES_FILE)
-        (root / provenance.STUDY_STAMP).write_text(f"commit {results.commit}\ndate {results.date}\n")
+        provenance.write_stamp(root, results.commit, results.date)
         print(f"study: wrote {written} extracted samples to {root / SAMPLES_FILE}", flush=True)
         text = report(results)
     except (StudyError, NetlistError, provenance.ProvenanceError) as error:

@@ -5,7 +5,7 @@ import numpy as np
 
 from cases import git_project
 
-from sahmir import measure
+from sahmir import measure, provenance
 from sahmir.plots import locked_table
 
 CASES = Path(__file__).resolve().parent
@@ -58,7 +58,7 @@ def write_build(build: Path) -> dict[str, float]:
     netlist.write_text("* extracted stand-in\n.subckt bdrc VDD VSS IIN IOUT IBIAS EN\n.ends bdrc\n")
     (build / "study").mkdir()
     shutil.copy(SAMPLES, build / "study" / "extracted_samples.csv")
-    (build / "study" / "run.txt").write_text("commit 0123456789ab\ndate 2026-01-01 00:00 UTC\n")
+    provenance.write_stamp(build / "study", "0123456789ab", "2026-01-01 00:00 UTC")
     commit = git_project.project(project_of(build))
     git_project.report(build / "signoff" / "bdrc" / "report.json")
     (build / "commit").write_text(commit)
