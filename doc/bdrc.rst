@@ -254,20 +254,24 @@ ff -40 C, Rout of 30.1 MOhm at fs 125 C, the gain error of 0.315% at ss
 Typical performance
 -------------------
 
-``make plots`` (``python3 -m sahmir.plots``) draws the figures below into
-``doc/plots`` from the spec folder of the whole run of section "Electrical
-characteristics" and from the samples of the study's section "Mismatch on
-the extracted netlist". Each image carries a caption that names the run that
-made it by its date and commit, and the digest of the netlist or the samples
-that it was drawn from. ``make plots`` takes the commit at HEAD and refuses to
-draw while a tracked source differs from it, or while a file that the run read
-is not that commit's file.
+``make plots`` (``python3 -m sahmir.plots``) draws the figures below with
+matplotlib into ``doc/plots`` from the spec folder of the last whole run of
+``signoff run signoff/bdrc.toml`` under ``build/signoff/bdrc`` and from the
+samples of the study's section "Mismatch on the extracted netlist". Each plot shows every corner of
+the locked table and draws the limit of its row where the row applies it, and
+its caption takes the bench conditions from the decks that the run left in
+its folders. The caption names the run by its date and by the last commit
+that changed a tracked source, with the digest of the netlist or the samples
+that it was drawn from. ``make plots`` refuses to draw while a tracked source
+differs from HEAD, or while a file that the run read is not HEAD's file. The
+files carry no date, so a second ``make plots`` on the same run writes the
+same bytes.
 
 .. figure:: plots/iout_vout.svg
-   :alt: Iout against Vout at the seven corners
+   :alt: Iout against Vout at the seven corners, with the output_drop limit
 
    Iout against Vout at the seven corners, the dc_out sweeps of the whole
-   run of ``signoff run signoff/bdrc.toml``.
+   run of ``signoff run signoff/bdrc.toml``, with the output_drop limit.
 
 .. figure:: plots/rout_vout.svg
    :alt: local Rout against Vout at the seven corners, with the rout limit
@@ -283,22 +287,24 @@ points of the sweep, 40 mV. It stays above 23 MOhm over the chord from
 "Design review record" expected. The row is not changed.
 
 .. figure:: plots/iout_iin.svg
-   :alt: Iout against Iin at the seven corners, with Iout = Iin
+   :alt: Iout against Iin at the seven corners, with Iout = Iin and the transfer band
 
    Iout against Iin at Vout = 0.6 V at the seven corners, the transfer sweeps
-   of the whole run of ``signoff run signoff/bdrc.toml``.
+   of the whole run of ``signoff run signoff/bdrc.toml``, with the band of the
+   transfer row.
 
 .. figure:: plots/enable.svg
-   :alt: Iout against time after EN rises, at the seven corners
+   :alt: Iout against time after EN rises, at the seven corners, with the settling limit
 
    Iout after EN rises at 100 ns at the seven corners, the enable transients
-   of the whole run of ``signoff run signoff/bdrc.toml``.
+   of the whole run of ``signoff run signoff/bdrc.toml``, with the settling
+   limit.
 
 At the EN edge Iout dips below zero, to between -4.5 uA (ff_cold) and
 -7.7 uA (ss_hot), before it rises to its final value.
 
 .. figure:: plots/ratio_error.svg
-   :alt: histogram of the ratio error of 300 mismatch samples
+   :alt: histogram of the ratio error of 300 mismatch samples, with the mismatch limit
 
    Ratio error of the 300 mismatch samples of the extracted netlist at tt,
    from the run of ``make study`` that started at 21:21 UTC on 2026-12-25 at

@@ -876,12 +876,27 @@ reads printed ``name = number`` lines, and refuses a name that is missing,
 printed twice or not a finite number.
 
 ``sahmir.provenance`` names the run behind a published figure. ``commit``
-gives the commit at HEAD and refuses it while a tracked source of the
-project differs from it. ``run_commit`` also refuses it unless every tracked
-file that a sign-off report lists among its inputs is that commit's file, and
-``date`` gives the time a report was written. ``make plots`` captions each
-plot with the date and commit of its run, and ``make study`` names its own in
-its report and in ``build/study/run.txt`` beside its samples.
+gives the last commit that changed a tracked source of the project, and
+refuses it while such a source differs from HEAD. A commit of documents
+alone, such as redrawn plots, leaves that name as it was. ``run_commit`` also
+refuses it unless every tracked file that a sign-off report lists among its
+inputs is HEAD's file, and ``date`` gives the time a report was written.
+``make plots`` captions each plot with the date and commit of its run, and
+``make study`` names its own in its report and in ``build/study/run.txt``
+beside its samples.
+
+``sahmir.plots`` draws the datasheet's plots with matplotlib on the Agg
+backend. It reads the sign-off's ``values.csv``, the sweeps and transients
+that the benches write with ``wrdata``, the decks that the benches leave in
+their run folders and the study's samples, and refuses a missing or garbled
+file, a sweep whose output drop is not the one in ``values.csv``, and
+corners whose decks give different bench conditions. ``read_deck`` takes the
+element lines, ``.param`` lines and control lines of a deck after its title
+line, and ``Deck.value``, ``Deck.pwl`` and ``Deck.finds`` read a source's
+value, a pwl source's points and the points at which a ``meas`` finds a
+vector. Each limit line carries the row's name in its gid, such as
+``rout_limit``. ``svg`` writes a figure without a date and with a fixed hash
+salt, so the same figure gives the same bytes.
 
 ``sahmir.sizing.DeviceTable`` runs operating points of single ``lv_pmos`` and
 ``lv_nmos`` devices at a corner of the locked table. ``points`` takes a list

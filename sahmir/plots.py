@@ -1,21 +1,30 @@
 import argparse
 import csv
+import functools
 import hashlib
+import io
 import math
+import re
 import statistics
 import sys
 import textwrap
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
-from xml.sax.saxutils import escape, quoteattr
 
-import numpy as np
+import matplotlib
 
-from . import measure, provenance
+matplotlib.use("Agg")
+
+import numpy as np  # noqa: E402
+from matplotlib.figure import Figure  # noqa: E402
+
+from . import measure, provenance  # noqa: E402
+from .study.study import EXTRACTED, job_name  # noqa: E402
 
 PROJECT = Path(__file__).resolve().parents[1]
 LIMITS = PROJECT / "signoff" / "bdrc.limits.toml"
+CONFIG = PROJECT / "signoff" / "bdrc.toml"
 RUN = "signoff run signoff/bdrc.toml"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 SAMPLE_COLUMNS = ["seed", "ratio_error_pct"]
@@ -23,27 +32,42 @@ SAMPLE_COLUMNS = ["seed", "ratio_error_pct"]
 # the rows whose values.csv entries show that each bench ran at a corner on the extracted netlist
 BENCH_ROWS = {"dc_out": "output_drop", "transfer": "transfer", "enable": "settling"}
 
+# the deck that each bench leaves in its run folder
+DECKS = {"dc_out": "dc_out.sp", "transfer": "run.sp", "enable": "run.sp"}
+
 # points of the least-squares line through which the local Rout is taken, an odd count centred on each Vout
 WINDOW = 9
 
-# a point of the enable transient is left out when it lies this share of the run's spans from the line drawn
-DECIMATION = 0.001
-
 HISTOGRAM_BINS = 20
 
-# EN rises from 0 to VDD between 100 ns and 101 ns in benches/enable.sp
-ENABLE_NS = 100
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?[a-z]*", re.IGNORECASE)
+PREFIXES = ((1e6, "M"), (1e3, "k"), (1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f"))
 
-COLORS = ("#000000", "#d62728", "#1f77b4", "#9467bd", "#ff7f0e", "#2ca02c", "#8c564b", "#e377c2")
+# text stays text in the SVG, and the hash salt fixes the ids of clip paths, so that equal figures give equal bytes
+STYLE = {
+    "svg.fonttype": "none",
+    "svg.hashsalt": "sahmir",
+    "font.family": "DejaVu Sans",
+    "font.size": 9,
+    "axes.grid": True,
+    "axes.axisbelow": True,
+    "grid.color": "#e4e4e4",
+    "lines.linewidth": 1.2,
+    "legend.fontsize": 8,
+    "legend.frameon": False,
+}
+CORNER_COLORS = ("#000000", "#1f77b4", "#ff7f0e", "#2ca02c", "#9467bd", "#8c564b", "#e377c2", "#17becf")
+LIMIT_COLOR = "#d62728"
+GUIDE_COLOR = "#808080"
 
-# drawing sizes in pixels
-LEFT = 72
-TOP = 16
-WIDTH = 480
-HEIGHT = 300
-LEGEND = 150
-CAPTION_CHARACTERS = 112
-LINE = 15
+# figure sizes in inches
+WIDTH = 7.5
+PANEL = 3.0
+ABOVE = 0.15
+BELOW = 0.6
+CAPTION_LINE = 0.16
+CAPTION_CHARACTERS = 118
 
 
 class PlotError(ValueError):
@@ -57,52 +81,6 @@ class Value:
     value: float
     unit: str
     netlist: str
-
-
-@dataclass(frozen=True)
-class Axis:
-    title: str
-    low: float
-    high: float
-    log: bool = False
-
-
-@dataclass(frozen=True)
-class Series:
-    name: str
-    xs: np.ndarray
-    ys: np.ndarray
-    color: str
-    dash: str = ""
-
-
-@dataclass(frozen=True)
-class Marker:
-    name: str
-    color: str
-    dash: str
-    x: float | None = None
-    y: float | None = None
-
-
-@dataclass(frozen=True)
-class Bars:
-    name: str
-    start: float
-    width: float
-    counts: tuple[int, ...]
-    color: str = "#9ab6d3"
-
-
-@dataclass
-class Plot:
-    name: str
-    x: Axis
-    y: Axis
-    caption: str
-    series: list[Series] = field(default_factory=list)
-    markers: list[Marker] = field(default_factory=list)
-    bars: Bars | None = None
 
 
 def locked_table(path: Path = LIMITS) -> tuple[dict[str, float], dict[str, dict]]:
@@ -120,6 +98,15 @@ def locked_table(path: Path = LIMITS) -> tuple[dict[str, float], dict[str, dict]
     if not corners:
         raise PlotError(f"{path.name} has no corners")
     return corners, {entry.get("name"): entry for entry in table.get("spec", [])}
+
+
+def own_rows(path: Path = CONFIG) -> dict[str, dict]:
+    """The rows that the sign-off configuration adds to the locked table, by name."""
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise PlotError(f"the configuration {path.name} is unreadable: {error}") from None
+    return {entry.get("name"): entry for entry in table.get("spec", [])}
 
 
 def bound(rows: dict[str, dict], name: str, key: str) -> float:
@@ -242,36 +229,6 @@ def local_rout(volts: np.ndarray, currents: np.ndarray, window: int = WINDOW) ->
         return volts[window // 2:len(volts) - window // 2], -1 / slopes
 
 
-def decimated(times: np.ndarray, values: np.ndarray, tolerance: float = DECIMATION) -> tuple[np.ndarray, np.ndarray]:
-    """The points of a waveform that its line needs, each left-out point within the tolerance of that line.
-
-    Distances are taken with both axes scaled to their spans, so the tolerance is a share of the plot.
-    """
-    if len(times) < 3:
-        return times, values
-    x = (times - times[0]) / (times[-1] - times[0])
-    height = values.max() - values.min()
-    y = (values - values.min()) / height if height > 0 else np.zeros_like(values)
-    keep = np.zeros(len(times), dtype=bool)
-    keep[[0, -1]] = True
-
-    # split each stretch at its farthest point until every point lies near the chord of its stretch
-    stretches = [(0, len(times) - 1)]
-    while stretches:
-        first, last = stretches.pop()
-        if last - first < 2:
-            continue
-        across, up = x[last] - x[first], y[last] - y[first]
-        inner = slice(first + 1, last)
-        distance = np.abs(up * (x[inner] - x[first]) - across * (y[inner] - y[first])) / math.hypot(across, up)
-        farthest = int(np.argmax(distance))
-        if distance[farthest] > tolerance:
-            middle = first + 1 + farthest
-            keep[middle] = True
-            stretches += [(first, middle), (middle, last)]
-    return times[keep], values[keep]
-
-
 def histogram(samples: np.ndarray, bins: int = HISTOGRAM_BINS) -> tuple[float, float, tuple[int, ...]]:
     """The first edge, the width and the counts of bins of a round width over the samples, every sample counted."""
     low, high = float(samples.min()), float(samples.max())
@@ -292,161 +249,105 @@ def step(raw: float) -> float:
     return next(m * magnitude for m in (1, 2, 5, 10) if m * magnitude >= raw * (1 - 1e-9))
 
 
-def spacing(axis: Axis) -> float:
-    """The round distance between the ticks of a linear axis, for at most 9 of them."""
-    return step((axis.high - axis.low) / 8)
+def spice_number(text: str, what: str, parameters: dict[str, float]) -> float:
+    """A SPICE number with its scale suffix, or a braced parameter of the deck."""
+    braced = re.fullmatch(r"\{(\w+)\}", text)
+    if braced:
+        name = braced.group(1).lower()
+        if name not in parameters:
+            raise PlotError(f"{what} is the parameter {name}, which the deck does not set")
+        return parameters[name]
+    match = SPICE_NUMBER.fullmatch(text)
+    if not match:
+        raise PlotError(f"{what} is not a SPICE number: {text!r}")
+    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
 
 
-def ticks(axis: Axis) -> list[float]:
-    if axis.log:
-        return [10.0 ** k for k in range(round(math.log10(axis.low)), round(math.log10(axis.high)) + 1)]
-    distance = spacing(axis)
-    first = math.ceil(axis.low / distance - 1e-9)
-    last = math.floor(axis.high / distance + 1e-9)
-    return [k * distance for k in range(first, last + 1)]
+@dataclass(frozen=True)
+class Deck:
+    """The element lines, parameters and control lines of a deck that a bench ran, in lower case."""
+    path: Path
+    elements: dict[str, list[str]]
+    parameters: dict[str, float]
+    control: tuple[str, ...]
+
+    def words(self, name: str) -> list[str]:
+        if name not in self.elements:
+            raise PlotError(f"{self.path} has no element {name}")
+        return self.elements[name]
+
+    def value(self, name: str) -> float:
+        """The DC value of a source or the value of a resistor or capacitor, after its two nodes."""
+        words = self.words(name)[2:]
+        if words[:1] == ["dc"]:
+            words = words[1:]
+        if not words:
+            raise PlotError(f"the element {name} of {self.path} has no value")
+        return spice_number(words[0], f"the value of {name} in {self.path}", self.parameters)
+
+    def pwl(self, name: str) -> list[tuple[float, float]]:
+        """The time and value pairs of a piecewise linear source, refused unless time rises."""
+        match = re.search(r"pwl\s*\(([^)]*)\)", " ".join(self.words(name)[2:]))
+        if not match:
+            raise PlotError(f"the element {name} of {self.path} is not a pwl source")
+        what = f"the pwl of {name} in {self.path}"
+        numbers = [spice_number(word, what, self.parameters) for word in match.group(1).replace(",", " ").split()]
+        if len(numbers) < 4 or len(numbers) % 2:
+            raise PlotError(f"{what} has {len(numbers)} numbers, not two or more pairs")
+        points = list(zip(numbers[::2], numbers[1::2]))
+        if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+            raise PlotError(f"the times of {what} do not rise")
+        return points
+
+    def finds(self, vector: str) -> list[float]:
+        """The points at which the control block's meas lines find a vector."""
+        pattern = re.compile(rf"meas\s+\w+\s+\w+\s+find\s+{re.escape(vector)}\s+at\s*=\s*(\S+)")
+        return [spice_number(match.group(1), f"a meas of {vector} in {self.path}", self.parameters)
+                for match in map(pattern.match, self.control) if match]
 
 
-def label(value: float, axis: Axis) -> str:
-    if axis.log:
-        return f"{value:g}"
-    places = max(0, -math.floor(math.log10(spacing(axis))))
-    text = f"{value:.{places}f}"
-    return "0" if float(text) == 0 else text
+def read_deck(path: Path, vdd: float) -> Deck:
+    """A deck after its title line, with continuation lines joined and {vdd} set unless the deck sets it."""
+    lines = []
+    for line in read_text(path).lower().splitlines()[1:]:
+        line = line.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    elements, parameters, control, inside = {}, {"vdd": vdd}, [], False
+    for line in lines:
+        words = line.split()
+        if words[0] == ".control":
+            inside = True
+        elif words[0] == ".endc":
+            inside = False
+        elif inside:
+            control.append(line)
+        elif words[0] == ".param":
+            for name, text in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+                parameters[name] = spice_number(text, f"the parameter {name} of {path}", parameters)
+        elif not words[0].startswith("."):
+            elements[words[0]] = words[1:]
+    if not elements:
+        raise PlotError(f"{path} has no elements")
+    return Deck(path, elements, parameters, tuple(control))
 
 
-def span(values: list[float], log: bool = False) -> tuple[float, float]:
-    """An axis range in round numbers that holds every value, whole decades on a log axis."""
-    low, high = min(values), max(values)
-    if log:
-        if low <= 0:
-            raise PlotError(f"a log axis cannot hold {low:g}")
-        return 10.0 ** math.floor(math.log10(low)), 10.0 ** math.ceil(math.log10(high))
-    if high == low:
-        high, low = high + abs(high) * 0.1 + 1e-12, low - abs(low) * 0.1 - 1e-12
-    distance = step((high - low) / 6)
-    return math.floor(low / distance + 1e-9) * distance, math.ceil(high / distance - 1e-9) * distance
+def agreed(decks: dict[str, Deck], read) -> float:
+    """A bench condition that every corner's deck gives alike, refused when two corners differ."""
+    found = {corner: read(deck) for corner, deck in decks.items()}
+    if len(set(found.values())) != 1:
+        raise PlotError(f"the decks of the corners differ: {found}")
+    return next(iter(found.values()))
 
 
-def render(plot: Plot) -> str:
-    """The plot as a standalone SVG document, refused when it would be empty."""
-    drawn = [s for s in plot.series if (np.isfinite(s.xs) & np.isfinite(s.ys)).sum() >= 2]
-    if not drawn and not (plot.bars and sum(plot.bars.counts)):
-        raise PlotError(f"the plot {plot.name} has nothing to draw")
-    for axis in (plot.x, plot.y):
-        if not axis.high > axis.low or axis.log and axis.low <= 0:
-            raise PlotError(f"the {axis.title} axis of {plot.name} runs from {axis.low:g} to {axis.high:g}")
-
-    def scale(value, axis, length):
-        if axis.log:
-            with np.errstate(divide="ignore", invalid="ignore"):
-                return (np.log10(value) - math.log10(axis.low)) / math.log10(axis.high / axis.low) * length
-        return (np.asarray(value, dtype=float) - axis.low) / (axis.high - axis.low) * length
-
-    def across(value):
-        return LEFT + scale(value, plot.x, WIDTH)
-
-    def down(value):
-        return TOP + HEIGHT - scale(value, plot.y, HEIGHT)
-
-    caption = textwrap.wrap(plot.caption, CAPTION_CHARACTERS)
-    caption_top = TOP + HEIGHT + 56
-    total_width = LEFT + WIDTH + LEGEND
-    total_height = caption_top + LINE * len(caption)
-    parts = [
-        f'<svg xmlns="http://www.w3.org/2000/svg" width="{total_width}" height="{total_height}" '
-        f'viewBox="0 0 {total_width} {total_height}" font-family="sans-serif" font-size="11">',
-        f'<rect width="{total_width}" height="{total_height}" fill="white"/>',
-    ]
-
-    # grid, ticks and tick labels
-    for value in ticks(plot.x):
-        x = float(across(value))
-        parts.append(f'<line x1="{x:.1f}" y1="{TOP}" x2="{x:.1f}" y2="{TOP + HEIGHT}" stroke="#e4e4e4"/>')
-        parts.append(f'<line x1="{x:.1f}" y1="{TOP + HEIGHT}" x2="{x:.1f}" y2="{TOP + HEIGHT + 4}" stroke="black"/>')
-        parts.append(f'<text x="{x:.1f}" y="{TOP + HEIGHT + 16}" text-anchor="middle">{label(value, plot.x)}</text>')
-    for value in ticks(plot.y):
-        y = float(down(value))
-        parts.append(f'<line x1="{LEFT}" y1="{y:.1f}" x2="{LEFT + WIDTH}" y2="{y:.1f}" stroke="#e4e4e4"/>')
-        parts.append(f'<line x1="{LEFT - 4}" y1="{y:.1f}" x2="{LEFT}" y2="{y:.1f}" stroke="black"/>')
-        parts.append(f'<text x="{LEFT - 7}" y="{y + 4:.1f}" text-anchor="end">{label(value, plot.y)}</text>')
-    if plot.y.log:
-        for decade in ticks(plot.y)[:-1]:
-            for multiple in range(2, 10):
-                y = float(down(decade * multiple))
-                parts.append(f'<line x1="{LEFT - 2}" y1="{y:.1f}" x2="{LEFT}" y2="{y:.1f}" stroke="black"/>')
-
-    # axis titles
-    parts.append(f'<text x="{LEFT + WIDTH / 2:.1f}" y="{TOP + HEIGHT + 34}" text-anchor="middle" '
-                 f'font-size="12">{escape(plot.x.title)}</text>')
-    middle = TOP + HEIGHT / 2
-    parts.append(f'<text x="18" y="{middle:.1f}" text-anchor="middle" font-size="12" '
-                 f'transform="rotate(-90 18 {middle:.1f})">{escape(plot.y.title)}</text>')
-
-    # data; the axes' spans hold every point, so the plot needs no clip path, which SVG Tiny viewers lack
-    if plot.bars:
-        bars = plot.bars
-        bottom = TOP + HEIGHT
-        for k, count in enumerate(bars.counts):
-            if count:
-                left = float(across(bars.start + k * bars.width))
-                right = float(across(bars.start + (k + 1) * bars.width))
-                top = float(down(count))
-                parts.append(f'<rect x="{left:.1f}" y="{top:.1f}" width="{right - left:.1f}" '
-                             f'height="{bottom - top:.1f}" fill="{bars.color}" stroke="#4a6a8a" stroke-width="0.5"/>')
-    for series in drawn:
-        parts.append(polyline(across(series.xs), down(series.ys), series.color, series.dash))
-    for marker in plot.markers:
-        if marker.x is not None:
-            x = float(across(marker.x))
-            ends = (x, TOP, x, TOP + HEIGHT)
-        else:
-            y = float(down(marker.y))
-            ends = (LEFT, y, LEFT + WIDTH, y)
-        parts.append('<line x1="{:.1f}" y1="{:.1f}" x2="{:.1f}" y2="{:.1f}"'.format(*ends)
-                     + f' stroke="{marker.color}" stroke-width="1.2"{dashing(marker.dash)}/>')
-    parts.append(f'<rect x="{LEFT}" y="{TOP}" width="{WIDTH}" height="{HEIGHT}" fill="none" stroke="black"/>')
-
-    # legend
-    entries = [(s.name, s.color, s.dash) for s in drawn] + [(m.name, m.color, m.dash) for m in plot.markers]
-    if plot.bars:
-        entries.insert(0, (plot.bars.name, plot.bars.color, "bar"))
-    entries = list(dict.fromkeys(entries))
-    for k, (name, color, dash) in enumerate(entries):
-        x, y = LEFT + WIDTH + 14, TOP + 10 + 16 * k
-        if dash == "bar":
-            parts.append(f'<rect x="{x}" y="{y - 5}" width="22" height="10" fill="{color}" stroke="#4a6a8a"/>')
-        else:
-            parts.append(f'<line x1="{x}" y1="{y}" x2="{x + 22}" y2="{y}" stroke="{color}" stroke-width="1.5"'
-                         f'{dashing(dash)}/>')
-        parts.append(f'<text x="{x + 28}" y="{y + 4}">{escape(name)}</text>')
-
-    # caption
-    for k, text in enumerate(caption):
-        parts.append(f'<text x="8" y="{caption_top + LINE * k}">{escape(text)}</text>')
-    parts.append("</svg>")
-    return "\n".join(parts) + "\n"
-
-
-def dashing(dash: str) -> str:
-    return f" stroke-dasharray={quoteattr(dash)}" if dash else ""
-
-
-def polyline(xs: np.ndarray, ys: np.ndarray, color: str, dash: str) -> str:
-    """A polyline through the finite points, a point that rounds to the one before it left out."""
-    points, last = [], None
-    for x, y in zip(xs, ys):
-        if not (math.isfinite(x) and math.isfinite(y)):
-            continue
-        text = f"{x:.1f},{y:.1f}"
-        if text != last:
-            points.append(text)
-            last = text
-    return (f'<polyline points="{" ".join(points)}" fill="none" stroke="{color}" stroke-width="1.2"'
-            f'{dashing(dash)}/>')
-
-
-def color(index: int) -> str:
-    return COLORS[index % len(COLORS)]
+def quantity(value: float, unit: str) -> str:
+    """A value with the SI prefix that leaves between 1 and 1000 in front, volts kept in volts."""
+    if value == 0 or unit == "V":
+        return f"{value:g} {unit}"
+    scale, prefix = next(((s, p) for s, p in PREFIXES if abs(value) >= s * (1 - 1e-9)), PREFIXES[-1])
+    return f"{value / scale:.3g} {prefix}{unit}"
 
 
 def corner_list(corners) -> str:
@@ -455,15 +356,35 @@ def corner_list(corners) -> str:
 
 
 @dataclass(frozen=True)
+class Edge:
+    start: float
+    end: float
+    low: float
+    high: float
+    crossing: float
+
+
+def rising_edge(points: list[tuple[float, float]], level: float) -> Edge:
+    """The first segment of a pwl that rises through a level, with the time of the crossing."""
+    for (start, low), (end, high) in zip(points, points[1:]):
+        if low < level <= high:
+            return Edge(start, end, low, high, start + (level - low) / (high - low) * (end - start))
+    raise PlotError(f"the pwl {points} never rises through {level:g}")
+
+
+@dataclass(frozen=True)
 class Runs:
-    """What the sign-off run left for the plots, read and checked."""
+    """What the sign-off run and the study left for the plots, read and checked."""
     corners: dict[str, float]
     rows: dict[str, dict]
     sweeps: dict[str, tuple[np.ndarray, np.ndarray]]
     drops: dict[str, float]
     transfers: dict[str, tuple[np.ndarray, np.ndarray]]
     enables: dict[str, tuple[np.ndarray, np.ndarray]]
+    decks: dict[str, dict[str, Deck]]
     samples: np.ndarray
+    sample_corner: str
+    sample_deck: Deck
     netlist: str
     samples_digest: str
     run_date: str
@@ -475,6 +396,12 @@ class Runs:
         return (f"From {RUN} of {self.run_date} at commit {self.run_commit}, on its extracted netlist bdrc.spice, "
                 f"sha256 {self.netlist}, a digest that changes with every extraction.")
 
+    def condition(self, bench: str, read) -> float:
+        return agreed(self.decks[bench], read)
+
+    def enable_edge(self) -> Edge:
+        return self.condition("enable", lambda deck: rising_edge(deck.pwl("ven"), deck.parameters["vdd"] / 2))
+
 
 def study_stamp(path: Path) -> str:
     """The date and commit of the make study run that a stamp file of the study names."""
@@ -485,8 +412,21 @@ def study_stamp(path: Path) -> str:
     return f"the make study run of {started} at commit {commit}"
 
 
-def gather(build: Path, limits: Path = LIMITS, project: Path = PROJECT) -> Runs:
+def sample_run(study: Path, corners: dict[str, float]) -> tuple[str, Deck]:
+    """The corner of the study's mismatch samples and the deck of its first sample."""
+    found = [corner for corner in corners if (study / job_name(EXTRACTED, corner, "dc_out", 1)).is_dir()]
+    if len(found) != 1:
+        raise PlotError(f"{study} holds the first extracted mismatch sample at {len(found)} corners, not one")
+    corner = found[0]
+    return corner, read_deck(study / job_name(EXTRACTED, corner, "dc_out", 1) / DECKS["dc_out"], corners[corner])
+
+
+def gather(build: Path, limits: Path = LIMITS, project: Path = PROJECT, config: Path = CONFIG) -> Runs:
     corners, rows = locked_table(limits)
+    added = own_rows(config)
+    if set(added) & set(rows):
+        raise PlotError(f"{config.name} repeats the locked rows {', '.join(sorted(set(added) & set(rows)))}")
+    rows |= added
     root = build / "signoff" / "bdrc"
     try:
         run_date = provenance.date(root / "report.json")
@@ -496,6 +436,8 @@ def gather(build: Path, limits: Path = LIMITS, project: Path = PROJECT) -> Runs:
     spec = root / "spec"
     values = read_values(spec / "values.csv")
     listed = {bench: at_corners(values, row, corners) for bench, row in BENCH_ROWS.items()}
+    decks = {bench: {corner: read_deck(spec / bench / corner / name, vdd) for corner, vdd in corners.items()}
+             for bench, name in DECKS.items()}
 
     sweeps, drops = {}, {}
     for corner, vdd in corners.items():
@@ -513,42 +455,88 @@ def gather(build: Path, limits: Path = LIMITS, project: Path = PROJECT) -> Runs:
 
     transfers = {corner: read_columns(spec / "transfer" / corner / "transfer.txt") for corner in corners}
     enables = {}
-    for corner in corners:
+    for corner, deck in decks["enable"].items():
         path = spec / "enable" / corner / "enable.txt"
         enables[corner] = read_columns(path)
         times = enables[corner][0]
-        if not times[0] < ENABLE_NS * 1e-9 < times[-1]:
-            raise PlotError(f"{path} runs from {times[0]:g} s to {times[-1]:g} s, not across EN at {ENABLE_NS} ns")
+        edge = rising_edge(deck.pwl("ven"), deck.parameters["vdd"] / 2)
+        if not times[0] < edge.crossing < times[-1]:
+            raise PlotError(f"{path} runs from {times[0]:g} s to {times[-1]:g} s, not across EN at VDD/2 at "
+                            f"{edge.crossing * 1e9:g} ns")
 
-    samples_path = build / "study" / "extracted_samples.csv"
-    return Runs(corners, rows, sweeps, drops, transfers, enables, read_samples(samples_path),
+    study = build / "study"
+    samples_path = study / "extracted_samples.csv"
+    samples = read_samples(samples_path)
+    sample_corner, sample_deck = sample_run(study, corners)
+    return Runs(corners, rows, sweeps, drops, transfers, enables, decks, samples, sample_corner, sample_deck,
                 digest(root / "netlists" / "bdrc.spice"), digest(samples_path), run_date, run_commit,
-                study_stamp(build / "study" / provenance.STUDY_STAMP))
+                study_stamp(study / provenance.STUDY_STAMP))
 
 
 def median_step(values: np.ndarray) -> float:
     return float(np.median(np.diff(values)))
 
 
-def output_plot(runs: Runs) -> Plot:
-    volts = [v for xs, _ in runs.sweeps.values() for v in (xs.min(), xs.max())]
-    microamps = [0.0] + [i * 1e6 for _, ys in runs.sweeps.values() for i in (ys.min(), ys.max())]
+def styled(draw):
+    """A drawing step under the house style, which matplotlib reads when an artist is made and when it is saved."""
+    @functools.wraps(draw)
+    def drawn(*arguments, **keywords):
+        with matplotlib.rc_context(STYLE):
+            return draw(*arguments, **keywords)
+    return drawn
+
+
+def frame(caption: str):
+    """A figure of one plot with the legend to its right and the caption wrapped below."""
+    lines = textwrap.wrap(caption, CAPTION_CHARACTERS)
+    caption_height = CAPTION_LINE * len(lines) + 0.1
+    height = ABOVE + PANEL + BELOW + caption_height
+    figure = Figure(figsize=(WIDTH, height))
+    axes = figure.add_axes((0.09, (BELOW + caption_height) / height, 0.66, PANEL / height))
+    axes.set_prop_cycle(color=CORNER_COLORS)
+    figure.text(0.01, (caption_height - 0.05) / height, "\n".join(lines), va="top", fontsize=8)
+    return figure, axes
+
+
+def legend(axes) -> None:
+    axes.legend(loc="upper left", bbox_to_anchor=(1.02, 1.0), borderaxespad=0)
+
+
+def microamps(value: float) -> str:
+    return quantity(value, "A")
+
+
+@styled
+def output_plot(runs: Runs) -> Figure:
+    limit = bound(runs.rows, "output_drop", "max")
+    iin = runs.condition("dc_out", lambda deck: deck.value("iin"))
+    ibias = runs.condition("dc_out", lambda deck: deck.value("ibias"))
     first = next(iter(runs.sweeps.values()))[0]
-    return Plot(
-        "iout_vout",
-        Axis("Vout (V)", *span(volts)),
-        Axis("Iout (uA)", *span(microamps)),
-        f"Iout against Vout at Iin = 10 uA and IBIAS = 1 uA, the dc_out bench's sweep from {first[0]:g} V to "
-        f"{first[-1]:g} V in steps of {median_step(first) * 1e3:.3g} mV at {corner_list(runs.corners)}. "
-        + runs.provenance,
-        [Series(corner, xs, ys * 1e6, color(k)) for k, (corner, (xs, ys)) in enumerate(runs.sweeps.items())],
-    )
+    supplies = sorted(set(runs.corners.values()))
+    edges = " and ".join(f"{vdd - limit:g} V" for vdd in supplies)
+    figure, axes = frame(
+        f"Iout against Vout at Iin = {microamps(iin)} and IBIAS = {microamps(ibias)}, the dc_out bench's sweep from "
+        f"{first[0]:g} V to {first[-1]:g} V in steps of {median_step(first) * 1e3:.3g} mV at "
+        f"{corner_list(runs.corners)}. The dashed line at Vout = {edges} is VDD less the output_drop row's limit of "
+        f"{limit:g} V, up to which the row needs Iout at {measure.DROP_FRACTION:.0%} or more of its line through "
+        f"{measure.FLAT_LOW:g} V and {measure.FLAT_HIGH:g} V. " + runs.provenance)
+    for corner, (volts, currents) in runs.sweeps.items():
+        axes.plot(volts, currents * 1e6, label=corner)
+    for k, vdd in enumerate(supplies):
+        axes.axvline(vdd - limit, color=LIMIT_COLOR, linestyle="--", gid=f"output_drop_limit_{k + 1}",
+                     label=f"output_drop limit {limit:g} V" if k == 0 else "_nolegend_")
+    axes.set_xlim(first[0], first[-1])
+    axes.set_xlabel("Vout (V)")
+    axes.set_ylabel("Iout (uA)")
+    legend(axes)
+    return figure
 
 
-def rout_plot(runs: Runs) -> Plot:
+@styled
+def rout_plot(runs: Runs) -> Figure:
     limit = bound(runs.rows, "rout", "min")
-    series, lowest = [], math.inf
-    for k, (corner, (xs, ys)) in enumerate(runs.sweeps.items()):
+    traces, lowest = {}, math.inf
+    for corner, (xs, ys) in runs.sweeps.items():
         volts, ohms = local_rout(xs, ys)
         inside = volts <= runs.corners[corner] - runs.drops[corner]
         if not inside.any():
@@ -558,101 +546,133 @@ def rout_plot(runs: Runs) -> Plot:
         if bad.any():
             raise PlotError(f"the local Rout at {corner} is not positive at Vout = {volts[inside][bad][0]:g} V, "
                             f"so the sweep is too noisy for a window of {WINDOW} points")
-        series.append(Series(corner, volts[inside], megohms, color(k)))
+        traces[corner] = (volts[inside], megohms)
         lowest = min(lowest, float(volts[inside][0]))
-    sweep_volts = [v for xs, _ in runs.sweeps.values() for v in (xs.min(), xs.max())]
-    levels = [limit] + [m for s in series for m in (s.ys.min(), s.ys.max())]
     first = next(iter(runs.sweeps.values()))[0]
     drops = list(runs.drops.values())
-    return Plot(
-        "rout_vout",
-        Axis("Vout (V)", *span(sweep_volts)),
-        Axis("Rout (MOhm)", *span(levels, log=True), log=True),
+    low, high = measure.FLAT_LOW, measure.FLAT_HIGH
+    figure, axes = frame(
         f"Local Rout = -dVout/dIout of the sweeps of Iout against Vout, each point the inverse slope of the "
         f"least-squares line through the {WINDOW} points ({(WINDOW - 1) * median_step(first) * 1e3:.3g} mV) centred "
         f"on it, drawn from {lowest:g} V up to VDD less each corner's output drop ({min(drops):.3f} V to "
-        f"{max(drops):.3f} V, from the same sweeps). The dashed line is the rout row's limit of {limit:g} MOhm, "
-        f"which the row applies to the chord from 0.3 V to 0.6 V. " + runs.provenance,
-        series,
-        [Marker(f"limit {limit:g} MOhm", "#d62728", "6 4", y=limit)],
-    )
+        f"{max(drops):.3f} V, from the same sweeps). The dashed line is the rout row's limit of {limit:g} MOhm over "
+        f"the chord from {low:g} V to {high:g} V to which the row applies it. " + runs.provenance)
+    for corner, (volts, megohms) in traces.items():
+        axes.plot(volts, megohms, label=corner)
+    axes.plot([low, high], [limit, limit], color=LIMIT_COLOR, linestyle="--", gid="rout_limit",
+              label=f"rout limit {limit:g} MOhm")
+    axes.set_yscale("log")
+    axes.set_xlim(first[0], first[-1])
+    axes.set_xlabel("Vout (V)")
+    axes.set_ylabel("Rout (MOhm)")
+    legend(axes)
+    return figure
 
 
-def transfer_plot(runs: Runs) -> Plot:
-    microamps = [0.0] + [value * 1e6 for xs, ys in runs.transfers.values()
-                         for value in (xs.min(), xs.max(), ys.min(), ys.max())]
-    low, high = span(microamps)
+@styled
+def transfer_plot(runs: Runs) -> Figure:
+    limit = bound(runs.rows, "transfer", "max")
+    vout = runs.condition("transfer", lambda deck: deck.value("vout"))
+    ibias = runs.condition("transfer", lambda deck: deck.value("ibias"))
+    window = runs.condition("transfer", lambda deck: tuple(sorted(deck.finds("ratio_error"))))
+    if len(window) != 2:
+        raise PlotError(f"the transfer deck finds ratio_error at {len(window)} points, not at the two ends of its "
+                        f"window")
     first = next(iter(runs.transfers.values()))[0]
-    ideal = np.array([low, high])
-    series = [Series(corner, xs * 1e6, ys * 1e6, color(k)) for k, (corner, (xs, ys)) in
-              enumerate(runs.transfers.items())]
-    series.append(Series("Iout = Iin", ideal, ideal, "#808080", "6 4"))
-    return Plot(
-        "iout_iin",
-        Axis("Iin (uA)", low, high),
-        Axis("Iout (uA)", low, high),
-        f"Iout against Iin at Vout = 0.6 V and IBIAS = 1 uA, the transfer bench's sweep from {first[0] * 1e6:g} uA "
-        f"to {first[-1] * 1e6:g} uA in steps of {median_step(first) * 1e6:.3g} uA at {corner_list(runs.corners)}. "
-        f"The dashed line is Iout = Iin. " + runs.provenance,
-        series,
-    )
+    figure, axes = frame(
+        f"Iout against Iin at Vout = {vout:g} V and IBIAS = {microamps(ibias)}, the transfer bench's sweep from "
+        f"{microamps(first[0])} to {microamps(first[-1])} in steps of {microamps(median_step(first))} at "
+        f"{corner_list(runs.corners)}. The dotted line is Iout = Iin, and the dashed lines from "
+        f"{microamps(window[0])} to {microamps(window[1])} are the transfer row's band of {limit:g} % around it, "
+        f"over the inputs that the row judges. " + runs.provenance)
+    for corner, (inputs, outputs) in runs.transfers.items():
+        axes.plot(inputs * 1e6, outputs * 1e6, label=corner)
+    reach = np.array([min(xs.min() for xs, _ in runs.transfers.values()),
+                      max(xs.max() for xs, _ in runs.transfers.values())]) * 1e6
+    axes.plot(reach, reach, color=GUIDE_COLOR, linestyle=":", label="Iout = Iin")
+    band = np.array(window) * 1e6
+    axes.plot(band, band * (1 + limit / 100), color=LIMIT_COLOR, linestyle="--", gid="transfer_limit_high",
+              label=f"transfer limit +/-{limit:g} %")
+    axes.plot(band, band * (1 - limit / 100), color=LIMIT_COLOR, linestyle="--", gid="transfer_limit_low",
+              label="_nolegend_")
+    axes.set_xlabel("Iin (uA)")
+    axes.set_ylabel("Iout (uA)")
+    legend(axes)
+    return figure
 
 
-def enable_plot(runs: Runs) -> Plot:
-    series, kept, total = [], 0, 0
-    for k, (corner, (times, currents)) in enumerate(runs.enables.items()):
-        times_kept, currents_kept = decimated(times, currents)
-        kept += len(times_kept)
-        total += len(times)
-        series.append(Series(corner, times_kept * 1e9, currents_kept * 1e6, color(k)))
-    nanoseconds = [t for s in series for t in (s.xs.min(), s.xs.max())]
-    microamps = [0.0] + [i for s in series for i in (s.ys.min(), s.ys.max())]
-    return Plot(
-        "enable",
-        Axis("time (ns)", *span(nanoseconds)),
-        Axis("Iout (uA)", *span(microamps)),
-        f"Iout into 200 fF in parallel with 60 kOhm at Iin = 10 uA after EN rises from 0 to VDD at {ENABLE_NS} ns "
-        f"(dashed line), the enable bench's transient at {corner_list(runs.corners)}. The lines keep {kept} of the "
-        f"{total} points, and every point left out lies within {DECIMATION:.1%} of its line, with both axes scaled to "
-        f"the run's spans. "
-        + runs.provenance,
-        series,
-        [Marker("EN rises", "#808080", "6 4", x=ENABLE_NS)],
-    )
+@styled
+def enable_plot(runs: Runs) -> Figure:
+    limit = bound(runs.rows, "settling", "max")
+    edge = runs.enable_edge()
+    iin = runs.condition("enable", lambda deck: deck.value("iin"))
+    load = runs.condition("enable", lambda deck: deck.value("cload"))
+    resistance = runs.condition("enable", lambda deck: deck.value("rload"))
+    figure, axes = frame(
+        f"Iout into {quantity(load, 'F')} in parallel with {quantity(resistance, 'Ohm')} at Iin = {microamps(iin)} "
+        f"after EN rises from {edge.low:g} V to {edge.high:g} V between {edge.start * 1e9:g} ns and "
+        f"{edge.end * 1e9:g} ns, the enable bench's transient at {corner_list(runs.corners)}. The dotted line is EN "
+        f"crossing VDD/2 at {edge.crossing * 1e9:g} ns, and the dashed line {limit:g} ns later is the settling "
+        f"row's limit. " + runs.provenance)
+    for corner, (times, currents) in runs.enables.items():
+        axes.plot(times * 1e9, currents * 1e6, label=corner)
+    axes.axvline(edge.crossing * 1e9, color=GUIDE_COLOR, linestyle=":", label="EN at VDD/2")
+    axes.axvline(edge.crossing * 1e9 + limit, color=LIMIT_COLOR, linestyle="--", gid="settling_limit",
+                 label=f"settling limit {limit:g} ns")
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("Iout (uA)")
+    legend(axes)
+    return figure
 
 
-def mismatch_plot(runs: Runs) -> Plot:
+@styled
+def mismatch_plot(runs: Runs) -> Figure:
     limit = bound(runs.rows, "mismatch", "max")
     if runs.rows["mismatch"].get("statistic") != "3sigma":
         raise PlotError("the mismatch row of the locked table does not judge three sigma")
     samples = runs.samples
     mean, sigma = statistics.fmean(samples), statistics.stdev(samples)
     start, width, counts = histogram(samples)
-
-    # the lines at the limit and at three sigma stand clear of the frame, and the highest bar below the top
-    reach = [start, start + width * len(counts), -1.1 * limit, 1.1 * limit, mean - 3.3 * sigma, mean + 3.3 * sigma]
-    return Plot(
-        "ratio_error",
-        Axis("Iout/Iin - 1 (%)", *span(reach)),
-        Axis("samples", 0, span([0, 1.1 * max(counts)])[1]),
+    deck = runs.sample_deck
+    figure, axes = frame(
         f"Ratio error Iout/Iin - 1 of the {len(samples)} mismatch samples that {runs.study} ran on its extracted "
-        f"netlist at tt (extracted_samples.csv, {len(samples)} rows, sha256 {runs.samples_digest}), in bins of {width:g} %. "
-        f"Mean {mean:.3f} %, sigma {sigma:.3f} % (n - 1), mean - 3 sigma {mean - 3 * sigma:.3f} % and "
-        f"mean + 3 sigma {mean + 3 * sigma:.3f} % (dotted lines). The dashed lines at -{limit:g} % and +{limit:g} % "
-        f"are the mismatch row's limit of {limit:g} %.",
-        markers=[Marker("mean - 3 sigma", "#1f77b4", "2 3", x=mean - 3 * sigma),
-                 Marker("mean + 3 sigma", "#1f77b4", "2 3", x=mean + 3 * sigma),
-                 Marker(f"limit +/-{limit:g} %", "#d62728", "6 4", x=-limit),
-                 Marker(f"limit +/-{limit:g} %", "#d62728", "6 4", x=limit)],
-        bars=Bars("samples", start, width, counts),
-    )
+        f"netlist at {runs.sample_corner} with Iin = {microamps(deck.value('iin'))}, IBIAS = "
+        f"{microamps(deck.value('ibias'))} and Vout = {deck.value('vout'):g} V (extracted_samples.csv, "
+        f"{len(samples)} rows, sha256 {runs.samples_digest}), in bins of {width:g} %. Mean {mean:.3f} %, sigma "
+        f"{sigma:.3f} % (n - 1), mean - 3 sigma {mean - 3 * sigma:.3f} % and mean + 3 sigma "
+        f"{mean + 3 * sigma:.3f} % (dotted lines). The dashed lines at -{limit:g} % and +{limit:g} % are the "
+        f"mismatch row's limit on three sigma.")
+    axes.bar(start + width * np.arange(len(counts)), counts, width=width, align="edge", color="#9ab6d3",
+             edgecolor="#4a6a8a", linewidth=0.5, label="samples")
+    axes.axvline(mean - 3 * sigma, color="#1f77b4", linestyle=":", label="mean +/- 3 sigma")
+    axes.axvline(mean + 3 * sigma, color="#1f77b4", linestyle=":", label="_nolegend_")
+    axes.axvline(-limit, color=LIMIT_COLOR, linestyle="--", gid="mismatch_limit_low",
+                 label=f"mismatch limit +/-{limit:g} %")
+    axes.axvline(limit, color=LIMIT_COLOR, linestyle="--", gid="mismatch_limit_high", label="_nolegend_")
+
+    # the lines at the limit and at three sigma stand clear of the frame
+    reach = [start, start + width * len(counts), -1.1 * limit, 1.1 * limit, mean - 3.3 * sigma, mean + 3.3 * sigma]
+    axes.set_xlim(min(reach), max(reach))
+    axes.set_xlabel("Iout/Iin - 1 (%)")
+    axes.set_ylabel("samples")
+    legend(axes)
+    return figure
 
 
-def plots(build: Path, limits: Path = LIMITS, project: Path = PROJECT) -> dict[str, str]:
-    """Every plot's SVG text by file name, all drawn before any is written."""
+@styled
+def svg(figure: Figure) -> bytes:
+    """The figure as SVG without a date, so that the same figure gives the same bytes."""
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="svg", metadata={"Date": None})
+    return buffer.getvalue()
+
+
+def plots(build: Path, limits: Path = LIMITS, project: Path = PROJECT) -> dict[str, bytes]:
+    """Every plot's SVG by file name, all drawn before any is written."""
     runs = gather(build, limits, project)
-    drawn = [output_plot(runs), rout_plot(runs), transfer_plot(runs), enable_plot(runs), mismatch_plot(runs)]
-    return {f"{plot.name}.svg": render(plot) for plot in drawn}
+    drawn = {"iout_vout": output_plot(runs), "rout_vout": rout_plot(runs), "iout_iin": transfer_plot(runs),
+             "enable": enable_plot(runs), "ratio_error": mismatch_plot(runs)}
+    return {f"{name}.svg": svg(figure) for name, figure in drawn.items()}
 
 
 def main(argv=None) -> int:
@@ -667,10 +687,10 @@ def main(argv=None) -> int:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     arguments.output.mkdir(parents=True, exist_ok=True)
-    for name, text in drawn.items():
+    for name, document in drawn.items():
         path = arguments.output / name
-        path.write_text(text)
-        print(f"plots: wrote {path}, {len(text.encode())} bytes")
+        path.write_bytes(document)
+        print(f"plots: wrote {path}, {len(document)} bytes")
     return 0
 
 

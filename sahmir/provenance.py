@@ -26,16 +26,24 @@ def git(project: Path, *words: str) -> bytes:
 
 
 def commit(project: Path) -> str:
-    """The commit that HEAD names, refused while a tracked source differs from it."""
+    """The last commit that changed a tracked source, refused while a tracked source differs from HEAD.
+
+    A commit of documents alone, such as redrawn plots, leaves the name as it was, so a rerun on the same run writes
+    the same captions.
+    """
     head = git(project, "rev-parse", "--short=12", "HEAD").decode().strip()
     changed = git(project, "status", "--porcelain", "--untracked-files=no", "--", *SOURCES).decode().splitlines()
     if changed:
         raise ProvenanceError(f"{len(changed)} tracked sources differ from commit {head}, among them {changed[0][3:]}")
-    return head
+    last = git(project, "log", "-1", "--format=%h", "--abbrev=12", "--", *SOURCES).decode().strip()
+    if not last:
+        raise ProvenanceError(f"no commit up to {head} holds a tracked source")
+    return last
 
 
 def run_commit(project: Path, report: Path) -> str:
-    """The commit at HEAD, refused unless every tracked input of the sign-off report is that commit's file."""
+    """The last commit that changed a tracked source, refused unless every tracked input of the sign-off report is
+    HEAD's file."""
     head = commit(project)
     try:
         inputs = json.loads(report.read_text())["inputs"]

@@ -1,4 +1,5 @@
 import hashlib
+import shutil
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -6,22 +7,27 @@ import xml.etree.ElementTree as ElementTree
 import numpy as np
 import pytest
 
-from cases.plots_build import ROUT, SAMPLES, SWEEP, VALUES, enable, project_of, write_build
+from cases.plots_build import BENCHES, ROUT, SAMPLES, SWEEP, VALUES, enable, project_of, write_build
 from sahmir import plots, provenance
-from sahmir.plots import Axis, Bars, Marker, Plot, PlotError, Series
+from sahmir.plots import PlotError
 
 SVG = "{http://www.w3.org/2000/svg}"
 NAMES = ["iout_vout.svg", "rout_vout.svg", "iout_iin.svg", "enable.svg", "ratio_error.svg"]
 
 
-def texts(document: str) -> list[str]:
+def texts(document: bytes) -> list[str]:
     return [element.text for element in ElementTree.fromstring(document).iter(f"{SVG}text")]
 
 
-def small_plot(caption: str = "a caption", points: int = 3) -> Plot:
-    xs = np.linspace(0, 1, points)
-    return Plot("small", Axis("Vout (V)", 0, 1), Axis("Iout (uA)", 0, 10), caption,
-                [Series("tt", xs, 5 + xs, "#000000")])
+def gathered(folder):
+    return plots.gather(folder, project=project_of(folder))
+
+
+def line(figure, name: str):
+    """The one line of a figure's plot with the given label or gid."""
+    found = [drawn for drawn in figure.axes[0].lines if name in (drawn.get_label(), drawn.get_gid())]
+    assert len(found) == 1, f"{len(found)} lines named {name}"
+    return found[0]
 
 
 @pytest.fixture
@@ -198,7 +204,7 @@ def test_a_rising_current_in_compliance_fails(build):
     # 5 nA more at 0.2 V turns the slope positive in the windows that hold it two to four points above their
     # centre, against the line's 0.1 nA a step, so the lowest such centre is 0.18 V
     folder, _ = build
-    runs = plots.gather(folder, project=project_of(folder))
+    runs = gathered(folder)
     _, currents = runs.sweeps["ss_hot"]
     currents[40] += 5e-9
     with pytest.raises(PlotError, match="not positive at Vout = 0.18 V"):
@@ -229,13 +235,22 @@ def test_equal_samples_fail():
 
 def test_the_mismatch_plot_marks_three_sigma(build):
     folder, _ = build
-    plot = plots.mismatch_plot(plots.gather(folder, project=project_of(folder)))
+    figure = plots.mismatch_plot(gathered(folder))
     samples = plots.read_samples(SAMPLES)
     sigma = np.std(samples, ddof=1)
-    lines = sorted(marker.x for marker in plot.markers)
+    lines = sorted(drawn.get_xdata()[0] for drawn in figure.axes[0].lines)
     assert lines == pytest.approx([-3, samples.mean() - 3 * sigma, samples.mean() + 3 * sigma, 3])
-    assert "12 rows" in plot.caption
-    assert hashlib.sha256(SAMPLES.read_bytes()).hexdigest()[:12] in plot.caption
+    caption = figure.texts[0].get_text().replace("\n", " ")
+    assert "12 rows" in caption
+    assert hashlib.sha256(SAMPLES.read_bytes()).hexdigest()[:12] in caption
+    assert "at tt with Iin = 10 uA, IBIAS = 1 uA and Vout = 0.6 V" in caption
+
+
+def test_the_histogram_bars_hold_every_sample(build):
+    folder, _ = build
+    figure = plots.mismatch_plot(gathered(folder))
+    heights = [bar.get_height() for bar in figure.axes[0].patches]
+    assert sum(heights) == 12 and len(heights) == len(plots.histogram(plots.read_samples(SAMPLES))[2])
 
 
 def test_a_mismatch_row_of_another_statistic_fails(build):
@@ -246,93 +261,129 @@ def test_a_mismatch_row_of_another_statistic_fails(build):
         plots.mismatch_plot(runs)
 
 
-# axes
+# decks
 
-def test_span_takes_least_and_greatest_in_either_order():
-    assert plots.span([-0.4, 10.004]) == (-2, 12)
-    assert plots.span([10.004, -0.4]) == (-2, 12)
-    assert plots.span([45.0, 2.0, 0.6], log=True) == (0.1, 100)
-    assert plots.span([0.6, 45.0, 2.0], log=True) == (0.1, 100)
-    with pytest.raises(PlotError, match="log axis"):
-        plots.span([0.0, 1.0], log=True)
-
-
-def test_ticks_and_labels():
-    axis = Axis("Vout (V)", 0, 1.2)
-    assert [plots.label(value, axis) for value in plots.ticks(axis)] == ["0", "0.2", "0.4", "0.6", "0.8", "1.0", "1.2"]
-    decades = Axis("Rout (MOhm)", 0.1, 100, log=True)
-    assert [plots.label(value, decades) for value in plots.ticks(decades)] == ["0.1", "1", "10", "100"]
+@pytest.mark.parametrize("text, value", [
+    ("10u", 10e-6), ("1e-05", 10e-6), ("200f", 200e-15), ("60k", 60e3), ("1meg", 1e6), ("1m", 1e-3),
+    ("0.05u", 50e-9), ("1.5", 1.5), ("10uA", 10e-6), ("{vdd}", 1.2),
+])
+def test_spice_numbers(text, value):
+    assert plots.spice_number(text, "a value", {"vdd": 1.2}) == pytest.approx(value, rel=1e-12)
 
 
-# enable decimation
-
-def test_decimation_keeps_the_edge():
-    times = np.arange(30000) * 1e-10
-    currents = np.where(times < 100.05e-9, 0.0, 10e-6)
-    edge = int(np.argmax(currents > 0))
-    kept_times, kept_currents = plots.decimated(times, currents)
-    assert times[edge - 1] in kept_times and times[edge] in kept_times
-    assert len(kept_times) == 4
-    assert kept_currents[list(kept_times).index(times[edge])] == 10e-6
+@pytest.mark.parametrize("text, reason", [
+    ("ten", "not a SPICE number"), ("1.2.3", "not a SPICE number"), ("", "not a SPICE number"),
+    ("{vbias}", "parameter vbias, which the deck does not set"),
+])
+def test_garbled_spice_numbers_fail(text, reason):
+    with pytest.raises(PlotError, match=reason):
+        plots.spice_number(text, "a value", {"vdd": 1.2})
 
 
-def test_decimation_keeps_the_kink_of_a_settling_edge_within_its_tolerance():
-    times, currents = enable(30001)
-    kept_times, kept_currents = plots.decimated(times, currents)
-    assert len(kept_times) < 300
-    assert np.isclose(kept_times, 100.5e-9, rtol=0, atol=1e-15).any()
-
-    # each point left out lies within the tolerance of the chord between the kept points around it, with both
-    # axes scaled to their spans
-    x = times / times[-1]
-    y = currents / currents.max()
-    kept = np.searchsorted(times, kept_times)
-    after = np.clip(np.searchsorted(kept, np.arange(len(times))), 1, len(kept) - 1)
-    first, last = kept[after - 1], kept[after]
-    across, up = x[last] - x[first], y[last] - y[first]
-    distance = np.abs(up * (x - x[first]) - across * (y - y[first])) / np.hypot(across, up)
-    assert distance.max() <= plots.DECIMATION
+def test_the_enable_bench_is_read():
+    deck = plots.read_deck(BENCHES / "enable.sp", 1.2)
+    assert (deck.value("iin"), deck.value("cload"), deck.value("rload")) == pytest.approx((10e-6, 200e-15, 60e3))
+    assert np.ravel(deck.pwl("ven")) == pytest.approx([0, 0, 100e-9, 0, 101e-9, 1.2])
 
 
-# SVG writer
-
-def test_svg_is_well_formed_with_its_caption():
-    caption = ("Iout against Vout at Iin = 10 uA & IBIAS < 2 uA, the dc_out bench's sweep from 0 V to 1.2 V in steps "
-               "of 5 mV. From signoff run signoff/bdrc.toml on the extracted netlist bdrc.spice, sha256 0123456789ab.")
-    document = plots.render(small_plot(caption))
-    root = ElementTree.fromstring(document)
-    assert root.tag == f"{SVG}svg"
-    assert " ".join(texts(document)[-2:]) == caption
-    assert len(root.findall(f"{SVG}polyline")) == 1
-    assert {"Vout (V)", "Iout (uA)", "tt"} <= set(texts(document))
+def test_the_transfer_and_dc_out_benches_are_read(build):
+    folder, _ = build
+    transfer = plots.read_deck(BENCHES / "transfer.sp", 1.2)
+    assert sorted(transfer.finds("ratio_error")) == pytest.approx([7e-6, 11e-6])
+    assert transfer.value("vout") == 0.6
+    dc_out = plots.read_deck(folder / "signoff/bdrc/spec/dc_out/tt/dc_out.sp", 1.2)
+    assert (dc_out.value("iin"), dc_out.value("ibias"), dc_out.value("vout")) == pytest.approx((10e-6, 1e-6, 0.6))
 
 
-def test_an_empty_plot_fails():
-    plot = small_plot(points=1)
-    with pytest.raises(PlotError, match="nothing to draw"):
-        plots.render(plot)
-    plot.series = []
-    with pytest.raises(PlotError, match="nothing to draw"):
-        plots.render(plot)
-    plot.bars = Bars("samples", 0, 0.1, (0, 0))
-    with pytest.raises(PlotError, match="nothing to draw"):
-        plots.render(plot)
+def test_a_deck_sets_its_own_parameters_and_joins_its_lines(tmp_path):
+    path = tmp_path / "run.sp"
+    path.write_text("title\n.param vdd=1.0\nven en 0 pwl(0 0 10n 0\n+ 11n {vdd})\n* iin iin 0 5u\niin iin 0 dc 2u\n")
+    deck = plots.read_deck(path, 1.2)
+    assert list(deck.pwl("ven")[-1]) == pytest.approx([11e-9, 1.0])
+    assert deck.value("iin") == 2e-6
 
 
-def test_a_reversed_axis_fails():
-    plot = small_plot()
-    plot.x = Axis("Vout (V)", 1, 0)
-    with pytest.raises(PlotError, match="runs from 1 to 0"):
-        plots.render(plot)
+def test_the_title_line_is_not_an_element(tmp_path):
+    path = tmp_path / "run.sp"
+    path.write_text("iin iin 0 5u\nvout iout 0 0.6\n")
+    deck = plots.read_deck(path, 1.2)
+    assert "iin" not in deck.elements and deck.value("vout") == 0.6
 
 
-def test_bars_and_markers_are_drawn():
-    plot = Plot("bars", Axis("error (%)", -4, 4), Axis("samples", 0, 10), "bars",
-                markers=[Marker("limit", "#d62728", "6 4", x=3), Marker("limit", "#d62728", "6 4", x=-3)],
-                bars=Bars("samples", -1, 0.5, (1, 0, 4, 2)))
-    root = ElementTree.fromstring(plots.render(plot))
-    assert len([rect for rect in root.iter(f"{SVG}rect") if rect.get("stroke-width") == "0.5"]) == 3
-    assert texts(plots.render(plot)).count("limit") == 1
+@pytest.mark.parametrize("text, name, reason", [
+    ("title\nvout iout 0\n", "vout", "has no value"),
+    ("title\nvout iout 0 dc\n", "vout", "has no value"),
+    ("title\nvout iout 0 0.6\n", "iin", "has no element iin"),
+    ("title\nven en 0 1.2\n", "ven", "not a pwl source"),
+    ("title\nven en 0 pwl(0 0 1n)\n", "ven", "3 numbers"),
+    ("title\nven en 0 pwl(0 0 1n 1.2 1n 0)\n", "ven", "do not rise"),
+    ("title\nven en 0 pwl(0 0 2n 0 1n 1.2)\n", "ven", "do not rise"),
+])
+def test_garbled_elements_fail(tmp_path, text, name, reason):
+    path = tmp_path / "run.sp"
+    path.write_text(text)
+    deck = plots.read_deck(path, 1.2)
+    with pytest.raises(PlotError, match=reason):
+        deck.pwl(name) if name == "ven" else deck.value(name)
+
+
+def test_a_missing_or_empty_deck_fails(tmp_path):
+    with pytest.raises(PlotError, match="missing"):
+        plots.read_deck(tmp_path / "run.sp", 1.2)
+    (tmp_path / "run.sp").write_text("title\n* only a comment\n.control\nop\n.endc\n")
+    with pytest.raises(PlotError, match="no elements"):
+        plots.read_deck(tmp_path / "run.sp", 1.2)
+
+
+def test_the_edge_is_the_first_rise_through_the_level():
+    # EN rises from 0 to 1.2 V over 100 ns to 101 ns, so it crosses 0.6 V at 100.5 ns
+    edge = plots.rising_edge([(0, 0), (100e-9, 0), (101e-9, 1.2)], 0.6)
+    assert (edge.start, edge.end, edge.crossing) == pytest.approx((100e-9, 101e-9, 100.5e-9), rel=1e-12)
+    twice = [(0, 0), (10e-9, 1.2), (20e-9, 0), (30e-9, 1.2)]
+    assert plots.rising_edge(twice, 0.3).crossing == pytest.approx(2.5e-9)
+    falling_first = [(0, 1.2), (10e-9, 0), (20e-9, 1.2)]
+    assert plots.rising_edge(falling_first, 0.3).crossing == pytest.approx(12.5e-9)
+
+
+def test_a_pwl_that_never_rises_through_the_level_fails():
+    with pytest.raises(PlotError, match="never rises"):
+        plots.rising_edge([(0, 1.2), (10e-9, 0)], 0.6)
+    with pytest.raises(PlotError, match="never rises"):
+        plots.rising_edge([(0, 0), (10e-9, 0.5)], 0.6)
+
+
+def test_quantities():
+    assert [plots.quantity(value, unit) for value, unit in [
+        (60e3, "Ohm"), (200e-15, "F"), (10e-6, "A"), (50e-9, "A"), (1e6, "Ohm"), (0.6, "V"), (0, "A"), (999e-9, "A"),
+    ]] == ["60 kOhm", "200 fF", "10 uA", "50 nA", "1 MOhm", "0.6 V", "0 A", "999 nA"]
+
+
+def test_corners_whose_decks_differ_fail(build):
+    folder, _ = build
+    path = folder / "signoff/bdrc/spec/transfer/sf/run.sp"
+    path.write_text(path.read_text().replace("ibias vbias_supply ibias 1u", "ibias vbias_supply ibias 1.2u"))
+    with pytest.raises(PlotError, match="decks of the corners differ"):
+        plots.transfer_plot(gathered(folder))
+
+
+def test_a_missing_deck_fails(build):
+    folder, _ = build
+    (folder / "signoff/bdrc/spec/enable/ss_cold/run.sp").unlink()
+    with pytest.raises(PlotError, match="enable/ss_cold/run.sp is missing"):
+        gathered(folder)
+
+
+def test_the_samples_must_come_from_one_corner(build):
+    folder, _ = build
+    study = folder / "study"
+    first = study / "extracted_tt_seed_001_dc_out"
+    (study / "extracted_fs_seed_001_dc_out").mkdir()
+    with pytest.raises(PlotError, match="at 2 corners"):
+        gathered(folder)
+    for name in ("extracted_fs_seed_001_dc_out", first.name):
+        shutil.rmtree(study / name)
+    with pytest.raises(PlotError, match="at 0 corners"):
+        gathered(folder)
 
 
 # the whole script
@@ -346,8 +397,9 @@ def test_the_script_writes_every_plot(build, tmp_path):
     commit = (folder / "commit").read_text()
     date = provenance.date(folder / "signoff/bdrc/report.json")
     for name in NAMES:
-        document = (output / name).read_text()
-        assert len(document.encode()) < 60_000
+        document = (output / name).read_bytes()
+        assert len(document) < 150_000
+        assert b"<dc:date>" not in document
         words = " ".join(texts(document))
         if name == "ratio_error.svg":
             assert "the make study run of 2026-01-01 00:00 UTC at commit 0123456789ab" in words
@@ -358,12 +410,82 @@ def test_the_script_writes_every_plot(build, tmp_path):
             assert set(corners) <= set(texts(document))
 
 
+def test_a_plot_drawn_twice_gives_the_same_bytes(build):
+    folder, _ = build
+    first = plots.svg(plots.enable_plot(gathered(folder)))
+    second = plots.svg(plots.enable_plot(gathered(folder)))
+    assert first == second
+    assert first.startswith(b"<?xml")
+
+
+def test_the_captions_take_the_bench_conditions_from_the_run(build):
+    folder, _ = build
+    runs = gathered(folder)
+    captions = {draw.__name__: draw(runs).texts[0].get_text().replace("\n", " ")
+                for draw in (plots.output_plot, plots.transfer_plot, plots.enable_plot)}
+    assert "at Iin = 10 uA and IBIAS = 1 uA, the dc_out bench's sweep from 0 V to 1.2 V in steps of 5 mV" \
+        in captions["output_plot"]
+    assert "at Vout = 0.6 V and IBIAS = 1 uA, the transfer bench's sweep from 2 uA to 20 uA in steps of 50 nA" \
+        in captions["transfer_plot"]
+    assert "Iout into 200 fF in parallel with 60 kOhm at Iin = 10 uA after EN rises from 0 V to 1.2 V between " \
+        "100 ns and 101 ns" in captions["enable_plot"]
+    assert "EN crossing VDD/2 at 100.5 ns" in captions["enable_plot"]
+
+
 def test_the_rout_plot_reads_the_synthetic_line(build):
     folder, _ = build
-    plot = plots.rout_plot(plots.gather(folder, project=project_of(folder)))
-    tt = next(series for series in plot.series if series.name == "tt")
-    assert tt.ys[tt.xs <= 0.3] == pytest.approx(ROUT / 1e6, rel=1e-3)
-    assert plot.markers[0].y == 2
+    tt = line(plots.rout_plot(gathered(folder)), "tt")
+    volts, megohms = tt.get_xdata(), tt.get_ydata()
+    assert megohms[volts <= 0.3] == pytest.approx(ROUT / 1e6, rel=1e-3)
+
+
+# limit lines read back from the figures
+
+def test_the_drawn_rout_limit_is_the_locked_table(build):
+    folder, _ = build
+    _, rows = plots.locked_table()
+    limit = line(plots.rout_plot(gathered(folder)), "rout_limit")
+    assert list(limit.get_ydata()) == [rows["rout"]["min"]] * 2
+    assert list(limit.get_xdata()) == [0.3, 0.6]
+
+
+def test_the_other_limit_lines_are_their_rows(build):
+    # 0.40 V below VDD, 100.5 ns plus 500 ns, 3 % of 7 uA and 11 uA, and 3 %
+    folder, _ = build
+    runs = gathered(folder)
+    assert line(plots.output_plot(runs), "output_drop_limit_1").get_xdata()[0] == pytest.approx(0.8)
+    assert line(plots.enable_plot(runs), "settling_limit").get_xdata()[0] == pytest.approx(600.5)
+    band = line(plots.transfer_plot(runs), "transfer_limit_high")
+    assert list(band.get_xdata()) == pytest.approx([7, 11]) and list(band.get_ydata()) == pytest.approx([7.21, 11.33])
+    assert list(line(plots.transfer_plot(runs), "transfer_limit_low").get_ydata()) == pytest.approx([6.79, 10.67])
+    mismatch = plots.mismatch_plot(runs)
+    assert line(mismatch, "mismatch_limit_low").get_xdata()[0] == -3
+    assert line(mismatch, "mismatch_limit_high").get_xdata()[0] == 3
+
+
+def test_a_limit_line_moves_with_its_row(build):
+    folder, _ = build
+    runs = gathered(folder)
+    runs.rows["rout"] = {**runs.rows["rout"], "min": 5}
+    runs.rows["settling"] = {**runs.rows["settling"], "max": 400}
+    assert list(line(plots.rout_plot(runs), "rout_limit").get_ydata()) == [5, 5]
+    assert line(plots.enable_plot(runs), "settling_limit").get_xdata()[0] == pytest.approx(500.5)
+
+
+def test_a_row_without_its_limit_fails(build):
+    folder, _ = build
+    runs = gathered(folder)
+    runs.rows["transfer"] = {key: value for key, value in runs.rows["transfer"].items() if key != "max"}
+    with pytest.raises(PlotError, match="no max for row transfer"):
+        plots.transfer_plot(runs)
+
+
+def test_a_configuration_that_repeats_a_locked_row_fails(build, tmp_path):
+    folder, _ = build
+    config = tmp_path / "bdrc.toml"
+    config.write_text(plots.CONFIG.read_text() + '\n[[spec]]\nname = "rout"\nfigure = "dc_out.rout_mohm"\nmin = 1\n')
+    with pytest.raises(PlotError, match="repeats the locked rows rout"):
+        plots.gather(folder, project=project_of(folder), config=config)
 
 
 def run_script(folder, output):
@@ -422,7 +544,7 @@ def test_an_enable_run_that_misses_the_edge_fails(build, tmp_path):
     late = times >= 200e-9
     (folder / "signoff/bdrc/spec/enable/sf/enable.txt").write_text(
         "".join(f" {t:.10e}  {i:.10e} \n" for t, i in zip(times[late], currents[late])))
-    fails(folder, tmp_path / "plots", "not across EN at 100 ns")
+    fails(folder, tmp_path / "plots", "not across EN at VDD/2 at 100.5 ns")
 
 
 # provenance

@@ -26,6 +26,36 @@ def test_an_untracked_file_does_not_count(tmp_path):
     assert provenance.commit(tmp_path) == head
 
 
+def test_a_commit_of_documents_keeps_the_name(tmp_path):
+    head = project(tmp_path)
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "plot.svg").write_text("<svg/>\n")
+    git(tmp_path, "add", "doc/plot.svg")
+    git(tmp_path, "commit", "-q", "-m", "plots")
+    assert provenance.commit(tmp_path) == head
+    assert provenance.run_commit(tmp_path, report(tmp_path / "report.json")) == head
+
+
+def test_a_commit_of_a_source_takes_the_name(tmp_path):
+    first = project(tmp_path)
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "plot.svg").write_text("<svg/>\n")
+    (tmp_path / "Makefile").write_text("all:\n")
+    git(tmp_path, "add", "doc/plot.svg", "Makefile")
+    git(tmp_path, "commit", "-q", "-m", "make")
+    second = git(tmp_path, "rev-parse", "--short=12", "HEAD").strip()
+    assert second != first and provenance.commit(tmp_path) == second
+
+
+def test_a_history_without_a_source_is_refused(tmp_path):
+    git(tmp_path, "init", "-q")
+    (tmp_path / "notes.txt").write_text("notes\n")
+    git(tmp_path, "add", "notes.txt")
+    git(tmp_path, "commit", "-q", "-m", "notes")
+    with pytest.raises(ProvenanceError, match="holds a tracked source"):
+        provenance.commit(tmp_path)
+
+
 def test_a_folder_outside_git_is_refused(tmp_path):
     with pytest.raises(ProvenanceError, match="rev-parse"):
         provenance.commit(tmp_path)

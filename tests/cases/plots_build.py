@@ -1,3 +1,4 @@
+import importlib.util
 import shutil
 from pathlib import Path
 
@@ -6,9 +7,11 @@ import numpy as np
 from cases import git_project
 
 from sahmir import measure, provenance
-from sahmir.plots import locked_table
+from sahmir.plots import PROJECT, locked_table
+from sahmir.study.study import EXTRACTED, job_name
 
 CASES = Path(__file__).resolve().parent
+BENCHES = PROJECT / "benches"
 SAMPLES = CASES / "plots_samples.csv"
 VALUES = CASES / "plots_values.csv"
 SWEEP = CASES / "plots_sweep.txt"
@@ -38,6 +41,20 @@ def enable(points: int = 3001) -> tuple[np.ndarray, np.ndarray]:
     return times, 10e-6 * (1 - np.exp(-np.clip(times - 100.5e-9, 0, None) / 50e-9))
 
 
+def dc_out_deck() -> str:
+    """The deck that the dc_out bench writes into its run folder."""
+    spec = importlib.util.spec_from_file_location("dc_out_bench", BENCHES / "dc_out.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench.deck(Path("header.spice"), Path("held.spice"), {})
+
+
+def run_deck(bench: str, corner: str, vdd: float) -> str:
+    """A bench's deck as the sign-off runs it, under its own title line and with VDD set."""
+    body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)[1]
+    return f"* run at {corner}, {vdd:g} V\n.param vdd={vdd:g}\n{body}"
+
+
 def write_build(build: Path) -> dict[str, float]:
     """A build folder holding all that the plots read, at every corner of the locked table, and its corners."""
     corners, _ = locked_table()
@@ -48,6 +65,9 @@ def write_build(build: Path) -> dict[str, float]:
         wrdata(spec / "dc_out" / corner / "sweep.txt", volts, currents)
         wrdata(spec / "transfer" / corner / "transfer.txt", *transfer())
         wrdata(spec / "enable" / corner / "enable.txt", *enable())
+        (spec / "dc_out" / corner / "dc_out.sp").write_text(dc_out_deck())
+        for bench in ("transfer", "enable"):
+            (spec / bench / corner / "run.sp").write_text(run_deck(bench, corner, vdd))
         drop = measure.output_drop(list(volts), list(currents), vdd)
         lines += [f"output_drop,{corner},{drop:.6g},V,layout", f"transfer,{corner},0.1,%,layout",
                   f"settling,{corner},230.3,ns,layout"]
@@ -56,7 +76,9 @@ def write_build(build: Path) -> dict[str, float]:
     netlist = build / "signoff" / "bdrc" / "netlists" / "bdrc.spice"
     netlist.parent.mkdir(parents=True)
     netlist.write_text("* extracted stand-in\n.subckt bdrc VDD VSS IIN IOUT IBIAS EN\n.ends bdrc\n")
-    (build / "study").mkdir()
+    sample = build / "study" / job_name(EXTRACTED, "tt", "dc_out", 1)
+    sample.mkdir(parents=True)
+    (sample / "dc_out.sp").write_text(dc_out_deck())
     shutil.copy(SAMPLES, build / "study" / "extracted_samples.csv")
     provenance.write_stamp(build / "study", "0123456789ab", "2026-01-01 00:00 UTC")
     commit = git_project.project(project_of(build))

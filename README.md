@@ -6,7 +6,7 @@ The library holds `Transistor`, `GuardRing`, `MatchedPair`, `FlankedDevice`, `Co
 
 ## Setting up
 
-A fresh machine needs Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT` (as `$PDK_ROOT/ihp-sg13g2`), ngspice, Magic, Netgen, and the sign-off tool `signoff`, which the project needs but does not provide. The Python packages `klayout`, `numpy` and, for the tests, `pytest` come from PyPI. The kit's KLayout LVS runs its own script under the Python that `$PYTHON_EXE` names, which must have the `klayout` module.
+A fresh machine needs Python 3.11, the IHP SG13G2 kit under `$PDK_ROOT` (as `$PDK_ROOT/ihp-sg13g2`), ngspice, Magic, Netgen, and the sign-off tool `signoff`, which the project needs but does not provide. The Python packages `klayout`, `matplotlib`, `numpy` and, for the tests, `pytest` come from PyPI. The kit's KLayout LVS runs its own script under the Python that `$PYTHON_EXE` names, which must have the `klayout` module.
 
     make signoff
     make test
@@ -34,8 +34,8 @@ Layouts, waveforms and extraction output are built, never committed.
 | `make` | installs the package and builds every netlist, layout and LEF into `build/` |
 | `python3 -m sahmir.build [--build DIR] [CELL ...]` | builds the named cells and blocks only, and reports a missing kit or a refused size in one line on standard error with exit status 1 |
 | `make sizing` | prints the sizing of the bulk-driven mirror with its budgets |
-| `make study` | reruns the study of the bulk-driven mirror outside CI, on the schematic and on a netlist that it extracts from the layout itself, and rewrites `doc/bdrc_study.rst`, naming its start and the commit at HEAD, so it refuses to start while a tracked source differs from that commit; its last run took 9 min 22 s for 1126 runs on four workers |
-| `make plots` | redraws the datasheet's five plots into `doc/plots/` from the last whole sign-off run of `bdrc` under `build/signoff/` and the extracted samples of the last `make study`, names each run by its date and commit, and writes none unless every plot can be drawn and the files that the run read are those of the commit at HEAD |
+| `make study` | reruns the study of the bulk-driven mirror outside CI, on the schematic and on a netlist that it extracts from the layout itself, and rewrites `doc/bdrc_study.rst`, naming its start and the last commit that changed a tracked source, so it refuses to start while a tracked source differs from HEAD; its last run took 9 min 22 s for 1126 runs on four workers |
+| `make plots` | redraws the datasheet's five plots with matplotlib into `doc/plots/` from the last whole sign-off run of `bdrc` under `build/signoff/` and the extracted samples of the last `make study`, names each run by its date and commit, writes none unless every plot can be drawn and the files that the run read are HEAD's, and writes the same bytes when run again on the same runs |
 | `python3 -m sahmir.checks GDS ...` | the layout check of rings and dummies on the named layouts |
 | `make klayout-lvs` | builds the views and runs the kit's KLayout LVS of every built layout against its CDL view |
 | `python3 -m sahmir.checks.klayout_lvs [--build DIR] [CELL ...]` | the kit's KLayout LVS of the named cells, or of every layout under `DIR/gds`, which reads the match from each run's log and exits with 1 unless every cell matches |
