@@ -13,14 +13,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import matplotlib
+import numpy as np
+from matplotlib.figure import Figure
+
+from . import measure, provenance
+from .study.study import EXTRACTED, job_name
 
 matplotlib.use("Agg")
-
-import numpy as np  # noqa: E402
-from matplotlib.figure import Figure  # noqa: E402
-
-from . import measure, provenance  # noqa: E402
-from .study.study import EXTRACTED, job_name  # noqa: E402
 
 PROJECT = Path(__file__).resolve().parents[1]
 LIMITS = PROJECT / "signoff" / "bdrc.limits.toml"
@@ -344,6 +343,7 @@ def agreed(decks: dict[str, Deck], read) -> float:
 
 def quantity(value: float, unit: str) -> str:
     """A value with the SI prefix that leaves between 1 and 1000 in front, volts kept in volts."""
+    value = float(f"{value:.3g}")
     if value == 0 or unit == "V":
         return f"{value:g} {unit}"
     scale, prefix = next(((s, p) for s, p in PREFIXES if abs(value) >= s * (1 - 1e-9)), PREFIXES[-1])

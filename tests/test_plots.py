@@ -355,7 +355,8 @@ def test_a_pwl_that_never_rises_through_the_level_fails():
 def test_quantities():
     assert [plots.quantity(value, unit) for value, unit in [
         (60e3, "Ohm"), (200e-15, "F"), (10e-6, "A"), (50e-9, "A"), (1e6, "Ohm"), (0.6, "V"), (0, "A"), (999e-9, "A"),
-    ]] == ["60 kOhm", "200 fF", "10 uA", "50 nA", "1 MOhm", "0.6 V", "0 A", "999 nA"]
+        (999.9e-9, "A"),
+    ]] == ["60 kOhm", "200 fF", "10 uA", "50 nA", "1 MOhm", "0.6 V", "0 A", "999 nA", "1 uA"]
 
 
 def test_corners_whose_decks_differ_fail(build):
