@@ -280,7 +280,8 @@ same bytes.
    dc_out sweeps of the whole run of ``signoff run signoff/bdrc.toml``.
 
 The local Rout is the inverse slope of a least-squares line through nine
-points of the sweep, 40 mV. It stays above 23 MOhm over the chord from
+points of the sweep, 40 mV. In the whole run of 2026-12-25 22:47 UTC that the
+plots name, it stays above 23 MOhm over the chord from
 0.3 V to 0.6 V that the rout row takes, falls below 2 MOhm from 0.74 V
 (ff_cold) to 0.83 V (ss_cold) upwards, and reaches 0.36 MOhm (ss_hot) to
 0.72 MOhm (ff_cold) at the last point inside compliance, as finding 18 of
@@ -300,8 +301,8 @@ points of the sweep, 40 mV. It stays above 23 MOhm over the chord from
    of the whole run of ``signoff run signoff/bdrc.toml``, with the settling
    limit.
 
-At the EN edge Iout dips below zero, to between -4.5 uA (ff_cold) and
--7.7 uA (ss_hot), before it rises to its final value.
+At the EN edge Iout dips below zero in the same run, to between -4.5 uA
+(ff_cold) and -7.7 uA (ss_hot), before it rises to its final value.
 
 .. figure:: plots/ratio_error.svg
    :alt: histogram of the ratio error of 300 mismatch samples, with the mismatch limit

@@ -399,6 +399,9 @@ class Runs:
     def condition(self, bench: str, read) -> float:
         return agreed(self.decks[bench], read)
 
+    def value(self, bench: str, name: str) -> float:
+        return self.condition(bench, lambda deck: deck.value(name))
+
     def enable_edge(self) -> Edge:
         return self.condition("enable", lambda deck: rising_edge(deck.pwl("ven"), deck.parameters["vdd"] / 2))
 
@@ -498,8 +501,12 @@ def frame(caption: str):
     return figure, axes
 
 
-def legend(axes) -> None:
+def finished(figure: Figure, axes, across: str, up: str) -> Figure:
+    """The figure with its axis titles and the legend to the right of its plot."""
+    axes.set_xlabel(across)
+    axes.set_ylabel(up)
     axes.legend(loc="upper left", bbox_to_anchor=(1.02, 1.0), borderaxespad=0)
+    return figure
 
 
 def microamps(value: float) -> str:
@@ -509,8 +516,8 @@ def microamps(value: float) -> str:
 @styled
 def output_plot(runs: Runs) -> Figure:
     limit = bound(runs.rows, "output_drop", "max")
-    iin = runs.condition("dc_out", lambda deck: deck.value("iin"))
-    ibias = runs.condition("dc_out", lambda deck: deck.value("ibias"))
+    iin = runs.value("dc_out", "iin")
+    ibias = runs.value("dc_out", "ibias")
     first = next(iter(runs.sweeps.values()))[0]
     supplies = sorted(set(runs.corners.values()))
     edges = " and ".join(f"{vdd - limit:g} V" for vdd in supplies)
@@ -526,10 +533,7 @@ def output_plot(runs: Runs) -> Figure:
         axes.axvline(vdd - limit, color=LIMIT_COLOR, linestyle="--", gid=f"output_drop_limit_{k + 1}",
                      label=f"output_drop limit {limit:g} V" if k == 0 else "_nolegend_")
     axes.set_xlim(first[0], first[-1])
-    axes.set_xlabel("Vout (V)")
-    axes.set_ylabel("Iout (uA)")
-    legend(axes)
-    return figure
+    return finished(figure, axes, "Vout (V)", "Iout (uA)")
 
 
 @styled
@@ -563,17 +567,14 @@ def rout_plot(runs: Runs) -> Figure:
               label=f"rout limit {limit:g} MOhm")
     axes.set_yscale("log")
     axes.set_xlim(first[0], first[-1])
-    axes.set_xlabel("Vout (V)")
-    axes.set_ylabel("Rout (MOhm)")
-    legend(axes)
-    return figure
+    return finished(figure, axes, "Vout (V)", "Rout (MOhm)")
 
 
 @styled
 def transfer_plot(runs: Runs) -> Figure:
     limit = bound(runs.rows, "transfer", "max")
-    vout = runs.condition("transfer", lambda deck: deck.value("vout"))
-    ibias = runs.condition("transfer", lambda deck: deck.value("ibias"))
+    vout = runs.value("transfer", "vout")
+    ibias = runs.value("transfer", "ibias")
     window = runs.condition("transfer", lambda deck: tuple(sorted(deck.finds("ratio_error"))))
     if len(window) != 2:
         raise PlotError(f"the transfer deck finds ratio_error at {len(window)} points, not at the two ends of its "
@@ -595,19 +596,16 @@ def transfer_plot(runs: Runs) -> Figure:
               label=f"transfer limit +/-{limit:g} %")
     axes.plot(band, band * (1 - limit / 100), color=LIMIT_COLOR, linestyle="--", gid="transfer_limit_low",
               label="_nolegend_")
-    axes.set_xlabel("Iin (uA)")
-    axes.set_ylabel("Iout (uA)")
-    legend(axes)
-    return figure
+    return finished(figure, axes, "Iin (uA)", "Iout (uA)")
 
 
 @styled
 def enable_plot(runs: Runs) -> Figure:
     limit = bound(runs.rows, "settling", "max")
     edge = runs.enable_edge()
-    iin = runs.condition("enable", lambda deck: deck.value("iin"))
-    load = runs.condition("enable", lambda deck: deck.value("cload"))
-    resistance = runs.condition("enable", lambda deck: deck.value("rload"))
+    iin = runs.value("enable", "iin")
+    load = runs.value("enable", "cload")
+    resistance = runs.value("enable", "rload")
     figure, axes = frame(
         f"Iout into {quantity(load, 'F')} in parallel with {quantity(resistance, 'Ohm')} at Iin = {microamps(iin)} "
         f"after EN rises from {edge.low:g} V to {edge.high:g} V between {edge.start * 1e9:g} ns and "
@@ -619,10 +617,7 @@ def enable_plot(runs: Runs) -> Figure:
     axes.axvline(edge.crossing * 1e9, color=GUIDE_COLOR, linestyle=":", label="EN at VDD/2")
     axes.axvline(edge.crossing * 1e9 + limit, color=LIMIT_COLOR, linestyle="--", gid="settling_limit",
                  label=f"settling limit {limit:g} ns")
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("Iout (uA)")
-    legend(axes)
-    return figure
+    return finished(figure, axes, "time (ns)", "Iout (uA)")
 
 
 @styled
@@ -653,10 +648,7 @@ def mismatch_plot(runs: Runs) -> Figure:
     # the lines at the limit and at three sigma stand clear of the frame
     reach = [start, start + width * len(counts), -1.1 * limit, 1.1 * limit, mean - 3.3 * sigma, mean + 3.3 * sigma]
     axes.set_xlim(min(reach), max(reach))
-    axes.set_xlabel("Iout/Iin - 1 (%)")
-    axes.set_ylabel("samples")
-    legend(axes)
-    return figure
+    return finished(figure, axes, "Iout/Iin - 1 (%)", "samples")
 
 
 @styled
