@@ -307,13 +307,8 @@ class Deck:
 
 def read_deck(path: Path, vdd: float) -> Deck:
     """A deck after its title line, with continuation lines joined and {vdd} set unless the deck sets it."""
-    lines = []
-    for line in read_text(path).lower().splitlines()[1:]:
-        line = line.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
+    lines = [line.strip() for line in measure.joined(read_text(path).lower())[1:]]
+    lines = [line for line in lines if line and not line.startswith("*")]
     elements, parameters, control, inside = {}, {"vdd": vdd}, [], False
     for line in lines:
         words = line.split()
@@ -381,6 +376,7 @@ class Runs:
     drops: dict[str, float]
     transfers: dict[str, tuple[np.ndarray, np.ndarray]]
     enables: dict[str, tuple[np.ndarray, np.ndarray]]
+    edge: Edge
     decks: dict[str, dict[str, Deck]]
     samples: np.ndarray
     sample_corner: str
@@ -401,9 +397,6 @@ class Runs:
 
     def value(self, bench: str, name: str) -> float:
         return self.condition(bench, lambda deck: deck.value(name))
-
-    def enable_edge(self) -> Edge:
-        return self.condition("enable", lambda deck: rising_edge(deck.pwl("ven"), deck.parameters["vdd"] / 2))
 
 
 def study_stamp(path: Path) -> str:
@@ -457,12 +450,12 @@ def gather(build: Path, limits: Path = LIMITS, project: Path = PROJECT, config: 
                             f"{listed['dc_out'][corner]:.6g} V, so they come from different runs")
 
     transfers = {corner: read_columns(spec / "transfer" / corner / "transfer.txt") for corner in corners}
+    edge = agreed(decks["enable"], lambda deck: rising_edge(deck.pwl("ven"), deck.parameters["vdd"] / 2))
     enables = {}
-    for corner, deck in decks["enable"].items():
+    for corner in corners:
         path = spec / "enable" / corner / "enable.txt"
         enables[corner] = read_columns(path)
         times = enables[corner][0]
-        edge = rising_edge(deck.pwl("ven"), deck.parameters["vdd"] / 2)
         if not times[0] < edge.crossing < times[-1]:
             raise PlotError(f"{path} runs from {times[0]:g} s to {times[-1]:g} s, not across EN at VDD/2 at "
                             f"{edge.crossing * 1e9:g} ns")
@@ -471,7 +464,7 @@ def gather(build: Path, limits: Path = LIMITS, project: Path = PROJECT, config: 
     samples_path = study / "extracted_samples.csv"
     samples = read_samples(samples_path)
     sample_corner, sample_deck = sample_run(study, corners)
-    return Runs(corners, rows, sweeps, drops, transfers, enables, decks, samples, sample_corner, sample_deck,
+    return Runs(corners, rows, sweeps, drops, transfers, enables, edge, decks, samples, sample_corner, sample_deck,
                 digest(root / "netlists" / "bdrc.spice"), digest(samples_path), run_date, run_commit,
                 study_stamp(study / provenance.STUDY_STAMP))
 
@@ -501,6 +494,12 @@ def frame(caption: str):
     return figure, axes
 
 
+def traces(axes, curves: dict[str, tuple[np.ndarray, np.ndarray]], across: float, up: float) -> None:
+    """One line a corner, each axis scaled into the unit of the plot."""
+    for corner, (xs, ys) in curves.items():
+        axes.plot(xs * across, ys * up, label=corner)
+
+
 def finished(figure: Figure, axes, across: str, up: str) -> Figure:
     """The figure with its axis titles and the legend to the right of its plot."""
     axes.set_xlabel(across)
@@ -527,8 +526,7 @@ def output_plot(runs: Runs) -> Figure:
         f"{corner_list(runs.corners)}. The dashed line at Vout = {edges} is VDD less the output_drop row's limit of "
         f"{limit:g} V, up to which the row needs Iout at {measure.DROP_FRACTION:.0%} or more of its line through "
         f"{measure.FLAT_LOW:g} V and {measure.FLAT_HIGH:g} V. " + runs.provenance)
-    for corner, (volts, currents) in runs.sweeps.items():
-        axes.plot(volts, currents * 1e6, label=corner)
+    traces(axes, runs.sweeps, 1, 1e6)
     for k, vdd in enumerate(supplies):
         axes.axvline(vdd - limit, color=LIMIT_COLOR, linestyle="--", gid=f"output_drop_limit_{k + 1}",
                      label=f"output_drop limit {limit:g} V" if k == 0 else "_nolegend_")
@@ -539,7 +537,7 @@ def output_plot(runs: Runs) -> Figure:
 @styled
 def rout_plot(runs: Runs) -> Figure:
     limit = bound(runs.rows, "rout", "min")
-    traces, lowest = {}, math.inf
+    inside_compliance, lowest = {}, math.inf
     for corner, (xs, ys) in runs.sweeps.items():
         volts, ohms = local_rout(xs, ys)
         inside = volts <= runs.corners[corner] - runs.drops[corner]
@@ -550,7 +548,7 @@ def rout_plot(runs: Runs) -> Figure:
         if bad.any():
             raise PlotError(f"the local Rout at {corner} is not positive at Vout = {volts[inside][bad][0]:g} V, "
                             f"so the sweep is too noisy for a window of {WINDOW} points")
-        traces[corner] = (volts[inside], megohms)
+        inside_compliance[corner] = (volts[inside], megohms)
         lowest = min(lowest, float(volts[inside][0]))
     first = next(iter(runs.sweeps.values()))[0]
     drops = list(runs.drops.values())
@@ -561,8 +559,7 @@ def rout_plot(runs: Runs) -> Figure:
         f"on it, drawn from {lowest:g} V up to VDD less each corner's output drop ({min(drops):.3f} V to "
         f"{max(drops):.3f} V, from the same sweeps). The dashed line is the rout row's limit of {limit:g} MOhm over "
         f"the chord from {low:g} V to {high:g} V to which the row applies it. " + runs.provenance)
-    for corner, (volts, megohms) in traces.items():
-        axes.plot(volts, megohms, label=corner)
+    traces(axes, inside_compliance, 1, 1)
     axes.plot([low, high], [limit, limit], color=LIMIT_COLOR, linestyle="--", gid="rout_limit",
               label=f"rout limit {limit:g} MOhm")
     axes.set_yscale("log")
@@ -586,8 +583,7 @@ def transfer_plot(runs: Runs) -> Figure:
         f"{corner_list(runs.corners)}. The dotted line is Iout = Iin, and the dashed lines from "
         f"{microamps(window[0])} to {microamps(window[1])} are the transfer row's band of {limit:g} % around it, "
         f"over the inputs that the row judges. " + runs.provenance)
-    for corner, (inputs, outputs) in runs.transfers.items():
-        axes.plot(inputs * 1e6, outputs * 1e6, label=corner)
+    traces(axes, runs.transfers, 1e6, 1e6)
     reach = np.array([min(xs.min() for xs, _ in runs.transfers.values()),
                       max(xs.max() for xs, _ in runs.transfers.values())]) * 1e6
     axes.plot(reach, reach, color=GUIDE_COLOR, linestyle=":", label="Iout = Iin")
@@ -602,7 +598,7 @@ def transfer_plot(runs: Runs) -> Figure:
 @styled
 def enable_plot(runs: Runs) -> Figure:
     limit = bound(runs.rows, "settling", "max")
-    edge = runs.enable_edge()
+    edge = runs.edge
     iin = runs.value("enable", "iin")
     load = runs.value("enable", "cload")
     resistance = runs.value("enable", "rload")
@@ -612,8 +608,7 @@ def enable_plot(runs: Runs) -> Figure:
         f"{edge.end * 1e9:g} ns, the enable bench's transient at {corner_list(runs.corners)}. The dotted line is EN "
         f"crossing VDD/2 at {edge.crossing * 1e9:g} ns, and the dashed line {limit:g} ns later is the settling "
         f"row's limit. " + runs.provenance)
-    for corner, (times, currents) in runs.enables.items():
-        axes.plot(times * 1e9, currents * 1e6, label=corner)
+    traces(axes, runs.enables, 1e9, 1e6)
     axes.axvline(edge.crossing * 1e9, color=GUIDE_COLOR, linestyle=":", label="EN at VDD/2")
     axes.axvline(edge.crossing * 1e9 + limit, color=LIMIT_COLOR, linestyle="--", gid="settling_limit",
                  label=f"settling limit {limit:g} ns")

@@ -60,12 +60,13 @@ def write_build(build: Path) -> dict[str, float]:
     corners, _ = locked_table()
     spec = build / "signoff" / "bdrc" / "spec"
     lines = ["row,where,value,unit,netlist"]
+    swept = dc_out_deck()
     for corner, vdd in corners.items():
         volts, currents = sweep(vdd)
         wrdata(spec / "dc_out" / corner / "sweep.txt", volts, currents)
         wrdata(spec / "transfer" / corner / "transfer.txt", *transfer())
         wrdata(spec / "enable" / corner / "enable.txt", *enable())
-        (spec / "dc_out" / corner / "dc_out.sp").write_text(dc_out_deck())
+        (spec / "dc_out" / corner / "dc_out.sp").write_text(swept)
         for bench in ("transfer", "enable"):
             (spec / bench / corner / "run.sp").write_text(run_deck(bench, corner, vdd))
         drop = measure.output_drop(list(volts), list(currents), vdd)
@@ -78,7 +79,7 @@ def write_build(build: Path) -> dict[str, float]:
     netlist.write_text("* extracted stand-in\n.subckt bdrc VDD VSS IIN IOUT IBIAS EN\n.ends bdrc\n")
     sample = build / "study" / job_name(EXTRACTED, "tt", "dc_out", 1)
     sample.mkdir(parents=True)
-    (sample / "dc_out.sp").write_text(dc_out_deck())
+    (sample / "dc_out.sp").write_text(swept)
     shutil.copy(SAMPLES, build / "study" / "extracted_samples.csv")
     provenance.write_stamp(build / "study", "0123456789ab", "2026-01-01 00:00 UTC")
     commit = git_project.project(project_of(build))
