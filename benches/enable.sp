@@ -43,6 +43,16 @@ wrdata enable.txt iout_a
 
 * IIN well forward bias
 let iin_well_max_v = vecmax(v(vdd) - v(iin))
-print settle_ns iin_well_max_v
+
+* a run whose Iout still moves by more than 5% of the band over its last fifth has no final value, so it prints no
+* figure and one line that says why
+meas tran tail_high max iout_a from=2.4u to=3u > /dev/null
+meas tran tail_low min iout_a from=2.4u to=3u > /dev/null
+let drift_pct = 100 * (tail_high - tail_low) / (0.01 * abs(final_a))
+if drift_pct > 5
+  echo enable refused: Iout moves by $&drift_pct% of its band over the last fifth of the run against at most 5% and has not settled
+else
+  print settle_ns iin_well_max_v
+end
 .endc
 .end

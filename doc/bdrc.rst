@@ -1116,9 +1116,14 @@ at 2.1 us. The operating point at VDD gives ``well_na``, the sum of ``ibe``
 over the signal wells, and the transient gives ``recovery_ns``, the time from
 the start of the step to the last exit of the 1% band around Iout at 2.1 us,
 with the crossing interpolated. The bench refuses a run that ends early, a
-current that never leaves its band, a last exit before the step, and one in
-the last fifth of the time after the step, where the final value would not be
-settled.
+current that never leaves its band and a last exit before the step. It also
+refuses a run whose Iout, greatest less least, moves by more than 5% of the
+band over the last fifth of the run, from 1.68 us to 2.1 us, because a slow
+drift that stays inside the band would otherwise be read as the final value.
+A fast step with a 3% tail of 5 us, whose 1% band around the settled value is
+left 5.5 us after the step by hand, read 187 ns without this guard, and the
+bench now refuses it in one line, ``Iout moves by 17.3% of its band over the
+last fifth of the run, more than 5%, so it has not settled``.
 
 ``transfer`` sweeps Iin from 2 uA to 20 uA in 0.05 uA steps at Vout = 0.6 V
 and prints ``transfer_error_pct``, the largest magnitude of Iout/Iin - 1 at
@@ -1130,6 +1135,13 @@ reading zero.
 Iin = 10 uA throughout. It reads the final Iout at 3 us and prints
 ``settle_ns``, the time from EN through VDD/2 to the last crossing of the 1%
 band, and ``iin_well_max_v``, the highest VDD less V(IIN) over the run. It
+holds the same guard as ``overload`` in its own control block: when Iout moves
+by more than 5% of the band from 2.4 us to 3 us, the deck prints neither
+figure and one line, such as ``enable refused: Iout moves by 18.7267% of its
+band over the last fifth of the run against at most 5% and has not settled``
+at tt under the fault ``slow_drift``, so the rows settling and
+iin_well_powerdown fail at that corner. ngspice's ``echo`` drops commas, so
+the line has none. It
 integrates with gear, because the trapezoidal rule rang in the load
 capacitor's current. ``powerdown`` holds EN at 0 V, Iin and IBIAS at zero and
 Vout at 0.6 V, and prints ``ipd_na``, the current that VDD delivers. It sets
@@ -1161,10 +1173,23 @@ in ``signoff/pending`` with the figures.
 clamp MC out of the sizing. The overload_well_na row catches it, with 428 nA
 at ff_hot.
 
-Two faults hold the layout check to the block's own layout. Each
+``tests/faults/slow_drift.patch`` is a deliberate test bug that adds CX, an
+lv NMOS of 10 um by 4 um whose gate is a capacitor of some 0.5 pF on S2, the
+drain of the output amplifier's sink, drawn in the row of the switches. After
+enable Iout then drifts inside its band for microseconds. The fault
+``slow_drift`` must fail the settling row. With CX's line added to the
+netlist extracted in the whole run of 22:47 UTC, the enable deck without its
+guard read 267 ns at tt and 366 ns at ss_cold, inside the row, and under the
+fault the guarded deck refuses six corners, with Iout moving by 7.3% (ss_hot)
+to 18.7% (tt) of the band over the last fifth, while at ff_hot Iout leaves
+the band last at 1048 ns. A capacitor on the sinks' gate line IBIAS was tried
+first and barely moves Iout, because the diode MD holds that line: 30 pF
+there left Iout moving by 0.08% of the band over the last fifth at tt.
+
+Three faults hold the layout check to the block's own layout. Each
 ``[[fault]]`` entry rebuilds the block in the patched copy and runs
 ``python3 -m sahmir.checks build/gds/bdrc.gds``, which must fail with the
-phrase given. Both are caught.
+phrase given.
 
 .. list-table::
    :header-rows: 1
@@ -1181,6 +1206,10 @@ phrase given. Both are caught.
      - ``tests/faults/open_bias_ring.patch`` cuts the ptap ring of the bias
        array by one grid step in its right side
      - ``open guard ring``
+   * - ``drop_m1_dummies``
+     - ``tests/faults/drop_m1_dummies.patch`` draws M1 without the dummy at
+       either end, which from the layout alone reads as a lone device
+     - ``no dummy at the left end of M1``
 
 Budgets
 -------

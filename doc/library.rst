@@ -770,11 +770,13 @@ that a drop along a source track or a Metal3 column reaches every device alike.
 Layout check
 ------------
 
-``python -m sahmir.checks GDS ...`` confirms from each layout alone that every
+``python -m sahmir.checks GDS ...`` confirms from each layout that every
 device is enclosed by a closed guard ring of the right tap kind and that every
-array has its dummies. It reads nothing that the generator records about what
-it drew. ``make check-layout`` builds the views and runs it on every GDS in
-``build/gds``, and CI runs that target.
+array has its dummies, and that every device which the cell's own description
+draws with dummies still has them. It judges the shapes of the GDS and takes
+nothing else from the generator than that description. ``make check-layout``
+builds the views and runs it on every GDS in ``build/gds``, and CI runs that
+target.
 
 The check flattens the top cell and extracts its nets with ``klayout.db``, from
 diffusion, poly and contacts up to Metal5, naming them by the pin labels. Each
@@ -817,10 +819,52 @@ the first three rules below, and an array by all of them.
      - ``side without a dummy: top, over 4 active gates``
 
 Rows are the gates whose channels share their bottom and top edges, numbered
-from the top. A single row needs its end dummies only. The check prints one line
-per array or lone device, with the lower left corner of its gates, its gate
-counts, the ring that holds it and the rings around that one from the inside
-out, and its verdict, and a last line with the totals. A file that is missing,
+from the top. A single row needs its end dummies only.
+
+A layout alone cannot tell a device that lost both of its end dummies from a
+lone device, since one active unit without a dummy reads as one. So the check
+also takes, by the name of the top cell, the description of the cells that
+``python -m sahmir.build`` draws: for each cell of the layout that holds
+devices drawn with dummies, their names. For ``bdrc`` these are the child
+cells ``bdrc_mirror`` (M2 and M5), ``bdrc_m1``, ``bdrc_m4``, ``bdrc_m3`` and
+``bdrc_m6`` (each one flanked device) and ``bdrc_bias`` (MD, IR, IB1, IB2 and
+ID), which the floorplan names from the same lists as it draws. For ``pair``
+and ``centroid`` the devices are those of the top cell. The active gates
+inside the one placement of each named cell must fall in one group, and every
+row of that group that holds an active gate must begin and end with a dummy,
+with the sides of an array of two rows or more judged as above, whether or
+not the group reads as an array from its shapes. The check prints one line per
+named cell, with its devices, for example
+``bdrc: M1 in bdrc_m1, pmos row at (21.760, 72.940) um, 9 gates (3 active, 6
+dummy): pass``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - rule for described devices
+     - failure printed
+   * - the named cell is the top cell or is placed in it
+     - ``no cell bdrc_m1 in the layout``
+   * - the named cell is placed once
+     - ``cell bdrc_m1 is placed 2 times in bdrc, not once``
+   * - the cell holds an active gate
+     - ``no active gate in bdrc_m1``
+   * - its active gates form one group
+     - ``the active gates of M1 fall in 2 groups``
+   * - every row with an active gate ends in a dummy at both ends
+     - ``no dummy at the left end of M1``, or ``of row 2 of M2 and M5``
+   * - in two rows or more, a dummy above and below every active gate
+     - ``no dummy on the top side of M2 and M5, over 4 active gates``
+
+A description that names no cell stops the check. A layout whose top cell is
+not a cell that the project builds has no description, and the check says so
+in a line and judges its arrays from the layout alone.
+
+The check prints one line per array or lone device, with the lower left corner
+of its gates, its gate counts, the ring that holds it and the rings around
+that one from the inside out, and its verdict, then the lines of the described
+devices, and a last line with the totals. A file that is missing,
 cannot be read or has other than one top cell fails with its reason, and so does a
 layout with nothing to judge, one without shapes on Activ or GatPoly or in
 which no GatPoly crosses Activ. The command exits with 1 when any layout
@@ -829,8 +873,10 @@ fails.
 .. code-block:: text
 
    centroid: nmos array of 6 rows at (1.470, 1.310) um, 36 gates (16 active, 20 dummy), in the ptap ring on VSS (closed): pass
+   centroid: A, B, C and D in centroid, nmos array of 6 rows at (1.470, 1.310) um, 36 gates (16 active, 20 dummy): pass
    pair: pmos row at (3.110, 2.950) um, 12 gates (8 active, 4 dummy), in the ntap ring on W (closed), within the ptap ring on VSS (closed): pass
-   layout check PASS: 2 layouts, 2 arrays, 0 lone devices, 0 failing
+   pair: A and B in pair, pmos row at (3.110, 2.950) um, 12 gates (8 active, 4 dummy): pass
+   layout check PASS: 2 layouts, 2 arrays, 0 lone devices, 6 devices with dummies by description, 0 failing
 
 Two faults in ``signoff/primitives.toml`` hold the check to its task. Each is
 a patch under ``tests/faults`` that signoff plants in a copy of the project,
@@ -858,6 +904,37 @@ tests. An array without a dummy whose units are not in parallel, such as a
 pair of one unit each, reads as a lone device, and dummies of another size
 than the units beside them form a group of their own, which leaves the row
 ends of those units unjudged.
+
+Originality
+-----------
+
+signoff checks that no cell equals a kit cell only in configurations of kind
+cells, so ``python -m sahmir.checks.original GDS ...`` stands in for it on the
+project's layouts. ``make check-original`` runs it on every GDS in
+``build/gds``, and CI runs that target. It reads every GDS library of the kit
+under ``libs.ref``, 2926 cells of 31 libraries on this machine, each cell
+flattened in Activ, GatPoly and Metal1.
+
+In a layout it compares every cell of the hierarchy, and each in up to three
+views: flattened with all that it places, in its own shapes alone when it
+also places other cells, and as placed wherever an instance magnifies it or
+turns it by other than quarter turns. The top cell flattened is the first
+view. A view equals a kit cell when, both moved to the origin and taken in the
+finer of their two database units, one of the eight orientations of the kit
+cell leaves no difference on any of the three layers. The line of a layout
+that fails names every view that equals a kit cell, with the kit cell and its
+orientation, for example ``cell sg13g2_inv_1 as drawn equals kit cell
+sg13g2_stdcell/sg13g2_inv_1 turned R0: fail``, and a layout that passes gets
+a line such as ``build/gds/bdrc.gds: 30 views of 21 cells, original against
+2926 kit cells of 31 libraries``. A missing or unreadable file, a layout with
+no shape on the three layers and a kit without libraries fail.
+
+The check judges equality and nothing else. A whole copy of a kit cell with
+one Metal1 square added, or with one edge moved by half a nanometre, equals no
+kit cell and passes, and the unit tests hold the added square as an expected
+failure. Other layers than the three are not compared. The kit's library
+sg13g2_pr holds dummy1, a lone Metal1 square of 1 um, so a cell of the project
+that held only such a square would fail as its copy.
 
 Simulation and sizing
 ---------------------

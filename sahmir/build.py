@@ -2,7 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from .blocks import bdrc
+from . import cells
+from .blocks import DUMMIED, bdrc
 from .cells import CELLS
 from .kit import KitError
 from .ngspice import SimulationError
@@ -12,6 +13,15 @@ BLOCKS = {"bdrc": bdrc}
 
 # what a refused size, a missing kit or a failed sizing run raises, each reported as one line
 REFUSALS = (KitError, SimulationError, SizingError, TypeError, ValueError)
+
+
+def dummied(name: str) -> dict[str, tuple[str, ...]] | None:
+    """Cells of a built layout that hold devices drawn with dummies at their ends, None for a layout not built here."""
+    if name in CELLS:
+        return cells.dummied(name)
+    if name in DUMMIED:
+        return DUMMIED[name](name)
+    return None
 
 
 def main(argv=None):

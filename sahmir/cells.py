@@ -34,3 +34,9 @@ def centroid() -> Cell:
 
 
 CELLS = {"pair": pair, "centroid": centroid}
+ROWS = {"pair": pair_row, "centroid": centroid_array}
+
+
+def dummied(name: str) -> dict[str, tuple[str, ...]]:
+    """The devices of a test cell, all drawn with dummies in its top cell."""
+    return {name: ROWS[name]().names}

@@ -9,8 +9,10 @@ BAND = 0.01
 # the sweep prints its voltages to ten digits
 SAME_VOLTAGE = 1e-9
 
-# the band must hold over this share of the time after the step, so that the final value is a settled one
-SETTLED_SHARE = 0.2
+# over the last fifth of a run Iout may move by this share of its band at most, since a slow drift that stays
+# inside the band would otherwise be taken for the final value
+TAIL_SHARE = 0.2
+DRIFT_SHARE = 0.05
 
 
 class MeasureError(ValueError):
@@ -127,6 +129,10 @@ def recovery(times: list[float], currents: list[float], start: float, stop: floa
     if final == 0:
         raise MeasureError("Iout is zero at the end of the run, so it has no band")
     band = BAND * abs(final)
+    moved = drift(times, currents, stop) / band
+    if moved > DRIFT_SHARE:
+        raise MeasureError(f"Iout moves by {moved:.1%} of its band over the last fifth of the run, more than "
+                           f"{DRIFT_SHARE:.0%}, so it has not settled")
     deviation = [abs(value - final) for value in currents]
     outside = [k for k, value in enumerate(deviation) if value > band and times[k] <= stop]
     if not outside:
@@ -139,9 +145,15 @@ def recovery(times: list[float], currents: list[float], start: float, stop: floa
     leaves = times[k] + share * (after - times[k])
     if leaves < start:
         raise MeasureError(f"Iout last leaves its band at {leaves:g} s, before the step at {start:g} s")
-    if stop - leaves < SETTLED_SHARE * (stop - start):
-        raise MeasureError(f"Iout last leaves its band at {leaves:g} s, too close to the end of the run to be settled")
     return leaves - start
+
+
+def drift(times: list[float], currents: list[float], stop: float) -> float:
+    """Greatest less least Iout over the last fifth of the run up to its stop time, the window's ends interpolated."""
+    begin = stop - TAIL_SHARE * (stop - times[0])
+    inside = [value for time, value in zip(times, currents) if begin < time < stop]
+    window = [at(times, currents, begin), *inside, at(times, currents, stop)]
+    return max(window) - min(window)
 
 
 def signal_well_devices(netlist: str, cell: str, wells: tuple[str, ...]) -> dict[str, str]:

@@ -1,8 +1,8 @@
 import klayout.db as db
 import pytest
 
-from cases.original_layouts import (INVERTER, INVERTER_BOX, INVERTER_INPUT, drawing, edited_copy, fake_kit,
-                                    kit_copy)
+from cases.original_layouts import (INVERTER, INVERTER_BOX, INVERTER_INPUT, NAND, copy_in_own_shapes, drawing,
+                                    edited_copy, fake_kit, kit_copy, kit_instances, magnified_copy)
 from sahmir import cells
 from sahmir.checks.original import KitCells, OriginalCheckError, check, main
 from sahmir.kit import KitError
@@ -25,7 +25,7 @@ def test_pair_passes(kit_cells, tmp_path):
     cells.pair().write(tmp_path)
     verdict = check(tmp_path / "gds" / "pair.gds", kit_cells)
     assert verdict.equal is None
-    assert verdict.line().endswith(f"original against {len(kit_cells.cells)} kit cells of "
+    assert verdict.line().endswith(f"3 views of 2 cells, original against {len(kit_cells.cells)} kit cells of "
                                    f"{kit_cells.libraries} libraries")
 
 
@@ -164,8 +164,8 @@ def test_command_reports_each_layout_and_fails_on_a_copy(tmp_path, capsys):
     assert main([str(pair), str(copy), str(missing)]) == 1
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 4
-    assert lines[0].startswith(f"{pair}: original against ")
-    assert lines[1] == f"{copy}: {EQUALS} R90: fail"
+    assert lines[0].startswith(f"{pair}: 3 views of 2 cells, original against ")
+    assert lines[1] == f"{copy}: cell copy as drawn {EQUALS} R90: fail"
     assert lines[2] == f"{missing}: fail: no such GDS file"
     assert lines[3] == "original FAIL: 2 of 3 layouts failing"
 
@@ -175,3 +175,37 @@ def test_command_passes_the_pair(tmp_path, capsys):
     assert main([str(tmp_path / "gds" / "pair.gds")]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[-1].startswith("original PASS: 1 layouts against ")
+
+
+@pytest.mark.parametrize("names", [(NAND, INVERTER), (INVERTER, NAND)], ids=["nand first", "inverter first"])
+def test_kit_cells_placed_as_instances_fail(kit_cells, tmp_path, names):
+    # the top cell flattened is the two side by side and equals no kit cell, so each instance must be judged
+    verdict = check(kit_instances(tmp_path / "instances.gds", names), kit_cells)
+    found = sorted(match.phrase() for match in verdict.matches)
+    assert found == [f"cell {name} as drawn equals kit cell sg13g2_stdcell/{name} turned R0"
+                     for name in sorted(names)]
+    assert (verdict.views, verdict.layout_cells) == (3, 3)
+    assert verdict.line().endswith(": fail")
+
+
+def test_cell_magnified_into_a_kit_cell_fails(kit_cells, tmp_path):
+    verdict = check(magnified_copy(tmp_path / "magnified.gds"), kit_cells)
+    assert verdict.line().endswith(f"cell half as placed at magnification 2 and 0 degrees {EQUALS} R0: fail")
+
+
+def test_kit_cell_in_the_own_shapes_of_a_cell_that_places_others_fails(kit_cells, tmp_path):
+    verdict = check(copy_in_own_shapes(tmp_path / "own.gds"), kit_cells)
+    assert verdict.line().endswith(f": cell copy in its own shapes {EQUALS} R0: fail")
+
+
+@pytest.mark.xfail(strict=True, reason="the check judges equality, so a whole copy of a kit cell with one Metal1 "
+                                       "square added equals no kit cell and passes")
+def test_copy_with_an_added_metal1_square_fails(kit_cells, tmp_path):
+    path = edited_copy(tmp_path / "added.gds", None, db.Box(2000, 1000, 2200, 1200))
+    assert check(path, kit_cells).equal is not None
+
+
+def test_cell_of_one_square_equals_a_kit_cell(kit_cells, tmp_path):
+    # the kit's sg13g2_pr holds dummy1, a lone Metal1 square, so a cell of one square is read as its copy
+    path = drawing(tmp_path / "square.gds", {"Metal1.drawing": [db.Box(0, 0, 1000, 1000)]})
+    assert check(path, kit_cells).equal == "sg13g2_pr/dummy1 turned R0"

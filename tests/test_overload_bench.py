@@ -103,7 +103,7 @@ def test_a_run_that_stops_short_of_its_end_fails():
 
 def test_a_current_still_moving_at_the_end_fails():
     times, currents = line([(0, 0), (100e-9, 0), (1.9e-6, 9e-6), (2.1e-6, 10e-6)])
-    with pytest.raises(measure.MeasureError, match="too close to the end"):
+    with pytest.raises(measure.MeasureError, match="has not settled"):
         measure.recovery(times, currents, 100e-9, 2.1e-6)
 
 
@@ -186,5 +186,55 @@ def test_a_last_point_outside_the_band_before_the_stop_time_is_not_settled():
     # the last point before the stop time is 10% off and the next one lies past it, so the band is left just
     # before the stop time, towards the value there
     times, currents = line([(0, 0), (100e-9, 0), (2.09e-6, 11e-6), (2.2e-6, 10e-6)])
-    with pytest.raises(measure.MeasureError, match="too close to the end"):
+    with pytest.raises(measure.MeasureError, match="has not settled"):
+        measure.recovery(times, currents, 100e-9, 2.1e-6)
+
+
+TAIL_TAU = 5e-6
+
+
+def stepped(share: float, tau: float = TAIL_TAU) -> tuple[list[float], list[float]]:
+    """Iout stepped at 100 ns towards 10 uA with 20 ns, held above it by a share that fades with tau, every 1 ns."""
+    times = [k * 1e-9 for k in range(2101)]
+    currents = [10e-6 * (1 - math.exp(-max(t - 100e-9, 0) / 20e-9)) * (1 + share * math.exp(-max(t - 100e-9, 0) / tau))
+                for t in times]
+    return times, currents
+
+
+@pytest.mark.parametrize("share", [0.03, 0.015])
+def test_a_slow_tail_is_refused(share):
+    # before the guard these gave 187 ns and 201 ns, where the tail alone leaves 1% of the settled value at
+    # tau ln(100 share), 5.5 us and 2.0 us after the step
+    fading = [math.exp(-(t - 100e-9) / TAIL_TAU) for t in (1.68e-6, 2.1e-6)]
+    moved = share * (fading[0] - fading[1]) / (0.01 * (1 + share * fading[1]))
+    with pytest.raises(measure.MeasureError, match="has not settled") as refused:
+        measure.recovery(*stepped(share), 100e-9, 2.1e-6)
+    found = float(str(refused.value).split("moves by ")[1].split("%")[0])
+    assert found == pytest.approx(100 * moved, abs=0.05)
+
+
+def test_a_clean_exponential_is_measured():
+    # 20 ns ln 100 from the step, within the 1 ns spacing of the points
+    assert measure.recovery(*stepped(0), 100e-9, 2.1e-6) == pytest.approx(20e-9 * math.log(100), abs=0.5e-9)
+
+
+@pytest.mark.parametrize("percent, refused", [(4.99, False), (5.01, True)])
+def test_a_drift_just_inside_and_just_outside_the_share(percent, refused):
+    # a rise of r over the last fifth, from 1.68 us to 2.1 us, ends at 10 uA + r, so r = 0.1 uA p / (100 - p / 100)
+    rise = 0.1e-6 * percent / (100 - percent / 100)
+    times, currents = line([(0, 0), (100e-9, 0), (200e-9, 10e-6), (1.68e-6, 10e-6), (2.1e-6, 10e-6 + rise)])
+    if refused:
+        with pytest.raises(measure.MeasureError, match="moves by 5.0% of its band"):
+            measure.recovery(times, currents, 100e-9, 2.1e-6)
+    else:
+        # the band is around 10 uA + r, which the ramp reaches (99 ns)(1 + r / 10 uA) after the step
+        assert measure.recovery(times, currents, 100e-9, 2.1e-6) == pytest.approx(99e-9 * (1 + rise / 10e-6))
+
+
+@pytest.mark.parametrize("first, second", [(10.02e-6, 10.01e-6), (10.01e-6, 10.02e-6)])
+def test_the_drift_is_the_widest_swing_whichever_comes_first(first, second):
+    # 0.02 uA of swing over the window is 20% of the band around 10 uA, whether the larger excursion is first or last
+    times, currents = line([(0, 0), (100e-9, 0), (200e-9, 10e-6), (1.7e-6, 10e-6), (1.8e-6, first), (1.9e-6, 10e-6),
+                            (2.0e-6, second), (2.05e-6, 10e-6), (2.1e-6, 10e-6)])
+    with pytest.raises(measure.MeasureError, match="moves by 20.0% of its band"):
         measure.recovery(times, currents, 100e-9, 2.1e-6)

@@ -1,3 +1,6 @@
+from . import floorplan
 from .bdrc import Bdrc, bdrc
 
-__all__ = ["Bdrc", "bdrc"]
+DUMMIED = {"bdrc": floorplan.dummied}
+
+__all__ = ["Bdrc", "DUMMIED", "bdrc"]

@@ -28,6 +28,11 @@ STUB_REACH = 3000
 # every centroid meets the centre without a point-symmetric pattern; the two dots are dummies tied at the row ends
 BIAS_PATTERN = ("CDABABD", ".CDECC.", "DBABACD")
 
+# devices drawn with dummies at their ends, as the floorplan names its groups
+MIRROR = ("M2", "M5")
+FLANKED = ("M1", "M4", "M3", "M6")
+BIAS = ("MD", "IR", "IB1", "IB2", "ID")
+
 # the sink drains run side by side the whole width of the bias array, and at the least pitch each coupled some
 # 50 fF into its neighbours, which the on switches put on nodes A and B and so slowed settling threefold
 BIAS_TRACK_PITCH = 1800
@@ -61,7 +66,7 @@ def mirror_arrays(sizing: Sizing) -> CommonCentroid:
     if mirror.fingers % 2:
         raise ValueError(f"the mirror device has {mirror.fingers} fingers, which do not split into two units")
     unit = replace(mirror, w=mirror.w // 2, fingers=mirror.fingers // 2)
-    return CommonCentroid(unit, names=("M2", "M5"), drains=("X", "Y"), gate="VG", source="VDD", bulk="IIN",
+    return CommonCentroid(unit, names=MIRROR, drains=("X", "Y"), gate="VG", source="VDD", bulk="IIN",
                           units=2, rows=2)
 
 
@@ -72,9 +77,8 @@ def flanked(sizing: Sizing, name: str) -> FlankedDevice:
 
 
 def bias_array(sizing: Sizing) -> CommonCentroid:
-    names = ("MD", "IR", "IB1", "IB2", "ID")
-    parts = [sizing.parts[name] for name in names]
-    return CommonCentroid(parts[0].device, names=names, drains=tuple(p.drain for p in parts), gate="IBIAS",
+    parts = [sizing.parts[name] for name in BIAS]
+    return CommonCentroid(parts[0].device, names=BIAS, drains=tuple(p.drain for p in parts), gate="IBIAS",
                           source="VSS", bulk="VSS", units=tuple(p.units for p in parts), rows=len(BIAS_PATTERN),
                           pattern=BIAS_PATTERN, track_pitch=BIAS_TRACK_PITCH, short_tracks=True)
 
@@ -93,19 +97,22 @@ def groups(sizing: Sizing) -> dict:
     """Every part of the sizing in its group, the lone rows holding those of their parts that the sizing has."""
     found = {
         "mirror": mirror_arrays(sizing),
-        "m1": flanked(sizing, "M1"),
-        "m4": flanked(sizing, "M4"),
-        "m3": flanked(sizing, "M3"),
-        "m6": flanked(sizing, "M6"),
+        **{name.lower(): flanked(sizing, name) for name in FLANKED},
         "supply": lone(sizing, tuple(n for n in VDD_WELL if n in sizing.parts), ring=True, gap=SUPPLY_GAP),
         "bias": bias_array(sizing),
         "switches": lone(sizing, tuple(n for n in BOTTOM if n in sizing.parts), ring=False, gap=SWITCH_GAP),
     }
-    placed = {"M2", "M5", "M1", "M4", "M3", "M6", *VDD_WELL, *BOTTOM, *found["bias"].names}
+    placed = {*MIRROR, *FLANKED, *VDD_WELL, *BOTTOM, *BIAS}
     stray = set(sizing.parts) - placed
     if stray:
         raise ValueError(f"parts {', '.join(sorted(stray))} have no place in the floorplan")
     return found
+
+
+def dummied(name: str) -> dict[str, tuple[str, ...]]:
+    """Devices drawn with a dummy at each end of their rows, by the cell of their group in the block named."""
+    return {f"{name}_mirror": MIRROR, **{f"{name}_{device.lower()}": (device,) for device in FLANKED},
+            f"{name}_bias": BIAS}
 
 
 def draw_group(canvas: Canvas, name: str, group) -> tuple[Placed, Canvas]:

@@ -32,6 +32,15 @@ class Shapes:
         return Shapes(tuple(region.transformed(move) for region in self.regions), self.box.transformed(move),
                       self.dbu)
 
+    def placed(self, trans: db.ICplxTrans) -> "Shapes":
+        """The shapes magnified or turned as an instance places them, moved back to the origin."""
+        regions = tuple(region.transformed(trans) for region in self.regions)
+        box = db.Box()
+        for region in regions:
+            box += region.bbox()
+        move = db.Trans(db.Vector(-box.left, -box.bottom))
+        return Shapes(tuple(region.transformed(move) for region in regions), box.transformed(move), self.dbu)
+
     def in_unit(self, unit: float) -> "Shapes":
         if self.dbu == unit:
             return self
@@ -47,14 +56,16 @@ def layer_indexes(layout: db.Layout) -> list[int | None]:
     return [layout.find_layer(*kit.layer(name)) for name in LAYERS]
 
 
-def shapes(layout: db.Layout, cell: db.Cell) -> Shapes | None:
-    """The cell's flattened shapes, or None if it holds none of the three layers."""
+def shapes(layout: db.Layout, cell: db.Cell, flat: bool = True) -> Shapes | None:
+    """The cell's shapes, flattened or its own only, or None if it holds none of the three layers."""
     regions = []
     for index in layer_indexes(layout):
         if index is None:
             regions.append(db.Region())
-        else:
+        elif flat:
             regions.append(db.Region(db.RecursiveShapeIterator(layout, cell, index)).merged())
+        else:
+            regions.append(db.Region(cell.shapes(index)).merged())
     box = db.Box()
     for region in regions:
         box += region.bbox()
@@ -116,17 +127,41 @@ class KitCells:
 
 
 @dataclass(frozen=True)
+class View:
+    """One cell of the layout as it is compared: flattened, its own shapes only, or as an instance places it."""
+    cell: str
+    how: str
+    shapes: Shapes
+
+
+@dataclass(frozen=True)
+class Match:
+    view: View
+    equal: str
+
+    def phrase(self) -> str:
+        return f"cell {self.view.cell} {self.view.how} equals kit cell {self.equal}"
+
+
+@dataclass(frozen=True)
 class Verdict:
     path: Path
     cells: int
     libraries: int
     candidates: int
-    equal: str | None = None
+    matches: tuple[Match, ...] = ()
+    views: int = 0
+    layout_cells: int = 0
+
+    @property
+    def equal(self) -> str | None:
+        return self.matches[0].equal if self.matches else None
 
     def line(self) -> str:
-        if self.equal:
-            return f"{self.path}: equals kit cell {self.equal}: fail"
-        return f"{self.path}: original against {self.cells} kit cells of {self.libraries} libraries"
+        if self.matches:
+            return f"{self.path}: {'; '.join(match.phrase() for match in self.matches)}: fail"
+        return (f"{self.path}: {self.views} views of {self.layout_cells} cells, original against {self.cells} kit "
+                f"cells of {self.libraries} libraries")
 
 
 def read_layout(path: Path) -> tuple[db.Layout, db.Cell]:
@@ -136,17 +171,57 @@ def read_layout(path: Path) -> tuple[db.Layout, db.Cell]:
         raise OriginalCheckError(f"{error}") from None
 
 
-def check(path: Path, kit_cells: KitCells) -> Verdict:
-    layout, top = read_layout(path)
-    ours = shapes(layout, top)
-    if ours is None:
-        names = ", ".join(f"{name} ({'/'.join(map(str, kit.layer(name)))})" for name in LAYERS)
-        raise OriginalCheckError(f"nothing to compare: no shape on {names}")
+def placements(layout: db.Layout, top: db.Cell) -> dict[int, dict[tuple, db.ICplxTrans]]:
+    """Every magnification, angle and mirroring under which each cell below the top is placed, moves left out."""
+    found: dict[int, dict[tuple, db.ICplxTrans]] = {top.cell_index(): {(1.0, 0.0, False): db.ICplxTrans()}}
+    below = set(top.called_cells())
+    for index in layout.each_cell_top_down():
+        if index not in found:
+            continue
+        for instance in layout.cell(index).each_inst():
+            own = instance.cplx_trans
+            step = db.ICplxTrans(own.mag, own.angle, own.is_mirror(), 0, 0)
+            for parent in list(found[index].values()):
+                trans = parent * step
+                key = (round(trans.mag, 9), round(trans.angle % 360, 6), trans.is_mirror())
+                found.setdefault(instance.cell_index, {})[key] = trans
+    return {index: placed for index, placed in found.items() if index in below}
 
+
+def orthogonal(trans: db.ICplxTrans) -> bool:
+    """Whether a placement only turns by quarter turns or mirrors, which the eight orientations cover."""
+    return abs(trans.mag - 1) < 1e-9 and abs(round(trans.angle / 90) * 90 - trans.angle) < 1e-6
+
+
+def views(layout: db.Layout, top: db.Cell) -> tuple[list[View], int]:
+    """Every cell of the hierarchy flattened, its own shapes when it also places others, and as placed when an
+    instance magnifies it or turns it off the quarter turns; the top cell flattened comes first."""
+    placed = placements(layout, top)
+    indexes = [top.cell_index(), *sorted(top.called_cells())]
+    found = []
+    for index in indexes:
+        cell = layout.cell(index)
+        whole = shapes(layout, cell)
+        if whole is None:
+            continue
+        found.append(View(cell.name, "flattened" if cell.child_cells() else "as drawn", whole))
+        if cell.child_cells():
+            own = shapes(layout, cell, flat=False)
+            if own is not None:
+                found.append(View(cell.name, "in its own shapes", own))
+        for trans in placed.get(index, {}).values():
+            if not orthogonal(trans):
+                found.append(View(cell.name, f"as placed at magnification {trans.mag:g} and {trans.angle:g} degrees"
+                                  f"{' mirrored' if trans.is_mirror() else ''}", whole.placed(trans)))
+    return found, len(indexes)
+
+
+def equal_kit_cell(ours: Shapes, dbu: float, kit_cells: KitCells) -> tuple[str | None, int]:
+    """The kit cell and orientation that the shapes equal, if any, and how many kit cells had their size."""
     candidates = 0
     for reference in kit_cells.cells:
         # both are compared in the finer of their two units, so that no rounding hides a difference
-        unit = min(layout.dbu, reference.layout.dbu)
+        unit = min(dbu, reference.layout.dbu)
         mine = ours.in_unit(unit)
         size = (mine.box.width(), mine.box.height())
         if size != reference.size(unit) and size[::-1] != reference.size(unit):
@@ -155,15 +230,32 @@ def check(path: Path, kit_cells: KitCells) -> Verdict:
         theirs = reference.shapes().in_unit(unit)
         for name, orientation in ORIENTATIONS.items():
             if theirs.turned(orientation).equals(mine):
-                return Verdict(path, len(kit_cells.cells), kit_cells.libraries, candidates,
-                               f"{reference.name} turned {name}")
-    return Verdict(path, len(kit_cells.cells), kit_cells.libraries, candidates)
+                return f"{reference.name} turned {name}", candidates
+    return None, candidates
+
+
+def check(path: Path, kit_cells: KitCells) -> Verdict:
+    layout, top = read_layout(path)
+    found, count = views(layout, top)
+    if not found:
+        names = ", ".join(f"{name} ({'/'.join(map(str, kit.layer(name)))})" for name in LAYERS)
+        raise OriginalCheckError(f"nothing to compare: no shape on {names}")
+
+    candidates = 0
+    matches = []
+    for view in found:
+        equal, sized = equal_kit_cell(view.shapes, layout.dbu, kit_cells)
+        candidates += sized
+        if equal:
+            matches.append(Match(view, equal))
+    return Verdict(path, len(kit_cells.cells), kit_cells.libraries, candidates, tuple(matches), len(found), count)
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m sahmir.checks.original",
-                                     description="no layout equals a kit cell in Activ, GatPoly and Metal1, "
-                                                 "however it is moved or turned")
+                                     description="no cell of a layout, flattened, in its own shapes or as "
+                                                 "placed, equals a kit cell in Activ, GatPoly and Metal1, however "
+                                                 "it is moved or turned")
     parser.add_argument("layouts", nargs="+", type=Path, metavar="GDS")
     arguments = parser.parse_args(argv)
 

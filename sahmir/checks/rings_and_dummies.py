@@ -69,22 +69,47 @@ class Array:
             rows.setdefault((gate.box.bottom, gate.box.top), []).append(gate)
         return [sorted(row, key=lambda g: g.box.left) for _, row in sorted(rows.items(), key=lambda i: -i[0][0])]
 
-    def line(self) -> str:
+    def shape(self) -> str:
         kind = self.gates[0].kind
         count = len(self.gates)
         at = "at ({:.3f}, {:.3f}) um".format(*self.origin)
         if self.lone:
-            shape = f"lone {kind} device {at}, {count} gates"
-        else:
-            rows = len(self.rows)
-            dummies = sum(g.dummy for g in self.gates)
-            name = f"{kind} row" if rows == 1 else f"{kind} array of {rows} rows"
-            shape = f"{name} {at}, {count} gates ({count - dummies} active, {dummies} dummy)"
+            return f"lone {kind} device {at}, {count} gates"
+        rows = len(self.rows)
+        dummies = sum(g.dummy for g in self.gates)
+        name = f"{kind} row" if rows == 1 else f"{kind} array of {rows} rows"
+        return f"{name} {at}, {count} gates ({count - dummies} active, {dummies} dummy)"
+
+    def line(self) -> str:
         rings = [f"the {r.kind} ring on {r.net} ({'closed' if r.closed_around(self.boxes) else 'open'})"
                  for r in self.rings]
         place = ("in " + ", within ".join(rings)) if rings else "in no guard ring"
-        verdict = "pass" if not self.problems else "fail: " + "; ".join(self.problems)
-        return f"{self.cell}: {shape}, {place}: {verdict}"
+        return f"{self.cell}: {self.shape()}, {place}: {verdict(self.problems)}"
+
+
+@dataclass
+class Dummied:
+    """Devices that the layout's own description draws with a dummy at each end, and the array that holds them."""
+
+    layout: str
+    cell: str
+    devices: tuple[str, ...]
+    array: Array | None = None
+    problems: list[str] = field(default_factory=list)
+
+    @property
+    def names(self) -> str:
+        if len(self.devices) == 1:
+            return self.devices[0]
+        return ", ".join(self.devices[:-1]) + " and " + self.devices[-1]
+
+    def line(self) -> str:
+        shape = self.array.shape() if self.array is not None else "no array"
+        return f"{self.layout}: {self.names} in {self.cell}, {shape}: {verdict(self.problems)}"
+
+
+def verdict(problems: list[str]) -> str:
+    return "pass" if not problems else "fail: " + "; ".join(problems)
 
 
 def read_layout(path: Path) -> tuple[db.Layout, db.Cell]:
@@ -273,18 +298,38 @@ def judge(array: Array):
             array.problems.append(f"wrong tap kind: the innermost ring is {innermost}")
     if array.lone:
         return
+    for gap in missing_dummies(array):
+        if gap.row_end:
+            where = "" if gap.row is None else f" of row {gap.row}"
+            array.problems.append(f"{ROW_END}: {gap.side}{where}")
+        else:
+            array.problems.append(f"{SIDE}: {gap.side}, over {gap.count} active gates")
 
+
+@dataclass(frozen=True)
+class Gap:
+    """A row end or a side of an array where a dummy is missing."""
+
+    row_end: bool
+    side: str
+    row: int | None = None
+    count: int = 0
+
+
+def missing_dummies(array: Array) -> list[Gap]:
+    """Row ends without a dummy in every row that holds an active gate, and, in two rows or more, the sides."""
+    gaps = []
     rows = array.rows
     for number, row in enumerate(rows, start=1):
         if not any(not gate.dummy for gate in row):
             continue
-        where = "" if len(rows) == 1 else f" of row {number}"
+        where = None if len(rows) == 1 else number
         if not row[0].dummy:
-            array.problems.append(f"{ROW_END}: left{where}")
+            gaps.append(Gap(True, "left", where))
         if not row[-1].dummy:
-            array.problems.append(f"{ROW_END}: right{where}")
+            gaps.append(Gap(True, "right", where))
     if len(rows) == 1:
-        return
+        return gaps
 
     for side, beyond in (("top", lambda g, h: h.box.bottom >= g.box.top),
                          ("bottom", lambda g, h: h.box.top <= g.box.bottom)):
@@ -298,17 +343,79 @@ def judge(array: Array):
             if outermost is None or not outermost.dummy:
                 missing += 1
         if missing:
-            array.problems.append(f"{SIDE}: {side}, over {missing} active gates")
+            gaps.append(Gap(False, side, count=missing))
+    return gaps
+
+
+def judge_dummied(dummied: Dummied, layout: db.Layout, top: db.Cell, found: list[Array]):
+    """The array that holds the described devices' active gates, which must end every row and side in a dummy.
+
+    The devices are those of one cell of the layout, the top cell itself or a cell placed once in it, and the
+    array is judged whether or not the gates alone would read as an array."""
+    if dummied.cell == top.name:
+        area = top.bbox()
+    else:
+        cell = layout.cell(dummied.cell)
+        if cell is None:
+            dummied.problems.append(f"no cell {dummied.cell} in the layout")
+            return
+        places = [instance.bbox() for instance in top.each_inst() if instance.cell_index == cell.cell_index()]
+        if len(places) != 1:
+            dummied.problems.append(f"cell {dummied.cell} is placed {len(places)} times in {top.name}, not once")
+            return
+        area = places[0]
+
+    holders = [array for array in found
+               if any(not gate.dummy and area.contains(gate.box.p1) and area.contains(gate.box.p2)
+                      for gate in array.gates)]
+    if not holders:
+        dummied.problems.append(f"no active gate in {dummied.cell}")
+        return
+    if len(holders) > 1:
+        dummied.problems.append(f"the active gates of {dummied.names} fall in {len(holders)} groups")
+        return
+    dummied.array = holders[0]
+    for gap in missing_dummies(dummied.array):
+        if gap.row_end:
+            where = "" if gap.row is None else f" of row {gap.row}"
+            dummied.problems.append(f"no dummy at the {gap.side} end{where} of {dummied.names}")
+        else:
+            dummied.problems.append(f"no dummy on the {gap.side} side of {dummied.names}, over {gap.count} "
+                                    f"active gates")
 
 
 def overlap(first: db.Box, second: db.Box) -> bool:
     return first.left < second.right and second.left < first.right
 
 
-def check(path: Path) -> list[Array]:
+@dataclass
+class Findings:
+    arrays: list[Array]
+    dummied: list[Dummied]
+    described: bool
+
+
+def inspect(path: Path, describe=lambda name: None) -> Findings:
+    """Arrays of the layout judged from its shapes, and the devices that its description gives dummies.
+
+    describe takes the top cell's name and gives the cells that hold devices drawn with dummies, with their
+    device names, or None for a layout that has no description."""
     layout, top = read_layout(path)
     extraction = Extraction(layout, top)
-    result = arrays(top.name, extraction.gates(), extraction.rings(), layout.dbu)
-    for array in result:
+    found = arrays(top.name, extraction.gates(), extraction.rings(), layout.dbu)
+    for array in found:
         judge(array)
-    return result
+
+    description = describe(top.name)
+    if description is None:
+        return Findings(found, [], False)
+    if not description:
+        raise LayoutCheckError(f"the description of {top.name} names no device with dummies")
+    dummied = [Dummied(top.name, cell, tuple(devices)) for cell, devices in description.items()]
+    for entry in dummied:
+        judge_dummied(entry, layout, top, found)
+    return Findings(found, dummied, True)
+
+
+def check(path: Path) -> list[Array]:
+    return inspect(path).arrays

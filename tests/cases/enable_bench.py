@@ -17,6 +17,16 @@ def exponential(tau_ns: float) -> str:
     return f"bout VDD IOUT i = 10u * (1 - exp(-max(time - {ENABLE_NS:g}n, 0) / {tau_ns:g}n))"
 
 
+TAIL_TAU_NS = 5000
+
+
+def tail(share: float) -> str:
+    """Iout that rises from the EN crossing with 20 ns, held above 10 uA by a share that fades over 5 us."""
+    since = f"max(time - {ENABLE_NS:g}n, 0)"
+    return (f"bout VDD IOUT i = 10u * (1 - exp(-{since} / 20n)) * (1 + {share:g} * exp(-{since} / "
+            f"{TAIL_TAU_NS:g}n))")
+
+
 def pwl(*vertices: tuple[float, float]) -> str:
     """Iout through (ns, uA) vertices, held at the last one to the end of the run."""
     points = " ".join(f"{ns:g}n {ua:.12g}u" for ns, ua in vertices)

@@ -32,6 +32,61 @@ def kit_copy(path: Path, trans: db.Trans = db.Trans(), dbu: float = 0.001, cell:
     return path
 
 
+NAND = "sg13g2_nand2_1"
+
+
+def kit_instances(path: Path, names: tuple[str, ...] = (NAND, INVERTER)) -> Path:
+    """Verbatim copies of kit standard cells, each a cell of its own placed once side by side in the top cell."""
+    library = db.Layout()
+    library.read(str(kit.kit_root() / STANDARD_CELLS))
+    layout = db.Layout()
+    layout.dbu = library.dbu
+    top = layout.create_cell("case")
+    x = 0
+    for name in names:
+        copy = layout.create_cell(name)
+        copy.copy_tree(library.cell(name))
+        top.insert(db.CellInstArray(copy.cell_index(), db.Trans(db.Vector(x, 0))))
+        x += copy.bbox().width() + 2000
+    layout.write(str(path))
+    return path
+
+
+def magnified_copy(path: Path) -> Path:
+    """The inverter drawn at half its size in a cell that the top cell places magnified twice, beside a Metal1
+    square of the top cell's own, in a unit of half a nanometre."""
+    library = db.Layout()
+    library.read(str(kit.kit_root() / STANDARD_CELLS))
+    layout = db.Layout()
+    layout.dbu = library.dbu
+    top = layout.create_cell("case")
+    half = layout.create_cell("half")
+    half.copy_tree(library.cell(INVERTER))
+
+    # the kit's nanometre coordinates kept as half-nanometre units are the inverter at half its size
+    layout.dbu = library.dbu / 2
+    top.insert(db.CellInstArray(half.cell_index(), db.ICplxTrans(2, 0, False, 0, 0)))
+    top.shapes(index(layout, "Metal1.drawing")).insert(db.Box(20_000, 0, 21_000, 1_000))
+    layout.write(str(path))
+    return path
+
+
+def copy_in_own_shapes(path: Path) -> Path:
+    """The inverter's shapes drawn in the top cell itself, which also places a cell of two Metal1 boxes.
+
+    A cell of one Metal1 square would itself equal the kit's sg13g2_pr/dummy1."""
+    kit_copy(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    boxes = layout.create_cell("boxes")
+    boxes.shapes(index(layout, "Metal1.drawing")).insert(db.Box(0, 0, 1000, 1000))
+    boxes.shapes(index(layout, "Metal1.drawing")).insert(db.Box(1500, 0, 2000, 3000))
+    top.insert(db.CellInstArray(boxes.cell_index(), db.Trans(db.Vector(10_000, 0))))
+    layout.write(str(path))
+    return path
+
+
 def edited_copy(path: Path, removed: db.Box | None, added: db.Box, dbu: float = 0.001) -> Path:
     """The inverter with one Metal1 box taken out and another drawn in, both in the copy's database unit."""
     kit_copy(path, dbu=dbu)

@@ -100,6 +100,21 @@ def row_case(rows: list[str], gap: int | None = None, with_ring: bool = True, pm
     return build
 
 
+def placed_case(rows: list[str], copies: int = 1):
+    """A top cell that places, side by side, copies of the cell case_row, which holds the rows in a ptap ring."""
+    def build(path: Path) -> Path:
+        drawing = Drawing()
+        top = drawing.cell
+        drawing.cell = drawing.layout.create_cell("case_row")
+        extent = grid(drawing, rows)
+        ring(drawing, extent.enlarged(CLEARANCE, CLEARANCE))
+        for copy in range(copies):
+            top.insert(db.CellInstArray(drawing.cell.cell_index(), db.Trans(db.Vector(copy * 20 * PITCH, 0))))
+        drawing.cell = top
+        return drawing.write(path)
+    return build
+
+
 def nested_case(inner_kind: str, outer_kind: str, inner_gap: int | None = None, outer_gap: int | None = None):
     """A PMOS row inside two rings, the inner of one kind and the outer of the other."""
     def build(path: Path) -> Path:
@@ -291,6 +306,32 @@ GROUPS = {
     "nested_array_and_lone_device_below": (nested_arrays_case(["DAAD"], below=True), [(False, []), (True, [])]),
     "nested_array_without_left_dummy": (
         nested_arrays_case([" AAD"]), [(False, ["row end without a dummy: left"]), (True, [])]),
+}
+
+ROW_CELL = {"case_row": ("A",)}
+
+# name: builder, the description of the top cell case, and the phrases that its line must print, none for a pass
+DUMMIED = {
+    "flanked_row": (placed_case(["DAD"]), ROW_CELL, []),
+    "flanked_row_without_left_dummy": (placed_case([" AD"]), ROW_CELL, ["no dummy at the left end of A"]),
+    "flanked_row_without_right_dummy": (placed_case(["DA "]), ROW_CELL, ["no dummy at the right end of A"]),
+    "flanked_row_without_either_dummy": (placed_case(["A"]), ROW_CELL,
+                                         ["no dummy at the left end of A", "no dummy at the right end of A"]),
+    "flanked_row_of_two_units_without_dummies": (placed_case(["AA"]), ROW_CELL,
+                                                 ["no dummy at the left end of A", "no dummy at the right end of A"]),
+    "top_cell_described": (row_case(["DAD"]), {"case": ("A",)}, []),
+    "top_cell_without_left_dummy": (row_case([" AD"]), {"case": ("A",)}, ["no dummy at the left end of A"]),
+    "array_described": (placed_case(FULL), {"case_row": ("A", "B")}, []),
+    "array_without_top_side": (placed_case(FULL[1:]), {"case_row": ("A", "B")},
+                               ["no dummy on the top side of A and B, over 4 active gates"]),
+    "array_without_left_side": (placed_case(["DDDD", " AAD", "DAAD", "DDDD"]), {"case_row": ("A", "B", "C")},
+                                ["no dummy at the left end of row 2 of A, B and C"]),
+    "described_cell_missing": (placed_case(["DAD"]), {"other_row": ("A",)}, ["no cell other_row in the layout"]),
+    "described_cell_placed_twice": (placed_case(["DAD"], copies=2), ROW_CELL,
+                                    ["cell case_row is placed 2 times in case, not once"]),
+    "described_cell_without_active_gate": (placed_case(["DDD"]), ROW_CELL, ["no active gate in case_row"]),
+    "active_gates_in_two_groups": (placed_case(["DA    AD"]), ROW_CELL,
+                                   ["the active gates of A fall in 2 groups"]),
 }
 
 # name: builder, the phrases the check should print and does not, and why
