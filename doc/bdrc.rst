@@ -1184,7 +1184,8 @@ fault the guarded deck refuses six corners, with Iout moving by 7.3% (ss_hot)
 to 18.7% (tt) of the band over the last fifth, while at ff_hot Iout leaves
 the band last at 1048 ns. A capacitor on the sinks' gate line IBIAS was tried
 first and barely moves Iout, because the diode MD holds that line: 30 pF
-there left Iout moving by 0.08% of the band over the last fifth at tt.
+there, added to the same netlist, left Iout moving by 0.08% of the band over
+the last fifth at tt.
 
 Three faults hold the layout check to the block's own layout. Each
 ``[[fault]]`` entry rebuilds the block in the patched copy and runs

@@ -466,6 +466,8 @@ def test_only_the_gate_levels_the_bias_attempts_and_the_extracted_samples_may_fa
     jobs = plan(every_case(), LOCKED)
     attempts = {job_name(name, corner, "dc_out", ibias=ibias) for name, _, _ in BIAS_ATTEMPTS for corner in LOCKED
                 for ibias in (None, *BIAS_LEVELS)}
+    attempts |= {job_name(name, corner, bench) for name, _, _ in BIAS_ATTEMPTS for corner in LOCKED
+                 for bench in ("enable", "overload")}
     assert {job.name for job in jobs if job.may_fail} == (
         {f"{level_name(level)}_tt_dc_out" for level in LEVELS} | attempts
         | {job_name(EXTRACTED, "tt", "dc_out", seed) for seed in range(1, SAMPLES + 1)})

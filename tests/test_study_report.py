@@ -475,6 +475,15 @@ def test_a_refused_run_of_an_attempt_is_a_miss_shown_with_its_corner():
     assert "refused at ss_hot" in line
 
 
+def test_an_enable_run_refused_as_drifting_is_a_miss_of_both_its_rows():
+    results = interface(BIAS_CASES)
+    results.figures[job_name("replica_on_copy", "ss_hot", "enable")] = {REFUSED: 1.0, NEGATIVE: 0.0}
+    words = " ".join(" ".join(flat(bias_range(results))).split())
+    assert "settling" in words.split("Replica on copy misses ")[1].split(".")[0]
+    assert "iin_well_powerdown" in words.split("Replica on copy misses ")[1].split(".")[0]
+    assert "refused at ss_hot" in " ".join(bias_line(results, "settling"))
+
+
 def test_a_run_refused_at_every_corner_reads_refused():
     results = interface(BIAS_CASES)
     for corner in CORNERS:

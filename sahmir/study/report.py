@@ -846,6 +846,7 @@ def bias_range(results: Results) -> list[str]:
                   "``split_gate_line_ss_hot_dc_out_ibias_800na`` for the dc_out bench at IBIAS = 0.8 uA.",
                   "An attempt's gate line may hold a second state, and where the dc_out bench found its operating",
                   "point and its sweep in different states, or a run did not converge, the bench refused the run.",
+                  "The enable and overload benches refuse a run whose Iout still drifts over its last fifth.",
                   "The table shows such corners as refused, each a miss, and the run's log gives the reason."),
     ]
 

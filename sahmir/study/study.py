@@ -172,14 +172,16 @@ def plan(cases: dict[str, Variant], locked: dict[str, Corner]) -> list[Job]:
             jobs.append(Job(job_name(DESIGN, corner.name, "transfer"), "transfer", cases[DESIGN].netlist, corner))
 
     # bias range, enable and overload of the design and of each attempt at it, whose gate line that follows the
-    # input may hold a second state that the dc_out bench refuses
+    # input may hold a second state that the dc_out bench refuses, or drift after a step so that the enable and
+    # overload benches refuse the run as not settled
     for name in (DESIGN, *(attempt[0] for attempt in BIAS_ATTEMPTS)):
         netlist = cases[name].netlist
         attempt = name != DESIGN
         for corner in locked.values():
             jobs += [Job(job_name(name, corner.name, "dc_out", ibias=ibias), "dc_out", netlist, corner, ibias=ibias,
                          may_fail=attempt) for ibias in BIAS_LEVELS]
-            jobs += [Job(job_name(name, corner.name, bench), bench, netlist, corner) for bench in ("enable", "overload")]
+            jobs += [Job(job_name(name, corner.name, bench), bench, netlist, corner, may_fail=attempt)
+                     for bench in ("enable", "overload")]
             if not attempt:
                 continue
             jobs.append(Job(job_name(name, corner.name, "transfer"), "transfer", netlist, corner))
