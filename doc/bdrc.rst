@@ -788,7 +788,10 @@ wide track pitch. The gate-area estimate of ``make sizing`` was 1784 um2.
 The layout check of rings and dummies, ``make check-layout``
 (``python3 -m sahmir.checks``), passes on ``bdrc`` with 6 arrays, the two
 ``CommonCentroid`` arrays and the four ``FlankedDevice`` rows, and 9 lone
-groups, each named with the ring that holds it. The nets A, B, X and Y carry
+groups, each named with the ring that holds it. It then finds each of the 11
+devices that the block draws with dummies in the cell that the floorplan gives
+it, M2 and M5 in ``bdrc_mirror``, M1, M4, M3 and M6 each in a cell of its own
+and MD, IR, IB1, IB2 and ID in ``bdrc_bias``, and passes each. The nets A, B, X and Y carry
 no label in the layout, so the check names their rings as ntap rings on an
 unlabelled net. The kit's KLayout LVS, ``make klayout-lvs``, matches the
 layout against its CDL view. The CDL view writes every MOS device as an M

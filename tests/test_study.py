@@ -462,6 +462,15 @@ def test_a_job_that_may_fail_records_the_refusal(tmp_path, monkeypatch, message,
         runs.perform(Job("built_tt_dc_out", "dc_out", NETLIST, Corner("tt", "tt", 27)), tmp_path)
 
 
+def test_an_enable_run_that_prints_no_figure_is_refused_where_it_may_fail(tmp_path, monkeypatch):
+    # the enable deck prints no figure when Iout still drifts over the last fifth of its run
+    monkeypatch.setattr(runs.ngspice, "run", lambda deck, folder, name: "enable refused: Iout moves\n")
+    job = Job("replica_on_copy_ss_hot_enable", "enable", NETLIST, Corner("ss_hot", "ss", 125), may_fail=True)
+    assert runs.perform(job, tmp_path) == {runs.REFUSED: 1.0, runs.NEGATIVE: 0.0}
+    with pytest.raises(StudyError, match="printed no value for settle_ns"):
+        runs.perform(Job("built_ss_hot_enable", "enable", NETLIST, Corner("ss_hot", "ss", 125)), tmp_path)
+
+
 def test_only_the_gate_levels_the_bias_attempts_and_the_extracted_samples_may_fail():
     jobs = plan(every_case(), LOCKED)
     attempts = {job_name(name, corner, "dc_out", ibias=ibias) for name, _, _ in BIAS_ATTEMPTS for corner in LOCKED

@@ -390,7 +390,10 @@ def transfer(folder: Path, header_path: Path, netlist_path: Path) -> dict[str, f
 def deck_figures(bench: Path, folder: Path, header_path: Path, netlist_path: Path,
                  names: tuple[str, ...]) -> dict[str, float]:
     deck = bench_deck(bench.read_text(), header_path, netlist_path)
-    return ngspice.values(ngspice.run(deck, folder, bench.stem), list(names))
+    try:
+        return ngspice.values(ngspice.run(deck, folder, bench.stem), list(names))
+    except ngspice.SimulationError as error:
+        raise StudyError(f"{bench.stem} in {folder}: {error}") from None
 
 
 def enable(folder: Path, header_path: Path, netlist_path: Path) -> dict[str, float]:
