@@ -636,7 +636,7 @@ def test_the_powerdown_run_reads_the_bench_on_a_standin(tmp_path):
     netlist.write_text(powerdown("1.2g", "200meg"))
     assert runs.powerdown(tmp_path / "run", bench_header(tmp_path), netlist) == {"ipd_na": pytest.approx(4.0)}
     netlist.write_text(powerdown("1.2g", "200meg").replace(".subckt bdrc", ".subckt other"))
-    with pytest.raises(SimulationError):
+    with pytest.raises(StudyError, match="no simulations run"):
         runs.powerdown(tmp_path / "missing", bench_header(tmp_path), netlist)
 
 
