@@ -1,6 +1,6 @@
 # Bias range attempt: A copy of M5 into the bias diode
 
-This record is one of the attempts that hold gain_error_bias and well_current_bias out of reach. It repeats the study's section Bias range, whose figures come from `make study` on the schematic netlist (sha256 07dd09384b97) with this edit (sahmir/study/netlist.py), at every corner of the locked table, with dc_out at IBIAS of 0.8, 1 and 1.2 uA.
+This record is one of the attempts that hold gain_error_bias and well_current_bias out of reach. It repeats the study's section Bias range, whose figures come from the `make study` run of 2026-12-26 00:46 UTC at commit c44851ebd13d on the schematic netlist (sha256 07dd09384b97) with this edit (sahmir/study/netlist.py), at every corner of the locked table, with dc_out at IBIAS of 0.8, 1 and 1.2 uA.
 
 ## Edit
 
