@@ -96,17 +96,16 @@ Electrical characteristics
 --------------------------
 
 Every figure below is from one whole run of ``signoff run signoff/bdrc.toml``
-at all seven corners, made from 21:08 to 21:19 UTC on 2026-12-25 in a fresh
-clone of commit ``3f54023756fb`` with an empty HOME. It ran on the netlist that
-it extracted from the layout, ``build/signoff/bdrc/netlists/bdrc.spice``, whose
-sha256 prefix was ``5c110baa61f8`` in that run. Magic names the pieces of a net
-differently at every extraction, so the digest changes from run to run while
-the layout does not, and the run is named by its date and commit instead. The
-run took 11 min 17 s of wall time on eight cores, which it shared with two more
-whole runs and ten runs of dc_out (section "Benches"), and an earlier whole
-run of the same layout took 3 min 02 s on the quiet machine. It ended SIGNOFF
+at all seven corners, made from 01:06 to 01:15 UTC on 2026-12-26 by
+``.ci/run`` in a fresh clone of commit ``af8eea78d351`` with an empty HOME. It ran
+on the netlist that it extracted from the layout,
+``build/signoff/bdrc/netlists/bdrc.spice``, whose sha256 prefix was
+``35f481190ba9`` in that run. Magic names the pieces of a net differently at
+every extraction, so the digest changes from run to run while the layout does
+not, and the run is named by its date and commit instead. The run took 8 min
+40 s of wall time on eight cores, which it had to itself. It ended SIGNOFF
 OPEN: lef, lock, rebuilt, lvs, pex and drc passed, 12 of the 14 items of spec
-passed, and 5 of the 6 faults were caught (section "Sign-off run").
+passed, and 7 of the 8 faults were caught (section "Sign-off run").
 
 The worst figure is the one nearest its limit, and the best the one farthest
 from it, each with its corner. The margin is the distance from the worst
@@ -238,8 +237,8 @@ The mismatch row runs at tt only and judges both ends of three sigma about
 the mean of its 30 samples, the upper end in the worst column and the lower
 in the best. The study's section "Mismatch on the extracted netlist" runs 300
 samples of the netlist that ``make study`` extracts itself. In its run that
-started at 21:21 UTC on 2026-12-25 at commit ``42882f77ec5c``, whose extracted
-netlist had the sha256 prefix ``35f481190ba9``, three sigma is 1.893% about a
+started at 00:46 UTC on 2026-12-26 at commit ``c44851ebd13d``, whose extracted
+netlist had the sha256 prefix ``b669ac450ab0``, three sigma is 1.893% about a
 mean of -0.015%, and the worst sample -1.762% (seed 77), inside the row's 3%
 and the true 2.4% that "Sahmir architecture" sizes for.
 
@@ -280,12 +279,12 @@ same bytes.
    dc_out sweeps of the whole run of ``signoff run signoff/bdrc.toml``.
 
 The local Rout is the inverse slope of a least-squares line through nine
-points of the sweep, 40 mV. In the whole run of 2026-12-25 22:47 UTC that the
-plots name, it stays above 23 MOhm over the chord from
-0.3 V to 0.6 V that the rout row takes, falls below 2 MOhm from 0.74 V
-(ff_cold) to 0.83 V (ss_cold) upwards, and reaches 0.36 MOhm (ss_hot) to
-0.72 MOhm (ff_cold) at the last point inside compliance, as finding 18 of
-"Design review record" expected. The row is not changed.
+points of the sweep, 40 mV. In the whole run of section "Electrical
+characteristics", which the plots name, it stays above 23 MOhm over the chord
+from 0.3 V to 0.6 V that the rout row takes, falls below 2 MOhm from 0.74 V
+(ff_cold) to 0.83 V (ss_cold) upwards, and reaches 0.36 MOhm (ss_hot) to 0.72
+MOhm (ff_cold) at the last point inside compliance, as finding 18 of "Design
+review record" expected. The row is not changed.
 
 .. figure:: plots/iout_iin.svg
    :alt: Iout against Iin at the seven corners, with Iout = Iin and the transfer band
@@ -308,8 +307,8 @@ At the EN edge Iout dips below zero in the same run, to between -4.5 uA
    :alt: histogram of the ratio error of 300 mismatch samples, with the mismatch limit
 
    Ratio error of the 300 mismatch samples of the extracted netlist at tt,
-   from the run of ``make study`` that started at 21:21 UTC on 2026-12-25 at
-   commit ``42882f77ec5c``.
+   from the run of ``make study`` that started at 00:46 UTC on 2026-12-26 at
+   commit ``c44851ebd13d``.
 
 Gaps
 ----
@@ -1013,7 +1012,7 @@ and its views.
      - 12 of 14 items pass, gain_error_bias and well_current_bias out of
        reach; section "Electrical characteristics"
    * - faults
-     - five of six caught
+     - seven of eight caught
      - section "Faults"
 
 The study runs the schematic outside CI in the crossings of process and
@@ -1022,7 +1021,7 @@ a sweep of the gate level, the sizing attempts, the shrunk M3, the transfer
 range, the attempts at the bias range, the clamps and 300 mismatch samples.
 It also extracts the layout itself and runs that netlist for 300 mismatch
 samples, the crossings, the transfer at every corner and the well junctions
-at ss_hot. ``make study`` regenerates it, and its last run took 9 min 22 s
+at ss_hot. ``make study`` regenerates it, and its last run took 10 min 33 s
 of wall time for 1126 runs on four workers.
 
 Benches
@@ -1142,7 +1141,8 @@ holds the same guard as ``overload`` in its own control block: when Iout moves
 by more than 5% of the band from 2.4 us to 3 us, the deck prints neither
 figure and one line, such as ``enable refused: Iout moves by 18.7267% of its
 band over the last fifth of the run against at most 5% and has not settled``
-at tt under the fault ``slow_drift``, so the rows settling and
+at tt under the fault ``slow_drift`` in the whole run of section "Electrical
+characteristics", so the rows settling and
 iin_well_powerdown fail at that corner. ngspice's ``echo`` drops commas, so
 the line has none. It
 integrates with gear, because the trapezoidal rule rang in the load
@@ -1181,11 +1181,13 @@ lv NMOS of 10 um by 4 um whose gate is a capacitor of some 0.5 pF on S2, the
 drain of the output amplifier's sink, drawn in the row of the switches. After
 enable Iout then drifts inside its band for microseconds. The fault
 ``slow_drift`` must fail the settling row. With CX's line added to the
-netlist extracted in the whole run of 22:47 UTC, the enable deck without its
+netlist extracted in the whole run of 2026-12-25 22:47 UTC, the enable deck
+without its
 guard read 267 ns at tt and 366 ns at ss_cold, inside the row, and under the
-fault the guarded deck refuses six corners, with Iout moving by 7.3% (ss_hot)
-to 18.7% (tt) of the band over the last fifth, while at ff_hot Iout leaves
-the band last at 1048 ns. A capacitor on the sinks' gate line IBIAS was tried
+fault the guarded deck of the whole run of section "Electrical
+characteristics" refuses six corners, with Iout moving by 7.3% (ss_hot) to
+18.7% (tt) of the band over the last fifth, while at ff_hot Iout leaves the
+band last at 1048 ns. A capacitor on the sinks' gate line IBIAS was tried
 first and barely moves Iout, because the diode MD holds that line: 30 pF
 there, added to the same netlist, left Iout moving by 0.08% of the band over
 the last fifth at tt.

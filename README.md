@@ -34,7 +34,7 @@ Layouts, waveforms and extraction output are built, never committed.
 | `make` | installs the package and builds every netlist, layout and LEF into `build/` |
 | `python3 -m sahmir.build [--build DIR] [CELL ...]` | builds the named cells and blocks only, and reports a missing kit or a refused size in one line on standard error with exit status 1 |
 | `make sizing` | prints the sizing of the bulk-driven mirror with its budgets |
-| `make study` | reruns the study of the bulk-driven mirror outside CI, on the schematic and on a netlist that it extracts from the layout itself, and rewrites `doc/bdrc_study.rst`, naming its start and the last commit that changed a tracked source, so it refuses to start while a tracked source differs from HEAD; its last run took 9 min 22 s for 1126 runs on four workers |
+| `make study` | reruns the study of the bulk-driven mirror outside CI, on the schematic and on a netlist that it extracts from the layout itself, and rewrites `doc/bdrc_study.rst`, naming its start and the last commit that changed a tracked source, so it refuses to start while a tracked source differs from HEAD; its last run took 10 min 33 s for 1126 runs on four workers |
 | `make plots` | redraws the datasheet's five plots with matplotlib into `doc/plots/` from the last whole sign-off run of `bdrc` under `build/signoff/` and the extracted samples of the last `make study`, names each run by its date and commit, writes none unless every plot can be drawn and the files that the run read are HEAD's, and writes the same bytes when run again on the same runs |
 | `python3 -m sahmir.checks GDS ...` | the layout check of rings and dummies on the named layouts |
 | `python3 -m sahmir.checks.original GDS ...` | the stand-in for signoff's originality check, which fails a layout when any cell of its hierarchy, flattened, in its own shapes or as placed, equals a kit cell in Activ, GatPoly and Metal1; it judges equality only |
