@@ -467,7 +467,7 @@ def test_an_enable_run_that_prints_no_figure_is_refused_where_it_may_fail(tmp_pa
     monkeypatch.setattr(runs.ngspice, "run", lambda deck, folder, name: "enable refused: Iout moves\n")
     job = Job("replica_on_copy_ss_hot_enable", "enable", NETLIST, Corner("ss_hot", "ss", 125), may_fail=True)
     assert runs.perform(job, tmp_path) == {runs.REFUSED: 1.0, runs.NEGATIVE: 0.0}
-    with pytest.raises(StudyError, match="printed no value for settle_ns"):
+    with pytest.raises(SimulationError, match="printed no value for settle_ns"):
         runs.perform(Job("built_ss_hot_enable", "enable", NETLIST, Corner("ss_hot", "ss", 125)), tmp_path)
 
 
@@ -636,7 +636,7 @@ def test_the_powerdown_run_reads_the_bench_on_a_standin(tmp_path):
     netlist.write_text(powerdown("1.2g", "200meg"))
     assert runs.powerdown(tmp_path / "run", bench_header(tmp_path), netlist) == {"ipd_na": pytest.approx(4.0)}
     netlist.write_text(powerdown("1.2g", "200meg").replace(".subckt bdrc", ".subckt other"))
-    with pytest.raises(StudyError, match="no simulations run"):
+    with pytest.raises(SimulationError):
         runs.powerdown(tmp_path / "missing", bench_header(tmp_path), netlist)
 
 

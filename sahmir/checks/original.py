@@ -34,12 +34,7 @@ class Shapes:
 
     def placed(self, trans: db.ICplxTrans) -> "Shapes":
         """The shapes magnified or turned as an instance places them, moved back to the origin."""
-        regions = tuple(region.transformed(trans) for region in self.regions)
-        box = db.Box()
-        for region in regions:
-            box += region.bbox()
-        move = db.Trans(db.Vector(-box.left, -box.bottom))
-        return Shapes(tuple(region.transformed(move) for region in regions), box.transformed(move), self.dbu)
+        return at_origin([region.transformed(trans) for region in self.regions], self.dbu)
 
     def in_unit(self, unit: float) -> "Shapes":
         if self.dbu == unit:
@@ -66,13 +61,18 @@ def shapes(layout: db.Layout, cell: db.Cell, flat: bool = True) -> Shapes | None
             regions.append(db.Region(db.RecursiveShapeIterator(layout, cell, index)).merged())
         else:
             regions.append(db.Region(cell.shapes(index)).merged())
+    return at_origin(regions, layout.dbu)
+
+
+def at_origin(regions: list[db.Region], dbu: float) -> Shapes | None:
+    """The regions moved so that their common bounding box starts at the origin, or None if they are empty."""
     box = db.Box()
     for region in regions:
         box += region.bbox()
     if box.empty():
         return None
     move = db.Trans(db.Vector(-box.left, -box.bottom))
-    return Shapes(tuple(region.transformed(move) for region in regions), box.transformed(move), layout.dbu)
+    return Shapes(tuple(region.transformed(move) for region in regions), box.transformed(move), dbu)
 
 
 @dataclass

@@ -201,10 +201,11 @@ NEGATIVE = "negative_conductance"
 
 def perform(job: Job, root: Path) -> dict[str, float]:
     """The figures of one run, or only REFUSED and whether the output conductance came out negative where the job
-    may fail and its bench refused the run."""
+    may fail and its bench refused the run, a command bench by its exit status and a deck by a failed simulation
+    or a figure that it did not print."""
     try:
         return run(job, root)
-    except StudyError as error:
+    except (StudyError, ngspice.SimulationError) as error:
         if not job.may_fail:
             raise
         negative = re.search(r"output conductance -\S+ S is not a finite positive value", str(error)) is not None
@@ -390,10 +391,7 @@ def transfer(folder: Path, header_path: Path, netlist_path: Path) -> dict[str, f
 def deck_figures(bench: Path, folder: Path, header_path: Path, netlist_path: Path,
                  names: tuple[str, ...]) -> dict[str, float]:
     deck = bench_deck(bench.read_text(), header_path, netlist_path)
-    try:
-        return ngspice.values(ngspice.run(deck, folder, bench.stem), list(names))
-    except ngspice.SimulationError as error:
-        raise StudyError(f"{bench.stem} in {folder}: {error}") from None
+    return ngspice.values(ngspice.run(deck, folder, bench.stem), list(names))
 
 
 def enable(folder: Path, header_path: Path, netlist_path: Path) -> dict[str, float]:
