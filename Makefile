@@ -16,6 +16,7 @@ views: $(BUILD)/installed
 
 sizing: $(BUILD)/installed
 	$(PYTHON) -m sahmir.sizing.bdrc --build $(BUILD)
+	$(PYTHON) -m sahmir.sizing.window --build $(BUILD)
 
 check-layout: views
 	$(PYTHON) -m sahmir.checks $(BUILD)/gds/*.gds

@@ -248,12 +248,17 @@ def cell_lines(netlist: str, cell: str) -> tuple[list[str], int]:
 
 
 def held_node(netlist: str, cell: str, port: str) -> str:
-    """The bulk of the lv PMOS whose drain or source is the port, node A of the mirror, one net for all of them."""
+    """The bulk of the lv PMOS whose drain or source is the port, node A of the mirror, one net for all of them.
+
+    A device on the port whose bulk is itself a port, such as the clamp in the VDD well, is not the cascode and is
+    passed over.
+    """
     body, _ = cell_lines(netlist, cell)
     ports = [word.lower() for word in body[0].split()[2:]]
     if port.lower() not in ports:
         raise MeasureError(f"{cell} has no port {port}")
-    bulks = {words[4] for words in pmos_lines(netlist, cell) if on_net(words[1], port) or on_net(words[3], port)}
+    bulks = {words[4] for words in pmos_lines(netlist, cell)
+             if (on_net(words[1], port) or on_net(words[3], port)) and not any(on_net(words[4], p) for p in ports)}
     if len(bulks) != 1:
         found = ", ".join(sorted(bulks)) or "none"
         raise MeasureError(f"the PMOS of {cell} on {port} have bulks {found}, not one")

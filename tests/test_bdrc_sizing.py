@@ -286,7 +286,7 @@ OVERLOAD = """bdrc operating point with the output at VDD
 {top}
 .control
 op
-print v(xdut.a) @n.xdut.xmc.nsg13_lv_nmos[ids]
+print v(xdut.a) @n.xdut.xmc.nsg13_lv_pmos[ids]
 .endc
 .end
 """
@@ -296,10 +296,10 @@ def test_clamp_current_by_hand_agrees_with_the_schematic(analysis, netlist, tmp_
     # the hand value leaves out the junctions of M1, which carry a few hundred picoamperes at tt
     top = dc_out.wiring(output="dc 1.2")
     deck = OVERLOAD.format(header=header(tmp_path), netlist=netlist, top=top)
-    found = ngspice.values(ngspice.run(deck, tmp_path), ["v(xdut.a)", "@n.xdut.xmc.nsg13_lv_nmos[ids]"])
+    found = ngspice.values(ngspice.run(deck, tmp_path), ["v(xdut.a)", "@n.xdut.xmc.nsg13_lv_pmos[ids]"])
     node, current = analysis.clamp
     assert node == pytest.approx(found["v(xdut.a)"], abs=0.02)
-    assert current == pytest.approx(found["@n.xdut.xmc.nsg13_lv_nmos[ids]"], rel=0.1)
+    assert current == pytest.approx(found["@n.xdut.xmc.nsg13_lv_pmos[ids]"], rel=0.1)
 
 
 def test_the_clamp_keeps_a_within_the_input_drop_of_x_at_tt(analysis):

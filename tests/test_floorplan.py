@@ -187,9 +187,9 @@ def test_groups_place_every_part():
     assert set(found) == {"mirror", "m1", "m4", "m3", "m6", "supply", "bias", "switches"}
     assert isinstance(found["mirror"], CommonCentroid) and found["mirror"].names == ("M2", "M5")
     assert all(isinstance(found[name], FlankedDevice) for name in ("m1", "m4", "m3", "m6"))
-    assert [lone.name for lone in found["supply"].devices] == ["MR", "MK", "MU", "MF2", "MS"]
+    assert [lone.name for lone in found["supply"].devices] == ["MR", "MK", "MU", "MF2", "MS", "MC"]
     assert found["supply"].ring
-    assert [lone.name for lone in found["switches"].devices] == ["SR", "S1", "S2", "MF1", "MC"]
+    assert [lone.name for lone in found["switches"].devices] == ["SR", "S1", "S2", "MF1"]
     assert not found["switches"].ring
     assert found["bias"].pattern == BIAS_PATTERN
     assert found["bias"].short_tracks
@@ -199,8 +199,8 @@ def test_lone_rows_hold_only_the_parts_the_sizing_has():
     parts = {name: part for name, part in PARTS.items() if name not in ("MS", "MF1")}
     found = groups(sizing(parts))
     assert isinstance(found["supply"], LoneDevices)
-    assert [lone.name for lone in found["supply"].devices] == ["MR", "MK", "MU", "MF2"]
-    assert [lone.name for lone in found["switches"].devices] == ["SR", "S1", "S2", "MC"]
+    assert [lone.name for lone in found["supply"].devices] == ["MR", "MK", "MU", "MF2", "MC"]
+    assert [lone.name for lone in found["switches"].devices] == ["SR", "S1", "S2"]
 
 
 def test_part_without_a_place_is_refused():

@@ -209,8 +209,22 @@ def test_held_node_reads_the_pieces_of_an_extracted_net():
     assert measure.held_node(text, "bdrc", "IOUT") == "a__w_4016t1"
 
 
+def test_held_node_passes_over_a_device_on_the_port_whose_bulk_is_a_port():
+    text = NETLIST.replace(".ends bdrc", "XMC a a IOUT VDD sg13_lv_pmos w=2u l=0.5u ng=1\n.ends bdrc")
+    assert measure.held_node(text, "bdrc", "IOUT") == "a"
+
+
+def test_held_node_passes_over_a_supply_piece_of_an_extracted_net():
+    text = (".subckt bdrc VDD IOUT\n"
+            "X23 IOUT__label3xt0 vg__a_1t1 x__w_526t1 a__w_4016t1 sg13_lv_pmos w=4.06u l=0.25u\n"
+            "X5 a__w_4016t1 a__w_4016t1 IOUT__label3xt0 VDD__w_9t1 sg13_lv_pmos w=2u l=0.5u\n"
+            ".ends bdrc\n")
+    assert measure.held_node(text, "bdrc", "IOUT") == "a__w_4016t1"
+
+
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("XM1 IOUT VG X a", "XM1 OUT VG X a"), "bulks none"),
+    (lambda text: text.replace("XM1 IOUT VG X a", "XM1 IOUT VG X VDD"), "bulks none"),
     (lambda text: text.replace(".ends bdrc", "XM7 IOUT VG X B sg13_lv_pmos w=1u l=0.5u ng=1\n.ends bdrc"),
      "bulks B, a"),
     (lambda text: text.replace("IIN IOUT IBIAS", "IIN IBIAS"), "no port IOUT"),

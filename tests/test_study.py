@@ -1,5 +1,6 @@
 import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -14,18 +15,23 @@ from sahmir import ngspice
 from sahmir.kit import models_dir
 from sahmir.ngspice import SimulationError
 from sahmir.study import runs
-from sahmir.study.netlist import (LEVEL_NET, LEVEL_SOURCE, NetlistError, add, all_on_copy, clamp_from_vdd,
-                                  clamp_on_x, copy_into_bias_diode, drop_clamp, gates_at, long_clamp, narrow_m3,
-                                  remove, replica_on_copy, shrink_m3, split_gate_line, stack, strap_gates,
-                                  well_junctions, well_node)
+from sahmir.measure import MeasureError
+from sahmir.study.netlist import (LEVEL_NET, LEVEL_SOURCE, NetlistError, add, all_on_copy, cascode_nodes,
+                                  clamp_from_vdd, clamp_from_x, clamp_on_x, copy_into_bias_diode, drop_clamp,
+                                  gate_line_m3, gates_at, long_clamp, narrow_clamp, narrow_m3, nmos_clamp, remove,
+                                  replica_on_copy, shrink_m3, split_gate_line, stack, strap_gates, well_junctions,
+                                  well_node)
 from sahmir.study.runs import (POINTS, Corner, Job, Limit, StudyError, bench_deck, bench_figures, extract, header,
                                limits, own_limit, read_loop, read_points, transfer_op_deck, vector)
-from sahmir.study.study import (ATTEMPTS, BIAS_ATTEMPTS, BIAS_LEVELS, CI_SAMPLES, CLAMP_CASES, CROSSINGS, DESIGN, EXTRACTED,
-                                JUNCTIONS, LEVELS, SAMPLES, Results, check_design, extracted_cases, job_name,
-                                level_name, plan, transfer_cases, variants, write_samples)
+from sahmir.study.study import (ATTEMPTS, BIAS_ATTEMPTS, BIAS_LEVELS, CI_SAMPLES, CLAMP_CASES, CROSSINGS, DESIGN,
+                                EXTRACTED, EXTRACTED_CORNERS, JUNCTIONS, LEVELS, MISMATCH_ATTEMPTS, SAMPLES, WINDOW_BENCHES,
+                                Results,
+                                check_design, extracted_cases, job_name, level_name, plan, transfer_cases, variants,
+                                window_cases, write_samples)
 
 NETLIST = (Path(__file__).parent / "cases" / "study_bdrc.spice").read_text()
 EXTRACTED_NETLIST = (Path(__file__).parent / "cases" / "study_extracted.spice").read_text()
+LANDED = (Path(__file__).parent / "cases" / "study_landed.spice").read_text()
 
 # area in nm2 and perimeter in nm of the drawn wells, those of the design for A, X, IIN and VDD
 DRAWN_WELLS = {"A": (74_370_000, 34_900), "X": (235_852_800, 84_320), "IIN": (779_130_400, 119_080),
@@ -224,18 +230,19 @@ def test_bench_output_is_read_whole():
         bench_figures(text.replace("bias_ua = 3\n", ""), Path("run"))
 
 
-def bench_run(folder, netlist, limit):
-    """One run of the dc_out bench through the study, with the stand-in in place of the bench."""
+def bench_run(folder, deck, limit):
+    """One run of the dc_out bench through the study, with the stand-in in place of the bench, which takes the deck
+    in place of the netlist while the job keeps a netlist of the cell."""
     folder.mkdir()
     header_path, netlist_path = folder / "header.spice", folder / "bdrc.spice"
     header_path.write_text("* tt\n")
-    netlist_path.write_text(netlist)
-    job = Job("standin_tt_dc_out", "dc_out", netlist, Corner("tt", "tt", 27))
+    netlist_path.write_text(deck)
+    job = Job("standin_tt_dc_out", "dc_out", NETLIST, Corner("tt", "tt", 27))
     return runs.dc_out(job, folder, header_path, netlist_path, limit=limit)
 
 
 def test_a_hung_bench_ends_at_its_limit(tmp_path, monkeypatch):
-    monkeypatch.setattr(runs, "BENCH", study_bench.PATH)
+    monkeypatch.setattr(runs, "NODES_BENCH", study_bench.PATH)
     folder = tmp_path / "hung"
     with pytest.raises(StudyError, match=re.escape(f"limit of 3 s in {folder}")):
         bench_run(folder, HUNG, 3)
@@ -247,11 +254,13 @@ def test_a_hung_bench_ends_at_its_limit(tmp_path, monkeypatch):
 
 
 def test_a_bench_within_its_limit_passes(tmp_path, monkeypatch):
-    monkeypatch.setattr(runs, "BENCH", study_bench.PATH)
+    monkeypatch.setattr(runs, "NODES_BENCH", study_bench.PATH)
     figures = bench_run(tmp_path / "figures", study_bench.PRINTS, 3)
     assert figures["rout_mohm"] == 100
     assert figures["ratio_error_pct"] == -0.1
     assert figures["regulation"] == 4.5
+    assert (figures["x_v"], figures["a_v"]) == (0.96, 0.61)
+    assert (tmp_path / "figures" / "nodes").read_text() == "X A"
 
 
 def test_the_transfer_bench_takes_the_includes_after_its_title(tmp_path):
@@ -320,14 +329,14 @@ def test_a_job_takes_only_the_benches_of_the_study():
 
 
 LOCKED = {"tt": Corner("tt", "tt", 27), "ss_hot": Corner("ss_hot", "ss", 125, "wcs", "wcs"),
-          "ff_cold": Corner("ff_cold", "ff", -40, "bcs", "bcs")}
+          "ff_cold": Corner("ff_cold", "ff", -40, "bcs", "bcs"), "ff_hot": Corner("ff_hot", "ff", 125, "wcs", "wcs")}
 
 
 def every_case(netlists=None):
-    """The cases of the study, with every attempt on the small netlist unless told otherwise, and the extracted
-    ones."""
+    """The cases of the study on the whole block, with every sizing attempt on the small netlist unless told
+    otherwise, and the extracted ones."""
     netlists = {attempt.name: NETLIST for attempt in ATTEMPTS} if netlists is None else netlists
-    return {**variants(NETLIST, netlists), **extracted_cases(EXTRACTED_NETLIST, DRAWN_WELLS)}
+    return {**variants(LANDED, netlists), **extracted_cases(EXTRACTED_NETLIST, DRAWN_WELLS)}
 
 
 def test_the_plan_runs_every_attempt_and_the_transfer_cases():
@@ -354,7 +363,7 @@ def test_the_plan_refuses_a_missing_attempt():
     with pytest.raises(StudyError, match="no netlist of first_sizing"):
         plan(every_case(netlists), LOCKED)
     with pytest.raises(StudyError, match="not an attempt"):
-        variants(NETLIST, {"attempt_9": NETLIST})
+        variants(LANDED, {"attempt_9": NETLIST})
 
 
 def test_the_built_netlist_must_be_what_the_design_sizes():
@@ -409,6 +418,9 @@ def test_split_gate_line_leaves_only_the_mirror_pair_on_vg():
     (clamp_on_x, ["XMC", "VDD", "X", "A", "VSS", "sg13_lv_nmos", "w=1u", "l=0.5u", "ng=1"]),
     (long_clamp, ["XMC", "X", "IOUT", "A", "VSS", "sg13_lv_nmos", "w=0.3u", "l=2u", "ng=1"]),
     (clamp_from_vdd, ["XMC", "VDD", "IOUT", "A", "VSS", "sg13_lv_nmos", "w=0.5u", "l=1u", "ng=1"]),
+    (nmos_clamp, ["XMC", "X", "IOUT", "A", "VSS", "sg13_lv_nmos", "w=0.5u", "l=1u", "ng=1"]),
+    (narrow_clamp, ["XMC", "A", "A", "IOUT", "VDD", "sg13_lv_pmos", "w=1u", "l=0.5u", "ng=1"]),
+    (clamp_from_x, ["XMC", "A", "A", "X", "VDD", "sg13_lv_pmos", "w=1u", "l=0.5u", "ng=1"]),
 ])
 def test_a_clamp_edit_changes_only_the_clamp(edit, words):
     before, after = devices(NETLIST), devices(edit(NETLIST))
@@ -477,10 +489,23 @@ def test_only_the_gate_levels_the_bias_attempts_and_the_extracted_samples_may_fa
                 for ibias in (None, *BIAS_LEVELS)}
     attempts |= {job_name(name, corner, bench) for name, _, _ in BIAS_ATTEMPTS for corner in LOCKED
                  for bench in ("enable", "overload")}
+    window = {job_name(name, corner, "dc_out", seed) for name, _, _ in MISMATCH_ATTEMPTS for corner in LOCKED
+              for seed in (None, *range(1, CI_SAMPLES + 1))}
+    window |= {job_name(name, corner, bench) for name, _, _ in MISMATCH_ATTEMPTS for corner in LOCKED
+               for bench in WINDOW_BENCHES}
     assert {job.name for job in jobs if job.may_fail} == (
-        {f"{level_name(level)}_tt_dc_out" for level in LEVELS} | attempts
-        | {job_name(EXTRACTED, "tt", "dc_out", seed) for seed in range(1, SAMPLES + 1)})
+        {f"{level_name(level)}_tt_dc_out" for level in LEVELS} | attempts | window
+        | {job_name(EXTRACTED, corner, "dc_out", seed) for corner in EXTRACTED_CORNERS
+           for seed in range(1, SAMPLES + 1)})
     assert not any(job.may_fail for job in jobs if job.name.startswith(f"{DESIGN}_"))
+
+
+def test_the_design_and_each_mismatch_attempt_run_the_other_rows_at_every_corner():
+    jobs = {job.name: job for job in plan(every_case(), LOCKED)}
+    for corner in LOCKED:
+        assert not jobs[job_name(DESIGN, corner, "powerdown")].may_fail
+        for name, _, _ in MISMATCH_ATTEMPTS:
+            assert all(jobs[job_name(name, corner, bench)].may_fail for bench in WINDOW_BENCHES)
 
 
 def test_the_bias_levels_are_those_of_the_configuration(tmp_path):
@@ -496,7 +521,7 @@ def test_the_bias_levels_are_those_of_the_configuration(tmp_path):
 def test_the_plan_holds_the_extracted_runs():
     jobs = {job.name: job for job in plan(every_case(), LOCKED)}
     extracted = {name: job for name, job in jobs.items() if name.startswith((f"{EXTRACTED}_", f"{JUNCTIONS}_"))}
-    assert len(extracted) == SAMPLES + len(CROSSINGS) + len(LOCKED) + 6
+    assert len(extracted) == len(EXTRACTED_CORNERS) * SAMPLES + len(CROSSINGS) + len(LOCKED) + 6
 
     # the samples take the seeds of the schematic's
     samples = [job for name, job in extracted.items() if name.startswith(f"{EXTRACTED}_tt_seed_")]
@@ -735,3 +760,180 @@ def test_a_garbled_sample_fails_the_file(tmp_path, value, message):
     results.figures[job_name(EXTRACTED, "tt", "dc_out", 9)] = {"rout_mohm": 5.0}
     with pytest.raises(StudyError, match="sample 9 of the extracted netlist has no ratio error"):
         write_samples(results, tmp_path / "samples.csv")
+
+
+PMOS, NMOS = "sg13_lv_pmos", "sg13_lv_nmos"
+CASCODE = "X2 IOUT__label3xt0 vg__a_3078_11050t23 x__w_526_10782t1 a__w_4016_14284t1 sg13_lv_pmos w=4.06u l=0.25u"
+
+
+def fingers(pieces):
+    """The extracted netlist with M1 as one finger per piece of X given, each finger's source on that piece."""
+    lines = [f"X{20 + k} IOUT__label3xt0 vg__a_3078_11050t23 x__w_526_10782t{piece} a__w_4016_14284t1 {PMOS} "
+             "w=4.06u l=0.25u" for k, piece in enumerate(pieces)]
+    return EXTRACTED_NETLIST.replace(CASCODE + " pre_layout=0", "\n".join(lines))
+
+
+def test_x_and_a_are_the_source_and_the_bulk_of_the_cascode_on_the_output():
+    assert cascode_nodes(NETLIST) == cascode_nodes(LANDED) == ("X", "A")
+    assert cascode_nodes(EXTRACTED_NETLIST) == ("x__w_526_10782t1", "a__w_4016_14284t1")
+
+    # an extracted device may have its drain and source either way round
+    turned = EXTRACTED_NETLIST.replace("X2 IOUT__label3xt0 vg__a_3078_11050t23 x__w_526_10782t1",
+                                       "X2 x__w_526_10782t1 vg__a_3078_11050t23 IOUT__label3xt0")
+    assert turned != EXTRACTED_NETLIST
+    assert cascode_nodes(turned) == ("x__w_526_10782t1", "a__w_4016_14284t1")
+
+
+@pytest.mark.parametrize("pieces, piece", [((1, 4, 4), 4), ((4, 4, 1), 4), ((1, 9), 1), ((9, 1), 1)])
+def test_x_is_the_piece_that_most_fingers_share_in_both_orders(pieces, piece):
+    assert cascode_nodes(fingers(pieces)) == (f"x__w_526_10782t{piece}", "a__w_4016_14284t1")
+
+
+@pytest.mark.parametrize("text, message", [
+    (EXTRACTED_NETLIST.replace(CASCODE, CASCODE.replace("IOUT__label3xt0", "q__1")), "have bulks none, not one"),
+    (LANDED.replace("XM1 IOUT VG X A", "XM1 Q VG X A"), "have bulks none, not one"),
+    (LANDED.replace("XMU ", f"XM9 IOUT VG VDD A {PMOS} w=1u l=1u ng=1\nXMU "),
+     "sources on VDD, X, not on one other net"),
+    (LANDED.replace("XM1 IOUT VG X A", "XM1 IOUT VG IOUT A"), "sources on IOUT, not on one other net"),
+    (LANDED.replace("bdrc", "other"), "no subcircuit bdrc"),
+])
+def test_a_netlist_without_x_and_a_is_refused(text, message):
+    with pytest.raises(NetlistError, match=message):
+        cascode_nodes(text)
+
+
+def test_a_run_on_a_netlist_without_x_and_a_stops_though_it_may_fail(tmp_path):
+    job = Job("gate_line_m3_tt_dc_out", "dc_out", LANDED.replace("XM1 IOUT VG X A", "XM1 Q VG X A"),
+              Corner("tt", "tt", 27), may_fail=True)
+    with pytest.raises(NetlistError, match="have bulks none"):
+        runs.perform(job, tmp_path)
+
+
+def test_the_deck_prints_x_and_a_after_its_one_operating_point():
+    deck = runs.bench_module().deck(Path("h.spice"), Path("n.spice"), {})
+    lines = runs.node_deck(deck, "x__w_526_10782t1", "A").splitlines()
+    added = ["let x_v = v(xdut.x__w_526_10782t1)", "let a_v = v(xdut.a)", "print x_v a_v"]
+    assert lines[lines.index("op") + 1:lines.index("op") + 4] == added
+    assert [line for line in lines if line not in added] == deck.splitlines()
+    with pytest.raises(MeasureError, match="0 operating points"):
+        runs.node_deck(deck.replace("\nop\n", "\n"), "X", "A")
+    with pytest.raises(MeasureError, match="2 operating points"):
+        runs.node_deck(deck + "op\n", "X", "A")
+
+
+def test_the_studys_dc_out_run_gives_the_benchs_figures_and_its_operating_point(tmp_path):
+    corner = Corner("tt", "tt", 27)
+    header_path, netlist_path = tmp_path / "header.spice", tmp_path / "bdrc.spice"
+    header_path.write_text(header(corner))
+    netlist_path.write_text(LANDED)
+    job = Job("built_tt_dc_out", "dc_out", LANDED, corner)
+    for folder in ("study", "bench"):
+        (tmp_path / folder).mkdir()
+    ours = runs.dc_out(job, tmp_path / "study", header_path, netlist_path)
+    bench = runs.command(job, tmp_path / "bench", header_path, netlist_path, runs.BENCH, runs.FIGURES)
+    assert {name: ours[name] for name in runs.FIGURES} == bench
+
+    # the study's own operating point of the same netlist, a run apart
+    point = runs.operating_point(job, tmp_path / "op", header_path, netlist_path)
+    assert ours["x_v"] == pytest.approx(point["x"], abs=1e-4)
+    assert ours["a_v"] == pytest.approx(point["a"], abs=1e-4)
+    assert point["a"] < point["x"] < 1.2
+
+
+def test_the_gate_line_of_m3_as_the_first_attempt_sets_it():
+    edited = gate_line_m3(LANDED, amplifiers=4.5, cascodes=3.0)
+    before, after = devices(LANDED), devices(edited)
+    assert after["XM3"] == ["XM3", "A", "VG3", "VDD", "X", PMOS, "w=14.85u", "l=10u", "ng=3"]
+    assert after["XM6"] == ["XM6", "B", "VG3", "VDD", "Y", PMOS, "w=14.85u", "l=10u", "ng=3"]
+    assert after["XM1"] == ["XM1", "IOUT", "VG", "X", "A", PMOS, "w=36.54u", "l=0.25u", "ng=8"]
+    assert after["XM4"] == ["XM4", "IIN", "VG", "Y", "B", PMOS, "w=70.2u", "l=0.25u", "ng=15"]
+    assert after["XMR"][1:] == ["VG", "VG", "VDD", "VDD", PMOS, "w=0.705u", "l=4u", "ng=1"]
+    assert after["XMK"][1:] == ["D", "VG", "VDD", "VDD", PMOS, "w=0.705u", "l=4u", "ng=1"]
+
+    # two units leave IR for the sink of VG3, which reaches the line through its own switch
+    assert sorted(name for name in after if name.startswith("XIR_")) == ["XIR_1", "XIR_2"]
+    for name in ("XIR3_1", "XIR3_2"):
+        assert after[name] == [name, "SR3", "IBIAS", "VSS", "VSS", NMOS, "w=0.3u", "l=10u", "ng=1"]
+    assert stack(edited, "SR3", "IR3") == [("XSR3_1", NMOS), ("XSR3_2", NMOS)]
+    assert after["XSR3_1"][1:] == ["SR3_N1", "EN", "SR3", "VSS", NMOS, "w=0.5u", "l=0.13u", "ng=1"]
+    assert after["XSR3_2"][1:] == ["VG3", "EN", "SR3_N1", "VSS", NMOS, "w=0.5u", "l=0.13u", "ng=1"]
+    assert after["XMR3"][1:] == ["VG3", "VG3", "VDD", "VDD", PMOS, "w=13u", "l=10u", "ng=3"]
+    assert after["XMU3"][1:] == ["VG3", "EN", "VDD", "VDD", PMOS, "w=1u", "l=1u", "ng=1"]
+
+    assert {name for name in before if after.get(name) != before[name]} == {
+        "XMR", "XMK", "XM1", "XM3", "XM4", "XM6", "XIR_3", "XIR_4"}
+    assert set(after) - set(before) == {"XIR3_1", "XIR3_2", "XSR3_1", "XSR3_2", "XMR3", "XMU3"}
+
+
+@pytest.mark.parametrize("name, m1, m4", [
+    ("gate_line_m3_narrow_cascodes", ["w=30.45u", "l=0.25u", "ng=7"], ["w=58.5u", "l=0.25u", "ng=12"]),
+    ("gate_line_m3_wide_cascodes", ["w=42.63u", "l=0.25u", "ng=9"], ["w=81.9u", "l=0.25u", "ng=17"]),
+    ("gate_line_m3_long_cascodes", ["w=51.156u", "l=0.35u", "ng=11"], ["w=98.28u", "l=0.35u", "ng=20"]),
+])
+def test_each_attempt_sizes_the_cascodes_as_its_title_says(name, m1, m4):
+    edit = {attempt: edit for attempt, _, edit in MISMATCH_ATTEMPTS}[name]
+    after, first = devices(edit(LANDED)), devices(gate_line_m3(LANDED, amplifiers=4.5, cascodes=3.0))
+    assert after["XM1"][6:] == m1 and after["XM4"][6:] == m4
+    assert {device for device in first if after[device] != first[device]} == {"XM1", "XM4"}
+
+
+@pytest.mark.parametrize("name, _, edit", [attempt for attempt in MISMATCH_ATTEMPTS
+                                          if attempt[0].startswith("gate_line_m3")])
+def test_every_widened_device_has_the_fewest_fingers_within_5_um(name, _, edit):
+    after = devices(edit(LANDED))
+    for device in ("XM1", "XM3", "XM4", "XM6"):
+        size = dict(word.split("=") for word in after[device][6:])
+        width, count = float(size["w"].removesuffix("u")), int(size["ng"])
+        assert width / count <= 5 < width / (count - 1)
+
+
+def test_a_gate_line_of_m3_is_refused_where_it_cannot_be_made():
+    with pytest.raises(NetlistError, match="IR has 2 units, too few to give 2 and keep one"):
+        gate_line_m3(NETLIST, amplifiers=4.5, cascodes=3.0)
+    with pytest.raises(NetlistError, match="already has a net VG3"):
+        gate_line_m3(gate_line_m3(LANDED, amplifiers=4.5, cascodes=3.0), amplifiers=4.5, cascodes=3.0)
+    with pytest.raises(NetlistError, match="size '12.18e-6', not a number of micrometres"):
+        gate_line_m3(LANDED.replace("w=12.18u", "w=12.18e-6"), amplifiers=4.5, cascodes=3.0)
+    with pytest.raises(NetlistError, match="gate of M3 is on VSS"):
+        gate_line_m3(LANDED.replace("XM3 A VG ", "XM3 A VSS "), amplifiers=4.5, cascodes=3.0)
+
+
+def test_the_plan_holds_the_window_over_mismatch_once_each():
+    cases = every_case()
+    jobs = plan(cases, LOCKED)
+    names = [job.name for job in jobs]
+    assert len(names) == len(set(names))
+    planned = {job.name: job for job in jobs}
+    for name in window_cases():
+        attempt = name != DESIGN
+        for corner in LOCKED:
+            nominal = planned[job_name(name, corner, "dc_out")]
+            assert (nominal.corner, nominal.mismatch, nominal.netlist) == (LOCKED[corner], False, cases[name].netlist)
+            for seed in range(1, CI_SAMPLES + 1):
+                job = planned[job_name(name, corner, "dc_out", seed)]
+                assert (job.corner, job.seed, job.mismatch, job.may_fail) == (LOCKED[corner], seed, True, attempt)
+                assert job.netlist == cases[name].netlist
+        if attempt:
+            assert (sum(job.netlist == cases[name].netlist for job in jobs)
+                    == len(LOCKED) * (CI_SAMPLES + 1 + len(WINDOW_BENCHES)))
+            assert all(job.may_fail for job in jobs if job.netlist == cases[name].netlist)
+    assert job_name(DESIGN, "ss_hot", "dc_out", CI_SAMPLES + 1) not in planned
+    assert sum(job.startswith(f"{DESIGN}_tt_seed_") for job in names) == SAMPLES
+
+
+def test_the_plan_holds_the_extracted_samples_at_three_corners_once_each():
+    jobs = plan(every_case(), LOCKED)
+    samples = [job for job in jobs if job.netlist == EXTRACTED_NETLIST and job.mismatch]
+    assert sorted((job.corner.name, job.seed) for job in samples) == sorted(
+        (corner, seed) for corner in EXTRACTED_CORNERS for seed in range(1, SAMPLES + 1))
+    for job in samples:
+        assert (job.name, job.bench, job.may_fail) == (job_name(EXTRACTED, job.corner.name, "dc_out", job.seed),
+                                                       "dc_out", True)
+    with pytest.raises(StudyError, match="no corner ff_hot for the extracted samples"):
+        plan(every_case(), {name: corner for name, corner in LOCKED.items() if name != "ff_hot"})
+
+
+def test_the_studys_copy_of_the_bench_needs_both_nodes(tmp_path):
+    done = subprocess.run([sys.executable, str(runs.NODES_BENCH), "X"], capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode == 2
+    assert done.stderr.strip() == "dc_out: the study names no nodes X and A"

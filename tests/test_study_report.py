@@ -5,13 +5,15 @@ from types import SimpleNamespace
 import pytest
 
 from sahmir.sizing.bdrc import SIGNAL_WELLS, Impedance, Targets
-from sahmir.study.report import (attempts, bias_range, crossings, extracted_crossings, extracted_junctions,
-                                 extracted_mismatch, extracted_netlist, extracted_transfer, introduction, overload_clamp,
-                                 smallest_m3, sweep, table, transfer_range, worst)
+from sahmir.study.report import (attempts, bias_range, crossings, extracted_corners, extracted_crossings,
+                                 extracted_junctions, extracted_mismatch, extracted_netlist, extracted_transfer,
+                                 introduction, operating_window, overload_clamp, smallest_m3, sweep, table,
+                                 transfer_range, worst)
 from sahmir.study.runs import NEGATIVE, POINTS, REFUSED, VDD, Corner, Limit, StudyError
 from sahmir.study.study import (BIAS_ATTEMPTS, BIAS_LEVELS, CI_SAMPLES, CLAMP_CASES, CROSSINGS, DESIGN, EXTRACTED,
+                                LANDED_CLAMP,
                                 JUNCTIONS, LEVELS, SAMPLES, TRANSFER_LEVELS, Attempt, Results, Variant, job_name,
-                                level_name, transfer_cases)
+                                level_name, transfer_cases, window_cases)
 
 DROP = Limit("output_drop", "drop_v", "V", upper=0.4)
 ROUT = Limit("rout", "rout_mohm", "MOhm", lower=2.0)
@@ -434,7 +436,7 @@ def interface(names: list[str], changed: dict[str, dict[str, float]] | None = No
 
 
 BIAS_CASES = [DESIGN, *(name for name, _, _ in BIAS_ATTEMPTS)]
-CLAMPS = [DESIGN, *(name for name, _, _ in CLAMP_CASES)]
+CLAMPS = [DESIGN, LANDED_CLAMP, *(name for name, _, _ in CLAMP_CASES)]
 
 
 def bias_line(results: Results, start: str) -> list[str]:
@@ -753,3 +755,247 @@ def test_a_run_without_its_commit_or_start_is_refused(commit, date):
     results.commit, results.date = commit, date
     with pytest.raises(StudyError, match="no commit or start time"):
         introduction(results)
+
+
+MISMATCH_ROWS = {"regulation_mismatch": Limit("regulation_mismatch", "regulation", "", lower=3.0, own=True),
+                 "output_drop_mismatch": Limit("output_drop_mismatch", "drop_v", "V", upper=0.40, own=True)}
+REFUSAL = {REFUSED: 1.0, NEGATIVE: 0.0}
+
+
+def windowed(changes: dict[str, dict[str, float] | None] | None = None) -> Results:
+    """The design and the mismatch attempts at two corners, nominal and over the samples, every figure meeting both
+    rows unless a run's figures are changed as given, None for a run refused."""
+    figures = {}
+    for case in window_cases():
+        for corner in CORNERS:
+            figures[job_name(case, corner, "dc_out")] = dc(x_v=0.96, a_v=0.61)
+            for seed in range(1, CI_SAMPLES + 1):
+                figures[job_name(case, corner, "dc_out", seed)] = dc(x_v=0.96, a_v=0.6)
+        for bench, found in OTHER_FIGURES.items():
+            for corner in CORNERS:
+                figures[job_name(case, corner, bench)] = dict(found)
+    for run, change in (changes or {}).items():
+        figures[run] = REFUSAL if change is None else {**figures[run], **change}
+    results = study(figures, window_cases())
+    results.rows = {**MISMATCH_ROWS, **OWN_ROWS, **JUNCTION_ROWS}
+    return results
+
+
+OTHER_FIGURES = {"enable": {"settle_ns": 240.0, "iin_well_max_v": 0.34}, "powerdown": {"ipd_na": 4.0},
+                 "overload": {"well_na": 60.0, "recovery_ns": 230.0}}
+
+
+def attempt_table(results: Results) -> dict[str, str]:
+    """The lines of the table of the other rows by case."""
+    parts = operating_window(results)
+    lines = [part for part in parts if part.startswith("=") and "settling (ns)" in part][0].splitlines()[3:-1]
+    return {line.split()[0].strip("`"): line for line in lines}
+
+
+@pytest.mark.parametrize("slow, corner", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_the_slowest_settling_of_an_attempt_is_picked_in_both_orders(slow, corner):
+    results = windowed({job_name(SAMPLE, slow, "enable"): {"settle_ns": 600.0},
+                        job_name(SAMPLE, corner, "enable"): {"settle_ns": 300.0}})
+    line = attempt_table(results)[SAMPLE]
+    assert f"600 ({slow})" in line
+    assert f"``{SAMPLE}`` misses settling." in window_text(results)
+
+
+@pytest.mark.parametrize("value, met", [(10.0, True), (10.01, False)])
+def test_an_attempt_just_past_the_powerdown_limit_misses_it(value, met):
+    results = windowed({job_name(SAMPLE, "ss_hot", "powerdown"): {"ipd_na": value}})
+    said = f"``{SAMPLE}`` meets all five." in window_text(results)
+    assert said == met
+
+
+def test_a_refused_overload_run_of_an_attempt_misses_both_of_its_rows():
+    results = windowed({job_name(SAMPLE, "tt", "overload"): None})
+    line = attempt_table(results)[SAMPLE]
+    assert "refused at tt" in line
+    assert f"``{SAMPLE}`` misses overload_well_na and recovery_ns." in window_text(results)
+
+
+def test_an_attempt_without_its_power_down_run_fails():
+    results = windowed()
+    del results.figures[job_name(SAMPLE, "tt", "powerdown")]
+    with pytest.raises(StudyError, match="no result of run"):
+        operating_window(results)
+
+
+def window_cells(results: Results, case: str) -> dict[str, list[str]]:
+    """The cells of the case's table by corner."""
+    parts = operating_window(results)
+    start = [k for k, part in enumerate(parts) if part.startswith(f"``{case}``,")]
+    assert len(start) == 1
+    lines = parts[start[0] + 1].splitlines()[3:-1]
+    return {line.split()[0]: re.split(r"\s{2,}", line) for line in lines}
+
+
+def window_text(results: Results) -> str:
+    return " ".join(flat(operating_window(results)))
+
+
+def verdict(results: Results) -> str:
+    return next(part for part in flat(operating_window(results)) if part.endswith("in every sample at every corner."))
+
+
+SAMPLE = "gate_line_m3"
+
+
+def test_the_window_counts_a_sample_just_past_each_limit_and_not_one_at_it():
+    seeds = {3: {"regulation": 3.0}, 4: {"regulation": 2.999}, 5: {"drop_v": 0.40}, 6: {"drop_v": 0.401}}
+    results = windowed({job_name(SAMPLE, "ss_hot", "dc_out", seed): change for seed, change in seeds.items()})
+    cells = window_cells(results, SAMPLE)
+    assert cells["ss_hot"][2:6] == ["3", "1", "0.401", "1"]
+    assert cells["tt"][2:6] == ["4", "0", "0.200", "0"]
+    assert (f"``{SAMPLE}`` misses regulation_mismatch in 1 of {2 * CI_SAMPLES} samples (1 at ss_hot) and "
+            f"output_drop_mismatch in 1 of {2 * CI_SAMPLES} samples (1 at ss_hot).") in window_text(results)
+    assert f"``{SAMPLE}``" not in verdict(results)
+
+
+def test_samples_at_both_limits_hold_both_rows():
+    seeds = {3: {"regulation": 3.0}, 5: {"drop_v": 0.40}}
+    results = windowed({job_name(SAMPLE, "ss_hot", "dc_out", seed): change for seed, change in seeds.items()})
+    assert window_cells(results, SAMPLE)["ss_hot"][2:6] == ["3", "0", "0.400", "0"]
+    assert f"``{SAMPLE}`` holds both rows in every sample that ran." in window_text(results)
+    cases = " and ".join([", ".join(f"``{case}``" for case in window_cases()[:-1]), f"``{window_cases()[-1]}``"])
+    assert verdict(results) == f"{cases} hold both rows in every sample at every corner."
+
+
+@pytest.mark.parametrize("first, second", [(7, 8), (8, 7)])
+def test_the_least_and_greatest_of_the_samples_in_both_orders(first, second):
+    changes = {first: {"regulation": 3.1, "a_v": 0.55, "drop_v": 0.33, "well_na": 60.0},
+               second: {"regulation": 3.2, "a_v": 0.70, "drop_v": 0.31, "well_na": 40.0}}
+    results = windowed({job_name(SAMPLE, "tt", "dc_out", seed): change for seed, change in changes.items()})
+    cells = window_cells(results, SAMPLE)["tt"]
+    assert cells[1:12] == ["4", "3.1", "0", "0.330", "0", "60", "0.610", "0.350", "0.550", "0.700", "0"]
+
+
+def test_the_greatest_well_current_takes_the_nominal_run_too():
+    results = windowed({job_name(SAMPLE, "tt", "dc_out"): {"well_na": 80.0},
+                        job_name(SAMPLE, "tt", "dc_out", 2): {"well_na": 70.0}})
+    assert window_cells(results, SAMPLE)["tt"][6] == "80"
+
+
+def test_refused_runs_read_refused_and_hold_no_row():
+    results = windowed({job_name(SAMPLE, "ss_hot", "dc_out"): None, job_name(SAMPLE, "ss_hot", "dc_out", 9): None,
+                        job_name(SAMPLE, "tt", "dc_out", 12): None})
+    cells = window_cells(results, SAMPLE)
+    assert [cells["ss_hot"][k] for k in (1, 7, 8, 11)] == ["refused", "refused", "refused", "2"]
+    assert cells["ss_hot"][2] == "4" and cells["tt"][11] == "1"
+    assert (f"``{SAMPLE}`` holds both rows in every sample that ran. The bench refused 3 of its runs (1 at tt and 2 "
+            "at ss_hot).") in window_text(results)
+    assert f"``{SAMPLE}``" not in verdict(results) and "``built``" in verdict(results)
+
+
+def test_a_corner_where_every_run_was_refused_reads_refused():
+    changes = {job_name(SAMPLE, "tt", "dc_out", seed): None for seed in (None, *range(1, CI_SAMPLES + 1))}
+    cells = window_cells(windowed(changes), SAMPLE)["tt"]
+    assert cells[1:12] == ["refused", "refused", "0", "refused", "0", "refused", "refused", "refused", "refused",
+                           "refused", str(CI_SAMPLES + 1)]
+
+
+def test_the_window_refuses_a_missing_run_figure_or_row():
+    results = windowed()
+    del results.figures[job_name(SAMPLE, "ss_hot", "dc_out", CI_SAMPLES)]
+    with pytest.raises(StudyError, match="no result of run gate_line_m3_ss_hot_seed_030_dc_out"):
+        operating_window(results)
+    results = windowed()
+    del results.figures[job_name(DESIGN, "tt", "dc_out", 4)]["a_v"]
+    with pytest.raises(StudyError, match="run built_tt_seed_004_dc_out gives no a_v"):
+        operating_window(results)
+    results = windowed()
+    del results.rows["output_drop_mismatch"]
+    with pytest.raises(StudyError, match="no row output_drop_mismatch"):
+        operating_window(results)
+
+
+def test_no_case_holding_is_said():
+    results = windowed({job_name(case, "tt", "dc_out", 1): {"regulation": 2.9} for case in window_cases()})
+    assert verdict(results) == "No case holds both rows in every sample at every corner."
+
+
+THREE = {"tt": Corner("tt", "tt", 27), "ff_cold": Corner("ff_cold", "ff", -40, "bcs", "bcs"),
+         "ff_hot": Corner("ff_hot", "ff", 125, "wcs", "wcs")}
+
+
+def three_corners(changes: dict[str, dict[str, float] | None] | None = None) -> Results:
+    """The extracted samples at tt, ff_cold and ff_hot, A spread about 0.6 V with a sigma of 10 mV and the drop
+    about 0.3 V with a sigma of 20 mV, each run changed as given, None for a void one."""
+    figures = {}
+    for corner in THREE:
+        for seed, (a, drop) in enumerate(zip(alternating(0.03), alternating(0.06)), 1):
+            figures[job_name(EXTRACTED, corner, "dc_out", seed)] = dc(x_v=0.96, a_v=0.6 + a, drop_v=0.3 + drop)
+    for run, change in (changes or {}).items():
+        figures[run] = REFUSAL if change is None else {**figures[run], **change}
+    results = study(figures, [])
+    results.locked = THREE
+    results.rows = dict(MISMATCH_ROWS)
+    return results
+
+
+def corner_cells(results: Results) -> dict[str, list[str]]:
+    lines = extracted_corners(results)[2].splitlines()[3:-1]
+    return {line.split()[0]: re.split(r"\s{2,}", line) for line in lines}
+
+
+def test_the_three_corners_give_the_mean_and_sigma_of_a_and_the_drop():
+    cells = corner_cells(three_corners())
+    assert list(cells) == ["tt", "ff_cold", "ff_hot"]
+    for corner, row in cells.items():
+        assert row[1] == THREE[corner].label
+        assert row[2:6] == [str(SAMPLES), "0", "0", "0"]
+        assert row[10:14] == ["0.600", "10.0", "0.300", "20.0"]
+    assert "At ff_hot, 0 of the 300 samples that ran fall under 3 and 0 exceed 0.40 V." in " ".join(
+        flat(extracted_corners(three_corners())))
+
+
+def test_a_sample_just_past_each_limit_is_counted_at_its_corner_and_one_at_it_is_not():
+    changes = {10: {"regulation": 3.0}, 11: {"regulation": 2.999}, 12: {"drop_v": 0.40}, 13: {"drop_v": 0.401}}
+    results = three_corners({job_name(EXTRACTED, "ff_cold", "dc_out", seed): change
+                             for seed, change in changes.items()})
+    cells = corner_cells(results)
+    assert cells["ff_cold"][4:10] == ["1", "1", "3", "11", "0.401", "13"]
+    assert cells["tt"][4:6] == ["0", "0"] and cells["ff_hot"][4:6] == ["0", "0"]
+    assert "At ff_cold, 1 of the 300 samples that ran fall under 3 and 1 exceed 0.40 V." in " ".join(
+        flat(extracted_corners(results)))
+
+
+@pytest.mark.parametrize("regulation, drop, least, greatest", [
+    ((2.5, 2.0), (0.45, 0.5), 21, 21), ((2.0, 2.5), (0.45, 0.5), 20, 21), ((2.0, 2.5), (0.5, 0.45), 20, 20),
+    ((2.0, 2.0), (0.5, 0.5), 20, 20)])
+def test_the_least_regulation_and_the_greatest_drop_with_their_seeds_in_both_orders(regulation, drop, least,
+                                                                                      greatest):
+    changes = {seed: {"regulation": value, "drop_v": high} for seed, value, high in zip((20, 21), regulation, drop)}
+    results = three_corners({job_name(EXTRACTED, "ff_hot", "dc_out", seed): change
+                             for seed, change in changes.items()})
+    assert corner_cells(results)["ff_hot"][4:10] == ["2", "2", "2", str(least), "0.500", str(greatest)]
+
+
+def test_a_void_sample_is_counted_apart_and_left_out():
+    results = three_corners({job_name(EXTRACTED, "ff_hot", "dc_out", seed): None for seed in (5, 6)})
+    assert corner_cells(results)["ff_hot"][2:6] == [str(SAMPLES - 2), "2", "0", "0"]
+    assert "At ff_hot, 0 of the 298 samples that ran fall under 3 and 0 exceed 0.40 V, and 2 were void." in " ".join(
+        flat(extracted_corners(results)))
+
+
+def test_the_three_corners_refuse_a_missing_run_corner_or_row():
+    results = three_corners()
+    del results.figures[job_name(EXTRACTED, "ff_cold", "dc_out", SAMPLES)]
+    with pytest.raises(StudyError, match="no result of run extracted_ff_cold_seed_300_dc_out"):
+        extracted_corners(results)
+    results = three_corners()
+    del results.figures[job_name(EXTRACTED, "tt", "dc_out", 8)]["regulation"]
+    with pytest.raises(StudyError, match="run extracted_tt_seed_008_dc_out gives no regulation"):
+        extracted_corners(results)
+    results = three_corners()
+    results.locked = {name: corner for name, corner in THREE.items() if name != "ff_hot"}
+    with pytest.raises(StudyError, match="no corner ff_hot for the extracted samples"):
+        extracted_corners(results)
+    results = three_corners({job_name(EXTRACTED, "tt", "dc_out", seed): None for seed in range(2, SAMPLES + 1)})
+    with pytest.raises(StudyError, match="1 extracted samples ran at tt, too few"):
+        extracted_corners(results)
+    results = three_corners()
+    results.rows = {}
+    with pytest.raises(StudyError, match="no row regulation_mismatch"):
+        extracted_corners(results)

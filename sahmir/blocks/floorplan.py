@@ -89,8 +89,8 @@ def lone(sizing: Sizing, names: tuple[str, ...], ring: bool, gap: int) -> LoneDe
                        gap)
 
 
-VDD_WELL = ("MR", "MK", "MU", "MF2", "MS")
-BOTTOM = ("SR", "S1", "S2", "MF1", "MC")
+VDD_WELL = ("MR", "MK", "MU", "MF2", "MS", "MC")
+BOTTOM = ("SR", "S1", "S2", "MF1")
 
 
 def groups(sizing: Sizing) -> dict:

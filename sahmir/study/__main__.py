@@ -47,7 +47,8 @@ def main(argv=None) -> int:
         results.commit, results.date = commit, provenance.now()
         results.rows = {name: own_limit(name, bench) for name, bench in (
             ("gain_error_bias", "dc_out"), ("well_current_bias", "dc_out"), ("iin_well_powerdown", "enable"),
-            ("overload_well_na", "overload"), ("recovery_ns", "overload"))}
+            ("overload_well_na", "overload"), ("recovery_ns", "overload"), ("regulation_mismatch", "dc_out"),
+            ("output_drop_mismatch", "dc_out"))}
         results.rows["settling"] = limits(bench="enable")["settle_ns"]
         results.rows["powerdown"] = limits(bench="powerdown")["ipd_na"]
 

@@ -1,8 +1,9 @@
+import math
 import re
 from collections import Counter
 from dataclasses import dataclass
 
-from ..measure import on_net
+from ..measure import MeasureError, held_node, on_net, pmos_lines
 
 CELL = "bdrc"
 GATE_LINE = "VG"
@@ -290,25 +291,119 @@ def split_gate_line(text: str) -> str:
     ])
 
 
+AMPLIFIER_LINE = "VG3"
+AMPLIFIER_REPLICA = {"w": "13u", "l": "10u", "ng": "3"}
+AMPLIFIER_UNITS = 2
+SWITCH = ("0.5u", "0.13u")
+PULL_UP = ("1u", "1u")
+
+# the widest finger that a widened device may have, in nm
+WIDEST_FINGER = 5000
+
+
+def sizes(statement: Statement) -> dict[str, str]:
+    return {key.lower(): value for key, equals, value in (word.partition("=") for word in statement.words[6:])
+            if equals}
+
+
+def nanometres(value: str, name: str) -> int:
+    """A length written in micrometres, such as 12.18u, in nm."""
+    if not re.fullmatch(r"\d+(\.\d+)?u", value):
+        raise NetlistError(f"device {name} has the size {value!r}, not a number of micrometres")
+    return round(float(value[:-1]) * 1000)
+
+
+def micrometres(value: int) -> str:
+    return f"{value / 1000:g}u"
+
+
+def widen(text: str, name: str, factor: float, length: str | None = None) -> str:
+    """The netlist with one device FACTOR times as wide, at LENGTH where one is given, in the fewest fingers that
+    keep each within WIDEST_FINGER."""
+    width = sizes(device(text, name)).get("w")
+    if width is None:
+        raise NetlistError(f"device {name} has no w= to widen")
+    wide = round(nanometres(width, name) * factor)
+    size = {"w": micrometres(wide), "ng": str(math.ceil(wide / WIDEST_FINGER))}
+    if length is not None:
+        size["l"] = length
+    return resize(text, name, size)
+
+
+def gate_line_m3(text: str, amplifiers: float, cascodes: float, cascode_length: str | None = None) -> str:
+    """M3 and M6 AMPLIFIERS times as wide on a gate line VG3 of their own, and M1 and M4 CASCODES times as wide.
+
+    A diode MR3 sets VG3 on units taken from IR, which reach it through a switch stack of their own, and a pull-up
+    holds VG3 at VDD while EN is low. MR and MK shrink with the units that IR keeps.
+    """
+    if AMPLIFIER_LINE in nets(text):
+        raise NetlistError(f"{CELL} already has a net {AMPLIFIER_LINE}")
+    replica = unit_statements(text, "IR")
+    kept = len(replica) - AMPLIFIER_UNITS
+    if kept < 1:
+        raise NetlistError(f"IR has {len(replica)} units, too few to give {AMPLIFIER_UNITS} and keep one")
+
+    # the last units of IR move to the sink of VG3
+    sink = "SR3"
+    for number, statement in enumerate(replica[kept:], 1):
+        words = list(device_statement(text, statement.name).words)
+        words[:2] = [f"XIR3_{number}", sink]
+        text = rewrite(text, device_statement(text, statement.name), words)
+    for name in ("MR", "MK"):
+        text = widen(text, name, kept / len(replica))
+
+    for name in ("M3", "M6"):
+        text = widen(move_gate(text, name, AMPLIFIER_LINE), name, amplifiers)
+    for name in ("M1", "M4"):
+        text = widen(text, name, cascodes, cascode_length)
+    return add(text, [
+        f"XMR3 {AMPLIFIER_LINE} {AMPLIFIER_LINE} VDD VDD {PMOS} "
+        + " ".join(f"{key}={value}" for key, value in AMPLIFIER_REPLICA.items()),
+        *series("SR3", AMPLIFIER_LINE, "EN", sink, "VSS", NMOS, *SWITCH, 2),
+        f"XMU3 {AMPLIFIER_LINE} EN VDD VDD {PMOS} w={PULL_UP[0]} l={PULL_UP[1]} ng=1",
+    ])
+
+
 def drop_clamp(text: str) -> str:
     return remove(text, "MC")
 
 
+def clamp_between(text: str, drain: str, gate: str, source: str, bulk: str, model: str, size: dict[str, str]) -> str:
+    statement = device(text, "MC")
+    words = list(statement.words)
+    words[1:6] = [drain, gate, source, bulk, model]
+    return resize(rewrite(text, statement, words), "MC", size)
+
+
+def nmos_clamp(text: str) -> str:
+    """The clamp of the first layout, an NMOS from X to A whose gate is the output."""
+    return clamp_between(text, "X", "IOUT", "A", "VSS", NMOS, {"w": "0.5u", "l": "1u"})
+
+
 def clamp_from_vdd(text: str) -> str:
-    return connect(text, "MC", 1, "VDD")
+    return connect(nmos_clamp(text), "MC", 1, "VDD")
 
 
 def clamp_on_x(text: str) -> str:
-    """The clamp from VDD with its gate on X instead of the output, at twice the width and half the length."""
+    """The NMOS clamp from VDD with its gate on X instead of the output, at twice the width and half the length."""
     return resize(connect(clamp_from_vdd(text), "MC", 2, "X"), "MC", {"w": "1u", "l": "0.5u"})
 
 
 def wide_clamp(text: str) -> str:
-    return resize(text, "MC", {"w": "1u", "l": "0.5u"})
+    return resize(nmos_clamp(text), "MC", {"w": "1u", "l": "0.5u"})
 
 
 def long_clamp(text: str) -> str:
-    return resize(text, "MC", {"w": "0.3u", "l": "2u"})
+    return resize(nmos_clamp(text), "MC", {"w": "0.3u", "l": "2u"})
+
+
+def narrow_clamp(text: str) -> str:
+    return resize(text, "MC", {"w": "1u"})
+
+
+def clamp_from_x(text: str) -> str:
+    """A PMOS diode from X into A in the VDD well, which conducts wherever X stands a threshold above A."""
+    return clamp_between(text, "A", "A", "X", "VDD", PMOS, {"w": "1u", "l": "0.5u"})
 
 
 # the kit's n-well to substrate junction, from diodes.lib, which every diode section of cornerDIO.lib includes
@@ -335,6 +430,26 @@ def well_node(text: str, net: str) -> str:
     if port:
         return port[0]
     raise NetlistError(f"{CELL} has no node of the well {net}, neither a PMOS bulk nor a port")
+
+
+def cascode_nodes(text: str, port: str = "IOUT") -> tuple[str, str]:
+    """Nodes X and A of the mirror, the source and the bulk of the PMOS whose drain is the port, with the drain and
+    source of an extracted device taken either way round and any other PMOS on the port passed over as the bench
+    passes it over for A."""
+    try:
+        bulk = held_node(text, CELL, port)
+        cascodes = [words for words in pmos_lines(text, CELL)
+                    if (on_net(words[1], port) or on_net(words[3], port)) and words[4] == bulk]
+    except MeasureError as error:
+        raise NetlistError(str(error)) from None
+    sources = Counter(words[3] if on_net(words[1], port) else words[1] for words in cascodes)
+    found = {source.split("__")[0].upper() for source in sources}
+    if len(found) != 1 or on_net(next(iter(sources)), port):
+        raise NetlistError(f"the PMOS of {CELL} on {port} have their sources on {', '.join(sorted(sources))}, "
+                           "not on one other net")
+
+    # the pieces of an extracted net differ by microvolts, so the most used one stands for it
+    return min(sources, key=lambda node: (-sources[node], node)), bulk
 
 
 def well_junctions(text: str, wells: dict[str, tuple[int, int]]) -> str:

@@ -15,10 +15,11 @@ from ..kit import models_dir
 from ..sizing.bdrc import SIGNAL_WELLS, cascoded
 from ..sizing.devices import Corner as LockedCorner
 from ..sizing.devices import corners as locked_corners
-from .netlist import CELL, device, stack, units
+from .netlist import CELL, cascode_nodes, device, stack, units
 
 PROJECT = Path(__file__).resolve().parents[2]
 BENCH = PROJECT / "benches" / "dc_out.py"
+NODES_BENCH = Path(__file__).with_name("dc_out.py")
 OVERLOAD = PROJECT / "benches" / "overload.py"
 TRANSFER = PROJECT / "benches" / "transfer.sp"
 ENABLE = PROJECT / "benches" / "enable.sp"
@@ -36,6 +37,9 @@ BENCHES = ("dc_out", "op", "transfer", "transfer_op", "enable", "overload", "pow
 OVERLOAD_FIGURES = ("well_na", "recovery_ns")
 ENABLE_FIGURES = ("settle_ns", "iin_well_max_v")
 POWERDOWN_FIGURES = ("ipd_na",)
+
+# X and A at the operating point of the study's own dc_out run
+NODE_FIGURES = ("x_v", "a_v")
 
 # input currents of the transfer_op run, in uA
 POINTS = (2, 7, 10, 11, 20)
@@ -236,7 +240,35 @@ def run(job: Job, root: Path) -> dict[str, float]:
 
 def dc_out(job: Job, folder: Path, header_path: Path, netlist_path: Path,
            limit: float = BENCH_TIME_LIMIT) -> dict[str, float]:
-    return command(job, folder, header_path, netlist_path, BENCH, FIGURES, limit)
+    """The bench's figures and X and A at its operating point, from the study's copy of its deck."""
+
+    # a netlist without the nodes, or a deck without its one operating point, stops the study here, where a run
+    # that may fail would have it counted as refused
+    nodes = cascode_nodes(job.netlist)
+    node_deck(bench_module().deck(header_path, netlist_path, {}), *nodes)
+    return command(job, folder, header_path, netlist_path, NODES_BENCH, FIGURES + NODE_FIGURES, limit, nodes)
+
+
+def node_deck(deck: str, x: str, a: str) -> str:
+    """The dc_out deck with X and A printed after its operating point."""
+    lines = deck.splitlines()
+    points = [index for index, line in enumerate(lines) if line.strip() == "op"]
+    if len(points) != 1:
+        raise measure.MeasureError(f"the dc_out deck has {len(points)} operating points, not one")
+    probes = [f"let x_v = v(xdut.{x.lower()})", f"let a_v = v(xdut.{a.lower()})", "print x_v a_v"]
+    return "\n".join([*lines[:points[0] + 1], *probes, *lines[points[0] + 1:]]) + "\n"
+
+
+def measured_with_nodes(bench, header_path: Path, netlist_path: Path, folder: Path, vdd: float, ibias: float,
+                        nodes: tuple[str, str]) -> dict[str, float]:
+    """What the bench measures, with X and A from the same run."""
+    text = netlist_path.read_text()
+    devices = measure.signal_well_devices(text, CELL, SIGNAL_WELLS)
+    copy = folder / "held.spice"
+    copy.write_text(bench.held_copy(text))
+    printed = ngspice.run(node_deck(bench.deck(header_path, copy, devices, ibias), *nodes), folder, "dc_out")
+    volts, currents = bench.read_sweep(folder / "sweep.txt")
+    return {**bench.figures(printed, volts, currents, devices, vdd), **ngspice.values(printed, list(NODE_FIGURES))}
 
 
 def in_session(command_line: list[str], log: Path, limit: float, late: str,
@@ -260,7 +292,7 @@ def in_session(command_line: list[str], log: Path, limit: float, late: str,
 
 
 def command(job: Job, folder: Path, header_path: Path, netlist_path: Path, script: Path, names: tuple[str, ...],
-            limit: float = BENCH_TIME_LIMIT) -> dict[str, float]:
+            limit: float = BENCH_TIME_LIMIT, arguments: tuple[str, ...] = ()) -> dict[str, float]:
     """The figures of a command bench, run as the sign-off runs it."""
     variables = {**os.environ, "OMP_NUM_THREADS": "1",
                  "SIGNOFF_HEADER": str(header_path), "SIGNOFF_NETLIST": str(netlist_path),
@@ -271,7 +303,7 @@ def command(job: Job, folder: Path, header_path: Path, netlist_path: Path, scrip
         variables["SIGNOFF_IBIAS"] = f"{job.ibias:g}"
     bench_name = script.stem
 
-    stdout, stderr, status = in_session([sys.executable, str(script)], folder / "command.log", limit,
+    stdout, stderr, status = in_session([sys.executable, str(script), *arguments], folder / "command.log", limit,
                                         f"{bench_name} ran past its limit of {limit:g} s in {folder}", variables)
     if status != 0:
         raise StudyError(f"{bench_name} exited with {status} in {folder}: {ngspice.last_line(stderr)}")

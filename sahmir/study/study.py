@@ -1,14 +1,16 @@
 import math
 from concurrent.futures import FIRST_EXCEPTION, Future, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
+from functools import partial
 from pathlib import Path
 
 from ..sizing import bdrc as sizing
 from ..sizing.bdrc import Sizing, Targets
 from ..sizing.devices import DeviceTable
 from ..sizing.devices import corners as sizing_corners
-from .netlist import (all_on_copy, clamp_from_vdd, clamp_on_x, copy_into_bias_diode, drop_clamp, gates_at, long_clamp,
-                      narrow_m3, replica_on_copy, shrink_m3, split_gate_line, strap_gates, well_junctions, wide_clamp)
+from .netlist import (all_on_copy, clamp_from_vdd, clamp_from_x, clamp_on_x, copy_into_bias_diode, drop_clamp,
+                      gate_line_m3, gates_at, long_clamp, narrow_clamp, narrow_m3, nmos_clamp, replica_on_copy,
+                      shrink_m3, split_gate_line, strap_gates, well_junctions, wide_clamp)
 from .runs import PROJECT, REFUSED, Corner, Job, Limit, StudyError, own_levels, perform
 
 WORKERS = 4
@@ -36,6 +38,9 @@ JUNCTION_CORNER = "ss_hot"
 JUNCTION_BENCHES = ("enable", "dc_out", "powerdown")
 SAMPLES_FILE = "extracted_samples.csv"
 
+# the corners at which the extracted netlist runs every sample
+EXTRACTED_CORNERS = ("tt", "ff_cold", "ff_hot")
+
 
 @dataclass(frozen=True)
 class Attempt:
@@ -61,14 +66,35 @@ BIAS_ATTEMPTS = (
     ("split_gate_line", "M2 and M5 on a gate line of their own", split_gate_line),
 )
 
-# the clamp as built beside those tried on the way to it
+# the clamps tried beside the one built, the first layout's own among the mismatch attempts
 CLAMP_CASES = (
     ("no_clamp", "without the clamp", drop_clamp),
-    ("clamp_from_vdd", "clamp drain on VDD", clamp_from_vdd),
-    ("clamp_on_x", "clamp from VDD, gate on X, W 1 um, L 0.5 um", clamp_on_x),
-    ("wide_clamp", "clamp W 1 um, L 0.5 um", wide_clamp),
-    ("long_clamp", "clamp W 0.3 um, L 2 um", long_clamp),
+    ("clamp_from_vdd", "NMOS clamp with its drain on VDD", clamp_from_vdd),
+    ("clamp_on_x", "NMOS clamp from VDD, gate on X, W 1 um, L 0.5 um", clamp_on_x),
+    ("wide_clamp", "NMOS clamp W 1 um, L 0.5 um", wide_clamp),
+    ("long_clamp", "NMOS clamp W 0.3 um, L 2 um", long_clamp),
+    ("narrow_clamp", "PMOS clamp W 1 um", narrow_clamp),
+    ("clamp_from_x", "PMOS diode from X to A, W 1 um, L 0.5 um", clamp_from_x),
 )
+
+# the first layout's clamp, among the mismatch attempts and shown with the clamps
+LANDED_CLAMP = "landed_clamp"
+
+# the edits tried to hold regulation and output drop in every mismatch sample at every corner
+MISMATCH_ATTEMPTS = (
+    (LANDED_CLAMP, "NMOS clamp from X, gate on the output, W 0.5 um, L 1 um, as first laid out", nmos_clamp),
+    ("gate_line_m3", "VG3, M3 and M6 4.5 times and M1 and M4 3 times as wide",
+     partial(gate_line_m3, amplifiers=4.5, cascodes=3.0)),
+    ("gate_line_m3_narrow_cascodes", "VG3, M3 and M6 4.5 times and M1 and M4 2.5 times as wide",
+     partial(gate_line_m3, amplifiers=4.5, cascodes=2.5)),
+    ("gate_line_m3_wide_cascodes", "VG3, M3 and M6 4.5 times and M1 and M4 3.5 times as wide",
+     partial(gate_line_m3, amplifiers=4.5, cascodes=3.5)),
+    ("gate_line_m3_long_cascodes", "VG3, M3 and M6 4.5 times and M1 and M4 4.2 times as wide at L 0.35 um",
+     partial(gate_line_m3, amplifiers=4.5, cascodes=4.2, cascode_length="0.35u")),
+)
+
+# the benches besides dc_out that each mismatch attempt runs at every corner
+WINDOW_BENCHES = ("enable", "powerdown", "overload")
 
 # the ends of the bias range, as the rows of the configuration hold them
 BIAS_LEVELS = own_levels("gain_error_bias", "ibias")
@@ -100,7 +126,8 @@ def variants(text: str, attempts: dict[str, str] | None = None) -> dict[str, Var
               for level in LEVELS]
     found.append(Variant("m3_smallest", "M3 at W 0.15 um, L 0.13 um, one finger", shrink_m3(text)))
     found.append(Variant("m3_narrow", "M3 at W 0.15 um, L 10 um, one finger", narrow_m3(text)))
-    found += [Variant(name, title, edit(text)) for name, title, edit in (*BIAS_ATTEMPTS, *CLAMP_CASES)]
+    found += [Variant(name, title, edit(text)) for name, title, edit in (*BIAS_ATTEMPTS, *CLAMP_CASES,
+                                                                         *MISMATCH_ATTEMPTS)]
     titles = {attempt.name: attempt.title for attempt in ATTEMPTS}
     for name, netlist in (attempts or {}).items():
         if name == DESIGN:
@@ -124,6 +151,10 @@ def job_name(variant: str, corner: str, bench: str, seed: int | None = None, ibi
     return f"{variant}_{corner}{sample}_{bench}{bias}"
 
 
+def window_cases() -> list[str]:
+    return [DESIGN, *(name for name, _, _ in MISMATCH_ATTEMPTS)]
+
+
 def plan(cases: dict[str, Variant], locked: dict[str, Corner]) -> list[Job]:
     tt = locked["tt"]
     jobs = []
@@ -134,8 +165,9 @@ def plan(cases: dict[str, Variant], locked: dict[str, Corner]) -> list[Job]:
     # every case at tt, where a fixed gate level may leave the clamp on at 0.6 V, or a gate line that follows the
     # input hold a second state, and the bench refuse the run
     refusable = {level_name(level) for level in LEVELS} | {attempt[0] for attempt in BIAS_ATTEMPTS}
+    apart = {EXTRACTED, JUNCTIONS, *(name for name, _, _ in MISMATCH_ATTEMPTS)}
     for case in cases.values():
-        if case.name in (EXTRACTED, JUNCTIONS):
+        if case.name in apart:
             continue
         jobs += [Job(job_name(case.name, "tt", bench), bench, case.netlist, tt,
                      may_fail=bench == "dc_out" and case.name in refusable) for bench in ("dc_out", "op")]
@@ -162,6 +194,31 @@ def plan(cases: dict[str, Variant], locked: dict[str, Corner]) -> list[Job]:
         for seed in range(1, CI_SAMPLES + 1):
             jobs.append(Job(job_name(attempt.name, "tt", "dc_out", seed), "dc_out", cases[attempt.name].netlist,
                             tt, seed, mismatch=True))
+
+    # the design and the mismatch attempts at every corner, nominal and over the samples of CI, where the design's
+    # nominal runs and its samples at tt are those above
+    missing = [name for name in window_cases() if name not in cases]
+    if missing:
+        raise StudyError(f"the study has no netlist of {', '.join(missing)}")
+    for name in window_cases():
+        attempt = name != DESIGN
+        netlist = cases[name].netlist
+        for corner in locked.values():
+            if attempt:
+                jobs.append(Job(job_name(name, corner.name, "dc_out"), "dc_out", netlist, corner, may_fail=True))
+            elif corner.name == "tt":
+                continue
+            jobs += [Job(job_name(name, corner.name, "dc_out", seed), "dc_out", netlist, corner, seed, mismatch=True,
+                         may_fail=attempt) for seed in range(1, CI_SAMPLES + 1)]
+
+    # the rows that an attempt may lose on the way, whose enable and overload runs of the design are planned with
+    # the bias range
+    for corner in locked.values():
+        jobs.append(Job(job_name(DESIGN, corner.name, "powerdown"), "powerdown", cases[DESIGN].netlist, corner))
+    for name, _, _ in MISMATCH_ATTEMPTS:
+        for corner in locked.values():
+            jobs += [Job(job_name(name, corner.name, bench), bench, cases[name].netlist, corner, may_fail=True)
+                     for bench in WINDOW_BENCHES]
 
     # transfer
     for name in transfer_cases():
@@ -201,10 +258,13 @@ def plan(cases: dict[str, Variant], locked: dict[str, Corner]) -> list[Job]:
         raise StudyError(f"the study has no netlist of {', '.join(missing)}")
     if JUNCTION_CORNER not in locked:
         raise StudyError(f"the locked table has no corner {JUNCTION_CORNER} for the well junctions")
+    missing = [name for name in EXTRACTED_CORNERS if name not in locked]
+    if missing:
+        raise StudyError(f"the locked table has no corner {', '.join(missing)} for the extracted samples")
     extracted = cases[EXTRACTED].netlist
-    for seed in range(1, SAMPLES + 1):
-        jobs.append(Job(job_name(EXTRACTED, "tt", "dc_out", seed), "dc_out", extracted, tt, seed, mismatch=True,
-                        may_fail=True))
+    for name in EXTRACTED_CORNERS:
+        jobs += [Job(job_name(EXTRACTED, name, "dc_out", seed), "dc_out", extracted, locked[name], seed,
+                     mismatch=True, may_fail=True) for seed in range(1, SAMPLES + 1)]
     for corner in CROSSINGS:
         jobs.append(Job(job_name(EXTRACTED, corner.name, "dc_out"), "dc_out", extracted, corner))
     for corner in locked.values():
