@@ -422,11 +422,21 @@ needs less forward bias at 125 C, which lifts A towards X. The forward bias
 that is left there, 0.19 V to 0.22 V, keeps M3 saturated with 0.14 V to
 0.17 V to spare.
 
-The clamp MC is an NMOS from X to A whose gate is the output. Inside the
-compliance range the output stays below A plus an NMOS threshold, so MC is off.
-When a load holds the output above its compliance, X follows it up to VDD, and
-MC feeds A from X and keeps the A well from taking the current of IB2 (section
+The clamp MC is a PMOS diode from the output into A, 2 um by 0.5 um, with its
+gate and drain on A and its bulk in the VDD well. It conducts once the output
+stands a PMOS threshold above A, and inside the compliance range its well, 0.6
+V above the output at the row's operating point, raises that threshold
+further, so MC is off there. When a load holds the output above its
+compliance, X follows it up to VDD, M3 loses its forward bias, and MC feeds A
+from the output and keeps the A well from taking the current of IB2 (section
 "Overload").
+
+The first layout's clamp was an NMOS from X to A with its gate on the output,
+which conducted a few nanoamperes wherever A sat within an NMOS threshold of
+the output. That current rose with Vout and flowed straight into A, where the
+loop cannot tell it from its own signal, so it cancelled the regulation in
+every mismatch sample whose A sat low, at -40 C most of all, and it moved the
+output drop with A (section "Operating window of node A").
 
 Power-down and enable
 ---------------------
@@ -624,11 +634,11 @@ sits at A at Vout = 0.6 V.
      - 1
      - shunt from VDD to IIN
    * - MC
-     - lv NMOS
-     - 0.50
+     - lv PMOS
+     - 2.00
+     - 0.5
      - 1
-     - 1
-     - clamp from X to A, gate on IOUT
+     - clamp from IOUT to A, gate on A
 
 Layout
 ------
@@ -702,8 +712,8 @@ and M5 array, and M3 and M6 either side of the VDD well, each pair with its
 inner edges mirrored about the centre line. M2 and M5 are drawn as two units
 each, half the sized device, 5.04 um by 4 um in two fingers, in the pattern
 ``AB`` over ``BA`` inside a full ring of dummies, 4 by 4 units. The VDD well
-holds MR, MK, MU, MF2 and MS side by side without dummies. The switch stacks
-SR, S1 and S2, MF1 and the clamp MC lie 8 um apart along the bottom, without a
+holds MR, MK, MU, MF2, MS and the clamp MC side by side without dummies. The
+switch stacks SR, S1 and S2 and MF1 lie 8 um apart along the bottom, without a
 ring of their own.
 
 The NMOS bias array holds the sink units of 0.3 um by 10 um in the pattern

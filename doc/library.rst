@@ -1014,12 +1014,24 @@ operating point of each unit of a switch stack.
 ``sahmir.sizing.mismatch`` reads the kit's lv mismatch parameters from its
 statistical library. ``sahmir.sizing.bdrc`` sizes the bulk-driven mirror from
 its ``Targets``, solves its design point at tt and at the hot corners, and
-writes the lines of its netlist. ``sahmir.blocks.bdrc`` checks the nets of
+writes the lines of its netlist. ``sahmir.sizing.window`` settles the sized
+mirror at every corner of the locked table and gives the operating window of
+node A there, from X less 0.35 V, the forward-bias limit of the A well, up to
+VDD less VDsat3 less the headroom margin of M3, beside one sigma of X, of A and
+of the output drop from the kit's mismatch figures, each source named. It
+solves X and A together, with M3's output conductance and the sink leg on A and
+those of M1 and M2 on X, and it leaves out the input side, the switches, the
+clamp and the well currents. Its hand sigmas of X and A agree with 30 schematic
+samples at tt and ff_cold within the test's bound of 0.6 to 1.6. Its sigma of
+the drop, which moves VSD2 + VDsat1 with the offset of X, does not, because
+the loop holds X along the sweep, and it reads 1.7 to 3.7 times the sampled
+sigma (a listed miss of ``tests/test_window.py``). ``sahmir.blocks.bdrc`` checks the nets of
 that sizing and gives it as the schematic of ``bdrc``, so the import runs one
 way only. ``sahmir.measure`` holds the measurements of the mirror's benches,
 the output drop, the Rout chord, the ratio error, the sum of the signal-well
 currents, the output resistance of an AC conductance, the regulation and the
-node A that the dc_out bench holds. Each raises ``MeasureError`` on a sweep
+node A that the dc_out bench holds, the bulk of the PMOS on IOUT whose bulk is
+not a port, so that the clamp in the VDD well is passed over. Each raises ``MeasureError`` on a sweep
 that is short, repeated, not finite or that never meets its condition, or on
 a value that is missing or not a finite positive number, rather than return a
 number.
@@ -1045,7 +1057,8 @@ Every view is built from source with ``PDK_ROOT`` set.
    * - ``make test``
      - installs the test extras and runs the unit tests with pytest
    * - ``make sizing``
-     - prints the sizing of the bulk-driven mirror with its budgets
+     - prints the sizing of the bulk-driven mirror with its budgets, then the
+       window of node A at every corner
    * - ``make study``
      - runs the study of the bulk-driven mirror outside CI and rewrites
        ``doc/bdrc_study.rst``

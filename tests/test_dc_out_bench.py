@@ -149,8 +149,8 @@ def test_a_netlist_without_a_held_well_exits_one(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="with M3 at 0.15 um by 10 um the loop has little gain, yet A falls to "
-                   "0.123 V at tt on the schematic, where the clamp MC carries 547 nA from the output into A and "
-                   "passes the output's signal to A, so the figure reads 5.21")
+                   "0.092 V at tt on the schematic, where the junctions of M1 carry 731 nA from X into the A well "
+                   "and tie A to X, so the figure reads 3.28")
 def test_regulation_is_below_three_without_an_amplifier(tmp_path):
     netlist = tmp_path / "bdrc.spice"
     netlist.write_text(resize((PROJECT / "netlist" / "bdrc.spice").read_text(), "M3",

@@ -17,10 +17,10 @@ from sahmir.ngspice import SimulationError
 from sahmir.study import runs
 from sahmir.measure import MeasureError
 from sahmir.study.netlist import (LEVEL_NET, LEVEL_SOURCE, NetlistError, add, all_on_copy, cascode_nodes,
-                                  clamp_from_vdd, clamp_from_x, clamp_on_x, copy_into_bias_diode, drop_clamp,
-                                  gate_line_m3, gates_at, long_clamp, narrow_clamp, narrow_m3, nmos_clamp, remove,
-                                  replica_on_copy, shrink_m3, split_gate_line, stack, strap_gates, well_junctions,
-                                  well_node)
+                                  clamp_from_vdd, clamp_from_x, clamp_on_x, copy_into_bias_diode, diode_clamp,
+                                  drop_clamp, gate_line_m3, gates_at, long_clamp, long_clamp_on_vg, narrow_m3,
+                                  nmos_clamp, remove, replica_on_copy, shrink_m3, split_gate_line, stack, strap_gates,
+                                  well_junctions, well_node, wide_clamp_on_vg)
 from sahmir.study.runs import (POINTS, Corner, Job, Limit, StudyError, bench_deck, bench_figures, extract, header,
                                limits, own_limit, read_loop, read_points, transfer_op_deck, vector)
 from sahmir.study.study import (ATTEMPTS, BIAS_ATTEMPTS, BIAS_LEVELS, CI_SAMPLES, CLAMP_CASES, CROSSINGS, DESIGN,
@@ -419,7 +419,9 @@ def test_split_gate_line_leaves_only_the_mirror_pair_on_vg():
     (long_clamp, ["XMC", "X", "IOUT", "A", "VSS", "sg13_lv_nmos", "w=0.3u", "l=2u", "ng=1"]),
     (clamp_from_vdd, ["XMC", "VDD", "IOUT", "A", "VSS", "sg13_lv_nmos", "w=0.5u", "l=1u", "ng=1"]),
     (nmos_clamp, ["XMC", "X", "IOUT", "A", "VSS", "sg13_lv_nmos", "w=0.5u", "l=1u", "ng=1"]),
-    (narrow_clamp, ["XMC", "A", "A", "IOUT", "VDD", "sg13_lv_pmos", "w=1u", "l=0.5u", "ng=1"]),
+    (diode_clamp, ["XMC", "A", "A", "IOUT", "VDD", "sg13_lv_pmos", "w=2u", "l=0.5u", "ng=1"]),
+    (wide_clamp_on_vg, ["XMC", "A", "VG", "IOUT", "VDD", "sg13_lv_pmos", "w=1u", "l=4u", "ng=1"]),
+    (long_clamp_on_vg, ["XMC", "A", "VG", "IOUT", "VDD", "sg13_lv_pmos", "w=0.3u", "l=8u", "ng=1"]),
     (clamp_from_x, ["XMC", "A", "A", "X", "VDD", "sg13_lv_pmos", "w=1u", "l=0.5u", "ng=1"]),
 ])
 def test_a_clamp_edit_changes_only_the_clamp(edit, words):

@@ -10,8 +10,8 @@ from sahmir.study.report import (attempts, bias_range, crossings, extracted_corn
                                  introduction, operating_window, overload_clamp, smallest_m3, sweep, table,
                                  transfer_range, worst)
 from sahmir.study.runs import NEGATIVE, POINTS, REFUSED, VDD, Corner, Limit, StudyError
-from sahmir.study.study import (BIAS_ATTEMPTS, BIAS_LEVELS, CI_SAMPLES, CLAMP_CASES, CROSSINGS, DESIGN, EXTRACTED,
-                                LANDED_CLAMP,
+from sahmir.study.study import (BIAS_ATTEMPTS, BIAS_LEVELS, CI_SAMPLES, CLAMP_CASES, CROSSINGS, DESIGN, DIODE_CLAMP,
+                                EXTRACTED, LANDED_CLAMP,
                                 JUNCTIONS, LEVELS, SAMPLES, TRANSFER_LEVELS, Attempt, Results, Variant, job_name,
                                 level_name, transfer_cases, window_cases)
 
@@ -436,7 +436,7 @@ def interface(names: list[str], changed: dict[str, dict[str, float]] | None = No
 
 
 BIAS_CASES = [DESIGN, *(name for name, _, _ in BIAS_ATTEMPTS)]
-CLAMPS = [DESIGN, LANDED_CLAMP, *(name for name, _, _ in CLAMP_CASES)]
+CLAMPS = [DESIGN, LANDED_CLAMP, DIODE_CLAMP, *(name for name, _, _ in CLAMP_CASES)]
 
 
 def bias_line(results: Results, start: str) -> list[str]:

@@ -344,10 +344,9 @@ def test_hand_sigma_of_x_agrees_with_the_samples(hand, sampled, corner):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "the drop on the schematic ends where the clamp MC starts to feed A as Vout rises a PMOS threshold above it, so "
-    "it follows A and not VSD2 + VDsat1, hand 8.24 mV against 17.66 mV sampled at tt and 7.74 mV against 26.13 mV "
-    "at ff_cold, and with MC left out of the netlist the same seeds give 6.25 mV and 2.83 mV, since X also moves "
-    "along the sweep"))
+    "the hand sigma of the drop moves VSD2 + VDsat1 with the offset of X, while the loop holds X along the sweep "
+    "and the drop follows the mismatch of M2 against its input and of M1 far less, hand 8.24 mV against 4.72 mV "
+    "sampled at tt and 7.74 mV against 2.10 mV at ff_cold"))
 @pytest.mark.parametrize("corner", COMPARED)
 def test_hand_sigma_of_the_drop_agrees_with_the_samples(hand, sampled, corner):
     value, measured = ratio(hand[corner].sigma_drop, sampled[corner], "drop")

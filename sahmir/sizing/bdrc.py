@@ -62,11 +62,12 @@ SHUNT = Transistor("lv_pmos", w=4000, l=500)
 FAST_SWITCH = Transistor("lv_nmos", w=1000, l=130)
 FAST_PULL_DOWN = Transistor("lv_pmos", w=2000, l=500)
 
-# the clamp is a PMOS diode from the output into node A in the VDD well, so it conducts only once Vout stands a PMOS
-# threshold above A, and its well, 0.6 V above the output inside compliance, raises that threshold further. An NMOS
-# clamp with its gate on the output passed a subthreshold current that rose with Vout straight into node A, which
-# the loop could not tell from its own signal, so every sample whose A sat low lost its regulation and its drop.
-CLAMP = Transistor("lv_pmos", w=2000, l=500)
+# the clamp is a PMOS from the output into node A in the VDD well with its gate on VG, so it conducts only once Vout
+# stands a PMOS threshold above the gate line, wherever A sits. An NMOS clamp with its gate on the output passed a
+# subthreshold current that rose with Vout straight into node A, which the loop could not tell from its own signal,
+# so every sample whose A sat low lost its regulation and its drop, and a PMOS diode on A did the same near the top
+# of the compliance range.
+CLAMP = Transistor("lv_pmos", w=500, l=4000)
 
 LOAD_CAPACITANCE = 200e-15
 LOAD_RESISTANCE = 60e3
@@ -320,7 +321,7 @@ def size(table: DeviceTable, targets: Targets = TARGETS) -> Sizing:
         "MF1": Part(FAST_SWITCH, 1, "VG", "EN", "F", "VSS", "enable switch of the fast path"),
         "MF2": Part(FAST_PULL_DOWN, 1, "VSS", "D", "F", "VDD", "fast pull-down of the gate line"),
         "MS": Part(SHUNT, 1, "IIN", "D", "VDD", "VDD", "input shunt in power-down"),
-        "MC": Part(CLAMP, 1, "A", "A", "IOUT", "VDD", "overload clamp of node A"),
+        "MC": Part(CLAMP, 1, "A", "VG", "IOUT", "VDD", "overload clamp of node A"),
     }
 
     # the design point comes from the devices as designed, so that a device planted in the parts changes the
@@ -394,7 +395,7 @@ def overload_clamp(table: DeviceTable, sizing: Sizing) -> tuple[float, float]:
     count = s.parts["IB2"].units
     low, high = 0.2, VDD - 0.05
     nodes = [low + (high - low) * k / CLAMP_STEPS for k in range(CLAMP_STEPS + 1)]
-    feeds = table.points([(clamp, Bias(v, v, VDD, VDD)) for v in nodes])
+    feeds = table.points([(clamp, Bias(v, s.vg, VDD, VDD)) for v in nodes])
     pulls = table.points([(amplifier, Bias(v, s.vg, VDD, VDD)) for v in nodes])
 
     # only the sink's current moves with A, through the drain of its switch
@@ -407,7 +408,7 @@ def overload_clamp(table: DeviceTable, sizing: Sizing) -> tuple[float, float]:
             raise SizingError(f"no node A between {low:.2f} V and {high:.2f} V balances IB2 with Vout at VDD")
         share = gaps[k] / (gaps[k] - gaps[k + 1])
         a = nodes[k] + share * (nodes[k + 1] - nodes[k])
-    current = table.points([(clamp, Bias(a, a, VDD, VDD))])[0].ids
+    current = table.points([(clamp, Bias(a, s.vg, VDD, VDD))])[0].ids
     return a, current
 
 

@@ -397,8 +397,17 @@ def long_clamp(text: str) -> str:
     return resize(nmos_clamp(text), "MC", {"w": "0.3u", "l": "2u"})
 
 
-def narrow_clamp(text: str) -> str:
+def diode_clamp(text: str) -> str:
+    """A PMOS diode from the output into A with its gate on A, whose threshold A's own spread moves."""
+    return clamp_between(text, "A", "A", "IOUT", "VDD", PMOS, {"w": "2u", "l": "0.5u"})
+
+
+def wide_clamp_on_vg(text: str) -> str:
     return resize(text, "MC", {"w": "1u"})
+
+
+def long_clamp_on_vg(text: str) -> str:
+    return resize(text, "MC", {"w": "0.3u", "l": "8u"})
 
 
 def clamp_from_x(text: str) -> str:

@@ -6,8 +6,8 @@ from ..sizing.bdrc import MISMATCH_TARGET, SIGNAL_WELLS, Targets
 from .netlist import (AMPLIFIER_LINE, AMPLIFIER_REPLICA, AMPLIFIER_UNITS, PULL_UP, SWITCH, WELL_DIODE, WIDEST_FINGER,
                       NetlistError, well_node)
 from .runs import NEGATIVE, POINTS, REFUSED, VDD, Corner, Limit, StudyError
-from .study import (BIAS_ATTEMPTS, BIAS_LEVELS, CI_SAMPLES, CLAMP_CASES, CROSSINGS, DESIGN, EXTRACTED,
-                    LANDED_CLAMP,
+from .study import (BIAS_ATTEMPTS, BIAS_LEVELS, CI_SAMPLES, CLAMP_CASES, CROSSINGS, DESIGN, DIODE_CLAMP,
+                    EXTRACTED, LANDED_CLAMP,
                     EXTRACTED_CORNERS, JUNCTION_CORNER, JUNCTIONS, LEVELS, MISMATCH_ATTEMPTS, SAMPLES, SAMPLES_FILE,
                     TRANSFER_LEVELS, Results, job_name, level_name, transfer_cases, window_cases)
 
@@ -357,7 +357,7 @@ def smallest_m3(results: Results) -> list[str]:
             f"{narrow_weakest[0]} with {number(narrow_weakest[1])}.",
             f"At tt node A sits at {results.get('m3_narrow', 'tt', 'op')['a']:.3f} V with this M3, against",
             f"{results.get(DESIGN, 'tt', 'op')['a']:.3f} V as built, and the clamp MC conducts once the output",
-            "stands a PMOS threshold above A.",
+            "stands a PMOS threshold above VG.",
         ),
         paragraph(
             "The fault shrink_m3 plants the smallest M3 in the sizing and is listed against the rout row.",
@@ -856,7 +856,7 @@ def bias_range(results: Results) -> list[str]:
 
 
 def overload_clamp(results: Results) -> list[str]:
-    cases = [DESIGN, LANDED_CLAMP, *(name for name, _, _ in CLAMP_CASES)]
+    cases = [DESIGN, LANDED_CLAMP, DIODE_CLAMP, *(name for name, _, _ in CLAMP_CASES)]
     limits = [("overload_well_na", "overload", "well_na", results.rows["overload_well_na"], False),
               ("recovery_ns", "overload", "recovery_ns", results.rows["recovery_ns"], False),
               ("regulation", "dc_out", "regulation", results.limits["regulation"], False),
@@ -874,12 +874,13 @@ def overload_clamp(results: Results) -> list[str]:
         heading("Overload clamp"),
         paragraph(
             "With the output held at VDD, X follows it, M3 loses its forward bias, and IB2 pulls A down until the",
-            "junctions of M1 carry what M3 no longer does. The clamp as built is a PMOS diode from the output into",
-            "A in the VDD well, so it conducts only once Vout stands a PMOS threshold above A, and inside",
-            "compliance its well, 0.6 V above the output, raises that threshold further. The first layout's clamp",
-            "was an NMOS from X to A with its gate on the output. It conducted a few nanoamperes wherever A sat",
-            "within a threshold of the output, and that current rose with Vout, so it reached A as the loop's own",
-            "signal does (section Operating window over mismatch). The overload bench holds Vout at VDD for the",
+            "junctions of M1 carry what M3 no longer does. The clamp as built is a PMOS from the output into A in",
+            "the VDD well with its gate on VG, so it conducts only once Vout stands a PMOS threshold above the gate",
+            "line, wherever A sits. The first layout's clamp was an NMOS from X to A with its gate on the output.",
+            "It conducted a few nanoamperes wherever A sat within a threshold of the output, and that current rose",
+            "with Vout, so it reached A as the loop's own signal does (section Operating window over mismatch). A",
+            "PMOS diode from the output with its gate on A did the same near the top of the compliance range,",
+            "where A's spread set its threshold. The overload bench holds Vout at VDD for the",
             "well current and then steps it to 0.6 V in 1 ns. The table gives the worst figure over the corners of",
             "the locked table and its corner.",
         ),
@@ -1010,7 +1011,8 @@ def operating_window(results: Results) -> list[str]:
         ),
         paragraph(
             "``landed_clamp`` puts back the clamp of the first layout, an NMOS from X to A with its gate on the",
-            "output, W 0.5 um and L 1 um, in place of the PMOS diode from the output.",
+            "output, W 0.5 um and L 1 um, and ``diode_clamp`` a PMOS diode from the output into A with its gate",
+            "on A, W 2 um and L 0.5 um, each in place of the clamp as built, whose gate is on VG.",
         ),
         paragraph(
             "The edits whose names begin with gate_line_m3 move M3 and M6 to a gate line",

@@ -9,8 +9,8 @@ from ..sizing.bdrc import Sizing, Targets
 from ..sizing.devices import DeviceTable
 from ..sizing.devices import corners as sizing_corners
 from .netlist import (all_on_copy, clamp_from_vdd, clamp_from_x, clamp_on_x, copy_into_bias_diode, drop_clamp,
-                      gate_line_m3, gates_at, long_clamp, narrow_clamp, narrow_m3, nmos_clamp, replica_on_copy,
-                      shrink_m3, split_gate_line, strap_gates, well_junctions, wide_clamp)
+                      diode_clamp, gate_line_m3, gates_at, long_clamp, long_clamp_on_vg, narrow_m3, nmos_clamp, replica_on_copy,
+                      shrink_m3, split_gate_line, strap_gates, well_junctions, wide_clamp, wide_clamp_on_vg)
 from .runs import PROJECT, REFUSED, Corner, Job, Limit, StudyError, own_levels, perform
 
 WORKERS = 4
@@ -73,16 +73,19 @@ CLAMP_CASES = (
     ("clamp_on_x", "NMOS clamp from VDD, gate on X, W 1 um, L 0.5 um", clamp_on_x),
     ("wide_clamp", "NMOS clamp W 1 um, L 0.5 um", wide_clamp),
     ("long_clamp", "NMOS clamp W 0.3 um, L 2 um", long_clamp),
-    ("narrow_clamp", "PMOS clamp W 1 um", narrow_clamp),
+    ("wide_clamp_on_vg", "PMOS clamp W 1 um", wide_clamp_on_vg),
+    ("long_clamp_on_vg", "PMOS clamp W 0.3 um, L 8 um", long_clamp_on_vg),
     ("clamp_from_x", "PMOS diode from X to A, W 1 um, L 0.5 um", clamp_from_x),
 )
 
-# the first layout's clamp, among the mismatch attempts and shown with the clamps
+# the first layout's clamp and the diode tried after it, among the mismatch attempts and shown with the clamps
 LANDED_CLAMP = "landed_clamp"
+DIODE_CLAMP = "diode_clamp"
 
 # the edits tried to hold regulation and output drop in every mismatch sample at every corner
 MISMATCH_ATTEMPTS = (
     (LANDED_CLAMP, "NMOS clamp from X, gate on the output, W 0.5 um, L 1 um, as first laid out", nmos_clamp),
+    (DIODE_CLAMP, "PMOS diode from the output, gate on A, W 2 um, L 0.5 um", diode_clamp),
     ("gate_line_m3", "VG3, M3 and M6 4.5 times and M1 and M4 3 times as wide",
      partial(gate_line_m3, amplifiers=4.5, cascodes=3.0)),
     ("gate_line_m3_narrow_cascodes", "VG3, M3 and M6 4.5 times and M1 and M4 2.5 times as wide",

@@ -26,7 +26,7 @@ PARTS = {
     "MF1": Part(SWITCH, 1, "VG", "EN", "F", "VSS", ""),
     "MF2": Part(PMOS, 1, "VSS", "D", "F", "VDD", ""),
     "MS": Part(PMOS, 1, "IIN", "D", "VDD", "VDD", ""),
-    "MC": Part(PMOS, 1, "A", "A", "IOUT", "VDD", ""),
+    "MC": Part(PMOS, 1, "A", "VG", "IOUT", "VDD", ""),
 }
 
 

@@ -21,7 +21,7 @@ XIB1_1 S1 IBIAS VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1
 XIB1_2 S1 IBIAS VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1
 XMK D VG VDD VDD sg13_lv_pmos w=1.43u l=4u ng=1
 XMF1 VG EN F VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMC A A IOUT VDD sg13_lv_pmos w=2u l=0.5u ng=1
+XMC A VG IOUT VDD sg13_lv_pmos w=0.5u l=4u ng=1
 .ends bdrc
 
 .subckt other VDD VG A X

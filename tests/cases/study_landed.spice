@@ -37,5 +37,5 @@ XID D IBIAS VSS VSS sg13_lv_nmos w=0.3u l=10u ng=1
 XMF1 VG EN F VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMF2 VSS D F VDD sg13_lv_pmos w=2u l=0.5u ng=1
 XMS IIN D VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
-XMC A A IOUT VDD sg13_lv_pmos w=2u l=0.5u ng=1
+XMC A VG IOUT VDD sg13_lv_pmos w=0.5u l=4u ng=1
 .ends bdrc
