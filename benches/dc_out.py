@@ -51,8 +51,9 @@ def deck(header: Path, netlist: Path, devices: dict[str, str], ibias: float = IB
 {wiring(ibias)}
 .options reltol=1e-6
 .control
-* sweep
-dc vout 0 1.2 5m
+* sweep from VDD down, since from 0 V some orderings of an extracted netlist reach no operating point but by a
+* transient one
+dc vout 1.2 0 -5m
 wrdata sweep.txt i(vout)
 
 * operating point
@@ -97,6 +98,18 @@ def read_sweep(path: Path) -> tuple[list[float], list[float]]:
         except ValueError:
             raise measure.MeasureError(f"line {number} of {path.name} is not two numbers: {line!r}") from None
     return volts, currents
+
+
+def rising_sweep(path: Path) -> tuple[list[float], list[float]]:
+    """The sweep in rising Vout, the file rewritten so, as the plots read it.
+
+    Stepping down from VDD leaves the last voltage a few femtovolts off zero, so each voltage is rounded to a
+    picovolt, far below the ten digits that the sweep prints.
+    """
+    volts, currents = read_sweep(path)
+    pairs = sorted((round(volt, 12), current) for volt, current in zip(volts, currents))
+    path.write_text("".join(f" {volt:.10e}  {current:.10e} \n" for volt, current in pairs))
+    return [volt for volt, _ in pairs], [current for _, current in pairs]
 
 
 def figures(text: str, volts: list[float], currents: list[float], devices: dict[str, str],
@@ -147,7 +160,7 @@ def measured(header: Path, netlist: Path, folder: Path, vdd: float, ibias: float
     copy = folder / "held.spice"
     copy.write_text(held_copy(text))
     text = ngspice.run(deck(header, copy, devices, ibias), folder, "dc_out")
-    volts, currents = read_sweep(folder / "sweep.txt")
+    volts, currents = rising_sweep(folder / "sweep.txt")
     return figures(text, volts, currents, devices, vdd)
 
 

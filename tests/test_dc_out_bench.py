@@ -91,6 +91,24 @@ def test_a_missing_sweep_file_fails(tmp_path):
         dc_out.read_sweep(tmp_path / "sweep.txt")
 
 
+def test_a_sweep_from_vdd_down_is_rewritten_rising(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" 1.2000000000e+00  9.0e-06\n 6.0000000000e-01  1.0e-05\n 3.6203678944e-15  1.1e-05\n")
+    volts, currents = dc_out.rising_sweep(path)
+    assert volts == [0.0, 0.6, 1.2] and currents == [1.1e-05, 1.0e-05, 9.0e-06]
+    assert dc_out.read_sweep(path) == (volts, currents)
+
+
+@pytest.mark.parametrize("text, message", [("", "has 0 voltages"), ("1.2 1e-5\n0.6 x\n", "not two numbers")])
+def test_a_garbled_sweep_from_vdd_down_fails_and_is_left_as_it_was(tmp_path, text, message):
+    path = tmp_path / "sweep.txt"
+    path.write_text(text)
+    with pytest.raises(dc_out.measure.MeasureError, match=message):
+        volts, currents = dc_out.rising_sweep(path)
+        dc_out.measure.sweep(volts, currents)
+    assert path.read_text() == text
+
+
 @pytest.mark.parametrize("regulation", [2.99, 3.01])
 def test_regulation_just_either_side_of_three(tmp_path, regulation):
     # the stand-in's conductances with the well held and with the loop closed are chosen for the regulation
