@@ -21,6 +21,10 @@ SAME_POINT = 1e-4
 # a farad at 1 Hz holds node A for small signals and leaves every DC value as it was
 HOLD = "cbench_hold"
 
+# the halves of the sweep, above and below 0.6 V
+UPPER = "sweep_upper.txt"
+LOWER = "sweep_lower.txt"
+
 
 def wiring(ibias: float = IBIAS, output: str = f"dc {VOUT} ac 1") -> str:
     return f"""* supplies
@@ -51,10 +55,12 @@ def deck(header: Path, netlist: Path, devices: dict[str, str], ibias: float = IB
 {wiring(ibias)}
 .options reltol=1e-6
 .control
-* sweep from VDD down, since from 0 V some orderings of an extracted netlist reach no operating point but by a
-* transient one
-dc vout 1.2 0 -5m
-wrdata sweep.txt i(vout)
+* sweep in two halves from 0.6 V, since from either end some orderings of an extracted netlist reach no operating
+* point but by a transient one, while at 0.6 V every one seen converged
+dc vout {VOUT} 1.2 5m
+wrdata {UPPER} i(vout)
+dc vout {VOUT} 0 -5m
+wrdata {LOWER} i(vout)
 
 * operating point
 op
@@ -100,15 +106,22 @@ def read_sweep(path: Path) -> tuple[list[float], list[float]]:
     return volts, currents
 
 
-def rising_sweep(path: Path) -> tuple[list[float], list[float]]:
-    """The sweep in rising Vout, the file rewritten so, as the plots read it.
+def joined_sweep(folder: Path) -> tuple[list[float], list[float]]:
+    """The two halves of the sweep as one in rising Vout, written to sweep.txt as the plots read it.
 
-    Stepping down from VDD leaves the last voltage a few femtovolts off zero, so each voltage is rounded to a
-    picovolt, far below the ten digits that the sweep prints.
+    Both halves begin at 0.6 V, where their currents must agree as the operating point does with the sweep, since a
+    second state of the loop would show there. Stepping leaves a voltage a few femtovolts off its step, so each is
+    rounded to a picovolt, far below the ten digits that the sweep prints, and a negative zero made zero.
     """
-    volts, currents = read_sweep(path)
-    pairs = sorted((round(volt, 12), current) for volt, current in zip(volts, currents))
-    path.write_text("".join(f" {volt:.10e}  {current:.10e} \n" for volt, current in pairs))
+    upper = read_sweep(folder / UPPER)
+    lower = read_sweep(folder / LOWER)
+    for volts, currents in (upper, lower):
+        if not volts or abs(volts[0] - VOUT) > measure.SAME_VOLTAGE:
+            raise measure.MeasureError(f"a half of the sweep does not begin at {VOUT} V")
+    measure.agrees_with_sweep(upper[1][0], lower[0], lower[1], VOUT, SAME_POINT)
+    pairs = sorted((round(volt, 12) + 0.0, current) for volt, current in
+                   [*zip(*upper), *list(zip(*lower))[1:]])
+    (folder / "sweep.txt").write_text("".join(f" {volt:.10e}  {current:.10e} \n" for volt, current in pairs))
     return [volt for volt, _ in pairs], [current for _, current in pairs]
 
 
@@ -160,7 +173,7 @@ def measured(header: Path, netlist: Path, folder: Path, vdd: float, ibias: float
     copy = folder / "held.spice"
     copy.write_text(held_copy(text))
     text = ngspice.run(deck(header, copy, devices, ibias), folder, "dc_out")
-    volts, currents = rising_sweep(folder / "sweep.txt")
+    volts, currents = joined_sweep(folder)
     return figures(text, volts, currents, devices, vdd)
 
 

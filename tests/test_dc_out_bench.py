@@ -91,22 +91,49 @@ def test_a_missing_sweep_file_fails(tmp_path):
         dc_out.read_sweep(tmp_path / "sweep.txt")
 
 
-def test_a_sweep_from_vdd_down_is_rewritten_rising(tmp_path):
-    path = tmp_path / "sweep.txt"
-    path.write_text(" 1.2000000000e+00  9.0e-06\n 6.0000000000e-01  1.0e-05\n 3.6203678944e-15  1.1e-05\n")
-    volts, currents = dc_out.rising_sweep(path)
-    assert volts == [0.0, 0.6, 1.2] and currents == [1.1e-05, 1.0e-05, 9.0e-06]
-    assert dc_out.read_sweep(path) == (volts, currents)
+def halves(folder, upper, lower):
+    (folder / dc_out.UPPER).write_text("".join(f" {v!r}  {i!r}\n" for v, i in upper))
+    (folder / dc_out.LOWER).write_text("".join(f" {v!r}  {i!r}\n" for v, i in lower))
 
 
-@pytest.mark.parametrize("text, message", [("", "has 0 voltages"), ("1.2 1e-5\n0.6 x\n", "not two numbers")])
-def test_a_garbled_sweep_from_vdd_down_fails_and_is_left_as_it_was(tmp_path, text, message):
-    path = tmp_path / "sweep.txt"
-    path.write_text(text)
+def test_the_halves_of_the_sweep_join_in_rising_vout(tmp_path):
+    halves(tmp_path, [(0.6, 1.0e-05), (0.9, 0.99e-05), (1.2, 0.9e-05)],
+           [(0.6, 1.0e-05), (0.3, 1.001e-05), (-3.6203678944e-15, 1.1e-05)])
+    volts, currents = dc_out.joined_sweep(tmp_path)
+    assert volts == [0.0, 0.3, 0.6, 0.9, 1.2] and currents == [1.1e-05, 1.001e-05, 1.0e-05, 0.99e-05, 0.9e-05]
+    assert str(volts[0]) == "0.0"
+    assert dc_out.read_sweep(tmp_path / "sweep.txt") == (volts, currents)
+
+
+@pytest.mark.parametrize("apart, agrees", [(0.99e-4, True), (1.01e-4, False)])
+def test_halves_that_disagree_at_0_6_v_fail(tmp_path, apart, agrees):
+    halves(tmp_path, [(0.6, 1.0e-05 * (1 + apart)), (1.2, 0.9e-05)], [(0.6, 1.0e-05), (0.0, 1.1e-05)])
+    if agrees:
+        dc_out.joined_sweep(tmp_path)
+    else:
+        with pytest.raises(dc_out.measure.MeasureError, match="apart by more than"):
+            dc_out.joined_sweep(tmp_path)
+
+
+@pytest.mark.parametrize("upper, lower, message", [
+    ([(0.605, 1.0e-05), (1.2, 0.9e-05)], [(0.6, 1.0e-05), (0.0, 1.1e-05)], "does not begin at 0.6 V"),
+    ([(0.6, 1.0e-05), (1.2, 0.9e-05)], [(0.0, 1.1e-05), (0.6, 1.0e-05)], "does not begin at 0.6 V"),
+    ([], [(0.6, 1.0e-05), (0.0, 1.1e-05)], "does not begin at 0.6 V"),
+])
+def test_a_half_that_does_not_begin_at_0_6_v_fails(tmp_path, upper, lower, message):
+    halves(tmp_path, upper, lower)
     with pytest.raises(dc_out.measure.MeasureError, match=message):
-        volts, currents = dc_out.rising_sweep(path)
-        dc_out.measure.sweep(volts, currents)
-    assert path.read_text() == text
+        dc_out.joined_sweep(tmp_path)
+
+
+def test_a_missing_or_garbled_half_fails_and_writes_no_sweep(tmp_path):
+    (tmp_path / dc_out.UPPER).write_text("0.6 1e-5\n1.2 0.9e-5\n")
+    with pytest.raises(dc_out.measure.MeasureError, match="missing"):
+        dc_out.joined_sweep(tmp_path)
+    (tmp_path / dc_out.LOWER).write_text("0.6 1e-5\n0 x\n")
+    with pytest.raises(dc_out.measure.MeasureError, match="not two numbers"):
+        dc_out.joined_sweep(tmp_path)
+    assert not (tmp_path / "sweep.txt").exists()
 
 
 @pytest.mark.parametrize("regulation", [2.99, 3.01])

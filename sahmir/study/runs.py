@@ -267,7 +267,7 @@ def measured_with_nodes(bench, header_path: Path, netlist_path: Path, folder: Pa
     copy = folder / "held.spice"
     copy.write_text(bench.held_copy(text))
     printed = ngspice.run(node_deck(bench.deck(header_path, copy, devices, ibias), *nodes), folder, "dc_out")
-    volts, currents = bench.rising_sweep(folder / "sweep.txt")
+    volts, currents = bench.joined_sweep(folder)
     return {**bench.figures(printed, volts, currents, devices, vdd), **ngspice.values(printed, list(NODE_FIGURES))}
 
 
