@@ -356,8 +356,8 @@ def smallest_m3(results: Results) -> list[str]:
             f"the rout row is met at {met['m3_narrow']} of {count} corners, and the regulation is lowest at",
             f"{narrow_weakest[0]} with {number(narrow_weakest[1])}.",
             f"At tt node A sits at {results.get('m3_narrow', 'tt', 'op')['a']:.3f} V with this M3, against",
-            f"{results.get(DESIGN, 'tt', 'op')['a']:.3f} V as built, and the clamp MC conducts once the output",
-            "stands a PMOS threshold above VG.",
+            f"{results.get(DESIGN, 'tt', 'op')['a']:.3f} V as built, so the junctions of M1 carry into the A well",
+            "what M3 no longer does, and they tie A to X.",
         ),
         paragraph(
             "The fault shrink_m3 plants the smallest M3 in the sizing and is listed against the rout row.",
