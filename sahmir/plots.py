@@ -409,12 +409,13 @@ def study_stamp(path: Path) -> str:
 
 
 def sample_run(study: Path, corners: dict[str, float]) -> tuple[str, Deck]:
-    """The corner of the study's mismatch samples and the deck of its first sample."""
-    found = [corner for corner in corners if (study / job_name(EXTRACTED, corner, "dc_out", 1)).is_dir()]
-    if len(found) != 1:
-        raise PlotError(f"{study} holds the first extracted mismatch sample at {len(found)} corners, not one")
-    corner = found[0]
-    return corner, read_deck(study / job_name(EXTRACTED, corner, "dc_out", 1) / DECKS["dc_out"], corners[corner])
+    """The typical corner, the first of the locked table, whose extracted samples the study writes, and the deck of
+    its first sample."""
+    corner = next(iter(corners), None)
+    folder = study / job_name(EXTRACTED, corner or "", "dc_out", 1)
+    if corner is None or not folder.is_dir():
+        raise PlotError(f"{study} holds no first extracted mismatch sample at the typical corner {corner}")
+    return corner, read_deck(folder / DECKS["dc_out"], corners[corner])
 
 
 def gather(build: Path, limits: Path = LIMITS, project: Path = PROJECT, config: Path = CONFIG) -> Runs:

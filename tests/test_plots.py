@@ -374,16 +374,14 @@ def test_a_missing_deck_fails(build):
         gathered(folder)
 
 
-def test_the_samples_must_come_from_one_corner(build):
+def test_the_samples_come_from_the_typical_corner_only(build):
     folder, _ = build
     study = folder / "study"
     first = study / "extracted_tt_seed_001_dc_out"
     (study / "extracted_fs_seed_001_dc_out").mkdir()
-    with pytest.raises(PlotError, match="at 2 corners"):
-        gathered(folder)
-    for name in ("extracted_fs_seed_001_dc_out", first.name):
-        shutil.rmtree(study / name)
-    with pytest.raises(PlotError, match="at 0 corners"):
+    assert gathered(folder).sample_corner == "tt"
+    shutil.rmtree(first)
+    with pytest.raises(PlotError, match="no first extracted mismatch sample at the typical corner tt"):
         gathered(folder)
 
 
@@ -570,3 +568,19 @@ def test_a_garbled_study_stamp_fails(build, text):
     (folder / "study" / "run.txt").write_text(text)
     with pytest.raises(PlotError, match="one commit line and one date line"):
         plots.gather(folder, project=project_of(folder))
+
+
+def test_the_samples_are_those_of_the_typical_corner_beside_others(build):
+    folder, corners = build
+    first = folder / "study" / plots.job_name(plots.EXTRACTED, "tt", "dc_out", 1)
+    for corner in ("ff_hot", "ff_cold"):
+        shutil.copytree(first, folder / "study" / plots.job_name(plots.EXTRACTED, corner, "dc_out", 1))
+    corner, _ = plots.sample_run(folder / "study", corners)
+    assert corner == "tt"
+
+
+def test_a_study_without_the_typical_corners_first_sample_fails(build):
+    folder, corners = build
+    shutil.rmtree(folder / "study" / plots.job_name(plots.EXTRACTED, "tt", "dc_out", 1))
+    with pytest.raises(plots.PlotError, match="no first extracted mismatch sample at the typical corner tt"):
+        plots.sample_run(folder / "study", corners)
