@@ -36,14 +36,19 @@ current is its own.
      - EN at VDD; the powerdown bench holds it at 0 V with Iin and IBIAS at
        zero, and the enable bench steps it from 0 V to VDD at 100 ns in 1 ns
    * - output voltage
-     - Vout = 0.6 V from a voltage source; dc_out sweeps it from 0 V to 1.2 V
-       in 5 mV steps, and the overload bench holds it at 1.2 V and steps it
+     - Vout = 0.6 V from a voltage source; dc_out sweeps it from 1.2 V down
+       to 0 V in 5 mV steps, and the overload bench holds it at 1.2 V and steps it
        to 0.6 V in 1 ns
    * - load
      - 200 fF in parallel with 60 kOhm to VSS in the enable bench
    * - mismatch
      - 30 fixed-seed samples of the kit's mismatch models at tt, seed N for
        sample N
+
+The output may be held anywhere from VSS to VDD. It must not be pulled more
+than 0.3 V above VDD, because the source of the clamp MC, in the VDD well,
+then becomes the emitter of a vertical PNP into the substrate. No bench checks
+that limit.
 
 The seven corners are those of the locked table.
 
@@ -96,23 +101,28 @@ Electrical characteristics
 --------------------------
 
 Every figure below is from one whole run of ``signoff run signoff/bdrc.toml``
-at all seven corners, made from 01:06 to 01:15 UTC on 2026-12-26 by
-``.ci/run`` in a fresh clone of commit ``af8eea78d351`` with an empty HOME. It ran
+at all seven corners, made from 06:57 to 07:16 UTC on 2026-12-26 by
+``.ci/run`` in a fresh clone of commit ``bc816b8`` with an empty HOME. It ran
 on the netlist that it extracted from the layout,
 ``build/signoff/bdrc/netlists/bdrc.spice``, whose sha256 prefix was
-``35f481190ba9`` in that run. Magic names the pieces of a net differently at
+``27a96ae87a87`` in that run. Magic names the pieces of a net differently at
 every extraction, so the digest changes from run to run while the layout does
-not, and the run is named by its date and commit instead. The run took 8 min
-40 s of wall time on eight cores, which it had to itself. It ended SIGNOFF
-OPEN: lef, lock, rebuilt, lvs, pex and drc passed, 12 of the 14 items of spec
-passed, and 7 of the 8 faults were caught (section "Sign-off run").
+not, and the run is named by its date and commit instead. The run took 18 min
+54 s of wall time on eight cores, which it shared with a run of ``make study``
+on four workers. It ended SIGNOFF OPEN: lef, lock, rebuilt, lvs, pex and drc
+passed, 13 of the 16 items of spec passed, and 7 of the 8 faults were caught
+(section "Sign-off run"). An earlier whole run in a fresh clone of commit
+``b2ba146``, whose dc_out bench swept from 1.2 V down, gave the same figures
+within 8e-4 of each.
 
 The worst figure is the one nearest its limit, and the best the one farthest
 from it, each with its corner. The margin is the distance from the worst
 figure to the limit in the row's unit, and for regulation also as a share of
 the limit. The rows regulation, iin_well_powerdown, overload_well_na,
-recovery_ns, gain_error_bias and well_current_bias are the project's own, and
-transfer and input_drop_bias its own stretch rows.
+recovery_ns, regulation_mismatch, output_drop_mismatch, gain_error_bias and
+well_current_bias are the project's own, and transfer and input_drop_bias its
+own stretch rows. The two mismatch rows take the 30 samples at every corner,
+so their typical column gives the least or greatest of the 30 at tt.
 
 .. list-table::
    :header-rows: 1
@@ -126,88 +136,100 @@ transfer and input_drop_bias its own stretch rows.
      - margin
    * - output_drop
      - at most 0.40 V
-     - 0.373 V (ff_cold)
-     - 0.328 V
-     - 0.297 V (ss_cold)
-     - 27 mV
+     - 0.313 V (ss_hot)
+     - 0.260 V
+     - 0.231 V (ff_cold)
+     - 87 mV
    * - rout
      - at least 2 MOhm
-     - 31.7 MOhm (ff_hot)
-     - 60.8 MOhm
+     - 31.5 MOhm (ff_hot)
+     - 60.9 MOhm
      - 77.6 MOhm (sf)
-     - 29.7 MOhm
+     - 29.5 MOhm
    * - gain_error
      - at most 3%
-     - 0.315% (ss_hot)
+     - 0.319% (ss_hot)
      - 0.042%
-     - 0.023% (fs)
+     - 0.026% (fs)
      - 2.68%
    * - mismatch
      - at most 3%
-     - 2.00% (tt, mean + 3 sigma)
+     - 2.04% (tt, mean + 3 sigma)
      -
-     - -1.95% (tt, mean - 3 sigma)
-     - 1.00%
+     - -1.93% (tt, mean - 3 sigma)
+     - 0.96%
    * - settling
      - at most 500 ns
-     - 349 ns (ss_cold)
-     - 215 ns
-     - 159 ns (ff_cold)
-     - 151 ns
+     - 354 ns (ss_cold)
+     - 220 ns
+     - 163 ns (ff_cold)
+     - 146 ns
    * - powerdown
      - at most 10 nA
-     - 6.80 nA (ff_hot)
+     - 6.84 nA (ff_hot)
      - 0.126 nA
      - 0.020 nA (ss_cold)
-     - 3.20 nA
+     - 3.16 nA
    * - well_current
      - at most 100 nA
-     - 26.2 nA (ff_hot)
-     - 0.059 nA
+     - 26.2 nA (ss_hot)
+     - 0.056 nA
      - 0.0001 nA (ss_cold)
      - 73.8 nA
    * - regulation
      - at least 3
-     - 3.10 (ff_hot)
-     - 4.65
-     - 5.69 (sf)
-     - 0.097, 3%
+     - 3.26 (ff_hot)
+     - 4.78
+     - 5.77 (sf)
+     - 0.26, 9%
    * - iin_well_powerdown
      - at most 0.40 V
-     - 0.340 V (ss_hot)
-     - 0.281 V
-     - 0.251 V (ff_cold)
-     - 60 mV
+     - 0.344 V (ss_hot)
+     - 0.284 V
+     - 0.252 V (ff_cold)
+     - 56 mV
    * - overload_well_na
      - at most 100 nA
-     - 87.6 nA (ss_hot)
-     - 0.107 nA
-     - 0.0003 nA (ss_cold)
-     - 12.4 nA
+     - 45.7 nA (ss_hot)
+     - 0.051 nA
+     - 0.0001 nA (ss_cold)
+     - 54.3 nA
    * - recovery_ns
      - at most 500 ns
-     - 318 ns (fs)
-     - 304 ns
-     - 51.8 ns (ss_hot)
-     - 182 ns
+     - 328 ns (fs)
+     - 325 ns
+     - 50.3 ns (ss_hot)
+     - 172 ns
+   * - regulation_mismatch
+     - at least 3
+     - 1.79 (ss_hot, sample 17)
+     - 3.44, least of 30
+     - 11.4 (ss_cold, sample 9)
+     - missed
+   * - output_drop_mismatch
+     - at most 0.40 V
+     - 0.339 V (ss_hot, sample 17)
+     - 0.271 V, greatest of 30
+     - 0.222 V (ss_cold, sample 10)
+     - 61 mV
    * - gain_error_bias
      - at most 3%
-     - 8.06% (ff_hot, 1.2 uA)
-     - 0.386% at 0.8 uA, 6.48% at 1.2 uA
-     - 0.300% (ss_cold, 0.8 uA)
+     - 7.99% (ff_hot, 1.2 uA)
+     - 0.371% at 0.8 uA, 6.39% at 1.2 uA
+     - 0.285% (ss_cold, 0.8 uA)
      - missed
    * - well_current_bias
      - at most 100 nA
-     - 156 nA (ss_hot, 0.8 uA)
-     - 0.094 nA at 0.8 uA, 66.0 nA at 1.2 uA
+     - 158 nA (ss_hot, 0.8 uA)
+     - 0.095 nA at 0.8 uA, 64.6 nA at 1.2 uA
      - 0.0001 nA (ss_cold, 0.8 uA)
      - missed
    * - input_drop (stretch)
      - at most 0.40 V
-     - 0.316 V (ss_hot)
-     - 0.278 V
-     - 0.251 V (ff_cold)
-     - 84 mV
+     - 0.317 V (ss_hot)
+     - 0.280 V
+     - 0.252 V (ff_cold)
+     - 83 mV
    * - bias_current (stretch)
      - at most 4 uA
      - 3.88 uA (ff_hot)
@@ -216,20 +238,20 @@ transfer and input_drop_bias its own stretch rows.
      - 0.12 uA
    * - area (stretch)
      - at most 2000 um2
-     - 9705 um2 (bounding box)
+     - 10278 um2 (bounding box)
      -
      -
      - missed
    * - transfer (stretch)
      - at most 3%
-     - 21.4% (ff_hot)
-     - 19.5%
-     - 17.4% (ss_cold)
+     - 21.3% (ff_hot)
+     - 19.4%
+     - 17.3% (ss_cold)
      - missed
    * - input_drop_bias (stretch)
      - at most 0.40 V
-     - 0.432 V (ss_hot, 0.8 uA)
-     - 0.395 V at 0.8 uA, 0.213 V at 1.2 uA
+     - 0.433 V (ss_hot, 0.8 uA)
+     - 0.396 V at 0.8 uA, 0.213 V at 1.2 uA
      - 0.189 V (ff_cold, 1.2 uA)
      - missed
 
@@ -237,18 +259,18 @@ The mismatch row runs at tt only and judges both ends of three sigma about
 the mean of its 30 samples, the upper end in the worst column and the lower
 in the best. The study's section "Mismatch on the extracted netlist" runs 300
 samples of the netlist that ``make study`` extracts itself. In its run that
-started at 00:46 UTC on 2026-12-26 at commit ``c44851ebd13d``, whose extracted
-netlist had the sha256 prefix ``b669ac450ab0``, three sigma is 1.893% about a
-mean of -0.015%, and the worst sample -1.762% (seed 77), inside the row's 3%
-and the true 2.4% that "Sahmir architecture" sizes for.
+started at 06:48 UTC on 2026-12-26 at commit ``7c71f22``, whose extracted
+netlist had the sha256 prefix ``6e63468b0a38``, three sigma is 2.072% about a
+mean of 0.041%, inside the row's 3% and the true 2.4% that "Sahmir
+architecture" sizes for, and the worst sample reads 2.955% (seed 145).
 
 The same study run takes the dc_out bench through the crossings of process
 and temperature that the locked table leaves out, each with typical
 passives, in its section "Corner crossings on the extracted netlist". Every
-row is met there, the nearest to failing being the output drop of 0.373 V at
-ff -40 C, Rout of 30.1 MOhm at fs 125 C, the gain error of 0.315% at ss
-125 C, the well current of 26 nA at ss 125 C, and the bias current of
-3.86 uA and the regulation of 3.09 at fs 125 C.
+row is met there, the nearest to failing being the output drop of 0.314 V, Rout
+of 30 MOhm, the bias current of 3.86 uA and the regulation of 3.24, all at fs
+125 C, and the gain error of 0.319% and the well current of 26.2 nA at ss
+125 C.
 
 Typical performance
 -------------------
@@ -280,11 +302,11 @@ same bytes.
 
 The local Rout is the inverse slope of a least-squares line through nine
 points of the sweep, 40 mV. In the whole run of section "Electrical
-characteristics", which the plots name, it stays above 23 MOhm over the chord
-from 0.3 V to 0.6 V that the rout row takes, falls below 2 MOhm from 0.74 V
-(ff_cold) to 0.83 V (ss_cold) upwards, and reaches 0.36 MOhm (ss_hot) to 0.72
-MOhm (ff_cold) at the last point inside compliance, as finding 18 of "Design
-review record" expected. The row is not changed.
+characteristics", which the plots name, it stays above 24 MOhm over the chord
+from 0.3 V to 0.6 V that the rout row takes, falls below 2 MOhm from 0.83 V
+(ss_hot) to 0.92 V (ff_cold and ss_cold) upwards, and reaches 0.27 MOhm (tt
+and ss_cold) to 0.35 MOhm (ff_hot) at the last point inside compliance, as
+finding 18 of "Design review record" expected. The row is not changed.
 
 .. figure:: plots/iout_iin.svg
    :alt: Iout against Iin at the seven corners, with Iout = Iin and the transfer band
@@ -332,23 +354,23 @@ of section "Electrical characteristics".
      - state
    * - settle_ns
      - settling
-     - 236 ns
-     - 248 ns (+5.2%)
+     - 253 ns
+     - 265 ns (+5.0%)
      - met
    * - regulation
      - regulation
-     - 3.70
-     - 3.70
+     - 3.68
+     - 3.68
      - met
    * - ipd_na
      - powerdown
-     - 1.34 nA
-     - 3.73 nA
+     - 1.38 nA
+     - 3.85 nA
      - met
    * - well_na
      - well_current
-     - 26.0 nA
-     - 26.1 nA
+     - 26.2 nA
+     - 26.3 nA
      - met
 
 The dc_out bench counts in well_na only the bulk currents of the PMOS
@@ -362,7 +384,7 @@ well is 27.3 fF, against 21.6 fF from the 0.07 fF/um2 and 0.47 fF/um of
 
 The vertical PNP from the PMOS sources through the IIN well to the substrate
 is not modelled. The row iin_well_powerdown holds the forward bias of that
-well to 0.40 V over power-down and enable, and reads 0.340 V at worst
+well to 0.40 V over power-down and enable, and reads 0.344 V at worst
 (ss_hot).
 
 The block misses the rows gain_error_bias and well_current_bias at the ends
@@ -374,13 +396,14 @@ attempt: A copy of M5 into the bias diode" and "Bias range attempt: M2 and M5
 on a gate line of their own". The fault ``shrink_m3`` is not caught by the
 rout row, out of reach as "Sahmir architecture", section "Build, sign-off and
 CI", expects (section "Faults"). The block misses the stretch rows area,
-with 9705 um2 against 2000 um2 (section "Layout"), transfer (section
+with 10278 um2 against 2000 um2 (section "Layout"), transfer (section
 "Transfer range") and input_drop_bias.
 
 The rout row takes the chord from 0.3 V to 0.6 V, so the local Rout near the
 compliance edge, down to 0.36 MOhm, is in no row (section "Typical
-performance"). The regulation row has 3% of margin at ff_hot, 3.10 against
-3. M2 and M5 work at the edge of saturation, so their Early voltage is far
+performance"). The regulation row has 9% of margin at ff_hot, 3.26 against
+3, and regulation_mismatch is missed at ss_hot and ff_hot (section "Operating
+window of node A"). M2 and M5 work at the edge of saturation, so their Early voltage is far
 below the 10 V that the architecture assumed, and the sink mismatch reaches
 Iout through it. The hand design point equalises B and A at tt only, and at
 the hot corners B sits up to 92 mV above A (``make sizing``). The enable
@@ -422,10 +445,10 @@ needs less forward bias at 125 C, which lifts A towards X. The forward bias
 that is left there, 0.19 V to 0.22 V, keeps M3 saturated with 0.14 V to
 0.17 V to spare.
 
-The clamp MC is a PMOS diode from the output into A, 2 um by 0.5 um, with its
-gate and drain on A and its bulk in the VDD well. It conducts once the output
-stands a PMOS threshold above A, and inside the compliance range its well, 0.6
-V above the output at the row's operating point, raises that threshold
+The clamp MC is a PMOS of 0.5 um by 4 um from the output into A, with its gate
+on VG and its bulk in the VDD well. It conducts once the output stands a PMOS
+threshold above the gate line, wherever A sits, and inside the compliance
+range its well, 0.3 V to 0.6 V above the output, raises that threshold
 further, so MC is off there. When a load holds the output above its
 compliance, X follows it up to VDD, M3 loses its forward bias, and MC feeds A
 from the output and keeps the A well from taking the current of IB2 (section
@@ -436,7 +459,9 @@ which conducted a few nanoamperes wherever A sat within an NMOS threshold of
 the output. That current rose with Vout and flowed straight into A, where the
 loop cannot tell it from its own signal, so it cancelled the regulation in
 every mismatch sample whose A sat low, at -40 C most of all, and it moved the
-output drop with A (section "Operating window of node A").
+output drop with A. A PMOS diode from the output with its gate on A, tried
+next, did the same near the top of the compliance range, where the spread of
+A set its threshold (section "Operating window of node A").
 
 Power-down and enable
 ---------------------
@@ -635,10 +660,10 @@ sits at A at Vout = 0.6 V.
      - shunt from VDD to IIN
    * - MC
      - lv PMOS
-     - 2.00
-     - 0.5
+     - 0.50
+     - 4
      - 1
-     - clamp from IOUT to A, gate on A
+     - clamp from IOUT to A, gate on VG
 
 Layout
 ------
@@ -686,10 +711,10 @@ apart. The extents below include each group's ring and well.
      - ntap on X
      - 35.52 by 6.64
    * - 2
-     - MR, MK, MU, MF2 and MS
+     - MR, MK, MU, MF2, MS and MC
      - ``LoneDevices``
      - ntap on VDD
-     - 24.08 by 8.36
+     - 30.76 by 8.36
    * - 2
      - M6
      - ``FlankedDevice``
@@ -701,10 +726,10 @@ apart. The extents below include each group's ring and well.
      - ptap on VSS
      - 101.52 by 39.94
    * - 4
-     - SR, S1, S2, MF1 and MC
+     - SR, S1, S2 and MF1
      - ``LoneDevices``
      - none, inside the block's ring
-     - 41.15 by 2.68
+     - 31.47 by 2.68
 
 Each cascode and each amplifier is a ``FlankedDevice``, the device with a
 dummy of its own size at each end. M1 and M4 sit 3 um either side of the M2
@@ -766,31 +791,31 @@ corner of the block.
      - LEF use
    * - ``VDD``
      - Metal3
-     - 37.89
+     - 41.03
      - ``POWER``
    * - ``VSS``
      - Metal3
-     - 43.89
+     - 47.03
      - ``GROUND``
    * - ``IIN``
      - Metal3
-     - 49.89
+     - 53.03
      - ``SIGNAL``
    * - ``IOUT``
      - Metal3
-     - 55.89
+     - 59.03
      - ``SIGNAL``
    * - ``IBIAS``
      - Metal3
-     - 61.89
+     - 65.03
      - ``SIGNAL``
    * - ``EN``
      - Metal3
-     - 67.89
+     - 71.03
      - ``SIGNAL``
 
 All other metal, on Metal1 to Metal3, is ``OBS`` in the LEF. The block is
-106.38 um by 91.23 um, 9705 um2, and misses the stretch row's 2000 um2. The
+112.66 um by 91.23 um, 10278 um2, and misses the stretch row's 2000 um2. The
 bias array alone spans 101.52 um, with its 10 um units, its dummy ring and its
 wide track pitch. The gate-area estimate of ``make sizing`` was 1784 um2.
 
@@ -839,54 +864,52 @@ figures at 0.6 V from ``make sizing``.
      - hand Rout, A held (MOhm)
      - hand regulation
    * - tt
-     - 60.8
-     - 4.65
+     - 60.9
+     - 4.78
      - 47.0
      - 9.64
      - 4.87
    * - ss_hot
-     - 32.5
-     - 3.70
+     - 32.0
+     - 3.68
      - 30.5
      - 7.21
      - 4.23
    * - ff_cold
-     - 54.6
-     - 3.17
+     - 54.9
+     - 3.41
      -
      -
      -
    * - ss_cold
-     - 62.1
+     - 61.9
      - 4.30
      -
      -
      -
    * - ff_hot
-     - 31.7
-     - 3.10
+     - 31.5
+     - 3.26
      - 30.2
      - 7.53
      - 4.00
    * - sf
      - 77.6
-     - 5.69
+     - 5.77
      -
      -
      -
    * - fs
-     - 49.4
-     - 3.71
+     - 49.8
+     - 3.99
      -
      -
      -
 
-The regulation at ff_hot is 3.10 on the extracted netlist against 3.14 on the
-schematic, 3% above the row. The hand figures run high at 125 C against the
-AC Rout of the schematic at 0.6 V, 25.3 MOhm at ss_hot and 23.7 MOhm at
-ff_hot, since the junctions of the A and X wells are taken at their
-operating-point conductance only, and they leave out the clamp MC, through
-which the output's signal reaches A. The study's section "Sizing attempts"
+The regulation at ff_hot is 3.26 on the extracted netlist against 3.28 on the
+schematic, 9% above the row. The hand figures run high at 125 C against the
+AC Rout of the schematic at 0.6 V, since the junctions of the A and X wells
+are taken at their operating-point conductance only. The study's section "Sizing attempts"
 records how this sizing was reached from the first one, whose regulation fell
 to 1.25 at ff_hot. Its attempt 3, with the X and Y wells at 0.25 V, also meets
 every row and matches better, while the design keeps more margin on the
@@ -897,8 +920,8 @@ Transfer range
 
 The project's own stretch row ``transfer`` holds the gain error at most 3%
 for Iin from 7 uA to 11 uA, the range of Fig. 8 of the reference document
-scaled to 10 uA. The block misses it at every corner, with 19.5% at tt and
-21.4% at ff_hot at worst (``signoff run signoff/bdrc.toml`` on the extracted
+scaled to 10 uA. The block misses it at every corner, with 19.4% at tt and
+21.3% at ff_hot at worst (``signoff run signoff/bdrc.toml`` on the extracted
 netlist).
 
 The input cascode M4 needs a drop across it, and that drop is the forward
@@ -934,23 +957,23 @@ and dc_in at both ends at every corner.
      - IBIAS = 1.2 uA
    * - gain error
      - at most 3%
-     - 2.31% at ss_hot
-     - 8.06% at ff_hot
+     - 2.33% at ss_hot
+     - 7.99% at ff_hot
    * - well current
      - at most 100 nA
-     - 156 nA at ss_hot
-     - 110 nA at ff_hot
+     - 158 nA at ss_hot
+     - 109 nA at ff_hot
    * - input drop (stretch)
      - at most 0.40 V
-     - 0.432 V at ss_hot
-     - 0.247 V at ss_hot
+     - 0.433 V at ss_hot
+     - 0.248 V at ss_hot
 
 MR sets VG from IBIAS, so IBIAS at 1.2 uA lowers VG. M5 then carries Iin with
 less forward bias on the IIN well while M6 carries IB1 with less on Y, until
 M5 has too little drop to stay saturated and Iout runs high. IBIAS at 0.8 uA
-raises VG, and the IIN well needs 0.432 V of forward bias at ss_hot, where it
+raises VG, and the IIN well needs 0.433 V of forward bias at ss_hot, where it
 conducts. The hand design point of ``make sizing`` gives 0.391 V of forward
-bias at 0.8 uA at tt, and dc_in on the extracted netlist 0.395 V. The study's
+bias at 0.8 uA at tt, and dc_in on the extracted netlist 0.396 V. The study's
 section "Bias range" records four attempts to make VG follow the input
 current. The one that puts M2 and M5 on a gate line of their own meets both
 rows and the transfer row on the schematic, but misses settling,
@@ -959,6 +982,179 @@ overload_well_na, so none of them is built. Both rows are recorded as out of
 reach in ``signoff/bdrc.toml`` with a record of each attempt (section
 "Gaps"), and both and the stretch row stand in ``signoff/pending``.
 
+Operating window of node A
+--------------------------
+
+The loop sets X, and A settles wherever M1 passes Iout with its source at X.
+"Sahmir architecture" bounds A from below at 0.35 V under X, where the
+junctions of M1 start to load the loop and the A well draws current, and
+from above at VDD less VDsat3 less a margin of 50 mV, where M3 leaves
+saturation and its gain collapses. Mismatch moves X where M3 carries IB2
+through its bulk, and moves A by that offset times about 1 + gm1/gmb1, some
+six times. ``python3 -m sahmir.sizing.window``, the second half of ``make
+sizing``, settles the sized mirror at every corner and gives the window, A,
+and one sigma of A from the kit's mismatch figures, each source named. The
+table gives its run at commit ``b2ba146``, beside the least and greatest A of
+the 30 schematic samples at each corner in the study's section "Operating
+window over mismatch" (the run of ``make study`` that started at 06:48 UTC on 2026-12-26 at commit ``7c71f22``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 11 11 14 14 20 10 16
+
+   * - corner
+     - X (V)
+     - A (V)
+     - lowest A (V)
+     - highest A (V)
+     - A +/- 3 sigma, hand (V)
+     - sigma A, hand (mV)
+     - A over 30 samples (V)
+   * - tt
+     - 0.960
+     - 0.612
+     - 0.610
+     - 0.892
+     - 0.455 to 0.768
+     - 52.3
+     - 0.527 to 0.776
+   * - ss_hot
+     - 0.935
+     - 0.715
+     - 0.586
+     - 0.839
+     - 0.555 to 0.875
+     - 53.4
+     - 0.662 to 0.860
+   * - ff_cold
+     - 0.978
+     - 0.537
+     - 0.628
+     - 0.930
+     - 0.393 to 0.681
+     - 48.1
+     - 0.449 to 0.674
+   * - ss_cold
+     - 0.979
+     - 0.528
+     - 0.628
+     - 0.928
+     - 0.361 to 0.694
+     - 55.5
+     - 0.439 to 0.728
+   * - ff_hot
+     - 0.943
+     - 0.757
+     - 0.593
+     - 0.847
+     - 0.618 to 0.897
+     - 46.5
+     - 0.688 to 0.860
+   * - sf
+     - 0.961
+     - 0.613
+     - 0.611
+     - 0.894
+     - 0.453 to 0.773
+     - 53.4
+     - 0.525 to 0.777
+   * - fs
+     - 0.958
+     - 0.601
+     - 0.608
+     - 0.890
+     - 0.449 to 0.752
+     - 50.5
+     - 0.519 to 0.758
+
+The sinks set most of the spread. At tt the sink IR of the replica gives
+35 mV of the 52 mV of sigma A through VG, IB2 30 mV and the threshold of MR
+21 mV, while M1 itself gives under 1 mV. The hand sigma of A agrees with
+the samples. The 300 extracted samples of the study's section "Mismatch at
+three corners on the extracted netlist", in the run of ``make study`` that started at 06:48 UTC on 2026-12-26 at commit ``7c71f22``,
+give 49.8 mV at tt, 45.0 mV at ff_cold and 37.6 mV at ff_hot, against 52.3 mV,
+48.1 mV and 46.5 mV by hand, and ``tests/test_window.py`` holds the hand sigma
+of X and of A to 30 schematic samples at tt and ff_cold within a factor of 0.6
+to 1.6. The hand sigma of the drop, which moves VSD2 + VDsat1 with the offset
+of X, reads 8.2 mV at tt against 4.0 mV over the same 300 samples, because
+the loop holds X along the sweep, and the test holds it as an expected
+failure.
+
+Against that spread the window holds at no corner by hand. At -40 C, nominal
+A sits about 0.44 V under X, below the window, yet the junctions of M1 carry
+next to nothing there, and every sample at ff_cold and ss_cold holds the
+regulation in the whole run of section "Electrical characteristics". At 125 C
+the window is about 0.25 V wide, narrower than the six sigma of A, and
+samples fail on both sides of it, those with A low on the junctions of M1 and
+those with A high on the saturation of M3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 14 24 14
+
+   * - corner
+     - least regulation (sample)
+     - under 3
+     - greatest drop (sample)
+     - over 0.40 V
+   * - tt
+     - 3.44 (17)
+     - 0
+     - 0.271 V (17)
+     - 0
+   * - ss_hot
+     - 1.79 (17)
+     - 7
+     - 0.339 V (17)
+     - 0
+   * - ff_cold
+     - 3.17 (17)
+     - 0
+     - 0.237 V (17)
+     - 0
+   * - ss_cold
+     - 3.01 (17)
+     - 0
+     - 0.243 V (17)
+     - 0
+   * - ff_hot
+     - 2.17 (17)
+     - 13
+     - 0.325 V (17)
+     - 0
+   * - sf
+     - 3.57 (17)
+     - 0
+     - 0.270 V (17)
+     - 0
+   * - fs
+     - 3.29 (17)
+     - 0
+     - 0.273 V (17)
+     - 0
+
+Both rows take the 30 samples of every corner of the whole run of section
+"Electrical characteristics". output_drop_mismatch is met with 61 mV to spare,
+and regulation_mismatch is missed in 20 of the 210 samples, all at ss_hot and
+ff_hot, and stands in ``signoff/pending`` with its worst sample. At ff_hot the study's 300
+extracted samples put 90 under 3, the least at 2.02 (seed 190), and none over
+0.40 V in drop, while at tt and ff_cold all of them hold both rows, with one
+sample at ff_cold void.
+
+On the schematic, the study's section "Operating window over mismatch" gives
+the clamp's part in this. With the clamp as built 16 of the 210 samples fall
+under 3, all at ss_hot and ff_hot, and the greatest drop is 0.325 V. The first
+layout's NMOS clamp misses 38 samples, 10 of them at ff_cold down to 0.868,
+and 6 drops over 0.40 V up to 0.446 V, and the PMOS diode with its gate on A
+misses 15, with drops up to 0.364 V. The edits that give M3 and M6 a gate
+line VG3 of their own put M3 into weak inversion, with more gain and less
+VDsat. With M1 and M4 2.5 times as wide that holds both rows in every sample,
+but the same edit misses settling (1419 ns at ff_hot), iin_well_powerdown,
+powerdown (10.25 nA at ff_hot) and overload_well_na (374 nA at ss_hot), since
+VG3 slews on its own sink after enable, the wider M3 leaks in power-down and
+gives IB2 less current when the output is held at VDD, so none of these edits
+is built.
+
 Overload
 --------
 
@@ -966,23 +1162,30 @@ A load may hold the output above its compliance, up to VDD. X then follows
 the output, M3 loses its forward bias and no longer carries IB2, and the clamp
 MC takes over from the junctions of M1. The overload bench holds Vout at VDD
 and then steps it to 0.6 V in 1 ns. With the clamp, the current into the
-signal wells at VDD is at most 87.6 nA (ss_hot), and Iout is back inside 1%
-of its final value at most 318 ns after the step (fs), from
-``signoff run signoff/bdrc.toml`` on the extracted netlist. Without it the A
-well takes 345 nA to 428 nA (the fault ``drop_clamp``). The hand analysis of
-``make sizing`` puts A 0.385 V below X at tt with 396 nA in MC.
+signal wells at VDD is at most 45.7 nA (ss_hot), and Iout is back inside 1%
+of its final value at most 328 ns after the step (fs), in the whole run of
+section "Electrical characteristics". Without it the A well takes
+345 nA to 428 nA (the fault ``drop_clamp``). The hand analysis of ``make sizing``
+puts the A well 0.327 V below VDD at tt with
+403 nA in MC, and ``test_clamp_current_by_hand_agrees_with_the_schematic``
+holds that forward bias to the schematic within 0.1 V and the clamp's current
+within 10%.
 
-The clamp turns on near the top of the compliance range, so the output drop
-rises from 0.307 V at ss_hot to 0.370 V at ff_cold, and the signal on the
-output reaches A through MC, so the regulation at ff_hot falls from 3.34 to
-3.14, against the case without the clamp in the study's section "Overload
-clamp", on the schematic. The extracted netlist reads 0.373 V at ff_cold and
-3.10 at ff_hot. A clamp with its drain on VDD instead of X keeps more output
-drop, but wherever A sits within a threshold of the output inside compliance
-it feeds the output's signal back and the output conductance turns negative,
-as with the gates of M1 to M6 at a fixed 0.70 V. The study's section
-"Overload clamp" sets the clamp as built against none, one from VDD, one from
-VDD with its gate on X, a wider and shorter one and a longer one.
+MC has its gate on VG, so it turns on as the output rises a PMOS threshold
+above the gate line, whatever A does, and inside the compliance range it
+neither moves the output drop nor reaches A with the output's signal. The
+first layout's clamp, an NMOS from X to A with its gate on the output, did
+both wherever A sat low, and a PMOS diode from the output with its gate on A
+did so near the top of the compliance range. The study's section "Overload
+clamp" sets the clamp as built against none, the first layout's clamp and
+four NMOS variants of it, the PMOS diode, a wider and a longer clamp on VG,
+and a PMOS diode from X, and its section "Operating window over mismatch"
+runs the first layout's clamp and the diode over the 30 samples of every
+corner. In that section the clamp as built, the first layout's
+clamp, the diode and the wider clamp on VG meet all five rows of the table,
+while without a clamp, with the longer NMOS clamp and with the longer clamp
+on VG the A well takes more than 100 nA, and the PMOS diode from X ties A to X
+and misses regulation and recovery_ns.
 
 Sign-off run
 ------------
@@ -1003,7 +1206,7 @@ and its views.
        equal the built views
    * - lef
      - pass
-     - 6 pins, 106.38 by 91.23 um, no metal outside a pin or ``OBS``
+     - 6 pins, 112.66 by 91.23 um, no metal outside a pin or ``OBS``
    * - lock
      - pass
      - no locked file missing or changed
@@ -1012,15 +1215,16 @@ and its views.
      - 38 devices and 6 ports match
    * - pex
      - pass
-     - 398.7 fF and 1302 resistors of wiring, parasitics ``rc``
+     - 398.4 fF and 1289 resistors of wiring, parasitics ``rc``
    * - drc
      - pass
      - no violation; the density rules run only on cells that ask for them
        and ``bdrc`` does not, and the antenna rules are not run
    * - spec
      - open
-     - 12 of 14 items pass, gain_error_bias and well_current_bias out of
-       reach; section "Electrical characteristics"
+     - 13 of 16 items pass, gain_error_bias and well_current_bias out of
+       reach and regulation_mismatch pending; section "Electrical
+       characteristics"
    * - faults
      - seven of eight caught
      - section "Faults"
@@ -1028,19 +1232,23 @@ and its views.
 The study runs the schematic outside CI in the crossings of process and
 temperature that the locked table leaves out, the case with the gates at VSS,
 a sweep of the gate level, the sizing attempts, the shrunk M3, the transfer
-range, the attempts at the bias range, the clamps and 300 mismatch samples.
-It also extracts the layout itself and runs that netlist for 300 mismatch
-samples, the crossings, the transfer at every corner and the well junctions
-at ss_hot. ``make study`` regenerates it, and its last run took 10 min 33 s
-of wall time for 1126 runs on four workers.
+range, the attempts at the bias range, the clamps, 300 mismatch samples, and
+the design and the attempts over mismatch at every corner. It also extracts
+the layout itself and runs that netlist for 300 mismatch samples at tt,
+ff_cold and ff_hot, the crossings, the transfer at every corner and the well
+junctions at ss_hot. ``make study`` regenerates it, and its last run took 29
+min 51 s of wall time for 3386 runs on four workers, beside a whole run of
+``.ci/run``.
 
 Benches
 -------
 
 ``dc_out`` is a command bench, ``benches/dc_out.py``. It writes one deck that
-includes the corner header and a copy of the netlist, sweeps Vout from 0 to
-1.2 V in 5 mV steps with ``reltol`` at 1e-6, and takes the operating point at
-0.6 V. It finds every lv PMOS of ``bdrc`` whose bulk is IIN, A, B, X or Y by
+includes the corner header and a copy of the netlist, sweeps Vout from 0.6 V
+up to 1.2 V and from 0.6 V down to 0 V in 5 mV steps with ``reltol`` at 1e-6,
+and takes the operating point at 0.6 V. The two halves must agree at 0.6 V as
+the operating point must agree with the sweep, and they are joined into one
+sweep in rising Vout, which the bench writes as ``sweep.txt`` for the plots. It finds every lv PMOS of ``bdrc`` whose bulk is IIN, A, B, X or Y by
 reading the netlist, so the renumbered devices of an extracted netlist are
 found as well, and sums the magnitudes of their ``ibe``. It then runs AC at
 1 Hz with the loop closed and again with node A held. Node A is the bulk of
@@ -1075,6 +1283,16 @@ by more than 1e-4 of the swept value, so that a second operating point cannot
 pass unseen. The test deck ``tests/cases/source_stepping.sp`` converges only
 through source stepping, and gives the same node voltages within 1e-4 as
 ngspice finds from a ``.nodeset`` at that solution.
+
+The sweep starts at 0.6 V because both of its ends failed on some orderings.
+In the whole run of ``.ci/run`` on a fresh clone of commit ``23eac14``, sample
+23 at tt reached its first point at 0 V only by a transient operating point,
+after every stepping had failed, and in the study run that started at 06:14
+UTC on 2026-12-26 at commit ``b2ba146``, whose sweep ran from 1.2 V down,
+sample 78 of the extracted netlist at ff_cold did the same at 1.2 V. Each of
+the two decks converges from the other end, and both converge from 0.6 V
+through dynamic gmin stepping, where every operating point of every run seen
+so far converged.
 
 Ten runs of ``signoff sim signoff/bdrc.toml dc_out --samples 30``, each on a
 fresh extraction of one build of commit ``3f54023756fb`` (six distinct
@@ -1170,17 +1388,16 @@ Faults
 ``tests/faults/shrink_m3.patch`` is a deliberate test bug that takes M3 to the
 smallest legal lv PMOS, 0.15 um by 0.13 um. Every whole run plants it three
 times. As ``shrink_m3_regulation`` it is caught by the regulation row, which
-reads 1.01 at ff_hot, and as ``shrink_m3_gain_error`` by the gain_error row,
-which reads 17.8% at ff_cold. As ``shrink_m3`` it runs against the rout row,
+reads 1.00 at ff_hot, and as ``shrink_m3_gain_error`` by the gain_error row,
+which reads 14.7% at ff_cold. As ``shrink_m3`` it runs against the rout row,
 which it cannot fail without a weaker design. Under the patch the extracted
-netlist keeps Rout at 2.79 MOhm at ff_cold, as the smallest M3 left the
-schematic at 2.80 MOhm in the study's section "Smallest M3", because the bare
+netlist keeps Rout at 2.76 MOhm at ff_cold, as the smallest M3 left the
+schematic at 2.77 MOhm in the study's section "Smallest M3", because the bare
 cascode ro1 ro2 (gm1 + gmb1) already gives 9.64 MOhm by hand at tt with A held
 (``make sizing``). The same section runs an M3 of 0.15 um by 10 um, whose
-weak drive lets A fall to 0.224 V at tt, where the clamp MC conducts at
-Vout = 0.6 V and takes Rout to 0.406 MOhm at ff_cold on the schematic. That
-is the clamp's doing and not the fault's, and ``bdrc:faults:shrink_m3`` stands
-in ``signoff/pending`` with the figures.
+weak drive lets A fall to 0.092 V at tt, where the junctions of M1 tie A to X,
+and whose Rout is least at ss_cold with 9.72 MOhm. ``bdrc:faults:shrink_m3``
+stands in ``signoff/pending`` with the figures.
 
 ``tests/faults/drop_clamp.patch`` is a deliberate test bug that leaves the
 clamp MC out of the sizing. The overload_well_na row catches it, with 428 nA
@@ -1191,16 +1408,14 @@ lv NMOS of 10 um by 4 um whose gate is a capacitor of some 0.5 pF on S2, the
 drain of the output amplifier's sink, drawn in the row of the switches. After
 enable Iout then drifts inside its band for microseconds. The fault
 ``slow_drift`` must fail the settling row. With CX's line added to the
-netlist extracted in the whole run of 2026-12-25 22:47 UTC, the enable deck
-without its
-guard read 267 ns at tt and 366 ns at ss_cold, inside the row, and under the
-fault the guarded deck of the whole run of section "Electrical
-characteristics" refuses six corners, with Iout moving by 7.3% (ss_hot) to
-18.7% (tt) of the band over the last fifth, while at ff_hot Iout leaves the
-band last at 1048 ns. A capacitor on the sinks' gate line IBIAS was tried
-first and barely moves Iout, because the diode MD holds that line: 30 pF
-there, added to the same netlist, left Iout moving by 0.08% of the band over
-the last fifth at tt.
+netlist extracted in the whole run of 2026-12-25 22:47 UTC, of the first
+layout, the enable deck without its guard read 267 ns at tt and 366 ns at
+ss_cold, inside the row. Under the fault the guarded deck of the whole run of
+section "Electrical characteristics" refuses all seven corners, since Iout
+still moves by more than 5% of the band over the last fifth. A capacitor on
+the sinks' gate line IBIAS was tried first and barely moves Iout, because the
+diode MD holds that line: 30 pF there, added to the same netlist, left Iout
+moving by 0.08% of the band over the last fifth at tt.
 
 Three faults hold the layout check to the block's own layout. Each
 ``[[fault]]`` entry rebuilds the block in the patched copy and runs
@@ -1254,7 +1469,7 @@ are the lines of ``make sizing`` for the device table above.
      - at most 0.40 V
      - met
    * - forward bias of the A well, Vout at VDD
-     - 0.385 V, 396 nA in MC
+     - 0.327 V, 403 nA in MC
      - at most 0.40 V
      - met
    * - gain of M3, A3
@@ -1339,8 +1554,8 @@ are the lines of ``make sizing`` for the device table above.
      - met
 
 The two drop budgets are the architecture's hand budgets and are tighter than
-the rows. The extracted netlist meets both rows at every corner, with 0.373 V
-at ff_cold and 0.316 V at ss_hot at worst. The hot corners are solved with the
+the rows. The extracted netlist meets both rows at every corner, with 0.313 V
+and 0.317 V at ss_hot at worst. The hot corners are solved with the
 same devices at their own models, so the well lines are taken at the forward
 bias that the wells have there. The mismatch line misses the true 2.4% that
 the architecture sizes for by 0.016%, while 30 samples of the extracted
@@ -1351,13 +1566,13 @@ because M2 works at the edge of saturation and its Early voltage is low. The
 settling time constants are the gate line slewed by MF2, the A and B wells,
 each its capacitance over the amplifier's gmb times the cascode's share
 gmb / (gm + gmb + gds), the IIN well over gmb5 and the load. The extracted
-netlist takes 349 ns at ss_cold, more than the 250 ns that the architecture
-allots, which a pending row holds, and the well junctions add 5.2% at
+netlist takes 354 ns at ss_cold, more than the 250 ns that the architecture
+allots, which a pending row holds, and the well junctions add 5.0% at
 ss_hot (section "Gaps"). The power-down lines count what leaves the
 nets that power-down holds at VDD (VDD, VG and IIN) through channels,
 junctions and gate oxide, at the node voltages of a schematic run with EN low
 at ff_hot. The area estimate counts gate area only, and the drawn block is
-9705 um2 (section "Layout").
+10278 um2 (section "Layout").
 
 Checks of the hand analysis
 ---------------------------
