@@ -21,6 +21,10 @@ SAME_POINT = 1e-4
 # a farad at 1 Hz holds node A for small signals and leaves every DC value as it was
 HOLD = "cbench_hold"
 
+# the first point of a sweep runs under the sweep's iteration limit, 50 by default, which left one extracted sample
+# at ff_cold to a transient operating point where the bare operating point converged
+SWEEP_ITERATIONS = 500
+
 # the halves of the sweep, above and below 0.6 V
 UPPER = "sweep_upper.txt"
 LOWER = "sweep_lower.txt"
@@ -53,7 +57,7 @@ def deck(header: Path, netlist: Path, devices: dict[str, str], ibias: float = IB
 .include {netlist}
 
 {wiring(ibias)}
-.options reltol=1e-6
+.options reltol=1e-6 itl2={SWEEP_ITERATIONS}
 .control
 * sweep in two halves from 0.6 V, since from either end some orderings of an extracted netlist reach no operating
 * point but by a transient one, while at 0.6 V every one seen converged

@@ -1292,7 +1292,13 @@ UTC on 2026-12-26 at commit ``b2ba146``, whose sweep ran from 1.2 V down,
 sample 78 of the extracted netlist at ff_cold did the same at 1.2 V. Each of
 the two decks converges from the other end, and both converge from 0.6 V
 through dynamic gmin stepping, where every operating point of every run seen
-so far converged.
+so far converged. Sample 78 at ff_cold, in the study runs of 06:14 and 06:48
+UTC, failed again at the first point of the halves from 0.6 V, though the bare
+operating point there converged, because the first point of a sweep runs
+under the sweep's own iteration limit, ``itl2``, 50 by default. The deck now
+sets it to 500, and that sample converges with it in both extractions. The
+option came after the whole run and the study run that this datasheet quotes,
+and it changes only how many iterations the first point may take.
 
 Ten runs of ``signoff sim signoff/bdrc.toml dc_out --samples 30``, each on a
 fresh extraction of one build of commit ``3f54023756fb`` (six distinct

@@ -2,6 +2,7 @@ import math
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -89,6 +90,13 @@ def test_a_garbled_sweep_file_fails(tmp_path, text, message):
 def test_a_missing_sweep_file_fails(tmp_path):
     with pytest.raises(dc_out.measure.MeasureError, match="missing"):
         dc_out.read_sweep(tmp_path / "sweep.txt")
+
+
+def test_the_deck_lets_a_sweep_iterate_beyond_the_default_at_its_first_point():
+    text = dc_out.deck(Path("header.spice"), Path("bdrc.spice"), {})
+    options = [line for line in text.splitlines() if line.startswith(".options")]
+    assert options == [f".options reltol=1e-6 itl2={dc_out.SWEEP_ITERATIONS}"]
+    assert dc_out.SWEEP_ITERATIONS > 50
 
 
 def halves(folder, upper, lower):
