@@ -401,15 +401,15 @@ with 10278 um2 against 2000 um2 (section "Layout"), transfer (section
 
 The rout row takes the chord from 0.3 V to 0.6 V, so the local Rout near the
 compliance edge, down to 0.36 MOhm, is in no row (section "Typical
-performance"). The regulation row has 9% of margin at ff_hot, 3.26 against
-3, and regulation_mismatch is missed at ss_hot and ff_hot (section "Operating
-window of node A"). M2 and M5 work at the edge of saturation, so their Early voltage is far
-below the 10 V that the architecture assumed, and the sink mismatch reaches
-Iout through it. The hand design point equalises B and A at tt only, and at
-the hot corners B sits up to 92 mV above A (``make sizing``). The enable
-bench takes the final Iout at 3 us and sets no floor under it, so a mirror
-that never turned on would show a short settling time, which the gain_error
-row would catch.
+performance"). The regulation row has 9% of margin at ff_hot, 3.26 against 3,
+and regulation_mismatch is missed at ss_hot and ff_hot (section "Operating
+window of node A"). M2 and M5 work at the edge of saturation, so their Early
+voltage is far below the 10 V that the architecture assumed, and the sink
+mismatch reaches Iout through it. The hand design point equalises B and A at
+tt only, and at the hot corners B sits up to 92 mV above A (``make sizing``).
+The enable bench takes the final Iout at 3 us and sets no floor under it, so a
+mirror that never turned on would show a short settling time, which the
+gain_error row would catch.
 
 The layout check reads two arrays of one size stacked in one ring as one
 array, which its unit tests hold as a strict expected failure. The block has
@@ -907,13 +907,13 @@ figures at 0.6 V from ``make sizing``.
      -
 
 The regulation at ff_hot is 3.26 on the extracted netlist against 3.28 on the
-schematic, 9% above the row. The hand figures run high at 125 C against the
-AC Rout of the schematic at 0.6 V, since the junctions of the A and X wells
-are taken at their operating-point conductance only. The study's section "Sizing attempts"
-records how this sizing was reached from the first one, whose regulation fell
-to 1.25 at ff_hot. Its attempt 3, with the X and Y wells at 0.25 V, also meets
-every row and matches better, while the design keeps more margin on the
-regulation row at ff_hot and less well current at 125 C.
+schematic, 9% above the row. The hand figures run high at 125 C against the AC
+Rout of the schematic at 0.6 V, since the junctions of the A and X wells are
+taken at their operating-point conductance only. The study's section "Sizing
+attempts" records how this sizing was reached from the first one, whose
+regulation fell to 1.25 at ff_hot. Its attempt 3, with the X and Y wells at
+0.25 V, also meets every row and matches better, while the design keeps more
+margin on the regulation row at ff_hot and less well current at 125 C.
 
 Transfer range
 --------------
@@ -987,16 +987,17 @@ Operating window of node A
 
 The loop sets X, and A settles wherever M1 passes Iout with its source at X.
 "Sahmir architecture" bounds A from below at 0.35 V under X, where the
-junctions of M1 start to load the loop and the A well draws current, and
-from above at VDD less VDsat3 less a margin of 50 mV, where M3 leaves
-saturation and its gain collapses. Mismatch moves X where M3 carries IB2
-through its bulk, and moves A by that offset times about 1 + gm1/gmb1, some
-six times. ``python3 -m sahmir.sizing.window``, the second half of ``make
-sizing``, settles the sized mirror at every corner and gives the window, A,
-and one sigma of A from the kit's mismatch figures, each source named. The
-table gives its run at commit ``b2ba146``, beside the least and greatest A of
-the 30 schematic samples at each corner in the study's section "Operating
-window over mismatch" (the run of ``make study`` that started at 06:48 UTC on 2026-12-26 at commit ``7c71f22``).
+junctions of M1 start to load the loop and the A well draws current, and from
+above at VDD less VDsat3 less a margin of 50 mV, where M3 leaves saturation
+and its gain collapses. Mismatch moves X where M3 carries IB2 through its
+bulk, and moves A by that offset times about 1 + gm1/gmb1, some six times.
+``python3 -m sahmir.sizing.window``, the second half of ``make sizing``,
+settles the sized mirror at every corner and gives the window, A, and one
+sigma of A from the kit's mismatch figures, each source named. The table gives
+its run at commit ``b2ba146``, beside the least and greatest A of the 30
+schematic samples at each corner in the study's section "Operating window over
+mismatch" (the run of ``make study`` that started at 06:48 UTC on 2026-12-26
+at commit ``7c71f22``).
 
 .. list-table::
    :header-rows: 1
@@ -1067,26 +1068,26 @@ window over mismatch" (the run of ``make study`` that started at 06:48 UTC on 20
      - 50.5
      - 0.519 to 0.758
 
-The sinks set most of the spread. At tt the sink IR of the replica gives
-35 mV of the 52 mV of sigma A through VG, IB2 30 mV and the threshold of MR
-21 mV, while M1 itself gives under 1 mV. The hand sigma of A agrees with
-the samples. The 300 extracted samples of the study's section "Mismatch at
-three corners on the extracted netlist", in the run of ``make study`` that started at 06:48 UTC on 2026-12-26 at commit ``7c71f22``,
-give 49.8 mV at tt, 45.0 mV at ff_cold and 37.6 mV at ff_hot, against 52.3 mV,
-48.1 mV and 46.5 mV by hand, and ``tests/test_window.py`` holds the hand sigma
-of X and of A to 30 schematic samples at tt and ff_cold within a factor of 0.6
-to 1.6. The hand sigma of the drop, which moves VSD2 + VDsat1 with the offset
-of X, reads 8.2 mV at tt against 4.0 mV over the same 300 samples, because
-the loop holds X along the sweep, and the test holds it as an expected
-failure.
+The sinks set most of the spread. At tt the sink IR of the replica gives 35 mV
+of the 52 mV of sigma A through VG, IB2 30 mV and the threshold of MR 21 mV,
+while M1 itself gives under 1 mV. The hand sigma of A agrees with the samples.
+The 300 extracted samples of the study's section "Mismatch at three corners on
+the extracted netlist", in the run of ``make study`` that started at 06:48 UTC
+on 2026-12-26 at commit ``7c71f22``, give 49.8 mV at tt, 45.0 mV at ff_cold
+and 37.6 mV at ff_hot, against 52.3 mV, 48.1 mV and 46.5 mV by hand, and
+``tests/test_window.py`` holds the hand sigma of X and of A to 30 schematic
+samples at tt and ff_cold within a factor of 0.6 to 1.6. The hand sigma of the
+drop, which moves VSD2 + VDsat1 with the offset of X, reads 8.2 mV at tt
+against 4.0 mV over the same 300 samples, because the loop holds X along the
+sweep, and the test holds it as an expected failure.
 
-Against that spread the window holds at no corner by hand. At -40 C, nominal
-A sits about 0.44 V under X, below the window, yet the junctions of M1 carry
+Against that spread the window holds at no corner by hand. At -40 C, nominal A
+sits about 0.44 V under X, below the window, yet the junctions of M1 carry
 next to nothing there, and every sample at ff_cold and ss_cold holds the
 regulation in the whole run of section "Electrical characteristics". At 125 C
-the window is about 0.25 V wide, narrower than the six sigma of A, and
-samples fail on both sides of it, those with A low on the junctions of M1 and
-those with A high on the saturation of M3.
+the window is about 0.25 V wide, narrower than the six sigma of A, and samples
+fail on both sides of it, those with A low on the junctions of M1 and those
+with A high on the saturation of M3.
 
 .. list-table::
    :header-rows: 1
@@ -1136,24 +1137,24 @@ those with A high on the saturation of M3.
 Both rows take the 30 samples of every corner of the whole run of section
 "Electrical characteristics". output_drop_mismatch is met with 61 mV to spare,
 and regulation_mismatch is missed in 20 of the 210 samples, all at ss_hot and
-ff_hot, and stands in ``signoff/pending`` with its worst sample. At ff_hot the study's 300
-extracted samples put 90 under 3, the least at 2.02 (seed 190), and none over
-0.40 V in drop, while at tt and ff_cold all of them hold both rows, with one
-sample at ff_cold void.
+ff_hot, and stands in ``signoff/pending`` with its worst sample. At ff_hot the
+study's 300 extracted samples put 90 under 3, the least at 2.02 (seed 190),
+and none over 0.40 V in drop, while at tt and ff_cold all of them hold both
+rows, with one sample at ff_cold void.
 
 On the schematic, the study's section "Operating window over mismatch" gives
 the clamp's part in this. With the clamp as built 16 of the 210 samples fall
 under 3, all at ss_hot and ff_hot, and the greatest drop is 0.325 V. The first
 layout's NMOS clamp misses 38 samples, 10 of them at ff_cold down to 0.868,
 and 6 drops over 0.40 V up to 0.446 V, and the PMOS diode with its gate on A
-misses 15, with drops up to 0.364 V. The edits that give M3 and M6 a gate
-line VG3 of their own put M3 into weak inversion, with more gain and less
-VDsat. With M1 and M4 2.5 times as wide that holds both rows in every sample,
-but the same edit misses settling (1419 ns at ff_hot), iin_well_powerdown,
-powerdown (10.25 nA at ff_hot) and overload_well_na (374 nA at ss_hot), since
-VG3 slews on its own sink after enable, the wider M3 leaks in power-down and
-gives IB2 less current when the output is held at VDD, so none of these edits
-is built.
+misses 15, with drops up to 0.364 V. The edits that give M3 and M6 a gate line
+VG3 of their own put M3 into weak inversion, with more gain and less VDsat.
+With M1 and M4 2.5 times as wide that holds both rows in every sample, but the
+same edit misses settling (1419 ns at ff_hot), iin_well_powerdown, powerdown
+(10.25 nA at ff_hot) and overload_well_na (374 nA at ss_hot), since VG3 slews
+on its own sink after enable, the wider M3 leaks in power-down, and M3, weak
+once X reaches VDD, leaves more of IB2 to the clamp when the output is held at
+VDD, so none of these edits is built.
 
 Overload
 --------
