@@ -171,14 +171,18 @@ def command(bench: str, measured) -> int:
     return 0
 
 
-def measured(header: Path, netlist: Path, folder: Path, vdd: float, ibias: float) -> dict[str, float]:
+def measured(header: Path, netlist: Path, folder: Path, vdd: float, ibias: float, edit=None,
+             extra: tuple[str, ...] = ()) -> dict[str, float]:
+    """The bench's figures, with the deck first passed through edit and the values named in extra read beside them."""
     text = netlist.read_text()
     devices = measure.signal_well_devices(text, CELL, SIGNAL_WELLS)
     copy = folder / "held.spice"
     copy.write_text(held_copy(text))
-    text = ngspice.run(deck(header, copy, devices, ibias), folder, "dc_out")
+    written = deck(header, copy, devices, ibias)
+    text = ngspice.run(edit(written) if edit else written, folder, "dc_out")
     volts, currents = joined_sweep(folder)
-    return figures(text, volts, currents, devices, vdd)
+    found = ngspice.values(text, list(extra)) if extra else {}
+    return {**figures(text, volts, currents, devices, vdd), **found}
 
 
 def main() -> int:

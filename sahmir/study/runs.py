@@ -262,13 +262,8 @@ def node_deck(deck: str, x: str, a: str) -> str:
 def measured_with_nodes(bench, header_path: Path, netlist_path: Path, folder: Path, vdd: float, ibias: float,
                         nodes: tuple[str, str]) -> dict[str, float]:
     """What the bench measures, with X and A from the same run."""
-    text = netlist_path.read_text()
-    devices = measure.signal_well_devices(text, CELL, SIGNAL_WELLS)
-    copy = folder / "held.spice"
-    copy.write_text(bench.held_copy(text))
-    printed = ngspice.run(node_deck(bench.deck(header_path, copy, devices, ibias), *nodes), folder, "dc_out")
-    volts, currents = bench.joined_sweep(folder)
-    return {**bench.figures(printed, volts, currents, devices, vdd), **ngspice.values(printed, list(NODE_FIGURES))}
+    return bench.measured(header_path, netlist_path, folder, vdd, ibias, edit=lambda deck: node_deck(deck, *nodes),
+                          extra=NODE_FIGURES)
 
 
 def in_session(command_line: list[str], log: Path, limit: float, late: str,
