@@ -35,6 +35,7 @@ current is its own.
    * - enable
      - EN at VDD; the powerdown bench holds it at 0 V with Iin and IBIAS at
        zero, and the enable bench steps it from 0 V to VDD at 100 ns in 1 ns
+       with IBIAS at 1 uA throughout
    * - output voltage
      - Vout = 0.6 V from a voltage source; dc_out sweeps it from 1.2 V down
        to 0 V in 5 mV steps, and the overload bench holds it at 1.2 V and steps it
@@ -384,8 +385,8 @@ well is 27.3 fF, against 21.6 fF from the 0.07 fF/um2 and 0.47 fF/um of
 
 The vertical PNP from the PMOS sources through the IIN well to the substrate
 is not modelled. The row iin_well_powerdown holds the forward bias of that
-well to 0.40 V over power-down and enable, and reads 0.344 V at worst
-(ss_hot).
+well to 0.40 V over power-down and enable with IBIAS on before EN rises, and
+reads 0.344 V at worst (ss_hot).
 
 The block misses the rows gain_error_bias and well_current_bias at the ends
 of the bias range (section "Bias range"). Both are recorded as out of reach
@@ -468,9 +469,13 @@ Power-down and enable
 
 When EN is low, MU pulls VG to VDD, which turns every PMOS of the mirror off,
 and the switches SR, S1 and S2 open the drains of IR, IB1 and IB2. The sink
-gate line stays biased, so IBIAS keeps flowing in MD. Each switch is a stack of
-two 0.5 um by 0.13 um NMOS devices, since at ff and 125 C a longer lv NMOS
-leaks more than a short one.
+gate line is the IBIAS node, so it stays biased only while IBIAS flows, and
+IBIAS then keeps flowing in MD. The powerdown figure is taken with IBIAS at
+zero. IBIAS must be on, with its line settled, before EN rises, as in the
+enable bench. Switched on with EN, IBIAS charges the line alone, Iout fails
+the settling row, and the IIN well is forward biased beyond 0.40 V. Each
+switch is a stack of two 0.5 um by 0.13 um NMOS devices, since at ff and
+125 C a longer lv NMOS leaks more than a short one.
 
 The detector MK, a copy of MR with its gate on VG, works against the sink ID
 of 0.25 uA. Its drain D stays low while VG is above about 0.1 V over its final
@@ -945,7 +950,8 @@ The table holds at IBIAS = 1 uA. IBIAS from an untrimmed reference lies
 anywhere from 0.8 uA to 1.2 uA, and there the block misses the project's own
 rows gain_error_bias and well_current_bias, as the table below gives from
 ``signoff run signoff/bdrc.toml`` on the extracted netlist, which runs dc_out
-and dc_in at both ends at every corner.
+and dc_in at both ends at every corner. The enable transient also fails the
+settling row at both ends of that range.
 
 .. list-table::
    :header-rows: 1
