@@ -25,6 +25,10 @@ HOLD = "cbench_hold"
 # at ff_cold to a transient operating point where the bare operating point converged
 SWEEP_ITERATIONS = 500
 
+# dynamic gmin stepping lowers gmin by up to 10 times a step by default, which left the bare operating point of one
+# extracted sample at ss_cold to a transient one that disagreed with the sweep at 0.6 V, where a divisor of 3 converged
+GMIN_DIVISOR = 3
+
 # the halves of the sweep, above and below 0.6 V
 UPPER = "sweep_upper.txt"
 LOWER = "sweep_lower.txt"
@@ -57,7 +61,7 @@ def deck(header: Path, netlist: Path, devices: dict[str, str], ibias: float = IB
 .include {netlist}
 
 {wiring(ibias)}
-.options reltol=1e-6 itl2={SWEEP_ITERATIONS}
+.options reltol=1e-6 itl2={SWEEP_ITERATIONS} gminfactor={GMIN_DIVISOR}
 .control
 * sweep in two halves from 0.6 V, since from either end some orderings of an extracted netlist reach no operating
 * point but by a transient one, while at 0.6 V every one seen converged

@@ -95,8 +95,12 @@ def test_a_missing_sweep_file_fails(tmp_path):
 def test_the_deck_lets_a_sweep_iterate_beyond_the_default_at_its_first_point():
     text = dc_out.deck(Path("header.spice"), Path("bdrc.spice"), {})
     options = [line for line in text.splitlines() if line.startswith(".options")]
-    assert options == [f".options reltol=1e-6 itl2={dc_out.SWEEP_ITERATIONS}"]
+    assert options == [f".options reltol=1e-6 itl2={dc_out.SWEEP_ITERATIONS} gminfactor={dc_out.GMIN_DIVISOR}"]
     assert dc_out.SWEEP_ITERATIONS > 50
+
+
+def test_the_deck_steps_gmin_more_gently_than_the_default():
+    assert 1 < dc_out.GMIN_DIVISOR < 10
 
 
 def halves(folder, upper, lower):
