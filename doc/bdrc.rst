@@ -1298,25 +1298,26 @@ after every stepping had failed, and in the study run that started at 06:14
 UTC on 2026-12-26 at commit ``b2ba146``, whose sweep ran from 1.2 V down,
 sample 78 of the extracted netlist at ff_cold did the same at 1.2 V. Each of
 the two decks converges from the other end, and both converge from 0.6 V
-through dynamic gmin stepping, where every operating point of every run seen
-so far converged. Sample 78 at ff_cold, in the study runs of 06:14 and 06:48
-UTC, failed again at the first point of the halves from 0.6 V, though the bare
-operating point there converged, because the first point of a sweep runs
-under the sweep's own iteration limit, ``itl2``, 50 by default. The deck now
-sets it to 500, and that sample converges with it in both extractions. The
-option came after the whole run and the study run that this datasheet quotes,
-and it changes only how many iterations the first point may take.
+through dynamic gmin stepping. Sample 78 at ff_cold, in the study runs of
+06:14 and 06:48 UTC, failed again at the first point of the halves from 0.6 V,
+though the bare operating point there converged, because the first point of a
+sweep runs under the sweep's own iteration limit, ``itl2``, 50 by default. The
+deck now sets it to 500, and that sample converges with it in both
+extractions. The option came after the whole run and the study run that this
+datasheet quotes, and it changes only how many iterations the first point may
+take.
 
 In the whole run of ``.ci/run`` on a fresh clone of commit ``f0db045``, sample
 3 at ss_cold converged in both halves, but its bare operating point and the
-operating point of its AC run with node A held were reached only by a
-transient one. That point put Iout 0.019% above the sweep at 0.6 V and the
-held conductance at 476 nS against 94.0 nS. Dynamic gmin stepping lowers gmin
-by up to 10 times a step by default, and the deck now sets ``gminfactor`` to
-3. The 252 dc_out decks of that run, those of the faults included, were run
-again with and without the option. With it every one converges, every
-operating point agrees with the sweep at 0.6 V, and no figure of a deck that
-converged without it moves by more than 2.1e-7 of itself.
+operating point of its AC run with node A held were reached only by transient
+ones. These put Iout 0.019% above the sweep at 0.6 V, past the agreement that
+dc_out asks, and the held conductance at 476 nS against 94.0 nS, which no check
+compares with a second point. Dynamic gmin stepping lowers gmin by up to 10
+times a step by default, and the deck now sets ``gminfactor`` to 3. The 252
+dc_out decks of that run, those of the faults included, were run again with and
+without the option. With it every one converges, every operating point agrees
+with the sweep at 0.6 V, and no figure of a deck that converged without it
+moves by more than 2.1e-7 of itself.
 
 Ten runs of ``signoff sim signoff/bdrc.toml dc_out --samples 30``, each on a
 fresh extraction of one build of commit ``3f54023756fb`` (six distinct
